@@ -1,0 +1,366 @@
+"""Spectral lines, reflection, compression and start-up figures."""
+
+import math
+from collections.abc import Mapping
+
+import numpy as np
+
+from .waves import MeasureError
+
+__all__ = [
+    "MeasureError",
+    "available_dbm",
+    "average",
+    "coherent",
+    "dbm",
+    "duty_cycles",
+    "four_phase_gamma",
+    "gamma_from_phasors",
+    "line",
+    "lines",
+    "p1db",
+    "reflection",
+    "s11_db",
+    "settle_time",
+    "worst",
+]
+
+COHERENCE_TOLERANCE = 1e-6
+COVER_TOLERANCE = 1e-6
+DUTY_SLACK = 1e-9
+TRIM_PHASES = (0, 90, 180, 270)
+
+
+# input checks
+
+def _series(time, values, label):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.ndim != 1:
+        raise MeasureError(f"{label}: time and values must be 1-D arrays")
+    if len(time) != len(values):
+        raise MeasureError(f"{label}: {len(values)} values against {len(time)} time points")
+    if len(time) < 2:
+        raise MeasureError(f"{label}: {len(time)} samples, at least 2 are needed")
+    if not np.all(np.isfinite(time)):
+        raise MeasureError(f"{label}: time holds NaN or inf")
+    bad = np.flatnonzero(~np.isfinite(values))
+    if len(bad):
+        raise MeasureError(f"{label}: value {values[bad[0]]} at t = {time[bad[0]]:.6g} s")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{label}: time is not strictly increasing")
+    return time, values
+
+
+def _window(time, start, stop, label):
+    if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
+        raise MeasureError(f"{label}: window {start!r} to {stop!r} s is empty or invalid")
+    slack = COVER_TOLERANCE * (stop - start)
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise MeasureError(
+            f"{label}: window {start:.6g} to {stop:.6g} s not covered "
+            f"(data spans {time[0]:.6g} to {time[-1]:.6g} s)"
+        )
+
+
+def _frequencies(freqs):
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    if freqs.ndim != 1 or len(freqs) == 0:
+        raise MeasureError("no frequencies given")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs < 0):
+        raise MeasureError(f"frequencies must be finite and not negative: {freqs.tolist()}")
+    return freqs
+
+
+def _incoherent(freqs, start, stop):
+    span = stop - start
+    if not (math.isfinite(span) and span > 0):
+        raise MeasureError(f"window {start!r} to {stop!r} s is empty or invalid")
+    bad = []
+    for freq in freqs:
+        periods = freq * span
+        whole = round(periods)
+        if freq > 0 and whole < 1:
+            bad.append(freq)
+        elif abs(periods - whole) > COHERENCE_TOLERANCE * max(periods, 1.0):
+            bad.append(freq)
+    return bad
+
+
+# spectral lines
+
+def coherent(freqs, start, stop):
+    """True when the window holds a whole number of periods of every frequency."""
+    return not _incoherent(_frequencies(freqs), start, stop)
+
+
+def lines(time, values, freqs, start, stop, points_per_period=64, label="signal"):
+    """Complex peak amplitudes at freqs (Hz) over [start, stop) s, y = Re(X exp(j w t))."""
+    time, values = _series(time, values, label)
+    freqs = _frequencies(freqs)
+    bad = _incoherent(freqs, start, stop)
+    if bad:
+        periods = ", ".join(f"{freq:.6g} Hz ({freq * (stop - start):.6f} periods)" for freq in bad)
+        raise MeasureError(
+            f"{label}: window {start:.6g} to {stop:.6g} s not coherent for f = {periods}"
+        )
+    _window(time, start, stop, label)
+    if points_per_period < 2:
+        raise MeasureError(f"points_per_period must be at least 2, not {points_per_period}")
+
+    span = stop - start
+    count = max(4096, int(points_per_period) * math.ceil(round(freqs.max() * span)))
+    grid = start + span * np.arange(count) / count
+    samples = np.interp(grid, time, values)
+
+    result = np.empty(len(freqs), dtype=complex)
+    for index, freq in enumerate(freqs):
+        if freq == 0:
+            result[index] = complex(samples.mean(), 0.0)
+        else:
+            result[index] = 2.0 / count * np.sum(samples * np.exp(-2j * np.pi * freq * grid))
+    return result
+
+
+def line(time, values, freq, start, stop, points_per_period=64, label="signal"):
+    """Complex peak amplitude at freq (Hz) over [start, stop) s; freq = 0 gives the mean."""
+    return complex(lines(time, values, [freq], start, stop, points_per_period, label)[0])
+
+
+# power
+
+def dbm(peak_volts, ohms):
+    """Power in dBm that a sinusoid of this peak voltage delivers to a resistor."""
+    return _dbm(peak_volts, ohms, 2.0)
+
+
+def available_dbm(emf_peak, source_ohms):
+    """Available power in dBm of a source with this peak EMF and resistance."""
+    return _dbm(emf_peak, source_ohms, 8.0)
+
+
+def _dbm(peak, ohms, divisor):
+    if not (math.isfinite(ohms) and ohms > 0):
+        raise MeasureError(f"resistance must be positive, not {ohms!r}")
+    amplitude = abs(complex(peak))
+    if not math.isfinite(amplitude):
+        raise MeasureError(f"amplitude {peak!r} is not finite")
+    if amplitude == 0:
+        return -math.inf
+    return 10.0 * math.log10(amplitude**2 / (divisor * ohms) / 1e-3)
+
+
+# reflection
+
+def gamma_from_phasors(emf_phasor, port_phasor):
+    """Gamma = b/a with a = Es/2 and b = Vport - Es/2 (source of twice the reference)."""
+    emf_phasor = complex(emf_phasor)
+    port_phasor = complex(port_phasor)
+    if not (np.isfinite(emf_phasor) and np.isfinite(port_phasor)):
+        raise MeasureError(f"phasors must be finite: emf {emf_phasor}, port {port_phasor}")
+    incident = emf_phasor / 2
+    if incident == 0:
+        raise MeasureError("incident wave is zero (no EMF at this frequency)")
+    return (port_phasor - incident) / incident
+
+
+def reflection(time, emf_values, port_values, freq, start, stop, points_per_period=64):
+    """Gamma at freq from the differential source EMF and port voltage waveforms."""
+    emf = line(time, emf_values, freq, start, stop, points_per_period, label="emf")
+    port = line(time, port_values, freq, start, stop, points_per_period, label="port")
+    return gamma_from_phasors(emf, port)
+
+
+def s11_db(gamma):
+    magnitude = abs(complex(gamma))
+    if not math.isfinite(magnitude):
+        raise MeasureError(f"reflection {gamma!r} is not finite")
+    if magnitude == 0:
+        return -math.inf
+    return 20.0 * math.log10(magnitude)
+
+
+def four_phase_gamma(gammas):
+    """Mean of b/a over RF phases 0, 90, 180 and 270 degrees against the LO."""
+    if isinstance(gammas, Mapping):
+        readings = {}
+        for key, value in gammas.items():
+            try:
+                phase = float(key)
+            except (TypeError, ValueError):
+                phase = None
+            if phase not in TRIM_PHASES:
+                raise MeasureError(f"unexpected RF phase {key!r} (only 0, 90, 180, 270 degrees)")
+            readings[int(phase)] = value
+        for phase in TRIM_PHASES:
+            if phase not in readings:
+                raise MeasureError(f"no reading at RF phase {phase} degrees")
+    else:
+        values = list(gammas)
+        if len(values) != len(TRIM_PHASES):
+            raise MeasureError(
+                f"{len(values)} readings, need four at 0, 90, 180 and 270 degrees"
+            )
+        readings = dict(zip(TRIM_PHASES, values))
+
+    total = 0j
+    for phase in TRIM_PHASES:
+        value = readings[phase]
+        try:
+            value = complex(value)
+        except (TypeError, ValueError):
+            raise MeasureError(f"reading at RF phase {phase} degrees is {value!r}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"reading at RF phase {phase} degrees is {value}")
+        total += value
+    return total / len(TRIM_PHASES)
+
+
+# compression
+
+def p1db(input_dbm, gain_db, reference_dbm=-30.0):
+    """Input power (dBm) where the gain first falls 1 dB below its value at the reference."""
+    powers = np.asarray(input_dbm, dtype=float)
+    gains = np.asarray(gain_db, dtype=float)
+    if powers.ndim != 1 or gains.ndim != 1 or len(powers) != len(gains):
+        raise MeasureError(f"{len(powers)} input powers against {len(gains)} gains")
+    if len(powers) < 3:
+        raise MeasureError(f"{len(powers)} steps, at least 3 are needed")
+    if not (np.all(np.isfinite(powers)) and np.all(np.isfinite(gains))):
+        raise MeasureError("input powers and gains must be finite")
+    if np.any(np.diff(powers) <= 0):
+        raise MeasureError("input powers are not strictly increasing")
+    if abs(powers[0] - reference_dbm) > 0.01:
+        raise MeasureError(
+            f"first step is {powers[0]:.3f} dBm, the reference is {reference_dbm:.3f} dBm"
+        )
+
+    target = gains[0] - 1.0
+    below = np.flatnonzero(gains <= target)
+    if len(below) == 0:
+        raise MeasureError(f"gain never fell 1 dB; highest step {powers[-1]:.3f} dBm")
+    step = below[0]
+    fraction = (gains[step - 1] - target) / (gains[step - 1] - gains[step])
+    return float(powers[step - 1] + fraction * (powers[step] - powers[step - 1]))
+
+
+# switching
+
+def _crossings(time, values, level):
+    above = values >= level
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
+
+    def at(index):
+        slope = (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+        return time[index] + (level - values[index]) * slope
+
+    return at(rising), at(falling)
+
+
+def _periods(time, values, level, label):
+    rises, falls = _crossings(time, values, level)
+    if len(rises) < 2:
+        raise MeasureError(f"{label}: {len(rises)} rising crossings of {level} V, need 2")
+    starts, ends = rises[:-1], rises[1:]
+    highs = falls[np.searchsorted(falls, starts, side="left")]
+    return starts, ends, (highs - starts) / (ends - starts)
+
+
+def duty_cycles(time, values, level, label="signal"):
+    """Start times and duties of the periods between consecutive rising crossings."""
+    time, values = _series(time, values, label)
+    if not math.isfinite(level):
+        raise MeasureError(f"{label}: level {level!r} is not finite")
+    starts, _, duties = _periods(time, values, level, label)
+    return starts, duties
+
+
+def settle_time(
+    time,
+    signals,
+    level,
+    t_enable,
+    nominal=0.5,
+    tolerance=0.03,
+    end_margin_periods=5,
+):
+    """Seconds from t_enable to the end of the last bad period of any signal, or None."""
+    if isinstance(signals, np.ndarray) and signals.ndim == 1:
+        signals = [signals]
+    signals = list(signals)
+    if not signals:
+        raise MeasureError("no signals given")
+    if end_margin_periods < 1:
+        raise MeasureError(f"end_margin_periods must be at least 1, not {end_margin_periods}")
+    if not math.isfinite(level):
+        raise MeasureError(f"level {level!r} is not finite")
+
+    checked = []
+    for number, values in enumerate(signals):
+        label = f"signal {number}"
+        time_axis, values = _series(time, values, label)
+        if not time_axis[0] <= t_enable < time_axis[-1]:
+            raise MeasureError(
+                f"{label}: t_enable {t_enable:.6g} s outside the record "
+                f"({time_axis[0]:.6g} to {time_axis[-1]:.6g} s)"
+            )
+        checked.append((label, time_axis, values))
+
+    settled = []
+    for label, time_axis, values in checked:
+        rises, _ = _crossings(time_axis, values, level)
+        if len(rises) < 2 or rises[-1] <= t_enable:
+            return None
+        starts, ends, duties = _periods(time_axis, values, level, label)
+        keep = ends > t_enable
+        starts, ends, duties = starts[keep], ends[keep], duties[keep]
+        if len(starts) < end_margin_periods:
+            return None
+
+        # A period far from the final one means edges went missing.
+        lengths = ends - starts
+        final = np.median(lengths[-end_margin_periods:])
+        bad = (
+            (np.abs(duties - nominal) > tolerance + DUTY_SLACK)
+            | (lengths > 1.5 * final)
+            | (lengths < 0.5 * final)
+        )
+        if np.any(bad[-end_margin_periods:]):
+            return None
+        if time_axis[-1] - rises[-1] > 1.5 * final:
+            return None
+
+        moments = [t_enable]
+        if starts[0] >= t_enable:
+            moments.append(starts[0])
+        moments.extend(ends[bad])
+        settled.append(max(moments))
+    return float(max(settled) - t_enable)
+
+
+# supply and summaries
+
+def average(time, values, start, stop, label="signal"):
+    """Trapezoid mean over [start, stop] s."""
+    time, values = _series(time, values, label)
+    _window(time, start, stop, label)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(
+        (np.interp([start], time, values), values[inside], np.interp([stop], time, values))
+    )
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
+def worst(values_by_name, key=max):
+    """(name, value) of the largest value with key=max, of the smallest with key=min."""
+    if key not in (max, min):
+        raise MeasureError("key must be max or min")
+    if not values_by_name:
+        raise MeasureError("no values to compare")
+    for name, value in values_by_name.items():
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"no usable value for {name!r}: {value!r}")
+    name = key(values_by_name, key=values_by_name.__getitem__)
+    return name, values_by_name[name]

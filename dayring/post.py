@@ -1,0 +1,174 @@
+"""Figures of the Dayring testbenches, read from the wrdata files that the decks write."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import (
+    MeasureError,
+    available_dbm,
+    dbm,
+    line,
+    lines,
+    p1db,
+    settle_time,
+)
+from .waves import read_wrdata
+
+F_LO = 3.432e9
+F_RF = 3.564e9
+F_EDGE = 3.696e9
+F_IF = F_RF - F_LO
+IF_PERIOD = 1 / F_IF
+LO_PERIOD = 1 / F_LO
+SOURCE_OHMS = 100.0
+LOAD_OHMS = 100.0
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}")
+
+
+def differential(waves, positive, negative):
+    return waves[positive] - waves[negative]
+
+
+def conversion_loss_db(emf_phasor, if_phasor):
+    """Available RF power of the source against IF power delivered to the load."""
+    return available_dbm(emf_phasor, SOURCE_OHMS) - dbm(if_phasor, LOAD_OHMS)
+
+
+# mixer
+
+def mixer(folder):
+    waves = read_wrdata(folder / "mixer.txt")
+    time = waves.time
+    stop = time[-1]
+    start = stop - 2 * IF_PERIOD
+    emf = lines(time, differential(waves, "v(srp)", "v(srn)"), [F_RF, F_EDGE], start, stop,
+                label="RF EMF")
+    output = lines(time, differential(waves, "v(ifp)", "v(ifn)"),
+                   [F_IF, F_EDGE - F_LO, F_RF + F_LO], start, stop, label="IF")
+    loss = conversion_loss_db(emf[0], output[0])
+    edge_loss = conversion_loss_db(emf[1], output[1])
+    emit("conversion_loss_db", loss)
+    emit("sum_rejection_db", 20 * math.log10(abs(output[0]) / abs(output[2])))
+    emit("if_rolloff_db", edge_loss - loss)
+
+
+# compression
+
+def plateaus(time, values, minimum):
+    """(start, stop) of each stretch where values hold still for at least minimum seconds."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    still = np.abs(np.diff(values)) <= 1e-9 * np.maximum(1.0, np.abs(values[1:]))
+    found = []
+    begin = None
+    for index, flat in enumerate(still):
+        if flat and begin is None:
+            begin = index
+        if not flat and begin is not None:
+            found.append((time[begin], time[index]))
+            begin = None
+    if begin is not None:
+        found.append((time[begin], time[-1]))
+    return [(first, last) for first, last in found if last - first >= minimum]
+
+
+def compression(folder):
+    waves = read_wrdata(folder / "compression.txt")
+    time = waves.time
+    steps = plateaus(time, waves["v(pdbm)"], IF_PERIOD)
+    if len(steps) < 3:
+        raise MeasureError(f"compression.txt: {len(steps)} power steps found, need 3 or more")
+    emf_values = differential(waves, "v(srp)", "v(srn)")
+    if_values = differential(waves, "v(ifp)", "v(ifn)")
+    powers, gains = [], []
+    for _, stop in steps:
+        start = stop - IF_PERIOD
+        emf = line(time, emf_values, F_RF, start, stop, label="RF EMF")
+        output = line(time, if_values, F_IF, start, stop, label="IF")
+        powers.append(available_dbm(emf, SOURCE_OHMS))
+        gains.append(-conversion_loss_db(emf, output))
+    emit("p1db_dbm", p1db(powers, gains, reference_dbm=-30.0))
+
+
+# leakage
+
+def leakage(folder):
+    waves = read_wrdata(folder / "leakage.txt")
+    time = waves.time
+    stop = time[-1]
+    start = stop - 17 * LO_PERIOD
+    half_ohms = SOURCE_OHMS / 2
+
+    # Both halves count, so common mode is caught as well
+    positive = line(time, waves["v(rfp)"], F_LO, start, stop, label="v(rfp)")
+    negative = line(time, waves["v(rfn)"], F_LO, start, stop, label="v(rfn)")
+    watts = (abs(positive) ** 2 + abs(negative) ** 2) / (2 * half_ohms)
+    if watts <= 0:
+        raise MeasureError("leakage.txt: no LO power at the RF port at all")
+    emit("lo_at_rf_dbm", 10 * math.log10(watts / 1e-3))
+
+    offset = line(time, differential(waves, "v(ifp)", "v(ifn)"), 0.0, start, stop, label="IF")
+    emit("if_dc_offset_mv", abs(offset.real) * 1e3)
+
+
+# start-up
+
+def enable_time(time, values, level):
+    above = np.asarray(values) >= level
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    if len(rising) != 1:
+        raise MeasureError(f"startup.txt: EN rises {len(rising)} times, expected once")
+    index = rising[0]
+    slope = (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+    return time[index] + (level - values[index]) * slope
+
+
+def startup(folder, vdd):
+    waves = read_wrdata(folder / "startup.txt")
+    time = waves.time
+    level = vdd / 2
+    enable = enable_time(time, waves["v(en)"], level)
+    gates = [waves["v(xdut.lop_g)"], waves["v(xdut.lon_g)"]]
+    settle = settle_time(time, gates, level, enable)
+    if settle is None:
+        print("settle_ns: no value, a ring gate's duty never settles within the run")
+        return
+    emit("settle_ns", settle * 1e9)
+
+
+BENCHES = {
+    "mixer": mixer,
+    "compression": compression,
+    "leakage": leakage,
+}
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m dayring.post BENCH")
+    bench = argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if bench == "startup":
+            startup(folder, float(os.environ["SIGNOFF_VDD"]))
+        elif bench in BENCHES:
+            BENCHES[bench](folder)
+        else:
+            raise SystemExit(f"unknown bench {bench!r}")
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

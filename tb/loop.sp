@@ -1,0 +1,34 @@
+Dayring LO buffer self-bias loop gain
+
+* Supplies and enable
+VDD VDD 0 {vdd}
+VEN EN 0 {vdd}
+
+* LO source off, 50 ohm termination
+RLO LO 0 50
+
+* Input stage with the loop opened between OUT and FB
+XBIAS LO OUT FB EN VDD 0 dayring_lobias
+VINJ FB OUT DC 0 AC 1
+
+* Chain and ring gates
+XCHAIN OUT GATE EN VDD 0 dayring_lochain
+XSW1 0 GATE 0 0 sg13_lv_nmos w=28u l=0.13u ng=14
+XSW2 0 GATE 0 0 sg13_lv_nmos w=28u l=0.13u ng=14
+CWIRE GATE 0 15f
+
+.control
+set num_threads=1
+ac dec 40 1meg 100g
+let loop = -v(out)/v(fb)
+let mag = db(loop)
+let phase = 180/pi*cph(loop)
+meas ac ugf when mag=0 > /dev/null
+meas ac phu find phase when mag=0 > /dev/null
+let phase_margin = 180 + phu
+let unity = ugf/1e6
+echo "phase_margin_deg = $&phase_margin"
+echo "unity_gain_mhz = $&unity"
+.endc
+
+.end
