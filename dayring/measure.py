@@ -328,7 +328,7 @@ def settle_time(
         )
         if np.any(bad[-end_margin_periods:]):
             return None
-        if time_axis[-1] - rises[-1] > 1.5 * final:
+        if time_axis[-1] - rises[-1] > 2 * final:
             return None
 
         moments = [t_enable]

@@ -10,6 +10,7 @@ RLO LO 0 50
 * Input stage with the loop opened between OUT and FB
 XBIAS LO OUT FB EN VDD 0 dayring_lobias
 VINJ FB OUT DC 0 AC 1
+IINJ 0 FB DC 0 AC 0
 
 * Chain and ring gates
 XCHAIN OUT GATE EN VDD 0 dayring_lochain
@@ -19,8 +20,20 @@ CWIRE GATE 0 15f
 
 .control
 set num_threads=1
+
+* Voltage injection, then current injection at the same point
 ac dec 40 1meg 100g
-let loop = -v(out)/v(fb)
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 40 1meg 100g
+
+* The OUT side is only about three times lower in impedance than Rf near
+* unity gain, so the voltage ratio alone reads the margin 10 degrees high.
+* The two ratios combined give the loop gain without that error.
+let voltage_ratio = -ac1.v(out)/ac1.v(fb)
+let out_current = -ac2.i(vinj)
+let current_ratio = -out_current/(out_current + 1)
+let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
 let mag = db(loop)
 let phase = 180/pi*cph(loop)
 meas ac ugf when mag=0 > /dev/null

@@ -40,7 +40,8 @@ REN ENS EN 1k
 set num_threads=1
 save v(xdut.lop_g) v(xdut.lon_g) v(en) i(vdd)
 tran 1p 60n 0 1p
-meas tran ioff avg i(vdd) from=2n to=4.9n > /dev/null
+* 10 LO periods, ending before the EN edge
+meas tran ioff avg i(vdd) from=2n to=4.9138n > /dev/null
 let off_current = -ioff*1e6
 echo "off_current_ua = $&off_current"
 set wr_singlescale

@@ -28,6 +28,8 @@ F_RF = 3.564e9
 SHORT = 1 / 132e6  # 7.576 ns
 S11 = 1 / 66e6  # 15.152 ns
 PERIOD = 1 / F_LO
+ENABLE = 1e-9
+STOP = 40e-9
 
 
 def tone(time, phasor, freq):
@@ -294,6 +296,11 @@ def pulses(first_rise, count, duty, period=PERIOD):
     return [(first_rise + k * period, first_rise + (k + duty) * period) for k in range(count)]
 
 
+def train(first_rise, duty):
+    count = int((STOP - first_rise) / PERIOD - 0.6) + 1
+    return pulses(first_rise, count, duty)
+
+
 def on_grid(time, pairs):
     return np.interp(time, *pairs)
 
@@ -327,17 +334,15 @@ def test_duty_cycles_bad_input():
         duty_cycles(time, np.full_like(time, np.nan), 0.6)
 
 
-ENABLE = 1e-9
-STOP = 40e-9
 
 
 def test_settle_after_short_pulses():
     # the parity gives short pulses on one gate until the bias settles
     start = 2e-9
     unsettled = pulses(start, 10, 0.2)
-    settled = pulses(start + 10 * PERIOD, 120, 0.5)
+    settled = train(start + 10 * PERIOD, 0.5)
     gate_p = gate(unsettled + settled, STOP)
-    gate_n = gate(pulses(start + PERIOD / 2, 130, 0.5), STOP)
+    gate_n = gate(train(start + PERIOD / 2, 0.5), STOP)
     time = np.union1d(gate_p[0], gate_n[0])
     signals = [on_grid(time, gate_p), on_grid(time, gate_n)]
     expected = start + 10 * PERIOD - ENABLE
@@ -347,8 +352,8 @@ def test_settle_after_short_pulses():
 
 def test_settle_complementary_duties():
     start = ENABLE + 0.3e-9
-    gate_p = gate(pulses(start, 130, 0.47), STOP)
-    gate_n = gate(pulses(start + 0.47 * PERIOD, 130, 0.53), STOP)
+    gate_p = gate(train(start, 0.47), STOP)
+    gate_n = gate(train(start + 0.47 * PERIOD, 0.53), STOP)
     time = np.union1d(gate_p[0], gate_n[0])
     signals = [on_grid(time, gate_p), on_grid(time, gate_n)]
     expected = start + 0.47 * PERIOD - ENABLE
@@ -361,16 +366,17 @@ def test_settle_complementary_duties():
 
 
 def test_settle_bad_duty_near_end():
-    edges = pulses(2e-9, 120, 0.5)
-    rise, _ = edges[-3]
-    edges[-3] = (rise, rise + 0.2 * PERIOD)
+    edges = train(2e-9, 0.5)
+    rise, _ = edges[-4]
+    edges[-4] = (rise, rise + 0.2 * PERIOD)
     time, values = gate(edges, STOP)
     assert settle_time(time, [values], 0.6, ENABLE) is None
-    assert settle_time(time, [values], 0.6, ENABLE, end_margin_periods=2) is not None
+    late = settle_time(time, [values], 0.6, ENABLE, end_margin_periods=2)
+    assert late == pytest.approx(edges[-3][0] - ENABLE, abs=1e-15)
 
 
 def test_settle_missing_pulse():
-    edges = pulses(2e-9, 120, 0.5)
+    edges = train(2e-9, 0.5)
     rise, _ = edges[30]
     edges[30] = (rise, rise + PERIOD)
     del edges[31]
@@ -389,7 +395,7 @@ def test_settle_never():
 
 
 def test_settle_bad_input():
-    time, values = gate(pulses(2e-9, 120, 0.5), STOP)
+    time, values = gate(train(2e-9, 0.5), STOP)
     with pytest.raises(MeasureError, match="t_enable 5e-08 s outside the record"):
         settle_time(time, [values], 0.6, 50e-9)
     with pytest.raises(MeasureError, match="no signals"):

@@ -1,0 +1,31 @@
+# Dayring
+
+PYTHON ?= /usr/bin/python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH ?= mixer
+CORNER ?= typ
+
+.PHONY: mixer sim test check signoff clean
+
+# whole mixer at typ
+mixer:
+	signoff sim signoff/dayring.toml mixer --corner typ
+
+# one testbench at one corner
+sim:
+	signoff sim signoff/dayring.toml $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,250 @@
+import math
+
+import numpy as np
+import pytest
+
+from dayring import post, trimbench
+from dayring.measure import MeasureError
+from dayring.waves import read_wrdata
+
+F_LO = post.F_LO
+F_RF = post.F_RF
+F_EDGE = post.F_EDGE
+F_IF = post.F_IF
+
+
+def write_waves(path, time, columns):
+    names = ["time"] + list(columns)
+    rows = np.column_stack([time] + [columns[name] for name in columns])
+    with open(path, "w") as output:
+        output.write(" ".join(names) + "\n")
+        for row in rows:
+            output.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def tone(time, amplitude, freq, phase=0.0):
+    return amplitude * np.cos(2 * np.pi * freq * time + phase)
+
+
+def figures(text):
+    found = {}
+    for row in text.splitlines():
+        if " = " in row:
+            name, value = row.split(" = ")
+            found[name.strip()] = float(value)
+    return found
+
+
+# mixer
+
+def mixer_waves(path, loss_db, edge_loss_db, sum_ratio):
+    time = np.arange(9.6e-9, 25e-9 + 1e-12, 1e-12)
+    emf = math.sqrt(8 * 100 * 1e-3 * 10 ** (-30 / 10))
+    delivered = 10 ** ((-30 - loss_db) / 10) * 1e-3
+    edge_delivered = 10 ** ((-30 - edge_loss_db) / 10) * 1e-3
+    output = math.sqrt(2 * 100 * delivered)
+    edge_output = math.sqrt(2 * 100 * edge_delivered)
+    source = tone(time, emf, F_RF) + tone(time, emf, F_EDGE)
+    intermediate = (tone(time, output, F_IF, 0.4) + tone(time, edge_output, F_EDGE - F_LO)
+                    + tone(time, output * sum_ratio, F_RF + F_LO))
+    write_waves(path / "mixer.txt", time, {
+        "v(srp)": source / 2, "v(srn)": -source / 2,
+        "v(ifp)": intermediate / 2, "v(ifn)": -intermediate / 2,
+    })
+
+
+def test_mixer_figures(tmp_path, capsys):
+    mixer_waves(tmp_path, 10.0, 10.7, 0.1)
+    post.mixer(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["conversion_loss_db"] == pytest.approx(10.0, abs=0.01)
+    assert found["if_rolloff_db"] == pytest.approx(0.7, abs=0.01)
+    assert found["sum_rejection_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_mixer_roll_off_keeps_its_sign(tmp_path, capsys):
+    mixer_waves(tmp_path, 11.0, 10.5, 0.5)
+    post.mixer(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["conversion_loss_db"] == pytest.approx(11.0, abs=0.01)
+    assert found["if_rolloff_db"] == pytest.approx(-0.5, abs=0.01)
+    assert found["sum_rejection_db"] == pytest.approx(6.02, abs=0.01)
+
+
+def test_mixer_missing_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "mixer"]) == 1
+    assert "mixer.txt" in capsys.readouterr().err
+
+
+def test_mixer_without_if_column_fails(tmp_path):
+    time = np.arange(0, 25e-9, 1e-12)
+    write_waves(tmp_path / "mixer.txt", time, {"v(srp)": time, "v(srn)": time})
+    with pytest.raises(MeasureError, match="v\\(ifp\\)"):
+        post.mixer(tmp_path)
+
+
+# compression
+
+def test_plateaus_found_in_order():
+    time = np.linspace(0, 30e-9, 3001)
+    values = np.where(time < 10e-9, -30.0, np.where(time < 10.1e-9, -25.0, -20.0))
+    values[(time > 20e-9) & (time < 20.2e-9)] = 0.0
+    found = post.plateaus(time, values, 5e-9)
+    assert len(found) == 3
+    assert found[0][0] == 0
+    assert found[1][1] == pytest.approx(20e-9, abs=1e-11)
+    assert found[2][1] == pytest.approx(30e-9)
+
+
+def compression_waves(path, gains_db, steps_dbm):
+    step = 9.0758e-9
+    time = np.arange(0, step * len(steps_dbm), 1e-12)
+    power = np.empty_like(time)
+    source = np.empty_like(time)
+    intermediate = np.empty_like(time)
+    for index, (level, gain) in enumerate(zip(steps_dbm, gains_db)):
+        inside = (time >= index * step) & (time < (index + 1) * step)
+        emf = math.sqrt(8 * 100 * 1e-3 * 10 ** (level / 10))
+        output = math.sqrt(2 * 100 * 1e-3 * 10 ** ((level + gain) / 10))
+        power[inside] = level
+        source[inside] = tone(time[inside], emf, F_RF)
+        intermediate[inside] = tone(time[inside], output, F_IF)
+    write_waves(path / "compression.txt", time, {
+        "v(pdbm)": power, "v(srp)": source / 2, "v(srn)": -source / 2,
+        "v(ifp)": intermediate / 2, "v(ifn)": -intermediate / 2,
+    })
+
+
+def test_compression_interpolates_the_crossing(tmp_path, capsys):
+    steps = [-30, -20, -10, -5, 0, 5]
+    gains = [-10.0, -10.0, -10.1, -10.5, -11.5, -13.0]
+    compression_waves(tmp_path, gains, steps)
+    post.compression(tmp_path)
+    assert figures(capsys.readouterr().out)["p1db_dbm"] == pytest.approx(-2.5, abs=0.02)
+
+
+def test_compression_that_never_compresses_fails(tmp_path):
+    steps = [-30, -20, -10, -5]
+    compression_waves(tmp_path, [-10.0] * 4, steps)
+    with pytest.raises(MeasureError, match="never fell"):
+        post.compression(tmp_path)
+
+
+# leakage
+
+def leakage_waves(path, positive, negative):
+    time = np.arange(2.8e-9, 8e-9 + 1e-12, 1e-12)
+    write_waves(path / "leakage.txt", time, {
+        "v(rfp)": tone(time, positive, F_LO),
+        "v(rfn)": tone(time, negative, F_LO, 0.3),
+        "v(ifp)": np.full_like(time, 0.002),
+        "v(ifn)": np.full_like(time, 0.0015),
+    })
+
+
+@pytest.mark.parametrize("positive, negative", [(0.01, 0.0), (0.0, 0.01)])
+def test_leakage_counts_either_half(tmp_path, capsys, positive, negative):
+    leakage_waves(tmp_path, positive, negative)
+    post.leakage(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["lo_at_rf_dbm"] == pytest.approx(-30.0, abs=0.01)
+    assert found["if_dc_offset_mv"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_leakage_counts_common_mode(tmp_path, capsys):
+    leakage_waves(tmp_path, 0.01, 0.01)
+    post.leakage(tmp_path)
+    assert figures(capsys.readouterr().out)["lo_at_rf_dbm"] == pytest.approx(-26.99, abs=0.01)
+
+
+# start-up
+
+def gate(time, duty_before, duty_after, switch_at, vdd):
+    phase = (time * F_LO) % 1.0
+    duty = np.where(time < switch_at, duty_before, duty_after)
+    return np.where(phase < duty, vdd, 0.0)
+
+
+def startup_waves(path, duty_before, switch_at, vdd=1.2, enable_at=5e-9):
+    time = np.arange(0, 60e-9, 1e-12)
+    enable = np.clip((time - enable_at) / 50e-12, 0, 1) * vdd
+    positive = np.where(time > enable_at, gate(time, duty_before, 0.5, switch_at, vdd), 0.0)
+    negative = np.where(time > enable_at,
+                        gate(time + 0.5 / F_LO, duty_before, 0.5, switch_at, vdd), 0.0)
+    write_waves(path / "startup.txt", time, {
+        "v(en)": enable, "v(xdut.lop_g)": positive, "v(xdut.lon_g)": negative,
+    })
+
+
+def test_startup_settles_after_short_pulses(tmp_path, capsys):
+    startup_waves(tmp_path, 0.3, 20e-9)
+    post.startup(tmp_path, 1.2)
+    settle = figures(capsys.readouterr().out)["settle_ns"]
+    assert 14.7 < settle < 15.4
+
+
+def test_startup_that_never_settles_prints_no_value(tmp_path, capsys):
+    startup_waves(tmp_path, 0.3, 70e-9)
+    post.startup(tmp_path, 1.2)
+    out = capsys.readouterr().out
+    assert "settle_ns" in out and " = " not in out
+
+
+# trim testbench helpers
+
+def test_emf_of_minus_30_dbm():
+    assert trimbench.emf_peak(-30.0) == pytest.approx(0.0282843, rel=1e-5)
+
+
+@pytest.mark.parametrize("code, levels", [(4, ["1.2", "0", "0"]), (1, ["0", "0", "1.2"]),
+                                          (6, ["1.2", "1.2", "0"])])
+def test_trim_levels_by_bit(code, levels):
+    assert trimbench.trim_levels(code, 1.2) == levels
+
+
+@pytest.mark.parametrize("code", [-1, 8])
+def test_trim_code_out_of_range(code):
+    with pytest.raises(MeasureError):
+        trimbench.trim_levels(code, 1.2)
+
+
+def test_tone_sources_are_antiphase_halves():
+    text = trimbench.tone_sources([(3.5e9, -30.0, 90.0), (3.6e9, -20.0, 0.0)])
+    rows = text.splitlines()
+    assert len(rows) == 4
+    assert rows[0].startswith("VRP0 SRP XP0 sin(0 0.0141421")
+    assert rows[1].startswith("VRP1 XP0 0 sin(0 0.044721359")
+    assert rows[2].startswith("VRN0 SRN XN0 sin(0 -0.0141421")
+    assert " 90)" in rows[0] and " 0)" in rows[1]
+
+
+def test_port_gammas_reads_each_tone(tmp_path):
+    start, stop = 0.0, 2 / 132e6
+    time = np.arange(start, stop + 1e-12, 1e-12)
+    tones = [(3.168e9, -20.0, 0.0), (3.234e9, -20.0, 0.0)]
+    gammas = {3.168e9: 0.2 + 0.1j, 3.234e9: -0.05j}
+    emf = np.zeros_like(time)
+    port = np.zeros_like(time)
+    for freq, _, _ in tones:
+        emf += tone(time, 0.02, freq)
+        port += np.real(0.01 * (1 + gammas[freq]) * np.exp(2j * np.pi * freq * time))
+    write_waves(tmp_path / "w.txt", time, {
+        "v(srp)": emf / 2, "v(srn)": -emf / 2, "v(rfp)": port / 2, "v(rfn)": -port / 2,
+    })
+    found = trimbench.port_gammas(read_wrdata(tmp_path / "w.txt"), tones, start, stop)
+    for freq, gamma in gammas.items():
+        assert found[freq] == pytest.approx(gamma, abs=1e-5)
+
+
+def test_stepped_phase_edges_fall_on_lo_periods():
+    text = trimbench.stepped_phase_sources(-10.0, 35, 10)
+    pwl = text.splitlines()[0]
+    values = [float(field) for field in pwl[pwl.index("(") + 1:pwl.index(")")].split()]
+    times, phases = values[0::2], values[1::2]
+    period = 1 / F_LO
+    assert times[1] == pytest.approx(45 * period, rel=1e-8)
+    assert times[5] == pytest.approx(65 * period, rel=1e-8)
+    assert phases == pytest.approx([0, 0, math.pi / 2, math.pi / 2, math.pi, math.pi,
+                                    1.5 * math.pi])
+    assert "v=0.141421356*sin" in text and "v=-0.141421356*sin" in text
