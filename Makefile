@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= mixer
 CORNER ?= typ
 
-.PHONY: mixer sim test check signoff clean
+.PHONY: mixer sim test check signoff pending clean
 
 # whole mixer at typ
 mixer:
@@ -25,7 +25,11 @@ signoff:
 		signoff run $$config; \
 	done
 
-check: test signoff
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test pending signoff
 
 clean:
 	rm -rf build .pytest_cache

@@ -122,4 +122,7 @@ stands in ``signoff/pending``.
        passives at 27 C and 1.2 V, and hold that code for S11 and
        conversion loss at the corner's own temperature and supply.
      - not built yet. The trim procedure is pending, with this rule in its
-       pending row.
+       pending row. The case holds for the plan: the trim testbench at TRIM = 4
+       read Re Zring of 151 ohm at ss with wcs passives at 27 C and 1.2 V
+       (``signoff sim signoff/dayring.toml trim --corner slow_hot --at temp=27
+       --at vdd=1.2``), against 175 ohm at slow_hot in the sign-off run.
