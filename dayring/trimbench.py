@@ -13,6 +13,7 @@ from .measure import (
     lines,
     reflection,
     s11_db,
+    worst,
 )
 from .post import F_IF, F_LO, F_RF, IF_PERIOD, LO_PERIOD, conversion_loss_db, emit
 from .waves import read_wrdata
@@ -282,10 +283,10 @@ def main():
     code = 4
     try:
         band, gamma_lo = s11_band(runner, code)
-        worst = max(band.values())
+        _, s11_worst = worst(band)
         emit("code", code)
-        emit("s11_worst_db", worst)
-        emit("s11_mid_code_db", worst)
+        emit("s11_worst_db", s11_worst)
+        emit("s11_mid_code_db", s11_worst)
         emit("s11_lo_db", band[F_LO])
         admittance = (1 - gamma_lo) / (1 + gamma_lo) / 100
         ring = admittance - runner.array_admittance(code, F_LO)

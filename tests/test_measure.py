@@ -334,8 +334,6 @@ def test_duty_cycles_bad_input():
         duty_cycles(time, np.full_like(time, np.nan), 0.6)
 
 
-
-
 def test_settle_after_short_pulses():
     # the parity gives short pulses on one gate until the bias settles
     start = 2e-9

@@ -248,3 +248,27 @@ def test_stepped_phase_edges_fall_on_lo_periods():
     assert phases == pytest.approx([0, 0, math.pi / 2, math.pi / 2, math.pi, math.pi,
                                     1.5 * math.pi])
     assert "v=0.141421356*sin" in text and "v=-0.141421356*sin" in text
+
+
+def test_trim_bench_without_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert trimbench.main() == 1
+    assert "environment incomplete" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("log, failed", [
+    ("Error: unknown subckt: x1 a b missing\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", True),
+    ("run simulation(s) aborted\n", True),
+    ("Note: .option reltol=1e-4 method=gear\nNo. of Data Rows : 25000\n", False),
+])
+def test_ngspice_failure_lines(log, failed):
+    assert bool(trimbench.FAILURE.search(log)) == failed
+
+
+def test_runner_reports_a_broken_deck(tmp_path):
+    runner = trimbench.Runner(tmp_path, "unused", "unused", 1.2)
+    deck = "* broken deck\nX1 a b no_such_cell\n.control\nrun\n.endc\n.end\n"
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        runner.run("broken", deck)
