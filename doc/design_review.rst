@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the
-requirements and the plan. Each finding was worked as a concrete case by hand
+The plan was reviewed before design work, with only the requirements and
+the plan to hand. Each finding was worked as a concrete case by hand
 or with a small switched-network calculation, and the plan was fixed before
 any netlist was written. The table keeps each finding in our own words, with
 the fix and the testbench, row or test case that covers it. Where the cover

@@ -19,16 +19,16 @@ The IF network starts with a series resistor in each line, so the sum product an
 
 ## Results
 
-Figures from `signoff run signoff/dayring.toml` of 2026-12-24 on the schematic netlists (no layout is extracted yet), at the corners typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ.
+Figures from `signoff run signoff/dayring.toml` as `.ci/run` ran it on a clean clone on 2026-12-24, on the schematic netlists (no layout is extracted yet), at the corners typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole mixer down-converts at typical (conversion loss) | at most 13 | 9.78 | dB | typ | 9.78 | 9.78 | met on the schematic |
-| Conversion loss at the trimmed code, RF 3.564 GHz at -30 dBm, LO 0 dBm, IF into 100 ohm with 0.5 pF | at most 13 | 10.222 | dB | slow_hot | 9.5789 | 10.222 | met on the schematic |
-| S11 from 3.168 to 3.696 GHz after trim, from the transient with the LO running | at most -10 | -18.021 | dB | fast_cold | -20.797 | -18.021 | met on the schematic |
-| Input 1 dB compression point at the slow corners | at least -3 | 2.9918 | dBm | slow_cold | 2.9918 | 3.2399 | met on the schematic |
-| LO power at the RF port, worst of a fixed-seed mismatch run at typical | at most -30 | -39.669 | dBm | typ sample 3 | -61.992 | -39.669 | met on the schematic |
-| Supply power with the LO running, typical, 1.2 V | at most 12 | 7.616 | mW | typ | 7.616 | 7.616 | met on the schematic |
+| Whole mixer down-converts at typical (conversion loss) | at most 13 | 9.7794 | dB | typ | 9.7794 | 9.7794 | met on the schematic |
+| Conversion loss at the trimmed code, RF 3.564 GHz at -30 dBm, LO 0 dBm, IF into 100 ohm with 0.5 pF | at most 13 | 10.222 | dB | slow_hot | 9.5784 | 10.222 | met on the schematic |
+| S11 from 3.168 to 3.696 GHz after trim, from the transient with the LO running | at most -10 | -18.024 | dB | fast_cold | -20.798 | -18.024 | met on the schematic |
+| Input 1 dB compression point at the slow corners | at least -3 | 2.9985 | dBm | slow_cold | 2.9985 | 3.2433 | met on the schematic |
+| LO power at the RF port, worst of a fixed-seed mismatch run at typical | at most -30 | -40.736 | dBm | typ sample 3 | -61.707 | -40.736 | met on the schematic |
+| Supply power with the LO running, typical, 1.2 V | at most 12 | 7.6161 | mW | typ | 7.6161 | 7.6161 | met on the schematic |
 | IIP3 with tones at 3.564 and 3.568125 GHz (model) | at least 0 |  | dBm |  |  |  | not measured |
 | Model conversion gain against the transistors, absolute difference | at most 0.5 |  | dB |  |  |  | not measured |
 | Phase margin of the self-bias feedback loop of the LO input stage | at least 60 | 77.466 | deg | slow_cold | 77.466 | 81.516 | met on the schematic |
@@ -38,7 +38,7 @@ Figures from `signoff run signoff/dayring.toml` of 2026-12-24 on the schematic n
 
 The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. Until the trim procedure exists, the trim testbench holds TRIM = 4, so the S11 and conversion-loss rows are judged at that code. The IIP3 and model rows have no figure because the real-number model is not built yet. Every open item is listed in `signoff/pending`, and `make check` prints that list after the sign-off run.
 
-That run took 3 min 12 s of wall time on 8 cores and 18 min of CPU time, with about 0.9 million time points saved by its transient runs, the planted fault included.
+That CI run took 3 min 34 s of wall time on 8 cores and 21 min of CPU time, the Debian installs and pytest included, with about 0.9 million time points saved by its transient runs, the planted fault included.
 
 ## Ports
 
