@@ -10,6 +10,7 @@ from pathlib import Path
 from .measure import (
     MeasureError,
     four_phase_gamma,
+    gamma_from_phasors,
     lines,
     reflection,
     s11_db,
@@ -200,10 +201,7 @@ def port_gammas(waves, tones, start, stop):
     port_lines = lines(time, port, freqs, start, stop, label="RF port")
     gammas = {}
     for freq, emf_line, port_line in zip(freqs, emf_lines, port_lines):
-        incident = emf_line / 2
-        if incident == 0:
-            raise MeasureError(f"no incident wave at {freq:.6g} Hz")
-        gammas[freq] = (port_line - incident) / incident
+        gammas[freq] = gamma_from_phasors(emf_line, port_line)
     return gammas
 
 
