@@ -43,17 +43,23 @@ def conversion_loss_db(emf_phasor, if_phasor):
     return available_dbm(emf_phasor, SOURCE_OHMS) - dbm(if_phasor, LOAD_OHMS)
 
 
+def source_and_if(waves, rf_freqs, if_freqs, start, stop):
+    """Phasors of the RF source EMF and of the IF output over one window."""
+    emf = lines(waves.time, differential(waves, "v(srp)", "v(srn)"), rf_freqs, start, stop,
+                label="RF EMF")
+    output = lines(waves.time, differential(waves, "v(ifp)", "v(ifn)"), if_freqs, start, stop,
+                   label="IF")
+    return emf, output
+
+
 # mixer
 
 def mixer(folder):
     waves = read_wrdata(folder / "mixer.txt")
-    time = waves.time
-    stop = time[-1]
+    stop = waves.time[-1]
     start = stop - 2 * IF_PERIOD
-    emf = lines(time, differential(waves, "v(srp)", "v(srn)"), [F_RF, F_EDGE], start, stop,
-                label="RF EMF")
-    output = lines(time, differential(waves, "v(ifp)", "v(ifn)"),
-                   [F_IF, F_EDGE - F_LO, F_RF + F_LO], start, stop, label="IF")
+    emf, output = source_and_if(waves, [F_RF, F_EDGE], [F_IF, F_EDGE - F_LO, F_RF + F_LO],
+                                start, stop)
     loss = conversion_loss_db(emf[0], output[0])
     edge_loss = conversion_loss_db(emf[1], output[1])
     emit("conversion_loss_db", loss)

@@ -16,7 +16,16 @@ from .measure import (
     s11_db,
     worst,
 )
-from .post import F_IF, F_LO, F_RF, IF_PERIOD, LO_PERIOD, conversion_loss_db, emit
+from .post import (
+    F_IF,
+    F_LO,
+    F_RF,
+    IF_PERIOD,
+    LO_PERIOD,
+    conversion_loss_db,
+    emit,
+    source_and_if,
+)
 from .waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -259,9 +268,7 @@ def loss_at(runner, code):
     start = stop - 2 * IF_PERIOD
     waves = runner.transient("loss", f"conversion loss, code {code}",
                              tone_sources([(F_RF, LOSS_DBM, 0.0)]), code, stop, start - 0.2e-9)
-    time = waves.time
-    emf = lines(time, waves["v(srp)"] - waves["v(srn)"], [F_RF], start, stop, label="RF EMF")
-    output = lines(time, waves["v(ifp)"] - waves["v(ifn)"], [F_IF], start, stop, label="IF")
+    emf, output = source_and_if(waves, [F_RF], [F_IF], start, stop)
     return conversion_loss_db(emf[0], output[0])
 
 
