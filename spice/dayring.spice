@@ -1,5 +1,17 @@
 * Dayring macro, I-path down-conversion mixer
 
+* Wire-load estimates for the routes outside the drawn core
+* LO route from each chain output to the core edge, about 40 um of Metal3 at 2 um
+.param cw_lo_route=6f
+* RF route from each pin to the core edge, about 70 um of Metal5
+.param cw_rf_route=7f
+* Ring output from the core edge to the IF network, about 30 um of Metal4
+.param cw_ring_route=4f
+
+* Wiring inside the core, estimates for the schematic core only
+* Gate straps across the quad, each net reaching two switches
+.param cw_lo_quad=15f
+
 .subckt dayring RFP RFN LOP LON IFP IFN TRIM2 TRIM1 TRIM0 EN VDD VSS
 
 * LO buffers, one per phase
@@ -10,15 +22,23 @@ XBUFN LON LON_G EN VDD VSS dayring_lobuf
 XCORE RFP RFN LOP_G LON_G RINGP RINGN TRIM2 TRIM1 TRIM0 VSS dayring_core
 XIF RINGP RINGN IFP IFN VSS dayring_ifnet
 
-* Wire loads, estimates until the core is extracted
-* RF feed from the pins to the array and ring, about 100 um of Metal5 each
-CWRFP RFP VSS 10f
-CWRFN RFN VSS 10f
-* LO gate nets, each reaching two switches across the quad
-CWLOP LOP_G VSS 15f
-CWLON LON_G VSS 15f
-* Ring outputs to the IF network
-CWRGP RINGP VSS 8f
-CWRGN RINGN VSS 8f
+* Routes outside the core, estimates
+CWRFP RFP VSS {cw_rf_route}
+CWRFN RFN VSS {cw_rf_route}
+CWLOP LOP_G VSS {cw_lo_route}
+CWLON LON_G VSS {cw_lo_route}
+CWRGP RINGP VSS {cw_ring_route}
+CWRGN RINGN VSS {cw_ring_route}
+
+* Wiring inside the core, estimates for the schematic core only
+* RF feed across the array to the quad, about 30 um of Metal5
+CWRFPI RFP VSS 3f
+CWRFNI RFN VSS 3f
+* Gate straps across the quad, each net reaching two switches
+CWLOPI LOP_G VSS {cw_lo_quad}
+CWLONI LON_G VSS {cw_lo_quad}
+* Ring drains out to the core edge
+CWRGPI RINGP VSS 4f
+CWRGNI RINGN VSS 4f
 
 .ends dayring

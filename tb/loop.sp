@@ -1,5 +1,7 @@
 Dayring LO buffer self-bias loop gain
 
+.include spice/dayring.spice
+
 * Supplies and enable
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
@@ -13,10 +15,11 @@ VINJ FB OUT DC 0 AC 1
 IINJ 0 FB DC 0 AC 0
 
 * Chain and ring gates
+* The core itself loads the gate net, and the wire estimates are those of the mixer
 XCHAIN OUT GATE EN VDD 0 dayring_lochain
-XSW1 0 GATE 0 0 sg13_lv_nmos w=28u l=0.13u ng=14
-XSW2 0 GATE 0 0 sg13_lv_nmos w=28u l=0.13u ng=14
-CWIRE GATE 0 15f
+XCORE 0 0 GATE 0 0 0 0 0 0 0 dayring_core
+CROUTE GATE 0 {cw_lo_route}
+CQUAD GATE 0 {cw_lo_quad}
 
 .control
 set num_threads=1
