@@ -16,6 +16,22 @@ mixer:
 sim:
 	signoff sim signoff/dayring.toml $(BENCH) --corner $(CORNER)
 
+# trim pick from a tester's readings file, or from the netlist at a corner
+# signoff runs the nominal case and samples 1 to N together, so SAMPLE=N runs N + 1 trims
+.PHONY: trim
+trim:
+ifdef READINGS
+	$(PYTHON) -m dayring.trim $(READINGS)
+else ifdef SAMPLE
+	signoff sim signoff/dayring.toml trim --corner $(CORNER) -j 2 \
+		--samples $(if $(filter 1,$(SAMPLE)),2,$(SAMPLE)) --out build/trim/$(CORNER)_samples
+	$(PYTHON) -m dayring.trim --table \
+		build/trim/$(CORNER)_samples/spec/trim/$(CORNER)_sample_$(SAMPLE)/readings.txt
+else
+	signoff sim signoff/dayring.toml trim --corner $(CORNER) --out build/trim/$(CORNER)
+	$(PYTHON) -m dayring.trim --table build/trim/$(CORNER)/spec/trim/$(CORNER)/readings.txt
+endif
+
 test:
 	$(PYTHON) -m pytest -q tests
 

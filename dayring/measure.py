@@ -5,6 +5,7 @@ from collections.abc import Mapping
 
 import numpy as np
 
+from .bench import TRIM_PHASES
 from .waves import MeasureError
 
 __all__ = [
@@ -28,7 +29,6 @@ __all__ = [
 COHERENCE_TOLERANCE = 1e-6
 COVER_TOLERANCE = 1e-6
 DUTY_SLACK = 1e-9
-TRIM_PHASES = (0, 90, 180, 270)
 
 
 # input checks

@@ -16,16 +16,8 @@ from .measure import (
     p1db,
     settle_time,
 )
+from .bench import F_EDGE, F_IF, F_LO, F_RF, IF_PERIOD, LO_PERIOD, LOAD_OHMS, SOURCE_OHMS
 from .waves import read_wrdata
-
-F_LO = 3.432e9
-F_RF = 3.564e9
-F_EDGE = 3.696e9
-F_IF = F_RF - F_LO
-IF_PERIOD = 1 / F_IF
-LO_PERIOD = 1 / F_LO
-SOURCE_OHMS = 100.0
-LOAD_OHMS = 100.0
 
 
 def emit(name, value):

@@ -1,4 +1,4 @@
-"""Dayring trim testbench: S11 over the band and conversion loss at one trim code."""
+"""Dayring trim testbench: the trim pick at 27 C and 1.2 V, then S11 and loss at that code."""
 
 import math
 import os
@@ -7,6 +7,25 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .bench import (
+    F_IF,
+    F_LO,
+    F_RF,
+    HIGH_TONES,
+    IF_PERIOD,
+    LO_EMF_PEAK,
+    LO_PERIOD,
+    LOSS_DBM,
+    LOW_TONES,
+    READING_DBM,
+    S11_DBM,
+    SOURCE_OHMS,
+    TESTER_TEMP,
+    TESTER_VDD,
+    TRIM_CODES,
+    TRIM_PHASES,
+    UNTRIMMED_CODE,
+)
 from .measure import (
     MeasureError,
     four_phase_gamma,
@@ -16,111 +35,60 @@ from .measure import (
     s11_db,
     worst,
 )
-from .post import (
-    F_IF,
-    F_LO,
-    F_RF,
-    IF_PERIOD,
-    LO_PERIOD,
-    conversion_loss_db,
-    emit,
-    source_and_if,
-)
+from .post import conversion_loss_db, emit, source_and_if
+from .trim import read_readings, select, write_readings
 from .waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "tb" / "trim.sp"
 
-# No two tones of one run are images of each other about the LO
-LOW_TONES = [3.168e9, 3.234e9, 3.300e9, 3.366e9]
-HIGH_TONES = [3.498e9, 3.564e9, 3.630e9, 3.696e9]
-TRIM_PHASES = [0, 90, 180, 270]
+# Reading runs: the LO bias settles once, then each code holds four phases in
+# turn and the last periods of every segment are read
+READING_SETTLE_PERIODS = 35
+READING_SEGMENT_PERIODS = 8
+READING_READ_PERIODS = 3
+READING_CHECK_OFFSET_PERIODS = 2
 
-# The LO bias settles in about 10 ns, the IF network in about 1.5 ns after a phase step
-LO_SETTLE_PERIODS = 35
-LO_SEGMENT_PERIODS = 10
-LO_READ_PERIODS = 3
+# Band runs: the first code is read after the LO bias has settled, the second
+# after a short gap for the IF network
+BAND_FIRST_START = 25e-9 - 2 * IF_PERIOD
+BAND_WINDOW = 2 * IF_PERIOD
+BAND_GAP = 3e-9
 
-S11_DBM = -20.0
-READING_DBM = -10.0
-LOSS_DBM = -30.0
+LOSS_STOP = 25e-9
 
-BENCH = """\
-* Dayring trim testbench, {title}
-.include {header}
-.include {netlist}
-.include {root}/spice/dayring_lobuf.spice
-.include {root}/spice/dayring.spice
+# EN low: the port is linear, so a few LO periods are enough
+OFF_PERIODS = 10
+OFF_READ_PERIODS = 4
 
-XDUT RFP RFN LOP LON IFP IFN TRIM2 TRIM1 TRIM0 EN VDD VSS dayring
-VSS VSS 0 0
-VDD VDD 0 {{vdd}}
-
-* RF from 100 ohm differential
-{sources}
-RRP SRP RFP 50
-RRN SRN RFN 50
-
-* LO, two 50 ohm sources in antiphase
-VLP SLP 0 sin(0 0.447 {f_lo})
-VLN SLN 0 sin(0 -0.447 {f_lo})
-RLP SLP LOP 50
-RLN SLN LON 50
-
-* Static controls through 1 kohm
-VT2 ST2 0 {trim2}
-VT1 ST1 0 {trim1}
-VT0 ST0 0 {trim0}
-VEN SEN 0 {{vdd}}
-RT2 ST2 TRIM2 1k
-RT1 ST1 TRIM1 1k
-RT0 ST0 TRIM0 1k
-REN SEN EN 1k
-
-* IF load
-RLD IFP IFN 100
-CLD IFP IFN 0.5p
-
-.control
-set num_threads=1
-save {saved}
-tran 1p {stop} {start} 1p
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {saved}
-.endc
-.end
-"""
-
-
-ARRAY = """\
-* Dayring trim testbench, array alone at code {code}
-.include {header}
-.include {netlist}
-
-XARRAY RFP RFN TRIM2 TRIM1 TRIM0 0 dayring_match
-VT2 TRIM2 0 {trim2}
-VT1 TRIM1 0 {trim1}
-VT0 TRIM0 0 {trim0}
-VP RFP 0 dc 0 ac 0.5
-VN RFN 0 dc 0 ac -0.5
-
-.control
-set num_threads=1
-ac lin 1 {freq} {freq}
-let y = -i(vp)
-let real_y = real(y)
-let imag_y = imag(y)
-print real_y imag_y
-.endc
-.end
-"""
+TRIM_EDGE = 10e-12
+PHASE_EDGE = 1e-12
+TOLERANCE_TEMP = 1e-6
+TOLERANCE_VDD = 1e-9
 
 FAILURE = re.compile(r"^\s*(error|fatal)|aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
+PLACEHOLDER = re.compile(r"@([A-Z0-9_]+)@")
+TEMP_LINE = re.compile(r"^\s*\.temp\s+\S+\s*$", re.IGNORECASE | re.MULTILINE)
+VDD_PARAM = re.compile(r"^(\s*\.param\b.*?\bvdd\s*=\s*)(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+# deck text
+
+def fill(template, values):
+    """Template with every @NAME@ replaced; a field without a value, or a value without a field, fails."""
+    fields = set(PLACEHOLDER.findall(template))
+    missing = fields - set(values)
+    unused = set(values) - fields
+    if missing or unused:
+        raise MeasureError(
+            f"deck fields do not match: missing {sorted(missing)}, unused {sorted(unused)}"
+        )
+    return PLACEHOLDER.sub(lambda found: str(values[found.group(1)]), template)
 
 
 def emf_peak(dbm_available):
     """Differential EMF (peak) of the 100 ohm source for an available power."""
-    return math.sqrt(8 * 100 * 1e-3 * 10 ** (dbm_available / 10))
+    return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (dbm_available / 10))
 
 
 def tone_sources(tones):
@@ -139,19 +107,75 @@ def tone_sources(tones):
 
 
 def trim_levels(code, vdd):
-    if not 0 <= code <= 7:
+    if code not in TRIM_CODES:
         raise MeasureError(f"trim code {code} is outside 0 to 7")
     return [f"{vdd * ((code >> bit) & 1):g}" for bit in (2, 1, 0)]
 
 
-class Runner:
-    def __init__(self, folder, header, netlist, vdd):
-        self.folder = folder
+def trim_pwl(steps, vdd):
+    """PWL points of TRIM2, TRIM1 and TRIM0 for [(time, code), ...], the first at time 0."""
+    if not steps or steps[0][0] != 0:
+        raise MeasureError("the TRIM steps must start at time 0")
+    points = [[], [], []]
+    previous = None
+    for time, code in steps:
+        levels = trim_levels(code, vdd)
+        if previous is not None:
+            if time <= previous[0] + TRIM_EDGE:
+                raise MeasureError(f"TRIM steps at {previous[0]:.6g} and {time:.6g} s overlap")
+            for bit in range(3):
+                points[bit].append(f"{time:.9g} {previous[1][bit]}")
+            time += TRIM_EDGE
+        for bit in range(3):
+            points[bit].append(f"{time:.9g} {levels[bit]}")
+        previous = (time, levels)
+    return [" ".join(bit) for bit in points]
+
+
+def stepped_phase_sources(power, edges):
+    """One tone at the LO frequency whose phase steps up by 90 degrees at each edge (s)."""
+    amplitude = emf_peak(power) / 2
+    points = ["0 0"]
+    for index, edge in enumerate(edges):
+        points.append(f"{edge:.9g} {math.radians(90 * index):.9g}")
+        points.append(f"{edge + PHASE_EDGE:.9g} {math.radians(90 * (index + 1)):.9g}")
+    return "\n".join([
+        f"VPHASE PHASE 0 pwl({' '.join(points)})",
+        "RPHASE PHASE 0 1meg",
+        f"BRP SRP 0 v={amplitude:.9g}*sin(2*pi*{F_LO:.9g}*time + v(phase))",
+        f"BRN SRN 0 v={-amplitude:.9g}*sin(2*pi*{F_LO:.9g}*time + v(phase))",
+    ])
+
+
+def tester_header(header, vdd=TESTER_VDD, temp=TESTER_TEMP):
+    """The corner's header with its temperature and supply set to the tester's."""
+    if len(TEMP_LINE.findall(header)) != 1:
+        raise MeasureError("header: expected exactly one .temp line")
+    if len(VDD_PARAM.findall(header)) != 1:
+        raise MeasureError("header: expected exactly one vdd in its .param lines")
+    header = TEMP_LINE.sub(f".temp {temp:g}", header)
+    return VDD_PARAM.sub(lambda found: f"{found.group(1)}{vdd:g}", header)
+
+
+# simulation
+
+class Conditions:
+    """A header with the temperature and supply that it sets."""
+
+    def __init__(self, label, header, temp, vdd):
+        self.label = label
         self.header = header
-        self.netlist = netlist
+        self.temp = temp
         self.vdd = vdd
 
-    def run(self, name, deck):
+
+class Runner:
+    def __init__(self, folder, netlist, template=None):
+        self.folder = folder
+        self.netlist = netlist
+        self.template = DECK.read_text() if template is None else template
+
+    def run(self, name, deck, conditions=None):
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         log = self.folder / f"{name}.log"
@@ -163,43 +187,112 @@ class Runner:
         text = log.read_text(errors="replace")
         if result.returncode != 0 or FAILURE.search(text):
             raise MeasureError(f"{name}: ngspice failed (exit {result.returncode}), see {log}")
+        if conditions is not None:
+            check_conditions(name, text, conditions)
         return self.folder / f"{name}.txt"
 
-    def transient(self, name, title, sources, code, stop, start):
-        trim2, trim1, trim0 = trim_levels(code, self.vdd)
-        saved = "v(srp) v(srn) v(rfp) v(rfn) v(ifp) v(ifn)"
-        deck = BENCH.format(
-            title=title,
-            header=self.header,
-            netlist=self.netlist,
-            root=ROOT,
-            sources=sources,
-            f_lo=F_LO,
-            trim2=trim2,
-            trim1=trim1,
-            trim0=trim0,
-            saved=saved,
-            stop=f"{stop:.9g}",
-            start=f"{start:.9g}",
-            data=f"{name}.txt",
-        )
-        return read_wrdata(self.run(name, deck))
+    def transient(self, name, conditions, title, sources, trim_steps, stop, start,
+                  saved=("v(srp)", "v(srn)", "v(rfp)", "v(rfn)"), enable=True):
+        trim2, trim1, trim0 = trim_pwl(trim_steps, conditions.vdd)
+        deck = fill(self.template, {
+            "TITLE": f"{title}, {conditions.label}",
+            "HEADER": conditions.header,
+            "NETLIST": self.netlist,
+            "ROOT": ROOT,
+            "RF_SOURCES": sources,
+            "LO_EMF": f"{LO_EMF_PEAK:g}",
+            "F_LO": f"{F_LO:.9g}",
+            "TRIM2": trim2,
+            "TRIM1": trim1,
+            "TRIM0": trim0,
+            "ENABLE": "{vdd}" if enable else "0",
+            "SAVED": " ".join(saved),
+            "STOP": f"{stop:.9g}",
+            "START": f"{start:.9g}",
+            "DATA": f"{name}.txt",
+        })
+        return read_wrdata(self.run(name, deck, conditions), names=saved)
 
-    def array_admittance(self, code, freq):
-        """Differential admittance of the array alone at one frequency, in S."""
-        trim2, trim1, trim0 = trim_levels(code, self.vdd)
-        deck = ARRAY.format(header=self.header, netlist=self.netlist, code=code, trim2=trim2,
-                            trim1=trim1, trim0=trim0, freq=f"{freq:.9g}")
-        self.run(f"array_{code}", deck)
-        text = (self.folder / f"array_{code}.log").read_text(errors="replace")
-        parts = {}
-        for name in ("real_y", "imag_y"):
-            found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
-            if len(found) != 1:
-                raise MeasureError(f"array_{code}.log: {len(found)} values of {name}")
-            parts[name] = float(found[0])
-        return complex(parts["real_y"], parts["imag_y"])
 
+def logged_value(name, text, vector):
+    found = re.findall(rf"^{vector}\s*=\s*(\S+)", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{name}.log: {len(found)} values of {vector}, expected 1")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name}.log: {vector} = {found[0]!r}") from None
+
+
+def check_conditions(name, text, conditions):
+    """The temperature and supply that the run's log reports are the ones intended."""
+    temp = logged_value(name, text, "deck_temp")
+    vdd = logged_value(name, text, "deck_vdd")
+    if abs(temp - conditions.temp) > TOLERANCE_TEMP:
+        raise MeasureError(f"{name}: ran at {temp:g} C, not {conditions.temp:g} C")
+    if abs(vdd - conditions.vdd) > TOLERANCE_VDD:
+        raise MeasureError(f"{name}: ran at {vdd:g} V, not {conditions.vdd:g} V")
+
+
+# readings at the LO frequency
+
+def reading_plan(codes):
+    """(code, phase, segment end in s) for every segment, and the run's stop time."""
+    settle, segment = READING_SETTLE_PERIODS, READING_SEGMENT_PERIODS
+    plan = []
+    index = 0
+    for code in codes:
+        for phase in TRIM_PHASES:
+            index += 1
+            plan.append((code, phase, (settle + index * segment) * LO_PERIOD))
+    return plan, plan[-1][2]
+
+
+def reading_run(runner, name, conditions, codes):
+    """{code: {phase: Gamma}} from one run that steps TRIM through codes, four phases each,
+    and the largest change of a reading against the window read a little earlier."""
+    plan, stop = reading_plan(codes)
+    segment = READING_SEGMENT_PERIODS * LO_PERIOD
+    read = READING_READ_PERIODS * LO_PERIOD
+    early = READING_CHECK_OFFSET_PERIODS * LO_PERIOD
+    if early + read > segment:
+        raise MeasureError("the earlier reading window reaches into the segment before")
+    edges = [end for _, _, end in plan[:-1]]
+    steps = [(0.0, codes[0])] + [(end, code) for (_, _, end), (code, phase, _)
+                                 in zip(plan[:-1], plan[1:]) if phase == TRIM_PHASES[0]]
+    start = (READING_SETTLE_PERIODS - 1) * LO_PERIOD
+    waves = runner.transient(name, conditions, f"reading at the LO, codes {codes}",
+                             stepped_phase_sources(READING_DBM, edges), steps, stop, start)
+
+    emf = waves["v(srp)"] - waves["v(srn)"]
+    port = waves["v(rfp)"] - waves["v(rfn)"]
+    readings = {}
+    drift = 0.0
+    for code, phase, end in plan:
+        gamma = reflection(waves.time, emf, port, F_LO, end - read, end)
+        before = reflection(waves.time, emf, port, F_LO, end - early - read, end - early)
+        readings.setdefault(code, {})[phase] = gamma
+        drift = max(drift, abs(gamma - before))
+    return readings, drift
+
+
+def enable_low_gamma(runner, conditions, code):
+    """Gamma at the LO frequency with EN low, which holds both gate nets low."""
+    stop = OFF_PERIODS * LO_PERIOD
+    start = stop - OFF_READ_PERIODS * LO_PERIOD
+    sources = tone_sources([(F_LO, READING_DBM, 0.0)])
+    waves = runner.transient(f"en_low_{code}", conditions, f"EN low, code {code}", sources,
+                             [(0.0, code)], stop, 0.0, enable=False)
+    emf = waves["v(srp)"] - waves["v(srn)"]
+    port = waves["v(rfp)"] - waves["v(rfn)"]
+    return reflection(waves.time, emf, port, F_LO, start, stop)
+
+
+def admittance(gamma):
+    return (1 - gamma) / (1 + gamma) / SOURCE_OHMS
+
+
+# band and loss
 
 def port_gammas(waves, tones, start, stop):
     time = waves.time
@@ -214,62 +307,96 @@ def port_gammas(waves, tones, start, stop):
     return gammas
 
 
-def stepped_phase_sources(power, settle_periods, segment_periods):
-    """One tone at the LO frequency whose phase steps through the trim phases."""
-    amplitude = emf_peak(power) / 2
-    points = ["0 0"]
-    for index, phase in enumerate(TRIM_PHASES[1:], 1):
-        edge = (settle_periods + index * segment_periods) * LO_PERIOD
-        points.append(f"{edge:.9g} {math.radians(TRIM_PHASES[index - 1]):.9g}")
-        points.append(f"{edge + 1e-12:.9g} {math.radians(phase):.9g}")
-    return "\n".join([
-        f"VPHASE PHASE 0 pwl({' '.join(points)})",
-        "RPHASE PHASE 0 1meg",
-        f"BRP SRP 0 v={amplitude:.9g}*sin(2*pi*{F_LO:.9g}*time + v(phase))",
-        f"BRN SRN 0 v={-amplitude:.9g}*sin(2*pi*{F_LO:.9g}*time + v(phase))",
-    ])
+def band_windows(codes):
+    """(code, start, stop) of each band window, and the TRIM steps of the run."""
+    windows = []
+    steps = []
+    start = BAND_FIRST_START
+    for index, code in enumerate(codes):
+        if index:
+            steps.append((start, code))
+            start += BAND_GAP
+        else:
+            steps.append((0.0, code))
+        windows.append((code, start, start + BAND_WINDOW))
+        start += BAND_WINDOW
+    return windows, steps
 
 
-def lo_reading(runner, code):
-    """Gamma at the LO frequency, the mean of b/a over the four RF phases of one run."""
-    settle, segment, read = LO_SETTLE_PERIODS, LO_SEGMENT_PERIODS, LO_READ_PERIODS
-    stop = (settle + len(TRIM_PHASES) * segment) * LO_PERIOD
-    deck_sources = stepped_phase_sources(READING_DBM, settle, segment)
-    waves = runner.transient("s11_lo", f"reading at the LO, code {code}", deck_sources, code,
-                             stop, (settle - 1) * LO_PERIOD)
-    emf = waves["v(srp)"] - waves["v(srn)"]
-    port = waves["v(rfp)"] - waves["v(rfn)"]
-    readings = {}
-    for index, phase in enumerate(TRIM_PHASES):
-        end = (settle + (index + 1) * segment) * LO_PERIOD
-        readings[phase] = reflection(waves.time, emf, port, F_LO, end - read * LO_PERIOD, end)
-    return four_phase_gamma(readings)
-
-
-def s11_band(runner, code):
-    """S11 in dB at the nine band frequencies, and Gamma at the LO frequency."""
-    results = {}
+def band_s11(runner, conditions, codes):
+    """{code: {frequency: S11 in dB}} at the eight band tones off the LO frequency."""
+    windows, steps = band_windows(codes)
+    results = {code: {} for code in codes}
     for name, tones in (("s11_low", LOW_TONES), ("s11_high", HIGH_TONES)):
-        stop = 25e-9
-        start = stop - 2 * IF_PERIOD
         sources = [(freq, S11_DBM, 0.0) for freq in tones]
-        waves = runner.transient(name, f"S11 {name[4:]} half, code {code}",
-                                 tone_sources(sources), code, stop, start - 0.2e-9)
-        for freq, gamma in port_gammas(waves, sources, start, stop).items():
-            results[freq] = s11_db(gamma)
+        stop = windows[-1][2]
+        waves = runner.transient(name, conditions, f"S11 {name[4:]} half, codes {codes}",
+                                 tone_sources(sources), steps, stop, BAND_FIRST_START - 0.2e-9)
+        for code, start, end in windows:
+            for freq, gamma in port_gammas(waves, sources, start, end).items():
+                results[code][freq] = s11_db(gamma)
+    return results
 
-    gamma_lo = lo_reading(runner, code)
-    results[F_LO] = s11_db(gamma_lo)
-    return results, gamma_lo
 
-
-def loss_at(runner, code):
-    stop = 25e-9
-    start = stop - 2 * IF_PERIOD
-    waves = runner.transient("loss", f"conversion loss, code {code}",
-                             tone_sources([(F_RF, LOSS_DBM, 0.0)]), code, stop, start - 0.2e-9)
-    emf, output = source_and_if(waves, [F_RF], [F_IF], start, stop)
+def loss_at(runner, conditions, code):
+    start = LOSS_STOP - 2 * IF_PERIOD
+    waves = runner.transient("loss", conditions, f"conversion loss, code {code}",
+                             tone_sources([(F_RF, LOSS_DBM, 0.0)]), [(0.0, code)], LOSS_STOP,
+                             start - 0.2e-9,
+                             saved=("v(srp)", "v(srn)", "v(ifp)", "v(ifn)"))
+    emf, output = source_and_if(waves, [F_RF], [F_IF], start, LOSS_STOP)
     return conversion_loss_db(emf[0], output[0])
+
+
+# the bench
+
+def same_conditions(first, second):
+    return (abs(first.temp - second.temp) <= TOLERANCE_TEMP
+            and abs(first.vdd - second.vdd) <= TOLERANCE_VDD)
+
+
+def trim_bench(folder, header_path, netlist, temp, vdd, source="the trim testbench"):
+    runner = Runner(folder, netlist)
+    corner = Conditions(f"{temp:g} C, {vdd:g} V", header_path, temp, vdd)
+    tester_path = folder / "tester_header.spice"
+    tester_path.write_text(tester_header(Path(header_path).read_text()))
+    tester = Conditions(f"tester, {TESTER_TEMP:g} C, {TESTER_VDD:g} V", str(tester_path),
+                        TESTER_TEMP, TESTER_VDD)
+
+    # trim readings at the tester's temperature and supply, picked from the file
+    readings, drift = reading_run(runner, "reading", tester, list(TRIM_CODES))
+    readings_path = folder / "readings.txt"
+    write_readings(readings_path, readings, comments=[
+        f"Dayring trim readings at {F_LO / 1e9:g} GHz, {TESTER_TEMP:g} C, {TESTER_VDD:g} V",
+        f"Written by {source}",
+    ])
+    code, _ = select(read_readings(readings_path))
+    emit("code", code)
+
+    # ring impedance at the picked code, LO running against EN low
+    ring = admittance(four_phase_gamma(readings[code]))
+    off = admittance(enable_low_gamma(runner, tester, code))
+    emit("r_trim_ohm", 1 / off.real)
+    emit("re_zring_ohm", (1 / (ring - off)).real)
+
+    # the held code and TRIM = 4 at the corner's own temperature and supply
+    codes = sorted({code, UNTRIMMED_CODE})
+    band = band_s11(runner, corner, codes)
+    if same_conditions(corner, tester):
+        at_lo = {held: readings[held] for held in codes}
+    else:
+        at_lo, corner_drift = reading_run(runner, "reading_corner", corner, codes)
+        drift = max(drift, corner_drift)
+    for held in codes:
+        band[held][F_LO] = s11_db(four_phase_gamma(at_lo[held]))
+
+    _, s11_worst = worst(band[code])
+    _, s11_untrimmed = worst(band[UNTRIMMED_CODE])
+    emit("s11_worst_db", s11_worst)
+    emit("s11_untrimmed_db", s11_untrimmed)
+    emit("s11_lo_db", band[code][F_LO])
+    emit("conversion_loss_db", loss_at(runner, corner, code))
+    emit("reading_drift", drift)
 
 
 def main():
@@ -277,27 +404,18 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         print(f"error: signoff environment incomplete ({error})", file=sys.stderr)
         return 1
 
-    runner = Runner(folder, header, netlist, vdd)
-
-    # The trim procedure picks the code from the LO reading; until then TRIM = 4 is held
-    code = 4
     try:
-        band, gamma_lo = s11_band(runner, code)
-        _, s11_worst = worst(band)
-        emit("code", code)
-        emit("s11_worst_db", s11_worst)
-        emit("s11_mid_code_db", s11_worst)
-        emit("s11_lo_db", band[F_LO])
-        admittance = (1 - gamma_lo) / (1 + gamma_lo) / 100
-        ring = admittance - runner.array_admittance(code, F_LO)
-        emit("re_zring_ohm", (1 / ring).real)
-        emit("conversion_loss_db", loss_at(runner, code))
-    except MeasureError as error:
+        source = f"the trim testbench at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"
+        if "_mismatch" in Path(header).read_text():
+            source += f", mismatch sample with seed {os.environ.get('SIGNOFF_SEED', 'unknown')}"
+        trim_bench(folder, header, netlist, temp, vdd, source)
+    except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,14 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from dayring import post, trimbench
+from dayring import post
+from dayring.bench import F_EDGE, F_IF, F_LO, F_RF
 from dayring.measure import MeasureError
-from dayring.waves import read_wrdata
-
-F_LO = post.F_LO
-F_RF = post.F_RF
-F_EDGE = post.F_EDGE
-F_IF = post.F_IF
 
 
 def write_waves(path, time, columns):
@@ -189,86 +184,3 @@ def test_startup_that_never_settles_prints_no_value(tmp_path, capsys):
     post.startup(tmp_path, 1.2)
     out = capsys.readouterr().out
     assert "settle_ns" in out and " = " not in out
-
-
-# trim testbench helpers
-
-def test_emf_of_minus_30_dbm():
-    assert trimbench.emf_peak(-30.0) == pytest.approx(0.0282843, rel=1e-5)
-
-
-@pytest.mark.parametrize("code, levels", [(4, ["1.2", "0", "0"]), (1, ["0", "0", "1.2"]),
-                                          (6, ["1.2", "1.2", "0"])])
-def test_trim_levels_by_bit(code, levels):
-    assert trimbench.trim_levels(code, 1.2) == levels
-
-
-@pytest.mark.parametrize("code", [-1, 8])
-def test_trim_code_out_of_range(code):
-    with pytest.raises(MeasureError):
-        trimbench.trim_levels(code, 1.2)
-
-
-def test_tone_sources_are_antiphase_halves():
-    text = trimbench.tone_sources([(3.5e9, -30.0, 90.0), (3.6e9, -20.0, 0.0)])
-    rows = text.splitlines()
-    assert len(rows) == 4
-    assert rows[0].startswith("VRP0 SRP XP0 sin(0 0.0141421")
-    assert rows[1].startswith("VRP1 XP0 0 sin(0 0.044721359")
-    assert rows[2].startswith("VRN0 SRN XN0 sin(0 -0.0141421")
-    assert " 90)" in rows[0] and " 0)" in rows[1]
-
-
-def test_port_gammas_reads_each_tone(tmp_path):
-    start, stop = 0.0, 2 / 132e6
-    time = np.arange(start, stop + 1e-12, 1e-12)
-    tones = [(3.168e9, -20.0, 0.0), (3.234e9, -20.0, 0.0)]
-    gammas = {3.168e9: 0.2 + 0.1j, 3.234e9: -0.05j}
-    emf = np.zeros_like(time)
-    port = np.zeros_like(time)
-    for freq, _, _ in tones:
-        emf += tone(time, 0.02, freq)
-        port += np.real(0.01 * (1 + gammas[freq]) * np.exp(2j * np.pi * freq * time))
-    write_waves(tmp_path / "w.txt", time, {
-        "v(srp)": emf / 2, "v(srn)": -emf / 2, "v(rfp)": port / 2, "v(rfn)": -port / 2,
-    })
-    found = trimbench.port_gammas(read_wrdata(tmp_path / "w.txt"), tones, start, stop)
-    for freq, gamma in gammas.items():
-        assert found[freq] == pytest.approx(gamma, abs=1e-5)
-
-
-def test_stepped_phase_edges_fall_on_lo_periods():
-    text = trimbench.stepped_phase_sources(-10.0, 35, 10)
-    pwl = text.splitlines()[0]
-    values = [float(field) for field in pwl[pwl.index("(") + 1:pwl.index(")")].split()]
-    times, phases = values[0::2], values[1::2]
-    period = 1 / F_LO
-    assert times[1] == pytest.approx(45 * period, rel=1e-8)
-    assert times[5] == pytest.approx(65 * period, rel=1e-8)
-    assert phases == pytest.approx([0, 0, math.pi / 2, math.pi / 2, math.pi, math.pi,
-                                    1.5 * math.pi])
-    assert "v=0.141421356*sin" in text and "v=-0.141421356*sin" in text
-
-
-def test_trim_bench_without_environment_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    assert trimbench.main() == 1
-    assert "environment incomplete" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("log, failed", [
-    ("Error: unknown subckt: x1 a b missing\n", True),
-    ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", True),
-    ("run simulation(s) aborted\n", True),
-    ("Note: .option reltol=1e-4 method=gear\nNo. of Data Rows : 25000\n", False),
-])
-def test_ngspice_failure_lines(log, failed):
-    assert bool(trimbench.FAILURE.search(log)) == failed
-
-
-def test_runner_reports_a_broken_deck(tmp_path):
-    runner = trimbench.Runner(tmp_path, "unused", "unused", 1.2)
-    deck = "* broken deck\nX1 a b no_such_cell\n.control\nrun\n.endc\n.end\n"
-    with pytest.raises(MeasureError, match="ngspice failed"):
-        runner.run("broken", deck)

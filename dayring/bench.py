@@ -1,0 +1,31 @@
+"""Frequencies, levels and terminations shared by the Dayring testbenches."""
+
+# frequencies
+F_LO = 3.432e9
+F_RF = 3.564e9
+F_EDGE = 3.696e9
+F_IF = F_RF - F_LO
+IF_PERIOD = 1 / F_IF
+LO_PERIOD = 1 / F_LO
+
+# terminations
+SOURCE_OHMS = 100.0
+LOAD_OHMS = 100.0
+LO_EMF_PEAK = 0.447
+
+# S11 tones on the 66 MHz grid, two runs of four
+# No two tones of one run are images of each other about the LO
+LOW_TONES = (3.168e9, 3.234e9, 3.300e9, 3.366e9)
+HIGH_TONES = (3.498e9, 3.564e9, 3.630e9, 3.696e9)
+
+# RF levels in dBm available
+S11_DBM = -20.0
+READING_DBM = -10.0
+LOSS_DBM = -30.0
+
+# trim
+TRIM_CODES = tuple(range(8))
+TRIM_PHASES = (0, 90, 180, 270)
+UNTRIMMED_CODE = 4
+TESTER_TEMP = 27.0
+TESTER_VDD = 1.2

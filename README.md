@@ -36,7 +36,7 @@ Figures from `signoff run signoff/dayring.toml` as `.ci/run` ran it on a clean c
 | IIP3 stretch goal (model) | at least 5 |  | dBm |  |  |  | not measured (stretch) |
 | SSB noise figure, an estimate from .noise with the switches frozen in each LO phase | at most 12 | 9.5608 | dB | slow_hot | 9.1294 | 9.5608 | met on the schematic (stretch) |
 
-The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. Until the trim procedure exists, the trim testbench holds TRIM = 4, so the S11 and conversion-loss rows are judged at that code. The IIP3 and model rows have no figure because the real-number model is not built yet. Every open item is listed in `signoff/pending`, and `make check` prints that list after the sign-off run.
+The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. In that run the trim testbench still held TRIM = 4, so its S11 and conversion-loss rows were judged at that code. The trim testbench now judges them at the code that the trim procedure picks (see [Trim procedure](#trim-procedure) for its figures at typ and slow_hot). The IIP3 and model rows have no figure because the real-number model is not built yet. Every open item is listed in `signoff/pending`, and `make check` prints that list after the sign-off run.
 
 That CI run took 3 min 34 s of wall time on 8 cores and 21 min of CPU time, the Debian installs and pytest included, with about 0.9 million time points saved by its transient runs, the planted fault included.
 
@@ -60,6 +60,8 @@ make mixer    # the whole mixer at typ, prints conversion loss, sum rejection an
 make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
+`make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (see [Trim procedure](#trim-procedure)).
+
 `make sim BENCH=trim CORNER=slow_hot` runs one testbench at one corner. The project needs these tools on the machine:
 
 | Tool | Used for |
@@ -76,8 +78,8 @@ make check    # pytest, then signoff run on every configuration in signoff/
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf` and `dayring` |
-| `tb/` | the plain ngspice testbenches |
-| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty and settling) and the trim testbench command |
+| `tb/` | the plain ngspice testbenches, and the deck that the trim testbench fills in (`tb/trim.sp`) |
+| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty and settling), the constants shared by the testbenches, the trim procedure and the trim testbench command |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the design review table and one note for each design failure met |
@@ -87,7 +89,7 @@ make check    # pytest, then signoff run on every configuration in signoff/
 | Testbench | What it does | Figures |
 |---|---|---|
 | mixer | whole mixer at TRIM = 4, tones at 3.564 and 3.696 GHz at -30 dBm, 25 ns | conversion_loss_db, sum_rejection_db, if_rolloff_db |
-| trim | S11 at nine frequencies from two 25 ns runs and the four-phase reading at 3.432 GHz, then conversion loss | s11_worst_db, conversion_loss_db, code, re_zring_ohm |
+| trim | the trim readings at 27 C and 1.2 V and the pick, then S11 at nine frequencies and conversion loss at the picked code at the corner's own temperature and supply | code, s11_worst_db, conversion_loss_db, s11_untrimmed_db, s11_lo_db, re_zring_ohm, r_trim_ohm, reading_drift |
 | compression | TRIM = 0, one tone stepped from -30 to +9 dBm, one coherent 7.576 ns window a step | p1db_dbm |
 | leakage | LO only, power at 3.432 GHz into both 50 ohm halves of the RF source | lo_at_rf_dbm, if_dc_offset_mv |
 | power | supply current averaged over 25 LO periods | total_mw |
@@ -96,3 +98,73 @@ make check    # pytest, then signoff run on every configuration in signoff/
 | noise | `.noise` with the switches frozen in each phase, an estimate | nf_ssb_db, nf_frozen_db, rppd_noise_ratio |
 
 Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Wire loads are estimated as capacitors in `spice/dayring.spice` until the core is drawn.
+
+## Trim procedure
+
+The tester trims each part at about 27 C and 1.2 V. It reads the reflection of the RF port at 3.432 GHz for each of the eight codes, four complex readings of Gamma a code with the RF phase at 0, 90, 180 and 270 degrees against the LO. The selection (`dayring/trim.py`) forms the mean of each code's four readings, which cancels the image term and the LO leakage, and picks the code whose mean has the lowest |Gamma|, compared after rounding to 0.01 dB. A tie goes to the lower code, which keeps the shunt resistance higher and the conversion loss lower. One reading alone is never used, because its image term (about 0.08 to 0.10 in Gamma) is several code steps.
+
+```
+make trim READINGS=tests/cases/trim_good.txt    # prints code = 3
+```
+
+### Readings file
+
+The file is plain text with one reading a line and four fields separated by blanks. Everything after `#` is a comment, and blank lines are skipped. The lines can come in any order.
+
+| Field | Contents |
+|---|---|
+| 1 | code, an integer from 0 to 7 |
+| 2 | RF phase against the LO in degrees, one of 0, 90, 180 and 270 |
+| 3 | real part of Gamma |
+| 4 | imaginary part of Gamma |
+
+```
+# Dayring trim readings at 3.432 GHz, 27 C, 1.2 V
+# code  phase  re(Gamma)  im(Gamma)
+0   0 -2.090615079e-03 -1.310933578e-01
+0  90 +1.244537813e-01 -6.645441834e-03
+0 180 -1.977209623e-03 -1.311062125e-01
+0 270 +1.244610246e-01 -6.661236118e-03
+1   0 -2.231642530e-02 -1.233564648e-01
+...
+```
+
+Every code must have exactly the four phases. The procedure stops with a message that names the line or the code, exits non-zero and prints no code when the file is empty or holds only comments, when a code or a phase is missing, when a reading is repeated, when a line does not have four fields, or when a code, phase or part of Gamma cannot be read or is not finite (`nan`, `inf`). `tests/cases/trim_good.txt` is the file that the trim testbench wrote at typ, and the other `tests/cases/trim_*.txt` files are the refused cases that `tests/test_trim.py` runs.
+
+### Readings from the netlist
+
+`make trim CORNER=slow_hot` runs the trim testbench at that corner through `signoff sim` and prints the readings table and the picked code from the readings file that the testbench wrote (`build/trim/CORNER/spec/trim/CORNER/readings.txt`). The table marks the picked code with `*` and gives each code's four readings, their mean and the rounded |Gamma| in dB.
+
+`make trim CORNER=typ SAMPLE=7` does the same for mismatch sample 7. `signoff sim` cannot run one chosen sample: `--samples N` runs the nominal case and samples 1 to N (and needs N of at least 2), so the target runs N + 1 trim testbenches on two cores and then prints sample N's table.
+
+### Trim testbench
+
+The trim testbench (`dayring/trimbench.py`, deck `tb/trim.sp`) works on the whole mixer, so it takes every figure from dayring_core as a whole and runs unchanged on the extracted core. At each corner it does the following:
+
+1. It writes a copy of the corner's header with `.temp 27` and `vdd=1.2`, and every run checks in its log that the temperature and supply took.
+2. One reading run lets the LO bias settle for 35 LO periods and then steps TRIM through the eight codes, four phases a code, in segments of 8 LO periods (84.8 ns in all). The last 3 periods of each segment are read. TRIM is driven from PWL levels through 1 kohm.
+3. The readings go to `readings.txt` in the readings-file format, and the code is picked from that file by the same selection as on the tester.
+4. A short run with EN low, which holds both gate nets low, gives R(TRIM) at the picked code. Zring is 1/(Y with the LO running minus Y with EN low).
+5. At the corner's own temperature and supply, S11 is read at the eight band tones at TRIM = 4 and at the picked code. Each of the two S11 runs holds the lower of the two codes for its first window, then steps TRIM and reads the other code 3 ns later. S11 at 3.432 GHz comes from a four-phase reading run of the same two codes, or from step 2 where the corner is at 27 C and 1.2 V. Conversion loss is read at the picked code.
+
+| Figure | Meaning |
+|---|---|
+| code | the picked code |
+| s11_worst_db | band-worst S11 at the picked code (row s11_trimmed) |
+| conversion_loss_db | conversion loss at the picked code (row conversion_loss) |
+| s11_untrimmed_db | band-worst S11 at TRIM = 4, the value before trim |
+| s11_lo_db | S11 at 3.432 GHz at the picked code, four-phase mean |
+| r_trim_ohm | 1/Re Y of the port with EN low at the picked code, 27 C and 1.2 V |
+| re_zring_ohm | Re Zring at the picked code, 27 C and 1.2 V |
+| reading_drift | largest change of a reading against the window 2 LO periods earlier in its segment |
+
+These are the figures of `signoff sim signoff/dayring.toml trim --corner typ` and `--corner slow_hot` on the schematic netlists:
+
+| Corner | code | s11_worst_db | conversion_loss_db | s11_untrimmed_db | s11_lo_db | r_trim_ohm | re_zring_ohm | reading_drift |
+|---|---|---|---|---|---|---|---|---|
+| typ | 3 | -20.99 | 9.58 | -20.80 | -25.13 | 322.3 | 143.5 | 0.0017 |
+| slow_hot | 5 | -21.41 | 10.40 | -20.14 | -23.43 | 276.6 | 153.0 | 0.0023 |
+
+Both rows are met at both corners. slow_cold and fast_cold were not run with the trim procedure outside `signoff run`. One command took 2.5 min at typ and 3.2 min at slow_hot on one core of a quiet machine (2.9 and 3.3 min while other runs shared the machine), so the testbench's `minutes` is 8.
+
+The 8-period segments were checked at typ against the same reading run with `READING_SEGMENT_PERIODS` set to 16. The means agree within 1.0e-4 in Gamma (0.008 dB) with nearly the same offset at every code, and both pick code 3. The S11 window after the TRIM step (code 4 at typ) read a band-worst S11 of -20.799 dB, against -20.798 dB from the earlier form of the testbench, which held TRIM = 4 for the whole run.
