@@ -15,10 +15,12 @@ __all__ = [
     "coherent",
     "dbm",
     "duty_cycles",
+    "edge_times",
     "four_phase_gamma",
     "gamma_from_phasors",
     "line",
     "lines",
+    "longest_overlap",
     "p1db",
     "reflection",
     "s11_db",
@@ -274,6 +276,47 @@ def duty_cycles(time, values, level, label="signal"):
         raise MeasureError(f"{label}: level {level!r} is not finite")
     starts, _, duties = _periods(time, values, level, label)
     return starts, duties
+
+
+def edge_times(time, values, low, high, start, stop, label="signal"):
+    """Rise and fall times from low to high of the edges that begin within [start, stop]."""
+    time, values = _series(time, values, label)
+    if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
+        raise MeasureError(f"{label}: levels {low!r} and {high!r} must be finite and rising")
+    _window(time, start, stop, label)
+    low_up, low_down = _crossings(time, values, low)
+    high_up, high_down = _crossings(time, values, high)
+
+    # An edge runs from the last crossing of its first level to its crossing of the second.
+    # A pulse that turned back before reaching the second level has no edge.
+    def pair(ends, begins, turns):
+        index = np.searchsorted(begins, ends, side="right") - 1
+        turn = np.searchsorted(turns, ends, side="right") - 1
+        keep = index >= 0
+        begin = begins[np.maximum(index, 0)]
+        turned = np.where(turn >= 0, turns[np.maximum(turn, 0)], -np.inf)
+        keep &= begin > turned
+        inside = keep & (begin >= start) & (begin <= stop)
+        return ends[inside] - begin[inside]
+
+    return pair(high_up, low_up, high_down), pair(low_down, high_down, low_up)
+
+
+def longest_overlap(time, first, second, level):
+    """Longest stretch in seconds during which both signals are at or above level."""
+    time, first = _series(time, first, "first signal")
+    _, second = _series(time, second, "second signal")
+    if not math.isfinite(level):
+        raise MeasureError(f"level {level!r} is not finite")
+    both = np.minimum(first, second)
+    rises, falls = _crossings(time, both, level)
+    if both[0] >= level:
+        rises = np.concatenate(([time[0]], rises))
+    if both[-1] >= level:
+        falls = np.concatenate((falls, [time[-1]]))
+    if len(rises) == 0:
+        return 0.0
+    return float(np.max(falls - rises))
 
 
 def settle_time(

@@ -11,8 +11,11 @@ from .measure import (
     MeasureError,
     available_dbm,
     dbm,
+    duty_cycles,
+    edge_times,
     line,
     lines,
+    longest_overlap,
     p1db,
     settle_time,
 )
@@ -120,27 +123,84 @@ def leakage(folder):
 
 # start-up
 
-def enable_time(time, values, level):
+GATES = {"lop": "v(xdut.lop_g)", "lon": "v(xdut.lon_g)"}
+DUTY_PERIODS = 5
+
+
+def enable_edges(time, values, level):
+    """Times at which EN rises and then falls through level, each exactly once."""
     above = np.asarray(values) >= level
     rising = np.flatnonzero(~above[:-1] & above[1:])
-    if len(rising) != 1:
-        raise MeasureError(f"startup.txt: EN rises {len(rising)} times, expected once")
-    index = rising[0]
-    slope = (time[index + 1] - time[index]) / (values[index + 1] - values[index])
-    return time[index] + (level - values[index]) * slope
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
+    if len(rising) != 1 or len(falling) != 1 or falling[0] < rising[0]:
+        raise MeasureError(
+            f"startup.txt: EN rises {len(rising)} and falls {len(falling)} times, "
+            "expected one rise and then one fall"
+        )
+
+    def at(index):
+        slope = (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+        return time[index] + (level - values[index]) * slope
+
+    return at(rising[0]), at(falling[0])
+
+
+def no_value(name, reason):
+    print(f"{name}: no value, {reason}")
 
 
 def startup(folder, vdd):
     waves = read_wrdata(folder / "startup.txt")
     time = waves.time
     level = vdd / 2
-    enable = enable_time(time, waves["v(en)"], level)
-    gates = [waves["v(xdut.lop_g)"], waves["v(xdut.lon_g)"]]
-    settle = settle_time(time, gates, level, enable)
+    enable, disable = enable_edges(time, waves["v(en)"], level)
+    gates = {name: np.asarray(waves[column]) for name, column in GATES.items()}
+    lop, lon = gates["lop"], gates["lon"]
+
+    # EN low
+    before = time < enable
+    emit("gate_off_mv", 1e3 * max(np.max(np.abs(values[before])) for values in gates.values()))
+
+    # Both gates together before either first reaches mid-supply
+    after = time >= enable
+    first = [time[after][np.argmax(values[after] >= level)]
+             for values in gates.values() if np.any(values[after] >= level)]
+    until = min(first) if first else disable
+    window = after & (time <= until)
+    emit("enable_glitch_mv", 1e3 * np.max(np.minimum(lop, lon)[window]))
+    emit("overlap_ps", 1e12 * longest_overlap(time[after], lop[after], lon[after], level))
+
+    # EN falling
+    late = time >= disable
+    high = np.maximum(np.abs(lop), np.abs(lon))[late] > 0.1 * vdd
+    if high[-1]:
+        no_value("disable_ns", "a ring gate is still above 10 % of VDD at the end of the run")
+    else:
+        last = np.flatnonzero(high)
+        emit("disable_ns", 1e9 * (time[late][last[-1] + 1] - disable if len(last) else 0.0))
+
+    # Running, before EN falls
+    running = time < disable
+    settle = settle_time(time[running], [lop[running], lon[running]], level, enable)
     if settle is None:
-        print("settle_ns: no value, a ring gate's duty never settles within the run")
+        for name in ("settle_ns", "lop_duty_pct", "lon_duty_pct", "rise_ps", "fall_ps"):
+            no_value(name, "a ring gate's duty never settles within the run")
         return
     emit("settle_ns", settle * 1e9)
+
+    rises, falls = [], []
+    for name, values in gates.items():
+        starts, duties = duty_cycles(time[running], values[running], level, label=name)
+        emit(f"{name}_duty_pct", 100 * np.mean(duties[-DUTY_PERIODS:]))
+        stop = 2 * starts[-1] - starts[-2]
+        up, down = edge_times(time, values, 0.1 * vdd, 0.9 * vdd,
+                              starts[-DUTY_PERIODS], stop, label=name)
+        rises.extend(up)
+        falls.extend(down)
+    if not rises or not falls:
+        raise MeasureError("startup.txt: no full 10 to 90 % edge in the last periods")
+    emit("rise_ps", 1e12 * max(rises))
+    emit("fall_ps", 1e12 * max(falls))
 
 
 BENCHES = {

@@ -1,48 +1,46 @@
-* Dayring LO driver chain, five gated inverters
+* Dayring LO driver chain, a gated NOR and four inverters
 
 .subckt dayring_lochain IN OUT EN VDD VSS
 
+* Only stage 1 is gated. With EN low it holds N1 low, and the inverters after it
+* rest at the levels that they hold for IN high (N2 high, N3 low, N4 high, OUT low).
+* Every stage stays powered, so none starts from a state that the chain would not hold.
+
 * Enable inversion
-* Drives about 1.1 mm of header gate, an estimated 1.7 pF
-XMENP ENB EN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
-XMENN ENB EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* The nMOS is weak on purpose, so that ENB falls about 1 ns after EN rises and
+* stage 1 opens only after dayring_lobias has pulled IN high. With a 1 um nMOS, ENB
+* led IN by about 0.25 ns at slow_hot and N1 rose to 0.7 V.
+XMENP ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
 
-* Every stage has a header six times its pMOS, which keeps 86 % of the pull-up current.
-* The pMOS is twice the nMOS so each stage trips near mid-supply and the duty errors of
-* successive stages cancel. The taper is 2 because FO3 edges at slow_hot are near 100 ps.
-
-* Stage 1
+* Stage 1, NOR of IN and ENB
+* The ENB pMOS is six times the IN pMOS and keeps 86 % of its pull-up current
 XMH1 VH1 ENB VDD VDD sg13_lv_pmos w=36u l=0.13u ng=9
 XMP1 N1 IN VH1 VDD sg13_lv_pmos w=6u l=0.13u ng=3
 XMN1 N1 IN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XMO1 N1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* Stage 2
-XMH2 VH2 ENB VDD VDD sg13_lv_pmos w=72u l=0.13u ng=18
-XMP2 N2 N1 VH2 VDD sg13_lv_pmos w=12u l=0.13u ng=6
+* Stages 2 and 3
+* The taper is 2 because FO3 edges at slow_hot are near 100 ps. A pMOS 1.67 times
+* the nMOS trips at 0.497 to 0.505 of VDD over the corners (DC sweep), next to the
+* 0.502 to 0.513 of stage 1, so the duty errors of successive stages cancel.
+XMP2 N2 N1 VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5
 XMN2 N2 N1 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XMO2 N2 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* Stage 3
-XMH3 VH3 ENB VDD VDD sg13_lv_pmos w=144u l=0.13u ng=36
-XMP3 N3 N2 VH3 VDD sg13_lv_pmos w=24u l=0.13u ng=12
+XMP3 N3 N2 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10
 XMN3 N3 N2 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
-XMO3 N3 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Stage 4
-* pMOS 2.3 times the nMOS, which centres the duty against the skew of stage 5
-XMH4 VH4 ENB VDD VDD sg13_lv_pmos w=330u l=0.13u ng=82
-XMP4 N4 N3 VH4 VDD sg13_lv_pmos w=55u l=0.13u ng=28
-XMN4 N4 N3 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
-XMO4 N4 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* pMOS 2.1 times the nMOS, which centres the duty against the skew of stage 5
+XMP4 N4 N3 VDD VDD sg13_lv_pmos w=42u l=0.13u ng=21
+XMN4 N4 N3 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=10
 
 * Stage 5, ring gates
-* Two switch gates and wire (about 107 fF at 1.2 V) in 34 ps at slow_hot. The pMOS is
-* 2.6 times the nMOS because the rise is the slower edge.
-XMH5 VH5 ENB VDD VDD sg13_lv_pmos w=564u l=0.13u ng=141
-XMP5 OUT N4 VH5 VDD sg13_lv_pmos w=94u l=0.13u ng=47
-XMN5 OUT N4 VSS VSS sg13_lv_nmos w=36u l=0.13u ng=18
-* At EN low the charge left on VH5 flows into OUT, and this pull-down clears both in 0.5 ns
-XMO5 OUT ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* Two switch gates and wire (about 107 fF at 1.2 V) in 35 ps at slow_hot. The pMOS
+* is 2.07 times the nMOS because the rise is the slower edge.
+XMP5 OUT N4 VDD VDD sg13_lv_pmos w=56u l=0.13u ng=28
+XMN5 OUT N4 VSS VSS sg13_lv_nmos w=27u l=0.13u ng=14
+* Holds the ring gates low with EN low while VDD ramps up and the inner nodes are
+* still undefined (0.12 V at most in a 20 ns ramp at slow_hot, 0.23 V without it)
+XMO5 OUT ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends dayring_lochain

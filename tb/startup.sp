@@ -1,7 +1,7 @@
 Dayring LO buffer start-up from EN
 
-* EN edge starts here and rises in 50 ps
-.param ten=5n
+* EN rises at ten and falls at tfall, each edge in 50 ps
+.param ten=5n tfall=55n
 
 .include spice/dayring_lobuf.spice
 .include spice/dayring.spice
@@ -33,7 +33,7 @@ RLOP LOPS LOP 50
 RLON LONS LON 50
 
 * Enable
-VEN ENS 0 pulse(0 {vdd} {ten} 50p 50p 1 2)
+VEN ENS 0 pulse(0 {vdd} {ten} 50p 50p {tfall-ten-50p} 1)
 REN ENS EN 1k
 
 .control

@@ -11,10 +11,12 @@ from dayring.measure import (
     coherent,
     dbm,
     duty_cycles,
+    edge_times,
     four_phase_gamma,
     gamma_from_phasors,
     line,
     lines,
+    longest_overlap,
     p1db,
     reflection,
     s11_db,
@@ -332,6 +334,76 @@ def test_duty_cycles_bad_input():
         duty_cycles(time, 0 * time, 0.6)
     with pytest.raises(MeasureError, match="value nan"):
         duty_cycles(time, np.full_like(time, np.nan), 0.6)
+
+
+def trapezoids(time, first_rise, duty, rise, fall, high=1.2):
+    """Pulses whose 0 to 100 % edges last rise and fall seconds, centred on the crossings."""
+    phase = (time - first_rise + rise / 2) % PERIOD - rise / 2
+    up = (phase + rise / 2) / rise
+    down = (duty * PERIOD - phase) / fall + 0.5
+    return high * np.clip(np.minimum(up, down), 0, 1)
+
+
+def test_edge_times_known():
+    time = dense(0, 3e-9)
+    values = trapezoids(time, 0.5e-9, 0.5, 40e-12, 20e-12)
+    rises, falls = edge_times(time, values, 0.12, 1.08, 1e-9, 2.5e-9)
+    assert len(rises) == 5 and len(falls) == 5
+    assert np.allclose(rises, 32e-12, atol=0.1e-12)
+    assert np.allclose(falls, 16e-12, atol=0.1e-12)
+
+    # the inverted wave swaps the two
+    rises, falls = edge_times(time, 1.2 - values, 0.12, 1.08, 1e-9, 2.5e-9)
+    assert np.allclose(rises, 16e-12, atol=0.1e-12)
+    assert np.allclose(falls, 32e-12, atol=0.1e-12)
+
+
+def test_edge_times_skip_a_pulse_that_falls_short():
+    time = dense(0, 2e-9)
+    values = trapezoids(time, 0.5e-9, 0.5, 40e-12, 20e-12)
+    full_rises, full_falls = edge_times(time, values, 0.12, 1.08, 0.2e-9, 1.9e-9)
+    short = (time > 1.0e-9) & (time < 1.3e-9)
+    values = np.where(short, np.minimum(values, 0.8), values)
+    rises, falls = edge_times(time, values, 0.12, 1.08, 0.2e-9, 1.9e-9)
+    assert len(rises) == len(full_rises) - 1
+    assert len(falls) == len(full_falls) - 1
+    assert np.allclose(rises, 32e-12, atol=0.1e-12)
+    assert np.allclose(falls, 16e-12, atol=0.1e-12)
+
+
+def test_edge_times_bad_input():
+    time = dense(0, 1e-9)
+    values = trapezoids(time, 0.2e-9, 0.5, 40e-12, 20e-12)
+    with pytest.raises(MeasureError, match="levels"):
+        edge_times(time, values, 1.08, 0.12, 0, 1e-9)
+    with pytest.raises(MeasureError, match="not covered"):
+        edge_times(time, values, 0.12, 1.08, 0, 2e-9)
+    with pytest.raises(MeasureError, match="value nan"):
+        edge_times(time, np.full_like(time, np.nan), 0.12, 1.08, 0, 1e-9)
+
+
+def test_longest_overlap():
+    time = dense(0, 2e-9)
+    first = trapezoids(time, 0.2e-9, 0.6, 20e-12, 20e-12)
+    second = trapezoids(time, 0.2e-9 + 0.5 * PERIOD, 0.6, 20e-12, 20e-12)
+    expected = 0.1 * PERIOD
+    assert longest_overlap(time, first, second, 0.6) == pytest.approx(expected, abs=0.1e-12)
+    assert longest_overlap(time, second, first, 0.6) == pytest.approx(expected, abs=0.1e-12)
+
+    # a longer stretch at the start of the record wins
+    held = np.where(time < 0.4e-9, 1.2, first)
+    both = longest_overlap(time, held, np.where(time < 0.4e-9, 1.2, second), 0.6)
+    assert both > 0.39e-9
+    complement = 1.2 - first
+    assert longest_overlap(time, first, complement, 0.6) == 0.0
+
+
+def test_longest_overlap_bad_input():
+    time = dense(0, 1e-9)
+    with pytest.raises(MeasureError, match="second signal: .* values against"):
+        longest_overlap(time, time, time[:-1], 0.6)
+    with pytest.raises(MeasureError, match="not finite"):
+        longest_overlap(time, time, time, math.nan)
 
 
 def test_settle_after_short_pulses():

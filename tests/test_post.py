@@ -155,32 +155,116 @@ def test_leakage_counts_common_mode(tmp_path, capsys):
 
 # start-up
 
-def gate(time, duty_before, duty_after, switch_at, vdd):
-    phase = (time * F_LO) % 1.0
+PERIOD = 1 / F_LO
+
+
+def gate(time, duty_before, duty_after, switch_at, vdd, rise=40e-12, fall=30e-12):
+    """Trapezoid gate wave, mid-supply at phase 0 (rising) and at the duty (falling)."""
     duty = np.where(time < switch_at, duty_before, duty_after)
-    return np.where(phase < duty, vdd, 0.0)
+    phase = (time + rise / 2) % PERIOD - rise / 2
+    up = (phase + rise / 2) / rise
+    down = (duty * PERIOD - phase) / fall + 0.5
+    return vdd * np.clip(np.minimum(up, down), 0, 1)
 
 
-def startup_waves(path, duty_before, switch_at, vdd=1.2, enable_at=5e-9):
-    time = np.arange(0, 60e-9, 1e-12)
+def startup_waves(path, duty_before, switch_at, vdd=1.2, enable_at=5e-9, disable_at=55e-9,
+                  rise=40e-12, fall=30e-12, glitch=0.0, both_high=0.0, falls=True):
+    time = np.arange(0, 60e-9, 0.5e-12)
     enable = np.clip((time - enable_at) / 50e-12, 0, 1) * vdd
-    positive = np.where(time > enable_at, gate(time, duty_before, 0.5, switch_at, vdd), 0.0)
-    negative = np.where(time > enable_at,
-                        gate(time + 0.5 / F_LO, duty_before, 0.5, switch_at, vdd), 0.0)
+    if falls:
+        enable = enable * np.clip((disable_at + 50e-12 - time) / 50e-12, 0, 1)
+    running = (time > enable_at + 1e-9) & (time < disable_at)
+    shift = 0.5 * PERIOD
+    positive = np.where(running, gate(time, duty_before, 0.5, switch_at, vdd, rise, fall), 0.0)
+    negative = np.where(running, gate(time + shift, duty_before, 0.5, switch_at, vdd, rise, fall),
+                        0.0)
+
+    # A 0.5 mV rest level, a common bump after EN rises, both high after EN falls
+    rest = np.where(time < enable_at, 0.5e-3, 0.0)
+    bump = glitch * np.clip(1 - np.abs(time - enable_at - 0.5e-9) / 0.1e-9, 0, 1)
+    together = both_high * vdd * np.clip(
+        np.minimum((time - disable_at - 0.1e-9) / 20e-12, (disable_at + 0.4e-9 - time) / 20e-12), 0, 1)
     write_waves(path / "startup.txt", time, {
-        "v(en)": enable, "v(xdut.lop_g)": positive, "v(xdut.lon_g)": negative,
+        "v(en)": enable,
+        "v(xdut.lop_g)": positive + rest + bump + together,
+        "v(xdut.lon_g)": negative + bump + together,
     })
 
 
-def test_startup_settles_after_short_pulses(tmp_path, capsys):
-    startup_waves(tmp_path, 0.3, 20e-9)
+def test_startup_figures(tmp_path, capsys):
+    startup_waves(tmp_path, 0.3, 20e-9, glitch=0.2, both_high=1.0)
     post.startup(tmp_path, 1.2)
-    settle = figures(capsys.readouterr().out)["settle_ns"]
-    assert 14.7 < settle < 15.4
+    found = figures(capsys.readouterr().out)
+    assert found["gate_off_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert found["enable_glitch_mv"] == pytest.approx(200, abs=1)
+    assert found["overlap_ps"] == pytest.approx(280, abs=2)
+    # EN crosses 0.6 V at 55.025 ns and the gates fall below 0.12 V at 55.398 ns
+    assert found["disable_ns"] == pytest.approx(0.373, abs=0.002)
+    assert 14.7 < found["settle_ns"] < 15.4
+    assert found["lop_duty_pct"] == pytest.approx(50, abs=0.05)
+    assert found["lon_duty_pct"] == pytest.approx(50, abs=0.05)
+    assert found["rise_ps"] == pytest.approx(32, abs=0.1)
+    assert found["fall_ps"] == pytest.approx(24, abs=0.1)
+
+
+def test_startup_edges_keep_their_names(tmp_path, capsys):
+    startup_waves(tmp_path, 0.3, 20e-9, rise=25e-12, fall=50e-12)
+    post.startup(tmp_path, 1.2)
+    found = figures(capsys.readouterr().out)
+    assert found["rise_ps"] == pytest.approx(20, abs=0.1)
+    assert found["fall_ps"] == pytest.approx(40, abs=0.1)
+    assert found["enable_glitch_mv"] < 1
+    assert found["overlap_ps"] < 1
+
+
+def test_startup_duty_of_each_gate(tmp_path, capsys):
+    startup_waves(tmp_path, 0.5, 0.0)
+    waves = post.read_wrdata(tmp_path / "startup.txt")
+    time = waves.time
+    lon = waves["v(xdut.lon_g)"]
+    wider = gate(time + 0.5 * PERIOD, 0.52, 0.52, 0.0, 1.2)
+    write_waves(tmp_path / "startup.txt", time, {
+        "v(en)": waves["v(en)"], "v(xdut.lop_g)": waves["v(xdut.lop_g)"],
+        "v(xdut.lon_g)": np.where((time > 40e-9) & (time < 55e-9), wider, lon),
+    })
+    post.startup(tmp_path, 1.2)
+    found = figures(capsys.readouterr().out)
+    assert found["lop_duty_pct"] == pytest.approx(50, abs=0.05)
+    assert found["lon_duty_pct"] == pytest.approx(52, abs=0.05)
 
 
 def test_startup_that_never_settles_prints_no_value(tmp_path, capsys):
     startup_waves(tmp_path, 0.3, 70e-9)
     post.startup(tmp_path, 1.2)
     out = capsys.readouterr().out
-    assert "settle_ns" in out and " = " not in out
+    found = figures(out)
+    for name in ("settle_ns", "lop_duty_pct", "rise_ps"):
+        assert f"{name}: no value" in out
+        assert name not in found
+    assert "gate_off_mv" in found
+
+
+def test_startup_gate_held_after_disable_prints_no_value(tmp_path, capsys):
+    startup_waves(tmp_path, 0.3, 20e-9)
+    waves = post.read_wrdata(tmp_path / "startup.txt")
+    lop = np.where(waves.time > 55e-9, 0.2, waves["v(xdut.lop_g)"])
+    write_waves(tmp_path / "startup.txt", waves.time, {
+        "v(en)": waves["v(en)"], "v(xdut.lop_g)": lop, "v(xdut.lon_g)": waves["v(xdut.lon_g)"],
+    })
+    post.startup(tmp_path, 1.2)
+    out = capsys.readouterr().out
+    assert "disable_ns: no value" in out
+    assert "settle_ns" in figures(out)
+
+
+def test_startup_needs_enable_to_fall(tmp_path):
+    startup_waves(tmp_path, 0.3, 20e-9, falls=False)
+    with pytest.raises(MeasureError, match="EN rises 1 and falls 0 times"):
+        post.startup(tmp_path, 1.2)
+
+
+def test_startup_without_gate_column_fails(tmp_path):
+    time = np.arange(0, 60e-9, 1e-12)
+    write_waves(tmp_path / "startup.txt", time, {"v(en)": time, "v(xdut.lop_g)": time})
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path, 1.2)

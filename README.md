@@ -79,10 +79,10 @@ make check    # pytest, then signoff run on every configuration in signoff/
 |---|---|
 | `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf` and `dayring` |
 | `tb/` | the plain ngspice testbenches, and the deck that the trim testbench fills in (`tb/trim.sp`) |
-| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty and settling), the constants shared by the testbenches, the trim procedure and the trim testbench command |
+| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure and the trim testbench command |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table and one note for each design failure met |
+| `doc/` | the design review table, the start-up of the LO buffer, the crossings run and one note for each design failure met |
 
 ## Testbenches
 
@@ -94,7 +94,7 @@ make check    # pytest, then signoff run on every configuration in signoff/
 | leakage | LO only, power at 3.432 GHz into both 50 ohm halves of the RF source | lo_at_rf_dbm, if_dc_offset_mv |
 | power | supply current averaged over 25 LO periods | total_mw |
 | loop | self-bias loop opened between OUT and FB, voltage and current injection combined | phase_margin_deg, unity_gain_mhz |
-| startup | EN stepped at 5 ns with the LO running, 60 ns | settle_ns, off_current_ua |
+| startup | EN rises at 5 ns and falls at 55 ns with the LO running, 60 ns | settle_ns, off_current_ua, gate_off_mv, enable_glitch_mv, overlap_ps, disable_ns, lop_duty_pct, lon_duty_pct, rise_ps, fall_ps |
 | noise | `.noise` with the switches frozen in each phase, an estimate | nf_ssb_db, nf_frozen_db, rppd_noise_ratio |
 
 Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Wire loads are estimated as capacitors in `spice/dayring.spice` until the core is drawn.
