@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= mixer
 CORNER ?= typ
 
-.PHONY: mixer sim test check signoff pending clean
+.PHONY: mixer sim test layout layout-png rules check signoff pending clean
 
 # whole mixer at typ
 mixer:
@@ -32,6 +32,23 @@ else
 	$(PYTHON) -m dayring.trim --table build/trim/$(CORNER)/spec/trim/$(CORNER)/readings.txt
 endif
 
+# drawn core: Magic draws it from the kit's generators, KLayout adds the EXTBlock Magic leaves off
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -f build/layout/dayring_core.gds build/layout/dayring_core_magic.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dayring_core.tcl </dev/null
+	$(PYTHON) layout/extblock.py build/layout/dayring_core_magic.gds build/layout/dayring_core.gds
+
+# picture of the drawn core for the documents
+layout-png: layout
+	$(PYTHON) layout/picture.py build/layout/dayring_core.gds doc/layout_core.png
+
+# own measurement of LU.b and the wide-metal spacing rules
+rules: layout
+	$(PYTHON) -m dayring.rules build/layout/dayring_core.gds
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -45,7 +62,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test pending signoff
+check: rules test pending signoff
 
 clean:
 	rm -rf build .pytest_cache

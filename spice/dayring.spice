@@ -8,10 +8,6 @@
 * Ring output from the core edge to the IF network, about 30 um of Metal4
 .param cw_ring_route=4f
 
-* Wiring inside the core, estimates for the schematic core only
-* Gate straps across the quad, each net reaching two switches
-.param cw_lo_quad=15f
-
 .subckt dayring RFP RFN LOP LON IFP IFN TRIM2 TRIM1 TRIM0 EN VDD VSS
 
 * LO buffers, one per phase
@@ -29,16 +25,5 @@ CWLOP LOP_G VSS {cw_lo_route}
 CWLON LON_G VSS {cw_lo_route}
 CWRGP RINGP VSS {cw_ring_route}
 CWRGN RINGN VSS {cw_ring_route}
-
-* Wiring inside the core, estimates for the schematic core only
-* RF feed across the array to the quad, about 30 um of Metal5
-CWRFPI RFP VSS 3f
-CWRFNI RFN VSS 3f
-* Gate straps across the quad, each net reaching two switches
-CWLOPI LOP_G VSS {cw_lo_quad}
-CWLONI LON_G VSS {cw_lo_quad}
-* Ring drains out to the core edge
-CWRGPI RINGP VSS 4f
-CWRGNI RINGN VSS 4f
 
 .ends dayring
