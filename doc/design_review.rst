@@ -9,6 +9,10 @@ the fix and the testbench, row or test case that covers it. Where the cover
 comes with a part that is not built yet, the entry says so, and the part
 stands in ``signoff/pending``.
 
+A second round read the plan for the trim procedure, the drawn core and the
+model after the first landing, with the landed netlists and figures to hand,
+and gave R2.1 and R3.1 to R3.5.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 26 26
@@ -28,16 +32,15 @@ stands in ``signoff/pending``.
        ahead of the 3 pF cmim, which keeps Zring between about 120 and
        190 ohm.
      - trim testbench at every corner (row s11_trimmed), which also prints
-       ``re_zring_ohm`` and the code. The code off both end stops needs the
-       trim procedure, which is pending.
+       ``re_zring_ohm`` and the picked code, off both end stops at typ.
    * - DR2
      - The conversion-loss budget did not add up once the array, the
        slow_hot switch resistance and the series IF resistance were counted.
      - high
      - Budget restated at about 10.5 dB at typ and at most 12 dB at
        slow_hot after extraction, with r_on at most 40 ohm at slow_hot.
-     - row conversion_loss at every corner on the schematic now. The
-       extracted core comes later and is pending.
+     - row conversion_loss at every corner, on the extracted core, and the
+       core's own row core_conversion_loss in ``signoff/dayring_core.toml``.
    * - DR3
      - A reading at 3.432 GHz from two RF phases keeps the LO leakage wave,
        whose phase then decides the trim code.
@@ -47,8 +50,9 @@ stands in ``signoff/pending``.
        leakage.
      - pytest ``test_four_phase_cancels_leakage_and_image`` and
        ``test_four_phase_time_domain`` in ``tests/test_measure.py``. The trim testbench
-       uses the four-phase reading for the LO point of S11. The recorded
-       trim run on mismatch samples is pending.
+       uses the four-phase reading for its pick and for the LO point of
+       S11, and ``make trim-mismatch`` repeats the trim on mismatch samples
+       (``doc/trim_mismatch.rst``).
    * - DR4
      - Opening the bias loop between FB and IN with a large inductor
        removes the Rf pole, so the bench reads about 90 degrees for a loop
@@ -93,9 +97,8 @@ stands in ``signoff/pending``.
      - medium
      - Row conversion_loss takes its figure from the trim testbench at the
        picked code, and compression runs at TRIM = 0.
-     - row conversion_loss (``trim.conversion_loss_db``). Until the trim
-       procedure exists the trim testbench holds TRIM = 4, and that is
-       listed as pending.
+     - row conversion_loss (``trim.conversion_loss_db``), read at the
+       picked code.
    * - DR9
      - The CPU plan did not count the planted faults, the analog
        configuration or the longest single run.
@@ -118,11 +121,74 @@ stands in ``signoff/pending``.
        own temperature and supply, so no row judges the code that the part
        really holds at slow_hot.
      - medium
-     - The trim testbench will pick the code with the corner's process and
-       passives at 27 C and 1.2 V, and hold that code for S11 and
+     - The trim testbench picks the code with the corner's process and
+       passives at 27 C and 1.2 V, and holds that code for S11 and
        conversion loss at the corner's own temperature and supply.
-     - not built yet. The trim procedure is pending, with this rule in its
-       pending row. The case holds for the plan: the trim testbench at TRIM = 4
-       read Re Zring of 151 ohm at ss with wcs passives at 27 C and 1.2 V
-       (``signoff sim signoff/dayring.toml trim --corner slow_hot --at temp=27
-       --at vdd=1.2``), against 175 ohm at slow_hot in the sign-off run.
+     - trim testbench at every corner (rows s11_trimmed and
+       conversion_loss). Each run checks in its ngspice log that the
+       reading ran at 27 C and 1.2 V and the judging runs at the corner's
+       own values (``test_conditions_found_in_the_log`` and
+       ``test_conditions_that_did_not_take`` in ``tests/test_trimbench.py``).
+   * - R3.1
+     - An extracted cell is one flat subcircuit, so a testbench that calls
+       the array or the ring alone stops on an unknown subcircuit once the
+       core has its layout key, and an R(TRIM) from the array alone would
+       stay schematic while the mixer it is compared with is extracted.
+     - high
+     - Every testbench takes its figures from dayring_core as a whole.
+       R(TRIM) is the port admittance with both gate nets low (EN low), and
+       Zring is 1/(Y with the LO running minus Y with the gates low).
+     - trim testbench in ``signoff run`` on the extracted core, and
+       ``test_deck_instantiates_the_whole_mixer_only`` in
+       ``tests/test_trimbench.py``. The trim testbench was run once on the
+       extracted core while drawing (``signoff sim signoff/dayring.toml trim
+       --corner typ``): code 4, S11 worst -19.73 dB, conversion loss
+       9.78 dB, Re Zring 144.2 ohm. The model bench follows the same rule
+       when it is built.
+   * - R3.2
+     - A tester's analyser shares its reference with the LO, so one reading
+       at 3.432 GHz sits at a fixed phase and its image term (about 0.08 to
+       0.10 in Gamma) decides the code.
+     - medium
+     - The readings file holds four complex readings a code with the RF
+       phase stepped by 90 degrees. The selection forms the mean itself and
+       refuses a file with fewer than four phases for any code.
+     - ``test_four_phase_mean_not_single_phase`` (single-phase minimum at
+       code 7, four-phase mean at code 3) and the refused one-phase file in
+       ``test_bad_file_is_refused``, both in ``tests/test_trim.py``.
+   * - R3.3
+     - The gain at -30 dBm cannot see a3, and an a3 fitted to the
+       compression sweep makes IIP3 equal P1dB + 9.6 dB by construction,
+       so a tenfold error in a3 would pass the model_agreement row.
+     - medium
+     - A short two-tone transistor run at 3.630 and 3.696 GHz at two levels
+       gives the transistor IIP3, and the model bench compares the model's
+       IIP3 on the same tones with it.
+     - covered in the model's part, which is not built yet (``model`` in
+       ``signoff/pending``): the model bench and a row of the project's own
+       configuration on the IIP3 difference, and the model-moving fault
+       aimed at a3.
+   * - R3.4
+     - One trim reading of 75 LO periods a code and phase made the trim
+       testbench about 272 k points a corner and the longest serial job 5
+       to 6 minutes.
+     - low
+     - One reading run a corner settles the LO bias once and then steps
+       TRIM through the eight codes, four phases a code, in segments of 8
+       LO periods (84.8 ns in all).
+     - ``test_reading_plan_of_eight_codes`` and
+       ``test_reading_run_puts_each_segment_at_its_code_and_phase`` in
+       ``tests/test_trimbench.py``, and the CI wall time and time points in
+       the README.
+   * - R3.5
+     - The gate-net wire estimates stood for the quad's own wiring as well
+       as the route to the core edge, so keeping them with the extracted
+       core counts the quad twice, and dropping them leaves the route with
+       no estimate.
+     - low
+     - Each estimate in ``spice/dayring.spice`` was split into a route
+       outside the core and wiring inside it. The inside parts went when
+       the core got its layout key, and the loop testbench loads the chain
+       with the core and the same route estimate.
+     - startup testbench (edges and duty) and loop testbench on the
+       extracted core in ``signoff run``.
