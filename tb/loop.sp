@@ -19,7 +19,6 @@ IINJ 0 FB DC 0 AC 0
 XCHAIN OUT GATE EN VDD 0 dayring_lochain
 XCORE 0 0 GATE 0 0 0 0 0 0 0 dayring_core
 CROUTE GATE 0 {cw_lo_route}
-CQUAD GATE 0 {cw_lo_quad}
 
 .control
 set num_threads=1
