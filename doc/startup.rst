@@ -26,7 +26,7 @@ gate node starts at 0 V the inverter drives IN high. ENB of the chain falls late
 the time the NOR's pMOS starts to conduct, IN is already high, so N1 stays
 low and no node of the chain changes. The ring gates stay at 0 V.
 
-.. list-table:: Enable order, startup testbench with v(xdut.xbufp.mid), v(xdut.xbufp.xchain.enb) and v(xdut.xbufp.xchain.n1) also saved
+.. list-table:: Enable order, startup testbench on the schematic core with v(xdut.xbufp.mid), v(xdut.xbufp.xchain.enb) and v(xdut.xbufp.xchain.n1) also saved
    :header-rows: 1
 
    * - Corner
@@ -71,13 +71,14 @@ near 50 %. Trip points matched along the chain keep it there at the ring
 gates.
 
 The figures below come from ``signoff sim signoff/dayring.toml startup
---corner C`` on the schematic netlists, with the LO running at 0 dBm, EN
-rising at 5 ns and falling at 55 ns, and TRIM = 4. settle_ns is the time
+--corner C`` after ``make layout``, so with the extracted core and the other
+blocks as schematics. The LO runs at 0 dBm, EN rises at 5 ns and falls at
+55 ns, and TRIM = 4. settle_ns is the time
 from EN rising until the duty of both ring gates stays within 50 +- 3 %. The
 duty and the 10 to 90 % edge times are those of the last five LO periods
 before EN falls, and each edge time is the longest over both gates.
 
-.. list-table:: Start-up figures
+.. list-table:: Start-up figures, extracted core
    :header-rows: 1
 
    * - Corner
@@ -87,42 +88,45 @@ before EN falls, and each edge time is the longest over both gates.
      - rise_ps
      - fall_ps
    * - typ
-     - 6.22
-     - 50.07
-     - 50.07
-     - 24.0
-     - 21.3
+     - 6.37
+     - 49.86
+     - 49.86
+     - 23.2
+     - 20.9
    * - slow_hot
-     - 8.06
-     - 50.36
-     - 50.36
-     - 34.6
-     - 31.2
+     - 8.35
+     - 50.04
+     - 50.04
+     - 33.8
+     - 30.9
    * - slow_cold
-     - 7.77
-     - 50.31
-     - 50.31
-     - 31.6
-     - 29.2
+     - 7.92
+     - 49.99
+     - 49.99
+     - 30.8
+     - 28.9
    * - fast_cold
-     - 5.15
-     - 49.70
-     - 49.70
-     - 16.8
-     - 15.7
+     - 5.29
+     - 49.57
+     - 49.57
+     - 16.1
+     - 15.2
 
-Both gates meet 50 +- 3 % at every corner, and the edges at slow_hot (34.6
-and 31.2 ps) are inside the 35 ps budget of the chain, by 0.4 ps on the
-rising edge. The start-up row of the specification allows 1000 ns, and the
-slowest corner needs 8.06 ns. The supply power with the LO running is
-6.06 mW at typ (``signoff sim signoff/dayring.toml power --corner typ``).
+Both gates meet 50 +- 3 % at every corner, and the edges at slow_hot (33.8
+and 30.9 ps) are inside the 35 ps budget of the chain, by 1.2 ps on the
+rising edge. On the schematic core with its wiring estimates the same
+testbench gave 34.6 and 31.2 ps. The start-up row of the specification
+allows 1000 ns, and the slowest corner needs 8.35 ns. The supply power with
+the LO running is 6.01 mW at typ on the extracted core (``signoff sim
+signoff/dayring.toml power --corner typ``), and 6.06 mW on the schematic
+core.
 
 EN falling
 ----------
 
 The 2 um pMOS of the chain's ENB inverter raises ENB past VDD/2 within about
-0.17 ns at slow_hot (startup testbench with v(xdut.xbufp.xchain.enb) also
-saved), while the header of dayring_lobias is still turning off, so N1 is
+0.17 ns at slow_hot (startup testbench on the schematic core with
+v(xdut.xbufp.xchain.enb) also saved), while the header of dayring_lobias is still turning off, so N1 is
 forced low before IN comes to rest low. The ring gates finish at most one
 stretched pulse, one phase at a time, and settle at 0 V.
 
@@ -142,31 +146,31 @@ VDD/2 at once, over the whole run after EN rises.
    * - typ
      - 0.031
      - 0.238
-     - 9.2
-     - 0.18
+     - 13.2
+     - 0
      - 0.53
    * - slow_hot
      - 0.041
      - 0.254
-     - 3.5
-     - 1.43
-     - 0.71
+     - 5.5
+     - 0.41
+     - 0.70
    * - slow_cold
      - 0.037
      - 0.036
-     - 3.0
-     - 1.53
+     - 4.7
+     - 0
      - 0.72
    * - fast_cold
      - 0.023
      - 0.213
-     - 13.9
+     - 18.9
      - 0
-     - 0.36
+     - 0.35
 
 gate_off_mv is the highest level of either ring gate before EN rises.
 enable_glitch_mv is the highest level that both gates reach together between
-EN rising and the first time either gate reaches VDD/2. An overlap of a
+EN rising and the first time either gate reaches VDD/2. An overlap below a
 picosecond or two is the ordinary crossing of the two phases near
 mid-supply. The off current is the supply current averaged over 10 LO
 periods before EN rises, with the LO running.
@@ -177,7 +181,8 @@ Start-up glitch of the former chain
 The chain used to gate every stage with a pMOS header six times the width of
 its pMOS, with a pull-down on every stage output. With that chain both ring
 gates rose together to about 0.4 V shortly after EN rose, before any LO
-switching. The same startup testbench printed the following.
+switching. The same startup testbench printed the following, on the
+schematic core with its wiring estimates, before the core was drawn.
 
 .. list-table:: Former chain, ``signoff sim signoff/dayring.toml startup --corner C``
    :header-rows: 1
@@ -268,7 +273,8 @@ RF periods, against the rule that the two phases never overlap.
 The circuit was changed to remove both. The chain now gates its first stage
 alone, so with EN low it rests in the state that it holds for IN high, and
 the enable is ordered so that N1 stays low on both edges. enable_glitch_mv is
-now 3 to 14 mV and overlap_ps at most 1.5 ps. Dropping the headers also took
-the supply power at typ from 7.68 mW to 6.06 mW, and the startup figures at
-slow_hot are almost the same as before (settle 9.07 ns, duty 50.74 %, edges
-34.0 and 32.2 ps with the former chain).
+now 3 to 19 mV and overlap_ps at most 1.5 ps, on either core. Dropping the
+headers also took the supply power at typ from 7.68 mW to 6.06 mW on the
+schematic core, and the startup figures at slow_hot on that core are almost
+the same as before (settle 9.07 against 8.06 ns, duty 50.74 against 50.36 %,
+edges 34.0 and 32.2 against 34.6 and 31.2 ps).

@@ -25,6 +25,6 @@ Only the first stage is gated, as a NOR of IN and ENB, and the other stages
 stay powered, so with EN low the chain rests in the state it holds for IN
 high. ENB now falls through a weak 0.3/1 um nMOS after dayring_lobias has
 pulled IN high, and rises through a 2 um pMOS before IN comes to rest low.
-The startup testbench now prints enable_glitch_mv (3 to 14 mV) and
+The startup testbench now prints enable_glitch_mv (at most 19 mV) and
 overlap_ps (at most 1.5 ps) at every corner. The change also took the supply
 power at typ from 7.68 to 6.06 mW.
