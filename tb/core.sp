@@ -6,11 +6,12 @@
 .param erf={sqrt(8*100*1m*pwr(10, prf/10))}
 
 * Gate drive, taken from the LO chain at slow_hot (ss, 1.08 V, 85 C, passives wcs).
-* In the startup testbench (schematic core, 15 fF wire estimate) LOP_G rises from 10 to 90 %
-* in 33.3 ps and falls in 31.5 ps. The chain alone with its input held static has 34.9 ohm
-* at OUT when high and 25.8 ohm when low (slope of OUT against +-1 mA), and the pulses are
-* fed through the higher of the two. A linear ramp spends 80 % of its time between 10 and 90 %.
-.param trise={33.3p/0.8} tfall={31.5p/0.8} rchain=34.9
+* In the startup testbench on the extracted core, with the 6 fF route estimate, the ring
+* gates rise from 10 to 90 % in 33.8 ps and fall in 30.9 ps. The chain alone at the same
+* corner with its input held static has 50.2 ohm at OUT when high and 34.6 ohm when low
+* (slope of OUT against +-1 mA from an operating point), and the pulses are fed through
+* the higher of the two. A linear ramp spends 80 % of its time between 10 and 90 %.
+.param trise={33.8p/0.8} tfall={30.9p/0.8} rchain=50.2
 .param tlo={1/flo}
 .param thigh={tlo/2 - (trise + tfall)/2}
 
