@@ -57,8 +57,10 @@ Two commands cover normal work:
 
 ```
 make mixer    # the whole mixer at typ, prints conversion loss, sum rejection and IF roll-off
-make check    # pytest, then signoff run on every configuration in signoff/
+make check    # layout and rule measurement, pytest, then signoff run on every configuration in signoff/
 ```
+
+`make layout` draws the core with Magic from `layout/dayring_core.tcl` and writes `build/layout/dayring_core.gds` (see [Drawn core](#drawn-core)). `make rules` builds it and measures LU.b and the wide-metal spacing rules on it. `make layout-png` redraws `doc/layout_core.png`.
 
 `make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (see [Trim procedure](#trim-procedure)).
 
@@ -68,21 +70,23 @@ make check    # pytest, then signoff run on every configuration in signoff/
 |---|---|
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. |
 | ngspice 45 | every testbench, with the kit's OSDI models |
-| IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv_nmos, sg13_lv_pmos, rppd and cmim |
-| Python 3 with NumPy and pytest | the measurement code in `dayring/` and its tests |
+| IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv_nmos, sg13_lv_pmos, rppd and cmim, and the kit's Magic set-up and device generators |
+| Magic 8.3 and netgen | drawing the core, and extraction and LVS inside `signoff` |
+| Python 3 with NumPy, pytest and KLayout's `klayout` module | the measurement code in `dayring/`, the EXTBlock repair and the rule measurement, and their tests |
 
-`.ci/run` installs the Debian packages it needs and calls `make check`.
+`.ci/run` installs the Debian packages it needs, installs the `klayout` module from PyPI where `/usr/bin/python3` lacks it, and calls `make check`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf` and `dayring` |
+| `layout/` | the Magic script that draws the core, the EXTBlock repair and the picture script |
 | `tb/` | the plain ngspice testbenches, and the deck that the trim testbench fills in (`tb/trim.sp`) |
-| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure and the trim testbench command |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command and the rule measurement |
+| `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models) and of the drawn core (`dayring_core.toml`, kind analog), their locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table, the start-up of the LO buffer, the crossings run and one note for each design failure met |
+| `doc/` | the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the layout picture and one note for each design failure met |
 
 ## Testbenches
 
@@ -96,8 +100,23 @@ make check    # pytest, then signoff run on every configuration in signoff/
 | loop | self-bias loop opened between OUT and FB, voltage and current injection combined | phase_margin_deg, unity_gain_mhz |
 | startup | EN rises at 5 ns and falls at 55 ns with the LO running, 60 ns | settle_ns, off_current_ua, gate_off_mv, enable_glitch_mv, overlap_ps, disable_ns, lop_duty_pct, lon_duty_pct, rise_ps, fall_ps |
 | noise | `.noise` with the switches frozen in each phase, an estimate | nf_ssb_db, nf_frozen_db, rppd_noise_ratio |
+| core (`signoff/dayring_core.toml`) | the extracted core alone at TRIM = 4, RF from 100 ohm, gates driven by pulses with the chain's edges through its output resistance, IF network and load behind it | conversion_loss_db |
 
-Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Wire loads are estimated as capacitors in `spice/dayring.spice` until the core is drawn.
+Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Every whole-mixer testbench simulates the extracted core. The routes outside it (LO from the chains to the core edge, RF and IF to the pins) are estimated as capacitors in `spice/dayring.spice`, and the loop testbench loads the chain with the core and the same LO route estimate.
+
+## Drawn core
+
+The core (dayring_core: the ring, the matching array and its trim switches) is drawn by one Magic script, `layout/dayring_core.tcl`, from the kit's device generators, and measures 44.3 by 17.6 um. The IF network and the LO buffers stay schematic.
+
+![Drawn core](doc/layout_core.png)
+
+The array is two rows of 13 equal rppd units (1 um by 4 um), the RFP half above and the RFN half below. Each row holds a dummy at both ends, the segments of 1, 2 and 4 units and the 4 units of the fixed part. The three segment switches sit in the channel between the rows, at the differential midpoint of their segments, and the fixed part's inner heads share one VSS plate that is tied to the substrate in the channel. The four ring switches form a common-centroid quad (M1 and M3 on LOP_G on one diagonal, M2 and M4 on LON_G on the other), and the RF straps, ring plates and gate nets are mirror-symmetric about both axes of the quad, because the cancellation of LO leakage rests on that balance. A Metal1 substrate ring surrounds the core, so every N+ region is well within 20 um of a tie. Every port is labelled on metal: RFP and RFN on Metal3, LOP_G and LON_G on Metal3, RINGP and RINGN on Metal4, TRIM2 to TRIM0 on Metal2 and VSS on Metal1.
+
+Magic writes its rppd resistors without the EXTBlock layer (111/0) that the kit's rules and extraction need, so `make layout` passes the GDS through `layout/extblock.py`, which adds EXTBlock 0.18 um around each resistor body and merges neighbouring units into one shape.
+
+`signoff/dayring_core.toml` (kind analog) judges the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match (29 devices and 10 ports), the extracted wiring capacitance (91 fF) and the core testbench's conversion loss at every corner. Its planted fault (`tests/faults/quad_missing_gate_via.patch`) leaves out the gate strap and via stack of one ring switch, and LVS must catch it. `signoff/dayring.toml` gives dayring_core its `layout` key, so every whole-mixer row simulates the extracted core.
+
+`dayring/rules.py` measures two rule groups of our own on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. The kit's deck flags an N+ region for LU.b only when no part of it comes within 20 um of a tie, so a long region with a tie at one end passes there, and our script measures every part. `make rules` runs it on the core, and `tests/test_rules.py` writes small layouts that break each rule.
 
 ## Trim procedure
 
