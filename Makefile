@@ -32,6 +32,24 @@ else
 	$(PYTHON) -m dayring.trim --table build/trim/$(CORNER)/spec/trim/$(CORNER)/readings.txt
 endif
 
+# trim on mismatch samples at typ, outside CI: the leakage testbench and the trim record on the
+# same seeds, then the table over the samples
+# A sample over the leakage limit makes the leakage run exit 1, so that exit is let pass and the
+# table lists the sample. A run that fails leaves no waveform, and the table stops on that.
+MISMATCH_SAMPLES ?= 12
+MISMATCH_SEED ?= 0
+MISMATCH_DIR := build/trim_mismatch
+
+.PHONY: trim-mismatch
+trim-mismatch: layout
+	-signoff sim signoff/dayring.toml leakage --corner typ -j 3 --samples $(MISMATCH_SAMPLES) \
+		--seed $(MISMATCH_SEED) --out $(MISMATCH_DIR)/leakage
+	signoff sim signoff/dayring.toml trim_record --corner typ -j 3 --samples $(MISMATCH_SAMPLES) \
+		--seed $(MISMATCH_SEED) --out $(MISMATCH_DIR)/record
+	$(PYTHON) -m dayring.trimrecord --table $(MISMATCH_DIR)/record/spec/trim_record \
+		--leakage $(MISMATCH_DIR)/leakage/spec/leakage > $(MISMATCH_DIR)/table.md
+	cat $(MISMATCH_DIR)/table.md
+
 # drawn core: Magic draws it from the kit's generators, KLayout adds the EXTBlock Magic leaves off
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

@@ -99,8 +99,8 @@ def compression(folder):
 
 # leakage
 
-def leakage(folder):
-    waves = read_wrdata(folder / "leakage.txt")
+def lo_at_rf(waves):
+    """(LO power at the RF port in dBm, IF DC offset in V) over the last 17 LO periods."""
     time = waves.time
     stop = time[-1]
     start = stop - 17 * LO_PERIOD
@@ -111,11 +111,16 @@ def leakage(folder):
     negative = line(time, waves["v(rfn)"], F_LO, start, stop, label="v(rfn)")
     watts = (abs(positive) ** 2 + abs(negative) ** 2) / (2 * half_ohms)
     if watts <= 0:
-        raise MeasureError("leakage.txt: no LO power at the RF port at all")
-    emit("lo_at_rf_dbm", 10 * math.log10(watts / 1e-3))
+        raise MeasureError(f"{waves.path.name}: no LO power at the RF port at all")
 
     offset = line(time, differential(waves, "v(ifp)", "v(ifn)"), 0.0, start, stop, label="IF")
-    emit("if_dc_offset_mv", abs(offset.real) * 1e3)
+    return 10 * math.log10(watts / 1e-3), offset.real
+
+
+def leakage(folder):
+    power, offset = lo_at_rf(read_wrdata(folder / "leakage.txt"))
+    emit("lo_at_rf_dbm", power)
+    emit("if_dc_offset_mv", abs(offset) * 1e3)
 
 
 # start-up

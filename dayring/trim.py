@@ -14,14 +14,14 @@ FIELDS = "code, phase in degrees, real and imaginary part of Gamma"
 
 # reading the file
 
-def _integer(field, what, where):
+def integer_field(field, what, where):
     try:
         return int(field)
     except ValueError:
         raise MeasureError(f"{where}: {what} {field!r} is not an integer") from None
 
 
-def _number(field, what, where):
+def number_field(field, what, where):
     try:
         value = float(field)
     except ValueError:
@@ -43,15 +43,15 @@ def parse_readings(text, name="readings"):
         if len(fields) != 4:
             raise MeasureError(f"{where}: {len(fields)} fields, expected 4 ({FIELDS})")
 
-        code = _integer(fields[0], "code", where)
+        code = integer_field(fields[0], "code", where)
         if code not in TRIM_CODES:
             raise MeasureError(f"{where}: code {code} is outside {TRIM_CODES[0]} to {TRIM_CODES[-1]}")
-        phase = _number(fields[1], "phase", where)
+        phase = number_field(fields[1], "phase", where)
         if phase not in TRIM_PHASES:
             raise MeasureError(f"{where}: phase {fields[1]} is not one of 0, 90, 180, 270 degrees")
         phase = int(phase)
-        real = _number(fields[2], "real part", where)
-        imag = _number(fields[3], "imaginary part", where)
+        real = number_field(fields[2], "real part", where)
+        imag = number_field(fields[3], "imaginary part", where)
 
         if (code, phase) in seen:
             raise MeasureError(

@@ -355,15 +355,16 @@ def same_conditions(first, second):
             and abs(first.vdd - second.vdd) <= TOLERANCE_VDD)
 
 
-def trim_bench(folder, header_path, netlist, temp, vdd, source="the trim testbench"):
-    runner = Runner(folder, netlist)
-    corner = Conditions(f"{temp:g} C, {vdd:g} V", header_path, temp, vdd)
-    tester_path = folder / "tester_header.spice"
-    tester_path.write_text(tester_header(Path(header_path).read_text()))
-    tester = Conditions(f"tester, {TESTER_TEMP:g} C, {TESTER_VDD:g} V", str(tester_path),
-                        TESTER_TEMP, TESTER_VDD)
+def tester_conditions(folder, header_path):
+    """The corner's header at the tester's temperature and supply, written into the run folder."""
+    path = folder / "tester_header.spice"
+    path.write_text(tester_header(Path(header_path).read_text()))
+    return Conditions(f"tester, {TESTER_TEMP:g} C, {TESTER_VDD:g} V", str(path),
+                      TESTER_TEMP, TESTER_VDD)
 
-    # trim readings at the tester's temperature and supply, picked from the file
+
+def tester_pick(runner, folder, tester, source):
+    """Readings of all eight codes, written to readings.txt, and the code picked from that file."""
     readings, drift = reading_run(runner, "reading", tester, list(TRIM_CODES))
     readings_path = folder / "readings.txt"
     write_readings(readings_path, readings, comments=[
@@ -371,6 +372,30 @@ def trim_bench(folder, header_path, netlist, temp, vdd, source="the trim testben
         f"Written by {source}",
     ])
     code, _ = select(read_readings(readings_path))
+    return code, readings, drift
+
+
+def band_with_lo(runner, corner, tester, readings, codes):
+    """Band S11 of each code at the corner with the four-phase LO point added, and the drift
+    of any reading run that the LO point needed."""
+    band = band_s11(runner, corner, codes)
+    drift = 0.0
+    if same_conditions(corner, tester):
+        at_lo = {held: readings[held] for held in codes}
+    else:
+        at_lo, drift = reading_run(runner, "reading_corner", corner, codes)
+    for held in codes:
+        band[held][F_LO] = s11_db(four_phase_gamma(at_lo[held]))
+    return band, drift
+
+
+def trim_bench(folder, header_path, netlist, temp, vdd, source="the trim testbench"):
+    runner = Runner(folder, netlist)
+    corner = Conditions(f"{temp:g} C, {vdd:g} V", header_path, temp, vdd)
+    tester = tester_conditions(folder, header_path)
+
+    # trim readings at the tester's temperature and supply, picked from the file
+    code, readings, drift = tester_pick(runner, folder, tester, source)
     emit("code", code)
 
     # ring impedance at the picked code, LO running against EN low
@@ -381,14 +406,8 @@ def trim_bench(folder, header_path, netlist, temp, vdd, source="the trim testben
 
     # the held code and TRIM = 4 at the corner's own temperature and supply
     codes = sorted({code, UNTRIMMED_CODE})
-    band = band_s11(runner, corner, codes)
-    if same_conditions(corner, tester):
-        at_lo = {held: readings[held] for held in codes}
-    else:
-        at_lo, corner_drift = reading_run(runner, "reading_corner", corner, codes)
-        drift = max(drift, corner_drift)
-    for held in codes:
-        band[held][F_LO] = s11_db(four_phase_gamma(at_lo[held]))
+    band, corner_drift = band_with_lo(runner, corner, tester, readings, codes)
+    drift = max(drift, corner_drift)
 
     _, s11_worst = worst(band[code])
     _, s11_untrimmed = worst(band[UNTRIMMED_CODE])
@@ -399,7 +418,8 @@ def trim_bench(folder, header_path, netlist, temp, vdd, source="the trim testben
     emit("reading_drift", drift)
 
 
-def main():
+def signoff_run():
+    """(folder, header, netlist, temp, vdd, source) of a signoff command run."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -407,14 +427,17 @@ def main():
         temp = float(os.environ["SIGNOFF_TEMP"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
-        print(f"error: signoff environment incomplete ({error})", file=sys.stderr)
-        return 1
+        raise MeasureError(f"signoff environment incomplete ({error})") from None
+    source = f"corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"
+    if "_mismatch" in Path(header).read_text():
+        source += f", mismatch sample with seed {os.environ.get('SIGNOFF_SEED', 'unknown')}"
+    return folder, header, netlist, temp, vdd, source
 
+
+def main():
     try:
-        source = f"the trim testbench at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"
-        if "_mismatch" in Path(header).read_text():
-            source += f", mismatch sample with seed {os.environ.get('SIGNOFF_SEED', 'unknown')}"
-        trim_bench(folder, header, netlist, temp, vdd, source)
+        folder, header, netlist, temp, vdd, source = signoff_run()
+        trim_bench(folder, header, netlist, temp, vdd, f"the trim testbench at {source}")
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

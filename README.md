@@ -62,6 +62,8 @@ make check    # pytest, then signoff run on every configuration in signoff/
 
 `make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (see [Trim procedure](#trim-procedure)).
 
+`make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It takes about 45 minutes on three cores and is not part of `make check`.
+
 `make sim BENCH=trim CORNER=slow_hot` runs one testbench at one corner. The project needs these tools on the machine:
 
 | Tool | Used for |
@@ -79,7 +81,7 @@ make check    # pytest, then signoff run on every configuration in signoff/
 |---|---|
 | `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf` and `dayring` |
 | `tb/` | the plain ngspice testbenches, and the deck that the trim testbench fills in (`tb/trim.sp`) |
-| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty and settling), the constants shared by the testbenches, the trim procedure and the trim testbench command |
+| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command and the trim record on mismatch samples |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the design review table and one note for each design failure met |
@@ -90,6 +92,7 @@ make check    # pytest, then signoff run on every configuration in signoff/
 |---|---|---|
 | mixer | whole mixer at TRIM = 4, tones at 3.564 and 3.696 GHz at -30 dBm, 25 ns | conversion_loss_db, sum_rejection_db, if_rolloff_db |
 | trim | the trim readings at 27 C and 1.2 V and the pick, then S11 at nine frequencies and conversion loss at the picked code at the corner's own temperature and supply | code, s11_worst_db, conversion_loss_db, s11_untrimmed_db, s11_lo_db, re_zring_ohm, r_trim_ohm, reading_drift |
+| trim_record | outside sign-off: the trim readings and pick as in trim, then band S11 at all eight codes and the LO leakage on the same header, one mismatch sample a run | code, best_code, s11_worst_db, s11_best_db, s11_code0_db to s11_code7_db, lo_at_rf_dbm, reading_drift |
 | compression | TRIM = 0, one tone stepped from -30 to +9 dBm, one coherent 7.576 ns window a step | p1db_dbm |
 | leakage | LO only, power at 3.432 GHz into both 50 ohm halves of the RF source | lo_at_rf_dbm, if_dc_offset_mv |
 | power | supply current averaged over 25 LO periods | total_mw |
