@@ -99,16 +99,28 @@ def compression(folder):
 
 # leakage
 
+LEAKAGE_PERIODS = 17
+
+
+def lo_phasors(waves):
+    """Phasors of v(rfp) and v(rfn) at the LO frequency over the last 17 LO periods."""
+    time = waves.time
+    stop = time[-1]
+    start = stop - LEAKAGE_PERIODS * LO_PERIOD
+    positive = line(time, waves["v(rfp)"], F_LO, start, stop, label="v(rfp)")
+    negative = line(time, waves["v(rfn)"], F_LO, start, stop, label="v(rfn)")
+    return positive, negative
+
+
 def lo_at_rf(waves):
     """(LO power at the RF port in dBm, IF DC offset in V) over the last 17 LO periods."""
     time = waves.time
     stop = time[-1]
-    start = stop - 17 * LO_PERIOD
+    start = stop - LEAKAGE_PERIODS * LO_PERIOD
     half_ohms = SOURCE_OHMS / 2
 
     # Both halves count, so common mode is caught as well
-    positive = line(time, waves["v(rfp)"], F_LO, start, stop, label="v(rfp)")
-    negative = line(time, waves["v(rfn)"], F_LO, start, stop, label="v(rfn)")
+    positive, negative = lo_phasors(waves)
     watts = (abs(positive) ** 2 + abs(negative) ** 2) / (2 * half_ohms)
     if watts <= 0:
         raise MeasureError(f"{waves.path.name}: no LO power at the RF port at all")

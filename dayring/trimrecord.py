@@ -1,15 +1,16 @@
 """Dayring trim record on mismatch samples: the pick, band S11 at every code and the LO leakage."""
 
 import argparse
+import cmath
 import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 
-from .bench import F_LO, HIGH_TONES, LOW_TONES, TRIM_CODES, UNTRIMMED_CODE
-from .measure import MeasureError, worst
-from .post import emit, lo_at_rf
+from .bench import F_LO, HIGH_TONES, LOW_TONES, SOURCE_OHMS, TRIM_CODES, TRIM_PHASES, UNTRIMMED_CODE
+from .measure import MeasureError, dbm, four_phase_gamma, worst
+from .post import emit, lo_at_rf, lo_phasors
 from .trim import STEPS_PER_DB, integer_field, number_field, read_readings, select
 from .trimbench import (
     ROOT,
@@ -74,11 +75,13 @@ def parse_band(text, name="band"):
             raise MeasureError(f"{where}: {len(fields)} fields, expected 3 ({BAND_FIELDS})")
         code = integer_field(fields[0], "code", where)
         if code not in TRIM_CODES:
-            raise MeasureError(f"{where}: code {code} is outside {TRIM_CODES[0]} to {TRIM_CODES[-1]}")
+            raise MeasureError(
+                f"{where}: code {code} is outside {TRIM_CODES[0]} to {TRIM_CODES[-1]}")
         freq = band_tone(number_field(fields[1], "frequency", where), where)
         value = number_field(fields[2], "S11", where)
         if (code, freq) in seen:
-            raise MeasureError(f"{where}: code {code} at {freq:g} Hz repeats line {seen[code, freq]}")
+            raise MeasureError(
+                f"{where}: code {code} at {freq:g} Hz repeats line {seen[code, freq]}")
         seen[code, freq] = number
         band.setdefault(code, {})[freq] = value
 
@@ -109,7 +112,7 @@ def band_worst(band):
 
 
 def best_code(worst_by_code):
-    """Code with the lowest band-worst S11, compared in hundredths of a dB, the lower code on a tie."""
+    """Code with the lowest band-worst S11 in hundredths of a dB, the lower code on a tie."""
     if not worst_by_code:
         raise MeasureError("no codes to compare")
     for code, value in worst_by_code.items():
@@ -117,6 +120,28 @@ def best_code(worst_by_code):
             raise MeasureError(f"code {code}: band-worst S11 is {value!r}")
     steps = {code: round(worst_by_code[code] * STEPS_PER_DB) for code in sorted(worst_by_code)}
     return min(steps, key=steps.__getitem__)
+
+
+# terms in the readings
+
+def phase_terms(phases):
+    """(image term, leakage term) of one code's four readings, as magnitudes in Gamma.
+
+    A leakage wave is locked to the LO, so its b/a turns back by the RF phase, while the image
+    term turns by twice it. Each then sits in its own bin of the four-point transform, and
+    neither reaches the mean.
+    """
+    four_phase_gamma(phases)
+    turns = {phase: cmath.exp(1j * math.radians(phase)) for phase in TRIM_PHASES}
+    image = sum(complex(phases[phase]) * turns[phase] ** 2 for phase in TRIM_PHASES)
+    leakage = sum(complex(phases[phase]) * turns[phase] for phase in TRIM_PHASES)
+    return abs(image) / len(TRIM_PHASES), abs(leakage) / len(TRIM_PHASES)
+
+
+def leakage_modes(waves):
+    """(differential, common-mode) LO power at the RF port in dBm, into 100 and 25 ohm."""
+    positive, negative = lo_phasors(waves)
+    return dbm(positive - negative, SOURCE_OHMS), dbm((positive + negative) / 2, SOURCE_OHMS / 4)
 
 
 # leakage in the trim deck
@@ -155,12 +180,19 @@ def lo_leakage(runner, conditions):
 def summary(folder):
     """Figures of one sample, read back from the files that its runs wrote."""
     folder = Path(folder)
-    code, _ = select(read_readings(folder / "readings.txt"))
+    readings = read_readings(folder / "readings.txt")
+    code, _ = select(readings)
     worsts = band_worst(read_band(folder / BAND_FILE))
     best = best_code(worsts)
-    power, _ = lo_at_rf(read_wrdata(folder / "leakage.txt", names=LEAKAGE_SAVED))
+    waves = read_wrdata(folder / "leakage.txt", names=LEAKAGE_SAVED)
+    power, _ = lo_at_rf(waves)
+    differential, _ = leakage_modes(waves)
+    terms = [phase_terms(readings[held]) for held in TRIM_CODES]
     return {"code": code, "best_code": best, "s11_worst_db": worsts[code],
-            "s11_best_db": worsts[best], "lo_at_rf_dbm": power, "band_worst": worsts}
+            "s11_best_db": worsts[best], "lo_at_rf_dbm": power, "band_worst": worsts,
+            "differential_dbm": differential,
+            "leakage_term": max(leakage for _, leakage in terms),
+            "image_terms": (min(image for image, _ in terms), max(image for image, _ in terms))}
 
 
 def record(folder, header_path, netlist, temp, vdd, source):
@@ -249,18 +281,20 @@ def subcircuits(text):
 
 
 def same_draw(record_folder, leakage_folder):
-    """The leakage testbench's run of a sample has the same seed, models and cells as the record's.
+    """The leakage testbench's run of a sample has the seed, models and cells of the record's.
 
     signoff writes the cells of each bench in its own order, so they are compared block by block.
     """
     header = header_lines((record_folder / "header.spice").read_text())
     deck = header_lines((leakage_folder / "run.sp").read_text())
     if header != deck:
-        raise MeasureError(f"{leakage_folder}/run.sp: header differs from {record_folder}/header.spice")
+        raise MeasureError(
+            f"{leakage_folder}/run.sp: header differs from {record_folder}/header.spice")
     ours = subcircuits((record_folder / "cells.spice").read_text())
     theirs = subcircuits((leakage_folder / "cells.spice").read_text())
     if ours != theirs:
-        differ = sorted(name for name in set(ours) | set(theirs) if ours.get(name) != theirs.get(name))
+        differ = sorted(name for name in set(ours) | set(theirs)
+                        if ours.get(name) != theirs.get(name))
         raise MeasureError(f"{leakage_folder}/cells.spice: subcircuits {', '.join(differ)} differ")
 
 
@@ -272,6 +306,23 @@ def limit_of(row):
     return rows[0]["max"]
 
 
+def markdown(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
+    return lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+
+
+def leakage_agreement(seed, folder, leakage_dir, figures):
+    """Difference in dB between the record's leakage and the leakage testbench's for one sample."""
+    other = Path(leakage_dir) / folder.name
+    same_draw(folder, other)
+    bench, _ = lo_at_rf(read_wrdata(other / "leakage.txt"))
+    difference = abs(bench - figures["lo_at_rf_dbm"])
+    if difference > LEAKAGE_AGREEMENT_DB:
+        raise MeasureError(f"sample {seed}: leakage {figures['lo_at_rf_dbm']:.3f} dBm here "
+                           f"against {bench:.3f} dBm in the leakage testbench")
+    return difference
+
+
 def table(record_dir, leakage_dir=None):
     s11_limit = limit_of("s11_trimmed")
     leakage_limit = limit_of("lo_leakage")
@@ -280,40 +331,41 @@ def table(record_dir, leakage_dir=None):
     for seed, folder in sample_folders(record_dir):
         figures = summary(folder)
         if leakage_dir is not None:
-            other = Path(leakage_dir) / folder.name
-            same_draw(folder, other)
-            bench, _ = lo_at_rf(read_wrdata(other / "leakage.txt"))
-            difference = abs(bench - figures["lo_at_rf_dbm"])
-            if difference > LEAKAGE_AGREEMENT_DB:
-                raise MeasureError(
-                    f"sample {seed}: leakage {figures['lo_at_rf_dbm']:.3f} dBm here against "
-                    f"{bench:.3f} dBm in the leakage testbench"
-                )
-            agreement = max(agreement, difference)
+            agreement = max(agreement, leakage_agreement(seed, folder, leakage_dir, figures))
         rows.append((seed, figures))
 
-    lines = ["| Sample seed | Picked code | Best code | S11 after trim (dB) | S11 at best code (dB) "
-             "| LO leakage (dBm) |", "|---" * 6 + "|"]
-    for seed, figures in rows:
-        lines.append(f"| {seed} | {figures['code']} | {figures['best_code']} | "
-                     f"{figures['s11_worst_db']:.2f} | {figures['s11_best_db']:.2f} | "
-                     f"{figures['lo_at_rf_dbm']:.2f} |")
-    lines += ["", "| Sample seed | " + " | ".join(f"code {code}" for code in TRIM_CODES) + " |",
-              "|---" * (len(TRIM_CODES) + 1) + "|"]
-    for seed, figures in rows:
-        lines.append(f"| {seed} | " + " | ".join(
-            f"{figures['band_worst'][code]:.2f}" + "*" * (code == figures["code"])
-            for code in TRIM_CODES) + " |")
-
+    # picks, leakage, and every code
+    lines = markdown(
+        ["Sample seed", "Picked code", "Best code", "S11 after trim (dB)",
+         "S11 at best code (dB)", "LO leakage (dBm)"],
+        [[seed, figures["code"], figures["best_code"], f"{figures['s11_worst_db']:.2f}",
+          f"{figures['s11_best_db']:.2f}", f"{figures['lo_at_rf_dbm']:.2f}"]
+         for seed, figures in rows])
     lines.append("")
+    lines += markdown(
+        ["Sample seed", "LO leakage (dBm)", "Differential part (dBm)",
+         "Leakage term in the readings", "Image term in the readings"],
+        [[seed, f"{figures['lo_at_rf_dbm']:.2f}", f"{figures['differential_dbm']:.2f}",
+          f"{figures['leakage_term']:.1e}",
+          "{:.3f} to {:.3f}".format(*figures["image_terms"])]
+         for seed, figures in rows])
+    lines.append("")
+    lines += markdown(
+        ["Sample seed"] + [f"code {code}" for code in TRIM_CODES],
+        [[seed] + [f"{figures['band_worst'][code]:.2f}" + "*" * (code == figures["code"])
+                   for code in TRIM_CODES]
+         for seed, figures in rows])
+
+    # summary and misses
     offsets = [abs(figures["code"] - figures["best_code"]) for _, figures in rows]
     given = [figures["s11_worst_db"] - figures["s11_best_db"] for _, figures in rows]
-    lines.append(f"{len(rows)} samples: pick on the best code {offsets.count(0)} times, "
-                 f"one code off {offsets.count(1)} times, further off {len(rows) - offsets.count(0) - offsets.count(1)} times")
-    lines.append(f"S11 given away against the best code: at most {max(given):.2f} dB, "
-                 f"mean {sum(given) / len(given):.2f} dB")
+    further = len(rows) - offsets.count(0) - offsets.count(1)
+    lines += ["", f"{len(rows)} samples: pick on the best code {offsets.count(0)} times, "
+                  f"one code off {offsets.count(1)} times, further off {further} times",
+              f"S11 given away against the best code: at most {max(given):.2f} dB, "
+              f"mean {sum(given) / len(given):.2f} dB"]
     if leakage_dir is not None:
-        lines.append(f"leakage against the leakage testbench on the same seeds: "
+        lines.append("leakage against the leakage testbench on the same seeds: "
                      f"largest difference {agreement:.1e} dB")
     for seed, figures in rows:
         if figures["s11_worst_db"] > s11_limit:

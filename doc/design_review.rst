@@ -47,8 +47,10 @@ stands in ``signoff/pending``.
        leakage.
      - pytest ``test_four_phase_cancels_leakage_and_image`` and
        ``test_four_phase_time_domain`` in ``tests/test_measure.py``. The trim testbench
-       uses the four-phase reading for the LO point of S11. The recorded
-       trim run on mismatch samples is pending.
+       uses the four-phase reading for the LO point of S11. The trim on 12
+       mismatch samples at typ (Trim on mismatch samples) picks the
+       band-best code on 11 samples and the next code on one, 0.03 dB
+       worse, with LO leakage up to -40.3 dBm.
    * - DR4
      - Opening the bias loop between FB and IN with a large inductor
        removes the Rf pole, so the bench reads about 90 degrees for a loop

@@ -1,3 +1,5 @@
+import cmath
+import math
 import shutil
 from pathlib import Path
 
@@ -5,8 +7,10 @@ import numpy as np
 import pytest
 
 from dayring import trimrecord
-from dayring.bench import F_LO, TRIM_CODES
+from dayring.bench import F_LO, TRIM_CODES, TRIM_PHASES
 from dayring.measure import MeasureError
+from dayring.trim import write_readings
+from dayring.waves import read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
 GOOD_WORSTS = [-14.00, -17.50, -19.25, -18.10, -16.40, -15.00, -13.20, -12.05]
@@ -43,20 +47,36 @@ def write_waves(path, time, columns):
             output.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def leakage_waves(path, peak):
-    """LO tone of the given peak on RFP alone: -30 dBm at 10 mV into 50 ohm."""
+def leakage_waves(path, peak, negative=0.0):
+    """LO tone on RFP, and on RFN as a share of it (10 mV on RFP alone is -30 dBm)."""
     time = np.arange(2.8e-9, 8e-9 + 1e-12, 1e-12)
     write_waves(path / "leakage.txt", time, {
         "v(rfp)": peak * np.cos(2 * np.pi * F_LO * time),
-        "v(rfn)": np.zeros_like(time),
+        "v(rfn)": negative * peak * np.cos(2 * np.pi * F_LO * time),
         "v(ifp)": np.zeros_like(time),
         "v(ifn)": np.zeros_like(time),
     })
 
 
-def sample(folder, seed, peak=0.01, band="band_good.txt"):
+def readings_with_terms(image, leakage):
+    """Readings with their lowest mean |Gamma| at code 3, and an image and a leakage term."""
+    readings = {}
+    for code in TRIM_CODES:
+        direct = complex(0.05 + 0.01 * abs(code - 3), -0.02)
+        readings[code] = {}
+        for phase in TRIM_PHASES:
+            turn = cmath.exp(1j * math.radians(phase))
+            readings[code][phase] = (direct + image * cmath.exp(0.3j) * turn ** 2
+                                     + leakage * (1 + 0.1 * code) * cmath.exp(1.1j) / turn)
+    return readings
+
+
+def sample(folder, seed, peak=0.01, band="band_good.txt", readings=None):
     folder.mkdir(parents=True)
-    shutil.copy(CASES / "trim_good.txt", folder / "readings.txt")
+    if readings is None:
+        shutil.copy(CASES / "trim_good.txt", folder / "readings.txt")
+    else:
+        write_readings(folder / "readings.txt", readings)
     shutil.copy(CASES / band, folder / trimrecord.BAND_FILE)
     leakage_waves(folder, peak)
     (folder / "header.spice").write_text(HEADER.format(seed=seed))
@@ -168,6 +188,42 @@ def test_spice_number(word, value):
     assert trimrecord.spice_number(word) == pytest.approx(value)
 
 
+# terms in the readings
+
+def test_phase_terms_known_answer():
+    readings = readings_with_terms(0.08, 0.01)
+    image, leakage = trimrecord.phase_terms(readings[0])
+    assert image == pytest.approx(0.08)
+    assert leakage == pytest.approx(0.01)
+    image, leakage = trimrecord.phase_terms(readings[7])
+    assert (image, leakage) == pytest.approx((0.08, 0.017))
+
+
+def test_phase_terms_leave_a_forward_turn_out_of_the_leakage():
+    phases = {phase: 0.05 + 0.02 * cmath.exp(1j * math.radians(phase)) for phase in TRIM_PHASES}
+    assert trimrecord.phase_terms(phases) == pytest.approx((0.0, 0.0), abs=1e-12)
+
+
+@pytest.mark.parametrize("phases", [
+    {0: 0.1, 90: 0.1, 180: 0.1},
+    {0: 0.1, 90: 0.1, 180: 0.1, 270: float("nan")},
+])
+def test_phase_terms_refuse_incomplete_readings(phases):
+    with pytest.raises(MeasureError):
+        trimrecord.phase_terms(phases)
+
+
+@pytest.mark.parametrize("negative, differential, common", [
+    (1.0, -math.inf, -26.99),
+    (-1.0, -26.99, -math.inf),
+    (0.0, -33.01, -33.01),
+])
+def test_leakage_modes(tmp_path, negative, differential, common):
+    leakage_waves(tmp_path, 0.01, negative)
+    found = trimrecord.leakage_modes(read_wrdata(tmp_path / "leakage.txt"))
+    assert found == pytest.approx((differential, common), abs=0.01)
+
+
 # same draw
 
 def test_header_seed():
@@ -223,6 +279,15 @@ def test_summary_of_one_sample(tmp_path):
     assert figures["lo_at_rf_dbm"] == pytest.approx(-30.0, abs=0.01)
 
 
+def test_summary_finds_the_terms_in_the_readings(tmp_path):
+    folder = sample(tmp_path / "typ_sample_1", 1, readings=readings_with_terms(0.09, 0.002))
+    figures = trimrecord.summary(folder)
+    assert figures["code"] == 3
+    assert figures["leakage_term"] == pytest.approx(0.002 * 1.7)
+    assert figures["image_terms"] == pytest.approx((0.09, 0.09))
+    assert figures["differential_dbm"] == pytest.approx(-33.01, abs=0.01)
+
+
 def test_summary_refuses_a_broken_band_file(tmp_path):
     with pytest.raises(MeasureError, match="not a number"):
         trimrecord.summary(sample(tmp_path / "typ_sample_1", 1, band="band_garbled.txt"))
@@ -237,6 +302,7 @@ def test_table_rows_and_misses(tmp_path):
     assert "| 1 | 3 | 2 | -18.10 | -19.25 | -50.00 |" in text
     assert "| 2 | 3 | 2 | -18.10 | -19.25 | -16.02 |" in text
     assert "| 1 | -14.00 | -17.50 | -19.25 | -18.10* |" in text
+    assert "| 1 | -50.00 | -53.01 | " in text
     assert "one code off 2 times" in text
     assert "at most 1.15 dB" in text
     assert "largest difference 0.0e+00 dB" in text

@@ -62,7 +62,7 @@ make check    # pytest, then signoff run on every configuration in signoff/
 
 `make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (see [Trim procedure](#trim-procedure)).
 
-`make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It takes about 45 minutes on three cores and is not part of `make check`.
+`make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It took 42 minutes on three cores of a shared machine and is not part of `make check`.
 
 `make sim BENCH=trim CORNER=slow_hot` runs one testbench at one corner. The project needs these tools on the machine:
 
@@ -84,7 +84,7 @@ make check    # pytest, then signoff run on every configuration in signoff/
 | `dayring/` | measurement code (spectral lines, reflection, P1dB, duty and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command and the trim record on mismatch samples |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table and one note for each design failure met |
+| `doc/` | the design review table, the trim record on mismatch samples and one note for each design failure met |
 
 ## Testbenches
 
@@ -139,6 +139,10 @@ Every code must have exactly the four phases. The procedure stops with a message
 `make trim CORNER=slow_hot` runs the trim testbench at that corner through `signoff sim` and prints the readings table and the picked code from the readings file that the testbench wrote (`build/trim/CORNER/spec/trim/CORNER/readings.txt`). The table marks the picked code with `*` and gives each code's four readings, their mean and the rounded |Gamma| in dB.
 
 `make trim CORNER=typ SAMPLE=7` does the same for mismatch sample 7. `signoff sim` cannot run one chosen sample: `--samples N` runs the nominal case and samples 1 to N (and needs N of at least 2), so the target runs N + 1 trim testbenches on two cores and then prints sample N's table.
+
+### Trim on mismatch samples
+
+`make trim-mismatch` runs the trim on fixed-seed mismatch samples at typ on the extracted core (12 samples of signoff seed 0 by default, set by `MISMATCH_SAMPLES` and `MISMATCH_SEED`). The testbench trim_record (`dayring/trimrecord.py`) picks the code as the trim testbench does, reads the band S11 at all eight codes and the LO leakage on the same header, and the leakage testbench runs on the same seeds. The table then checks that both runs simulated the same part and lists, for each sample, the picked code, the code with the best band S11, S11 after trim and the LO leakage. On the 12 samples the pick is the band-best code 11 times and one code off once, 0.03 dB worse, with S11 after trim of -19.68 dB at worst and LO leakage of -40.3 dBm at worst. The record and its reading are in the document Trim on mismatch samples.
 
 ### Trim testbench
 
