@@ -64,6 +64,8 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 
 `make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (see [Trim procedure](#trim-procedure)).
 
+`make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It took 42 minutes on three cores of a shared machine and is not part of `make check`.
+
 `make sim BENCH=trim CORNER=slow_hot` runs one testbench at one corner. The project needs these tools on the machine:
 
 | Tool | Used for |
@@ -83,7 +85,7 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf` and `dayring` |
 | `layout/` | the Magic script that draws the core, the EXTBlock repair and the picture script |
 | `tb/` | the plain ngspice testbenches, and the deck that the trim testbench fills in (`tb/trim.sp`) |
-| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command and the rule measurement |
+| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples and the rule measurement |
 | `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models) and of the drawn core (`dayring_core.toml`, kind analog), their locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the layout picture and one note for each design failure met |
@@ -94,6 +96,7 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 |---|---|---|
 | mixer | whole mixer at TRIM = 4, tones at 3.564 and 3.696 GHz at -30 dBm, 25 ns | conversion_loss_db, sum_rejection_db, if_rolloff_db |
 | trim | the trim readings at 27 C and 1.2 V and the pick, then S11 at nine frequencies and conversion loss at the picked code at the corner's own temperature and supply | code, s11_worst_db, conversion_loss_db, s11_untrimmed_db, s11_lo_db, re_zring_ohm, r_trim_ohm, reading_drift |
+| trim_record | outside sign-off: the trim readings and pick as in trim, then band S11 at all eight codes and the LO leakage on the same header, one mismatch sample a run | code, best_code, s11_worst_db, s11_best_db, s11_code0_db to s11_code7_db, lo_at_rf_dbm, reading_drift |
 | compression | TRIM = 0, one tone stepped from -30 to +9 dBm, one coherent 7.576 ns window a step | p1db_dbm |
 | leakage | LO only, power at 3.432 GHz into both 50 ohm halves of the RF source | lo_at_rf_dbm, if_dc_offset_mv |
 | power | supply current averaged over 25 LO periods | total_mw |
@@ -155,6 +158,10 @@ Every code must have exactly the four phases. The procedure stops with a message
 `make trim CORNER=slow_hot` runs the trim testbench at that corner through `signoff sim` and prints the readings table and the picked code from the readings file that the testbench wrote (`build/trim/CORNER/spec/trim/CORNER/readings.txt`). The table marks the picked code with `*` and gives each code's four readings, their mean and the rounded |Gamma| in dB.
 
 `make trim CORNER=typ SAMPLE=7` does the same for mismatch sample 7. `signoff sim` cannot run one chosen sample: `--samples N` runs the nominal case and samples 1 to N (and needs N of at least 2), so the target runs N + 1 trim testbenches on two cores and then prints sample N's table.
+
+### Trim on mismatch samples
+
+`make trim-mismatch` runs the trim on fixed-seed mismatch samples at typ on the extracted core (12 samples of signoff seed 0 by default, set by `MISMATCH_SAMPLES` and `MISMATCH_SEED`). The testbench trim_record (`dayring/trimrecord.py`) picks the code as the trim testbench does, reads the band S11 at all eight codes and the LO leakage on the same header, and the leakage testbench runs on the same seeds. The table then checks that both runs simulated the same part and lists, for each sample, the picked code, the code with the best band S11, S11 after trim and the LO leakage. On the 12 samples the pick is the band-best code 11 times and one code off once, 0.03 dB worse, with S11 after trim of -19.68 dB at worst and LO leakage of -40.3 dBm at worst. The record and its reading are in the document Trim on mismatch samples.
 
 ### Trim testbench
 
