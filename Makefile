@@ -38,13 +38,14 @@ endif
 # table lists the sample. A run that fails leaves no waveform, and the table stops on that.
 MISMATCH_SAMPLES ?= 12
 MISMATCH_SEED ?= 0
+MISMATCH_JOBS ?= 3
 MISMATCH_DIR := build/trim_mismatch
 
 .PHONY: trim-mismatch
 trim-mismatch: layout
-	-signoff sim signoff/dayring.toml leakage --corner typ -j 3 --samples $(MISMATCH_SAMPLES) \
+	-signoff sim signoff/dayring.toml leakage --corner typ -j $(MISMATCH_JOBS) --samples $(MISMATCH_SAMPLES) \
 		--seed $(MISMATCH_SEED) --out $(MISMATCH_DIR)/leakage
-	signoff sim signoff/dayring.toml trim_record --corner typ -j 3 --samples $(MISMATCH_SAMPLES) \
+	signoff sim signoff/dayring.toml trim_record --corner typ -j $(MISMATCH_JOBS) --samples $(MISMATCH_SAMPLES) \
 		--seed $(MISMATCH_SEED) --out $(MISMATCH_DIR)/record
 	$(PYTHON) -m dayring.trimrecord --table $(MISMATCH_DIR)/record/spec/trim_record \
 		--leakage $(MISMATCH_DIR)/leakage/spec/leakage > $(MISMATCH_DIR)/table.md

@@ -52,8 +52,9 @@ and gave R2.1 and R3.1 to R3.5.
        ``test_four_phase_time_domain`` in ``tests/test_measure.py``. The trim testbench
        uses the four-phase reading for its pick and for the LO point of
        S11. The trim on 12 mismatch samples at typ (``make trim-mismatch``,
-       ``doc/trim_mismatch.rst``) picks the band-best code on 11 samples and
-       the next code on one, 0.03 dB worse, with LO leakage up to -40.3 dBm.
+       ``doc/trim_mismatch.rst``) picks the band-best code on 10 samples and
+       the next code on two, at most 0.04 dB worse, with LO leakage up to
+       -43.0 dBm.
    * - DR4
      - Opening the bias loop between FB and IN with a large inductor
        removes the Rf pole, so the bench reads about 90 degrees for a loop

@@ -19,26 +19,48 @@ The IF network starts with a series resistor in each line, so the sum product an
 
 ## Results
 
-Figures from `signoff run signoff/dayring.toml` as `.ci/run` ran it on a clean clone on 2026-12-24, on the schematic netlists (no layout is extracted yet), at the corners typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ.
+Figures from `.ci/run` on a clean clone of commit 05ad4e4 on 2026-12-24, which runs `signoff run` on `signoff/dayring.toml` (the whole mixer) and on `signoff/dayring_core.toml` (the drawn core alone). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+In every whole-mixer row the core (ring, matching array and trim switches) is the netlist that Magic extracted from `build/layout/dayring_core.gds`, with its wiring capacitance, and the LO buffers and the IF network are their schematics with the route estimates of `spice/dayring.spice`. signoff prints such a row as "met on the schematic" because part of the circuit is schematic. The core row of the analog configuration simulates the extracted core alone.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| Whole mixer down-converts at typical (conversion loss, TRIM = 4) | at most 13 | 9.7722 | dB | typ | 9.7722 | 9.7722 | extracted core, schematic buffers | met |
+| Conversion loss at the trimmed code, RF 3.564 GHz at -30 dBm, LO 0 dBm, IF into 100 ohm with 0.5 pF | at most 13 | 10.581 | dB | slow_hot | 9.1505 | 10.581 | extracted core, schematic buffers | met |
+| S11 from 3.168 to 3.696 GHz after trim, from the transient with the LO running | at most -10 | -18.499 | dB | fast_cold | -21.096 | -18.499 | extracted core, schematic buffers | met |
+| Input 1 dB compression point at the slow corners (TRIM = 0) | at least -3 | 2.8415 | dBm | slow_cold | 2.8415 | 3.1505 | extracted core, schematic buffers | met |
+| LO power at the RF port, worst of a fixed-seed mismatch run at typical | at most -30 | -40.777 | dBm | typ sample 28 | -74.225 | -40.777 | extracted core, schematic buffers | met |
+| Supply power with the LO running, typical, 1.2 V | at most 12 | 6.0097 | mW | typ | 6.0097 | 6.0097 | extracted core, schematic buffers | met |
+| IIP3 with tones at 3.564 and 3.568125 GHz (model) | at least 0 |  | dBm |  |  |  | model | not measured, pending |
+| Model conversion gain against the transistors, absolute difference | at most 0.5 |  | dB |  |  |  | model | not measured, pending |
+| Phase margin of the self-bias feedback loop of the LO input stage | at least 60 | 76.97 | deg | slow_hot | 76.97 | 81.53 | schematic buffer, extracted core as its load | met |
+| Time from EN rising until the duty of both ring gates stays within 50 +- 3 % | at most 1000 | 8.3474 | ns | slow_hot | 5.2926 | 8.3474 | extracted core, schematic buffers | met |
+| IIP3 stretch goal (model) | at least 5 |  | dBm |  |  |  | model | not measured (stretch) |
+| SSB noise figure, an estimate from .noise with the switches frozen in each LO phase | at most 12 | 9.5609 | dB | slow_hot | 9.1294 | 9.5609 | extracted core | met (stretch) |
+| Conversion loss of the extracted core alone, gates driven with the LO chain's edges and output resistance | at most 13 | 10.278 | dB | slow_hot | 9.6648 | 10.278 | extracted core | met |
+
+The whole-mixer configuration ends SIGNOFF OPEN, and its only open rows are the two model rows, which stand in `signoff/pending` because the real-number model is not built yet. The core configuration ends SIGNOFF PASS, with zero DRC errors, an LVS match of 29 devices and 10 ports, and 91 fF of extracted wiring. All three planted faults were caught (see [Planted faults](#planted-faults)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. Every open item is listed in `signoff/pending`, and `make check` prints that list before the sign-off runs.
+
+The trim testbench gave these figures in the same run. The code is picked at 27 C and 1.2 V with the corner's process and passives, and S11 and the loss are judged at that code at the corner's own temperature and supply. s11_untrimmed_db is the band-worst S11 at TRIM = 4, the value before trim.
+
+| Corner | code | s11_worst_db | s11_untrimmed_db | conversion_loss_db | s11_lo_db | r_trim_ohm | re_zring_ohm |
 |---|---|---|---|---|---|---|---|
-| Whole mixer down-converts at typical (conversion loss) | at most 13 | 9.7794 | dB | typ | 9.7794 | 9.7794 | met on the schematic |
-| Conversion loss at the trimmed code, RF 3.564 GHz at -30 dBm, LO 0 dBm, IF into 100 ohm with 0.5 pF | at most 13 | 10.222 | dB | slow_hot | 9.5784 | 10.222 | met on the schematic |
-| S11 from 3.168 to 3.696 GHz after trim, from the transient with the LO running | at most -10 | -18.024 | dB | fast_cold | -20.798 | -18.024 | met on the schematic |
-| Input 1 dB compression point at the slow corners | at least -3 | 2.9985 | dBm | slow_cold | 2.9985 | 3.2433 | met on the schematic |
-| LO power at the RF port, worst of a fixed-seed mismatch run at typical | at most -30 | -40.736 | dBm | typ sample 3 | -61.707 | -40.736 | met on the schematic |
-| Supply power with the LO running, typical, 1.2 V | at most 12 | 7.6161 | mW | typ | 7.6161 | 7.6161 | met on the schematic |
-| IIP3 with tones at 3.564 and 3.568125 GHz (model) | at least 0 |  | dBm |  |  |  | not measured |
-| Model conversion gain against the transistors, absolute difference | at most 0.5 |  | dB |  |  |  | not measured |
-| Phase margin of the self-bias feedback loop of the LO input stage | at least 60 | 77.466 | deg | slow_cold | 77.466 | 81.516 | met on the schematic |
-| Time from EN rising until the duty of both ring gates stays within 50 +- 3 % | at most 1000 | 9.0674 | ns | slow_hot | 4.984 | 9.0674 | met on the schematic |
-| IIP3 stretch goal (model) | at least 5 |  | dBm |  |  |  | not measured (stretch) |
-| SSB noise figure, an estimate from .noise with the switches frozen in each LO phase | at most 12 | 9.5608 | dB | slow_hot | 9.1294 | 9.5608 | met on the schematic (stretch) |
+| typ | 4 | -19.82 | -19.82 | 9.77 | -23.36 | 282.4 | 146.1 |
+| slow_hot | 6 | -21.10 | -18.89 | 10.58 | -23.66 | 249.5 | 156.6 |
+| slow_cold | 6 | -21.06 | -19.16 | 10.31 | -24.21 | 249.5 | 156.6 |
+| fast_cold | 2 | -18.50 | -17.64 | 9.15 | -21.68 | 336.1 | 138.1 |
 
-The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. In that run the trim testbench still held TRIM = 4, so its S11 and conversion-loss rows were judged at that code. The trim testbench now judges them at the code that the trim procedure picks (see [Trim procedure](#trim-procedure) for its figures at typ and slow_hot). The IIP3 and model rows have no figure because the real-number model is not built yet. Every open item is listed in `signoff/pending`, and `make check` prints that list after the sign-off run.
+slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 V, because they share the process and the passives.
 
-That CI run took 3 min 34 s of wall time on 8 cores and 21 min of CPU time, the Debian installs and pytest included, with about 0.9 million time points saved by its transient runs, the planted fault included.
+`.ci/run` took 6 min 31 s of wall time on 8 cores and 39 min 56 s of CPU time (user and system), the Debian installs, the layout, pytest and both sign-off runs included. Its transient runs wrote about 1.38 million time points (the rows of every waveform file that the testbenches and the planted fault saved, each after its own start time). The power testbench keeps no waveform, so its points are not in that count.
+
+### Planted faults
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| `tests/faults/lobuf_same_phase.patch` | `signoff/dayring.toml` | the N-phase LO buffer is fed from LOP | row function_typ (108.96 dB on a patched copy at typ) |
+| `tests/faults/quad_missing_gate_via.patch` | `signoff/dayring_core.toml` | the gate strap and via stack of one ring switch are left out of the layout script | LVS |
+| `tests/faults/ring_gate_phase.patch` | `signoff/dayring_core.toml` | ring switch M3 is wired to LON_G in the ring's schematic | LVS, because the extracted core is simulated in every row and the ring's schematic is the reference that the layout is compared with |
 
 ## Ports
 
@@ -64,7 +86,7 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 
 `make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (see [Trim procedure](#trim-procedure)).
 
-`make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It took 42 minutes on three cores of a shared machine and is not part of `make check`.
+`make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It runs three samples at a time unless `MISMATCH_JOBS` says otherwise, took 19.5 minutes with `MISMATCH_JOBS=8` on 8 cores, and is not part of `make check`.
 
 `make sim BENCH=trim CORNER=slow_hot` runs one testbench at one corner. The project needs these tools on the machine:
 
@@ -161,7 +183,7 @@ Every code must have exactly the four phases. The procedure stops with a message
 
 ### Trim on mismatch samples
 
-`make trim-mismatch` runs the trim on fixed-seed mismatch samples at typ on the extracted core (12 samples of signoff seed 0 by default, set by `MISMATCH_SAMPLES` and `MISMATCH_SEED`). The testbench trim_record (`dayring/trimrecord.py`) picks the code as the trim testbench does, reads the band S11 at all eight codes and the LO leakage on the same header, and the leakage testbench runs on the same seeds. The table then checks that both runs simulated the same part and lists, for each sample, the picked code, the code with the best band S11, S11 after trim and the LO leakage. On the 12 samples the pick is the band-best code 11 times and one code off once, 0.03 dB worse, with S11 after trim of -19.68 dB at worst and LO leakage of -40.3 dBm at worst. The record and its reading are in the document Trim on mismatch samples.
+`make trim-mismatch` runs the trim on fixed-seed mismatch samples at typ on the extracted core (12 samples of signoff seed 0 by default, set by `MISMATCH_SAMPLES` and `MISMATCH_SEED`). The testbench trim_record (`dayring/trimrecord.py`) picks the code as the trim testbench does, reads the band S11 at all eight codes and the LO leakage on the same header, and the leakage testbench runs on the same seeds. The table then checks that both runs simulated the same part and lists, for each sample, the picked code, the code with the best band S11, S11 after trim and the LO leakage. On the 12 samples the pick is the band-best code 10 times and one code off twice, at most 0.04 dB worse, with S11 after trim of -19.69 dB at worst and LO leakage of -43.0 dBm at worst. The record and its reading are in the document Trim on mismatch samples.
 
 ### Trim testbench
 
@@ -184,13 +206,6 @@ The trim testbench (`dayring/trimbench.py`, deck `tb/trim.sp`) works on the whol
 | re_zring_ohm | Re Zring at the picked code, 27 C and 1.2 V |
 | reading_drift | largest change of a reading against the window 2 LO periods earlier in its segment |
 
-These are the figures of `signoff sim signoff/dayring.toml trim --corner typ` and `--corner slow_hot` on the schematic netlists:
-
-| Corner | code | s11_worst_db | conversion_loss_db | s11_untrimmed_db | s11_lo_db | r_trim_ohm | re_zring_ohm | reading_drift |
-|---|---|---|---|---|---|---|---|---|
-| typ | 3 | -20.99 | 9.58 | -20.80 | -25.13 | 322.3 | 143.5 | 0.0017 |
-| slow_hot | 5 | -21.41 | 10.40 | -20.14 | -23.43 | 276.6 | 153.0 | 0.0023 |
-
-Both rows are met at both corners. slow_cold and fast_cold were not run with the trim procedure outside `signoff run`. One command took 2.5 min at typ and 3.2 min at slow_hot on one core of a quiet machine (2.9 and 3.3 min while other runs shared the machine), so the testbench's `minutes` is 8.
+The figures of the trim testbench at every corner are in [Results](#results). Before the core was drawn, `signoff sim signoff/dayring.toml trim` on the schematic netlists picked code 3 at typ and code 5 at slow_hot. On the extracted core one command takes about 4 minutes at typ and 5.5 minutes at slow_hot on one core (`signoff sim signoff/dayring.toml trim --corner typ` and `--corner slow_hot`, with other runs sharing the machine), so the testbench's `minutes` is 8.
 
 The 8-period segments were checked at typ against the same reading run with `READING_SEGMENT_PERIODS` set to 16. The means agree within 1.0e-4 in Gamma (0.008 dB) with nearly the same offset at every code, and both pick code 3. The S11 window after the TRIM step (code 4 at typ) read a band-worst S11 of -20.799 dB, against -20.798 dB from the earlier form of the testbench, which held TRIM = 4 for the whole run.
