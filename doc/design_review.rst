@@ -144,7 +144,7 @@ and gave R2.1 and R3.1 to R3.5.
        ``test_deck_instantiates_the_whole_mixer_only`` in
        ``tests/test_trimbench.py``. The trim testbench was run once on the
        extracted core while drawing (``signoff sim signoff/dayring.toml trim
-       --corner typ``): code 4, S11 worst -19.73 dB, conversion loss
+       --corner typ``, with the former header-gated LO chain): code 4, S11 worst -19.73 dB, conversion loss
        9.78 dB, Re Zring 144.2 ohm. The model bench follows the same rule
        when it is built.
    * - R3.2
