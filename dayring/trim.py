@@ -31,21 +31,27 @@ def number_field(field, what, where):
     return value
 
 
-def parse_readings(text, name="readings"):
-    """{code: {phase: Gamma}} from the text of a readings file, every code and phase checked."""
-    readings = {}
-    seen = {}
+def coded_lines(text, name, width, layout):
+    """Line number, place, code and fields of each data line of a per-code file."""
     for number, row in enumerate(text.splitlines(), 1):
         where = f"{name}: line {number}"
         fields = row.split("#", 1)[0].split()
         if not fields:
             continue
-        if len(fields) != 4:
-            raise MeasureError(f"{where}: {len(fields)} fields, expected 4 ({FIELDS})")
+        if len(fields) != width:
+            raise MeasureError(f"{where}: {len(fields)} fields, expected {width} ({layout})")
 
         code = integer_field(fields[0], "code", where)
         if code not in TRIM_CODES:
             raise MeasureError(f"{where}: code {code} is outside {TRIM_CODES[0]} to {TRIM_CODES[-1]}")
+        yield number, where, code, fields
+
+
+def parse_readings(text, name="readings"):
+    """{code: {phase: Gamma}} from the text of a readings file, every code and phase checked."""
+    readings = {}
+    seen = {}
+    for number, where, code, fields in coded_lines(text, name, 4, FIELDS):
         phase = number_field(fields[1], "phase", where)
         if phase not in TRIM_PHASES:
             raise MeasureError(f"{where}: phase {fields[1]} is not one of 0, 90, 180, 270 degrees")

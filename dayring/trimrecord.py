@@ -11,7 +11,7 @@ from pathlib import Path
 from .bench import F_LO, HIGH_TONES, LOW_TONES, SOURCE_OHMS, TRIM_CODES, TRIM_PHASES, UNTRIMMED_CODE
 from .measure import MeasureError, dbm, four_phase_gamma, worst
 from .post import emit, lo_at_rf, lo_phasors
-from .trim import STEPS_PER_DB, integer_field, number_field, read_readings, select
+from .trim import STEPS_PER_DB, coded_lines, number_field, read_readings, select
 from .trimbench import (
     ROOT,
     Conditions,
@@ -66,17 +66,7 @@ def parse_band(text, name="band"):
     """{code: {frequency: S11 in dB}} with every code and every band tone present once."""
     band = {}
     seen = {}
-    for number, row in enumerate(text.splitlines(), 1):
-        where = f"{name}: line {number}"
-        fields = row.split("#", 1)[0].split()
-        if not fields:
-            continue
-        if len(fields) != 3:
-            raise MeasureError(f"{where}: {len(fields)} fields, expected 3 ({BAND_FIELDS})")
-        code = integer_field(fields[0], "code", where)
-        if code not in TRIM_CODES:
-            raise MeasureError(
-                f"{where}: code {code} is outside {TRIM_CODES[0]} to {TRIM_CODES[-1]}")
+    for number, where, code, fields in coded_lines(text, name, 3, BAND_FIELDS):
         freq = band_tone(number_field(fields[1], "frequency", where), where)
         value = number_field(fields[2], "S11", where)
         if (code, freq) in seen:
