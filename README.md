@@ -19,7 +19,7 @@ The IF network starts with a series resistor in each line, so the sum product an
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 05ad4e4 on 2026-12-24, which runs `signoff run` on `signoff/dayring.toml` (the whole mixer) and on `signoff/dayring_core.toml` (the drawn core alone). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ.
+Figures from `.ci/run` on a clean clone of commit 6878da5 on 2026-12-24, with an empty HOME, which runs `signoff run` on `signoff/dayring.toml` (the whole mixer) and on `signoff/dayring_core.toml` (the drawn core alone). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ.
 
 In every whole-mixer row the core (ring, matching array and trim switches) is the netlist that Magic extracted from `build/layout/dayring_core.gds`, with its wiring capacitance, and the LO buffers and the IF network are their schematics with the route estimates of `spice/dayring.spice`. signoff prints such a row as "met on the schematic" because part of the circuit is schematic. The core row of the analog configuration simulates the extracted core alone.
 
@@ -39,7 +39,7 @@ In every whole-mixer row the core (ring, matching array and trim switches) is th
 | SSB noise figure, an estimate from .noise with the switches frozen in each LO phase | at most 12 | 9.5609 | dB | slow_hot | 9.1294 | 9.5609 | extracted core | met (stretch) |
 | Conversion loss of the extracted core alone, gates driven with the LO chain's edges and output resistance | at most 13 | 10.278 | dB | slow_hot | 9.6648 | 10.278 | extracted core | met |
 
-The whole-mixer configuration ends SIGNOFF OPEN, and its only open rows are the two model rows, which stand in `signoff/pending` because the real-number model is not built yet. The core configuration ends SIGNOFF PASS, with zero DRC errors, an LVS match of 29 devices and 10 ports, and 91 fF of extracted wiring. All three planted faults were caught (see [Planted faults](#planted-faults)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. Every open item is listed in `signoff/pending`, and `make check` prints that list before the sign-off runs.
+The whole-mixer configuration ends SIGNOFF OPEN, and its only open rows are the two model rows, which stand in `signoff/pending` because the real-number model is not built yet. The locked limits compared equal in both configurations. The core configuration ends SIGNOFF PASS, with zero DRC errors, an LVS match of 29 devices and 10 ports, and 91 fF of extracted wiring. All three planted faults were caught (see [Planted faults](#planted-faults)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. Every open item is listed in `signoff/pending`, and `make check` prints that list before the sign-off runs.
 
 The trim testbench gave these figures in the same run. The code is picked at 27 C and 1.2 V with the corner's process and passives, and S11 and the loss are judged at that code at the corner's own temperature and supply. s11_untrimmed_db is the band-worst S11 at TRIM = 4, the value before trim.
 
@@ -52,7 +52,7 @@ The trim testbench gave these figures in the same run. The code is picked at 27 
 
 slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 V, because they share the process and the passives.
 
-`.ci/run` took 6 min 31 s of wall time on 8 cores and 39 min 56 s of CPU time (user and system), the Debian installs, the layout, pytest and both sign-off runs included. Its transient runs wrote about 1.38 million time points (the rows of every waveform file that the testbenches and the planted fault saved, each after its own start time). The power testbench keeps no waveform, so its points are not in that count.
+`.ci/run` took 5 min 31 s of wall time on 8 cores and 33 min 33 s of CPU time (user and system), the Debian installs, the layout, pytest and both sign-off runs included. Its transient runs wrote about 1.38 million time points (the rows of every waveform file that the testbenches and the planted fault saved, each after its own start time). The power testbench keeps no waveform, so its points are not in that count.
 
 ### Planted faults
 
