@@ -8,6 +8,9 @@ from dayring.bench import F_LO, LO_PERIOD, TRIM_CODES, TRIM_PHASES
 from dayring.measure import MeasureError
 from dayring.waves import Waves, read_wrdata
 
+from wavefiles import write_waves, tone
+
+
 HEADER = """\
 * typ
 .lib /kit/cornerMOSlv.lib mos_tt
@@ -15,19 +18,6 @@ HEADER = """\
 .temp 85
 .param vdd=1.08
 """
-
-
-def write_waves(path, time, columns):
-    names = ["time"] + list(columns)
-    rows = np.column_stack([time] + [columns[name] for name in columns])
-    with open(path, "w") as output:
-        output.write(" ".join(names) + "\n")
-        for row in rows:
-            output.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-
-
-def tone(time, amplitude, freq, phase=0.0):
-    return amplitude * np.cos(2 * np.pi * freq * time + phase)
 
 
 # sources and levels

@@ -12,6 +12,8 @@ from dayring.measure import MeasureError
 from dayring.trim import write_readings
 from dayring.waves import read_wrdata
 
+from wavefiles import write_waves
+
 CASES = Path(__file__).resolve().parent / "cases"
 GOOD_WORSTS = [-14.00, -17.50, -19.25, -18.10, -16.40, -15.00, -13.20, -12.05]
 
@@ -36,15 +38,6 @@ XRSP RINGP IFP VSS rppd w=6u l=0.45u
 X0 RFP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u
 .ends dayring_core
 """
-
-
-def write_waves(path, time, columns):
-    names = ["time"] + list(columns)
-    rows = np.column_stack([time] + [columns[name] for name in columns])
-    with open(path, "w") as output:
-        output.write(" ".join(names) + "\n")
-        for row in rows:
-            output.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def leakage_waves(path, peak, negative=0.0):
