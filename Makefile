@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= mixer
 CORNER ?= typ
 
-.PHONY: mixer sim test layout layout-png rules check signoff pending clean
+.PHONY: mixer sim test layout layout-png rules check signoff pending plots plot-startup plot-records clean
 
 # whole mixer at typ
 mixer:
@@ -63,6 +63,21 @@ layout:
 # picture of the drawn core for the documents
 layout-png: layout
 	$(PYTHON) layout/picture.py build/layout/dayring_core.gds doc/layout_core.png
+
+# datasheet plots, outside make check: the start-up from its own run, the rest from the records
+DATASHEET_DIR := build/datasheet
+RECORDS := doc/records
+
+plots: plot-startup plot-records
+
+plot-startup: layout
+	signoff sim signoff/dayring.toml startup --corner typ --out $(DATASHEET_DIR)/startup
+	$(PYTHON) doc/plots/startup.py $(DATASHEET_DIR)/startup/spec/startup/typ doc/startup_en.png
+
+plot-records:
+	$(PYTHON) doc/plots/s11.py $(RECORDS)/s11_band.csv doc/s11_trim.png
+	$(PYTHON) doc/plots/loss.py $(RECORDS)/band_loss.csv doc/band_loss.png
+	$(PYTHON) doc/plots/compression.py $(RECORDS)/compression.csv doc/compression.png
 
 # own measurement of LU.b and the wide-metal spacing rules
 rules: layout

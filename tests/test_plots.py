@@ -1,0 +1,118 @@
+import os
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from test_post import startup_waves
+from test_records import WORST, band_rows, s11_text
+
+ROOT = Path(__file__).resolve().parents[1]
+PLOTS = ROOT / "doc" / "plots"
+CASES = Path(__file__).parent / "cases"
+CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
+
+
+def plot(script, *arguments):
+    return subprocess.run([sys.executable, str(PLOTS / script), *map(str, arguments)],
+                          capture_output=True, text=True, cwd=ROOT, env=dict(os.environ))
+
+
+def png_size(path):
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", data[16:24])
+
+
+def assert_small_png(path):
+    assert png_size(path) == (640, 400)
+    assert path.stat().st_size < 100 * 1024
+
+
+# start-up
+
+def startup_folder(path, vdd=1.2):
+    startup_waves(path, 0.3, 20e-9, vdd=vdd)
+    (path / "run.sp").write_text(f"* run at tt, {vdd} V, 27 C\n.param vdd={vdd}\n")
+    return path
+
+
+def test_startup_plot(tmp_path):
+    folder = startup_folder(tmp_path)
+    result = plot("startup.py", folder, tmp_path / "startup.png")
+    assert result.returncode == 0, result.stderr
+    assert_small_png(tmp_path / "startup.png")
+    settle = float(result.stdout.split("settle: ")[1].split()[0])
+    assert 14.7 < settle < 15.4
+
+
+def test_startup_plot_without_deck_fails(tmp_path):
+    startup_waves(tmp_path, 0.3, 20e-9)
+    result = plot("startup.py", tmp_path, tmp_path / "startup.png")
+    assert result.returncode == 1
+    assert "run.sp: cannot read" in result.stderr
+    assert not (tmp_path / "startup.png").exists()
+
+
+def test_startup_plot_without_waves_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(".param vdd=1.2\n")
+    result = plot("startup.py", tmp_path, tmp_path / "startup.png")
+    assert result.returncode == 1
+    assert "startup.txt: cannot read" in result.stderr
+
+
+# records
+
+def test_s11_plot(tmp_path):
+    rows = []
+    for corner, picked in zip(CORNERS, (4, 6, 6, 2)):
+        rows += band_rows(corner, picked, WORST)
+    source = tmp_path / "s11_band.csv"
+    source.write_text(s11_text(rows))
+    result = plot("s11.py", source, tmp_path / "s11.png")
+    assert result.returncode == 0, result.stderr
+    assert_small_png(tmp_path / "s11.png")
+    assert "slow_hot: code 6, band-worst S11 -19.00 dB at code 4, -21.00 dB at code 6" in result.stdout
+    assert "fast_cold: code 2, band-worst S11 -19.00 dB at code 4, -17.00 dB at code 2" in result.stdout
+
+
+def test_s11_plot_needs_every_corner(tmp_path):
+    source = tmp_path / "s11_band.csv"
+    source.write_text(s11_text(band_rows("typ", 4, WORST)))
+    result = plot("s11.py", source, tmp_path / "s11.png")
+    assert result.returncode == 1
+    assert "no S11 at slow_hot, slow_cold, fast_cold" in result.stderr
+    assert not (tmp_path / "s11.png").exists()
+
+
+def test_loss_plot(tmp_path):
+    result = plot("loss.py", CASES / "records_band_loss_good.csv", tmp_path / "loss.png")
+    assert result.returncode == 0, result.stderr
+    assert_small_png(tmp_path / "loss.png")
+    assert "typ code 4: 4 points, worst 12.50 dB at 3.1680 GHz" in result.stdout
+    assert "slow_hot code 6: 4 points, worst 11.00 dB at 3.6960 GHz" in result.stdout
+
+
+def test_compression_plot(tmp_path):
+    result = plot("compression.py", CASES / "records_compression_good.csv",
+                  tmp_path / "compression.png")
+    assert result.returncode == 0, result.stderr
+    assert_small_png(tmp_path / "compression.png")
+    assert "slow_cold code 0: input P1dB 4.50 dBm" in result.stdout
+
+
+@pytest.mark.parametrize("script", ["s11.py", "loss.py", "compression.py"])
+def test_missing_record_fails(tmp_path, script):
+    result = plot(script, tmp_path / "absent.csv", tmp_path / "out.png")
+    assert result.returncode == 1
+    assert "absent.csv: cannot read" in result.stderr
+    assert not (tmp_path / "out.png").exists()
+
+
+@pytest.mark.parametrize("script", ["s11.py", "loss.py", "compression.py"])
+def test_garbled_record_fails(tmp_path, script):
+    result = plot(script, CASES / "records_s11_garbled.csv", tmp_path / "out.png")
+    assert result.returncode == 1
+    assert "error:" in result.stderr
