@@ -1,0 +1,549 @@
+Dayring datasheet
+=================
+
+Dayring is the I-path down-conversion mixer of a zero-IF MB-OFDM band #1
+receiver, a hard macro in IHP SG13G2 that uses 1.2 V devices only. It is a
+double-balanced passive ring of four sg13_lv NMOS switches, driven by two LO
+buffers that square the 0 dBm LO into rail-to-rail gate drive. The RF port is
+matched to 100 ohm differential by a trimmed rppd shunt instead of an LC
+network. The ring carries no DC current and sits at ground through the centre
+tap of that shunt, so the RF and IF pins rest at 0 V. The only supply current
+is that of the two LO buffers.
+
+The trim code is picked once on the tester from the reflection of the RF port
+at 3.432 GHz, and the part keeps it. The receiver then holds TRIM[2:0] at that
+code and uses EN to power the mixer up and down.
+
+Dayring contains no logic. TRIM and EN are static pins, the EN gating is drawn
+in transistors inside the LO buffers, and the trim procedure runs on the
+tester. There is therefore no RTL testbench, no reset test, no OpenROAD flow
+and no logic fault in the project.
+
+Block diagram
+-------------
+
+::
+
+                 +------------------ dayring_core ------------------+
+     RFP o-------+--[ dayring_match ]--+                             |
+                 |  fixed rppd, centre |      +--[ dayring_ring ]--+ |    +--[ dayring_ifnet ]--+
+                 |  tap to VSS, three  +------+ M1..M4, body VSS   +-+----+ 30 ohm series rppd, +--o IFP, IFN
+     RFN o-------+  binary segments    |      +---------+----------+ |    | 3 pF cmim across    |
+                 |  (TRIM2..0)         |                | gates      |    +---------------------+
+                 +---------------------+----------------|------------+
+     LOP o--[ dayring_lobias ]--[ dayring_lochain ]-----+ LOP_G (M1, M3)
+     LON o--[ dayring_lobias ]--[ dayring_lochain ]-----+ LON_G (M2, M4)
+     EN  o---- powers both LO buffers; low holds LOP_G = LON_G = 0
+
+The RF port sees the shunt array in parallel with the ring's input impedance
+Zring, which is the IF network and its load seen through the switches. The IF
+network starts with about 30 ohm of series rppd in each line, so the sum
+product and the LO harmonics at the ring see that resistor instead of a
+capacitor's short. Zring then stays between about 120 and 190 ohm over the
+corners, and the array brings the port to 100 ohm. Each trim bit adds shunt
+conductance, and its switch sits at the differential midpoint of its segment,
+where it sees no RF.
+
+Each LO buffer is a self-biased, AC-coupled inverter (dayring_lobias) followed
+by a chain of five stages (dayring_lochain). LOP drives the gates of M1 and M3,
+LON those of M2 and M4.
+
+Only the core (ring, matching array and trim switches) is drawn so far. The
+LO buffers and the IF network are schematics with estimated wire loads, and
+every figure below says which netlist it comes from.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - RFP, RFN
+     - input
+     - RF, 3.168 to 3.696 GHz, from a 100 ohm differential source, DC level 0 V
+   * - LOP, LON
+     - input
+     - LO, 3.432 GHz, 0 dBm available from two 50 ohm sources in antiphase,
+       AC-coupled inside
+   * - IFP, IFN
+     - output
+     - IF, 0 to 264 MHz, into 100 ohm differential with 0.5 pF across, DC
+       level 0 V
+   * - TRIM2, TRIM1, TRIM0
+     - input
+     - static CMOS levels of binary weight 4, 2 and 1, each set bit adds shunt
+       conductance
+   * - EN
+     - input
+     - high runs the LO buffers, low powers them down and opens the four ring
+       switches
+   * - VDD, VSS
+     - supply
+     - VDD 1.08 to 1.32 V. VSS is the substrate and the ring's DC reference.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+     - Note
+   * - VDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+     -
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+     -
+   * - RF frequency
+     - 3.168 GHz
+     -
+     - 3.696 GHz
+     - from 100 ohm differential. The source must carry no DC, since the
+       shunt ties the port to VSS.
+   * - RF level
+     -
+     - -30 dBm
+     -
+     - level of the conversion-loss rows, P1dB in the results table
+   * - LO frequency
+     -
+     - 3.432 GHz
+     -
+     -
+   * - LO level
+     -
+     - 0 dBm
+     -
+     - available from two 50 ohm sources in antiphase (0.447 V peak EMF
+       each). No other LO level was simulated.
+   * - IF load
+     -
+     - 100 ohm with 0.5 pF across
+     -
+     - differential, the input of the next stage
+   * - TRIM2 to TRIM0
+     - VSS for 0
+     -
+     - VDD for 1
+     - static, set to the code picked on the tester
+   * - EN
+     - VSS for off
+     -
+     - VDD for on
+     - static
+
+The testbenches drive TRIM and EN through 1 kohm from static levels. A TRIM
+bit drives the gate of its segment switch directly, so a 1 should be a full
+VDD level, because a lower level raises the switch resistance and moves the
+step of that segment.
+
+The four sign-off corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V,
+85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and
+fast_cold (ff, 1.32 V, -40 C, passives bcs). The mixed pairs in between (for
+example slow transistors with best-case passives) were run once outside CI,
+as the document Crossings describes.
+
+Performance
+-----------
+
+The figures below come from one CI run, ``.ci/run`` on a clean clone of
+commit 6878da5, which runs ``signoff run signoff/dayring.toml`` (the whole
+mixer) and ``signoff run signoff/dayring_core.toml`` (the drawn core alone)
+at the four corners. In the whole-mixer rows the core is the netlist that
+Magic extracted from the layout, with its wiring capacitance, while the LO
+buffers and the IF network are their schematics with the route estimates of
+``spice/dayring.spice``. The Range column gives the least and greatest value
+over the corners. Conversion loss is the available RF power of the 100 ohm
+source against the IF power at 132 MHz delivered into the 100 ohm load, with
+RF at 3.564 GHz and -30 dBm.
+
+.. list-table:: Results of the CI run of commit 6878da5
+   :header-rows: 1
+   :widths: 28 10 12 14 12 24
+
+   * - Figure (testbench)
+     - Limit
+     - Worst
+     - Range
+     - Where
+     - Netlist
+   * - Conversion loss at TRIM = 4 (mixer)
+     - at most 13 dB
+     - 9.77 dB
+     -
+     - typ only
+     - extracted core, schematic buffers and IF network
+   * - Conversion loss at the trimmed code (trim)
+     - at most 13 dB
+     - 10.58 dB
+     - 9.15 to 10.58 dB
+     - slow_hot
+     - extracted core, schematic buffers and IF network
+   * - S11 from 3.168 to 3.696 GHz after trim, LO running (trim)
+     - at most -10 dB
+     - -18.50 dB
+     - -21.10 to -18.50 dB
+     - fast_cold
+     - extracted core, schematic buffers and IF network
+   * - Input P1dB at TRIM = 0 (compression)
+     - at least -3 dBm
+     - 2.84 dBm
+     - 2.84 to 3.15 dBm
+     - slow_cold, of the two slow corners
+     - extracted core, schematic buffers and IF network
+   * - LO power at the RF port, worst of 30 fixed-seed mismatch samples
+       (leakage)
+     - at most -30 dBm
+     - -40.78 dBm
+     - -74.23 to -40.78 dBm
+     - typ, sample 28
+     - extracted core, schematic buffers and IF network
+   * - Supply power with the LO running (power)
+     - at most 12 mW
+     - 6.01 mW
+     -
+     - typ only
+     - extracted core, schematic buffers and IF network
+   * - Phase margin of the self-bias loop (loop)
+     - at least 60 deg
+     - 76.97 deg
+     - 76.97 to 81.53 deg
+     - slow_hot
+     - schematic buffer, extracted core as its load
+   * - Start-up, EN rising to both gate duties within 50 +- 3 % (startup)
+     - at most 1000 ns
+     - 8.35 ns
+     - 5.29 to 8.35 ns
+     - slow_hot
+     - extracted core, schematic buffers and IF network
+   * - SSB noise figure, an estimate (noise)
+     - at most 12 dB (stretch)
+     - 9.56 dB
+     - 9.13 to 9.56 dB
+     - slow_hot
+     - extracted core, schematic IF network
+   * - Conversion loss of the core alone, gates driven with the LO chain's
+       edges (core)
+     - at most 13 dB
+     - 10.28 dB
+     - 9.66 to 10.28 dB
+     - slow_hot
+     - extracted core, schematic IF network
+   * - IIP3, tones at 3.564 and 3.568125 GHz
+     - at least 0 dBm (+5 dBm stretch)
+     - not measured
+     -
+     -
+     - model, not built yet
+   * - Model conversion gain against the transistors
+     - at most 0.5 dB
+     - not measured
+     -
+     - typ
+     - model, not built yet
+
+Every figure of the table is from transistors (extracted core and schematic
+blocks), and none is from a model. IIP3 and the model's agreement have no
+figure yet, because the real-number model and its testbench are not built.
+They stand on the pending list, and the whole-mixer sign-off ends SIGNOFF
+OPEN on them alone. The core configuration ends SIGNOFF PASS with zero DRC
+errors and an LVS match.
+
+S11 before and after trim
+-------------------------
+
+The trim testbench picks the code as the tester does, with the corner's
+process and passives at 27 C and 1.2 V, and then judges S11 and conversion
+loss at that code at the corner's own temperature and supply, because a part
+keeps the code that the tester picked. Before trim means TRIM = 4, the
+mid-scale code. S11 is the worst of nine tones from 3.168 to 3.696 GHz on a
+66 MHz grid, read from the transient with the LO running.
+
+.. list-table:: Band-worst S11, trim testbench in the CI run of commit 6878da5
+   :header-rows: 1
+
+   * - Corner
+     - Picked code
+     - S11 before trim (code 4)
+     - S11 after trim
+     - Conversion loss after trim
+     - R(TRIM) at the picked code
+   * - typ
+     - 4
+     - -19.82 dB
+     - -19.82 dB
+     - 9.77 dB
+     - 282.4 ohm
+   * - slow_hot
+     - 6
+     - -18.89 dB
+     - -21.10 dB
+     - 10.58 dB
+     - 249.5 ohm
+   * - slow_cold
+     - 6
+     - -19.16 dB
+     - -21.06 dB
+     - 10.31 dB
+     - 249.5 ohm
+   * - fast_cold
+     - 2
+     - -17.64 dB
+     - -18.50 dB
+     - 9.15 dB
+     - 336.1 ohm
+
+At every sign-off corner the port meets the S11 row at code 4 as well. The
+trim gains 0.9 to 2.2 dB at the band edge at the slow and fast corners, where
+the passive corner moves the rppd resistance and the transistor corner moves
+Zring, and keeps code 4 at typ. slow_hot and slow_cold pick the same code, because the pick is made at
+27 C and 1.2 V and both corners share the process and the passives. R(TRIM)
+is the port resistance with EN low at 27 C and 1.2 V. On 12 fixed-seed
+mismatch samples at typ the pick lands on the code with the best band S11 10
+times and one code below it twice, at most 0.04 dB worse (document Trim on
+mismatch samples, section Results).
+
+The curves of S11 against frequency at all eight codes come from the band S11
+record (``doc/records/s11_band.csv``, every code at the nine tones at every
+corner, with the picked code marked). That record is not in the repository
+yet, so the plot ``s11_trim.png`` is not drawn. ``make plot-records`` draws
+it from the record with ``doc/plots/s11.py``, code 4 dashed and the picked
+code solid, and prints the band-worst S11 before and after trim at each
+corner.
+
+Conversion loss over the band
+-----------------------------
+
+The table above gives conversion loss at 3.564 GHz (IF 132 MHz). The loss
+across the RF band, in the lower and upper sideband, comes from the band loss
+record (``doc/records/band_loss.csv``, typ and slow_hot). That record is not
+in the repository yet, so the plot ``band_loss.png`` is not drawn. ``make
+plot-records`` draws it with ``doc/plots/loss.py`` and prints the worst
+loss of each corner.
+
+Compression
+-----------
+
+The compression testbench steps one tone at 3.564 GHz from -30 to +9 dBm at
+TRIM = 0, which is the worst code for compression, and reads the gain over
+one coherent 7.576 ns window a step. Input P1dB is the input level at which
+the gain has dropped 1 dB from its value at -30 dBm. The CI run gave
+2.84 dBm at slow_cold and 3.15 dBm at slow_hot.
+
+The curve of gain against input level at slow_cold comes from the
+compression record (``doc/records/compression.csv``). That record is not in
+the repository yet, so the plot ``compression.png`` is not drawn. ``make
+plot-records`` draws it with ``doc/plots/compression.py``, which reads P1dB
+off the curve against the gain at -30 dBm and marks the -3 dBm limit.
+
+EN and start-up
+---------------
+
+With EN low the LO buffers are powered down, both gate nets are held at VSS
+and all four ring switches are open. The RF port then shows the shunt array
+alone, and the IF pins rest at 0 V through weak pull-downs of about 10 kohm.
+The LO may run while EN is low.
+
+When EN rises, the input stage of each buffer is enabled first and the first
+stage of the chain about 1 ns later, so no node of the chain changes until
+the bias is on its way. As the self-bias settles, each ring gate first gives
+short pulses, the two phases in turn and never together, and these widen until
+the duty is 50 %. When EN falls, the chain's first stage is forced low before
+the input stage comes to rest, the ring gates finish at most one pulse, one
+phase at a time, and settle at 0 V.
+
+.. figure:: startup_en.png
+
+   EN and both ring gate nets, ``signoff sim signoff/dayring.toml startup
+   --corner typ --out build/datasheet/startup`` on commit 9add5f2 (extracted
+   core, schematic LO buffers and IF network, tt, 1.2 V, 27 C, TRIM = 4, LO
+   at 0 dBm), drawn by ``doc/plots/startup.py`` (``make plot-startup``). EN
+   rises at 5 ns and falls at 55 ns. The dashed line is where the duty of both
+   gates stays within 50 +- 3 %.
+
+.. list-table:: Startup testbench, figures of the same run at typ and the range over the four corners
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - Range over the corners
+     - Meaning
+   * - settle_ns
+     - 6.37 ns
+     - 5.29 to 8.35 ns
+     - EN rising to the last moment that either gate's duty is outside
+       50 +- 3 %
+   * - lop_duty_pct, lon_duty_pct
+     - 49.86 %
+     - 49.57 to 50.04 %
+     - duty of each ring gate over the last five LO periods before EN falls
+   * - rise_ps, fall_ps
+     - 23.2 ps, 20.9 ps
+     - 16.1 to 33.8 ps, 15.2 to 30.9 ps
+     - 10 to 90 % edges at the ring gates, longest over both gates
+   * - off_current_ua
+     - 0.238 uA
+     - 0.036 to 0.254 uA
+     - supply current with EN low and the LO running, averaged over 10 LO
+       periods
+   * - gate_off_mv
+     - 0.031 mV
+     - 0.023 to 0.041 mV
+     - highest level of either gate with EN low
+   * - enable_glitch_mv
+     - 13.2 mV
+     - 4.7 to 18.9 mV
+     - highest level that both gates reach together before either reaches
+       VDD/2 after EN rises
+   * - overlap_ps
+     - 0 ps
+     - 0 to 0.41 ps
+     - longest time that both gates are above VDD/2 together
+   * - disable_ns
+     - 0.53 ns
+     - 0.35 to 0.72 ns
+     - EN falling until both gates stay below 10 % of VDD
+
+The typ column is the run of the figure above. The range column is the
+startup testbench at each corner on the extracted core, as recorded in the
+document LO buffer start-up (section EN rising and section EN falling). The
+startup row of the CI run gave the same slowest corner (8.35 ns at slow_hot).
+The startup testbench writes EN and both gate nets to its waveform file but
+not the supply current, so the off current is given as the figure that the
+testbench prints.
+
+The supply power with the LO running is 6.01 mW at typ (power testbench, CI
+run of commit 6878da5), the average over 25 LO periods of a transient, so it
+is about 5.0 mA from 1.2 V. The ring itself draws no DC current.
+
+Trim procedure
+--------------
+
+The tester trims each part at about 27 C and 1.2 V with the LO running at
+0 dBm. For each of the eight codes it reads the reflection of the RF port at
+3.432 GHz four times, with the RF phase at 0, 90, 180 and 270 degrees against
+the LO and the RF at -10 dBm. A tone at exactly the LO frequency is mixed to
+DC and back onto itself, so one reading holds an image term that turns with
+twice the RF phase (about 0.08 to 0.10 in Gamma, several code steps) and an
+LO leakage term that does not follow the RF. The mean of the four readings
+cancels both.
+
+``make trim READINGS=file`` runs the selection (``dayring/trim.py``). It forms
+the mean of each code's four readings and picks the code whose mean has the
+lowest \|Gamma\|, compared after rounding to 0.01 dB. A tie goes to the lower
+code, which keeps the shunt resistance higher and the conversion loss lower.
+It prints one line, for example ``code = 3``. That code is then held on
+TRIM2 to TRIM0 from outside the macro for the life of the part. ``python3 -m dayring.trim --table file`` also
+prints each code's readings, their mean and the rounded \|Gamma\| in dB.
+
+Readings file
+~~~~~~~~~~~~~
+
+The readings file is plain text with one reading a line and four fields
+separated by blanks. Everything after ``#`` is a comment, blank lines are
+skipped and the lines may come in any order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Contents
+   * - 1
+     - code, an integer from 0 to 7
+   * - 2
+     - RF phase against the LO in degrees, one of 0, 90, 180 and 270
+   * - 3
+     - real part of Gamma
+   * - 4
+     - imaginary part of Gamma
+
+A complete file holds exactly 32 readings, the four phases of every code.
+These are the first eight lines of a file that the trim testbench wrote at
+typ on the schematic core, which continues with codes 2 to 7 in the same form
+(``tests/cases/trim_good.txt``, which picks code 3)::
+
+    # Dayring trim readings at 3.432 GHz, 27 C, 1.2 V
+    # code  phase  re(Gamma)  im(Gamma)
+    0   0 -2.090615079e-03 -1.310933578e-01
+    0  90 +1.244537813e-01 -6.645441834e-03
+    0 180 -1.977209623e-03 -1.311062125e-01
+    0 270 +1.244610246e-01 -6.661236118e-03
+    1   0 -2.231642530e-02 -1.233564648e-01
+    1  90 +9.869568540e-02 -4.291309999e-03
+    1 180 -2.231568833e-02 -1.233539457e-01
+    1 270 +9.869577269e-02 -4.291491465e-03
+
+The selection refuses a file and picks no code when the file is empty or
+holds only comments, when a code or a phase is missing, when a reading is
+repeated, when a line does not have four fields, or when a code, phase or
+part of Gamma cannot be read or is not finite. It then exits non-zero with a
+message that names the line or the code. A single reading a code is never
+accepted, because its image term alone would decide the code.
+
+Noise figure estimate
+---------------------
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient, so the noise figure of the switching mixer is an estimate. The
+noise testbench freezes the ring in each LO phase: one copy of the core with
+M1 and M3 on (gates at VDD) and M2 and M4 off, and one copy with the other
+pair on. Each copy has its IF network, the 0.5 pF load and the 100 ohm source
+(two 50 ohm halves), at TRIM = 4. A ``.noise`` run at 132 MHz gives the
+input-referred noise of each copy against 4kT times 100 ohm, and the mean of
+the two phases, in linear terms, is the noise figure of the frozen network
+(nf_frozen_db). The
+switching mixer reaches only the square-wave conversion gain (2/pi)^2 of that
+network, so the SSB estimate is nf_frozen_db + 10 log10(pi^2/4), that is
+3.92 dB more.
+
+The IF load resistor is noiseless in the testbench, so the figure is that of
+the mixer alone. The noise of the LO buffers and that of the switches during
+their edges are not in the estimate. The testbench
+also runs one array unit alone to show that the kit's rppd makes noise
+(rppd_noise_ratio). The CI run of commit 6878da5 gave 9.13 to 9.56 dB, worst at
+slow_hot, against the stretch goal of 12 dB, which gates nothing.
+
+Layout
+------
+
+.. figure:: layout_core.png
+
+   The drawn core (dayring_core), 44.3 by 17.6 um, from ``make layout-png``.
+
+The array is two rows of 13 equal rppd units of 1 by 4 um, the RFP half above
+and the RFN half below, with a dummy at both ends of each row. The three
+segment switches sit in the channel between the rows. The four ring switches
+form a common-centroid quad (M1 and M3 on LOP_G on one diagonal, M2 and M4 on
+LON_G on the other), and the RF and gate nets are mirror-symmetric about both
+axes of the quad, because the cancellation of LO leakage rests on that
+balance. A substrate ring surrounds the core. The core's pins are RFP, RFN,
+LOP_G and LON_G on Metal3, RINGP and RINGN on Metal4, TRIM2 to TRIM0 on
+Metal2 and VSS on Metal1. The LO buffers and the IF network are not drawn
+yet.
+
+Open items
+----------
+
+These items are on the pending list of the sign-off and are not in this
+datasheet yet:
+
+- IIP3 and the model's conversion gain against the transistors, which need
+  the real-number model and its testbench.
+- The plots of S11 against frequency before and after trim, conversion loss
+  over the band and gain against input level, which wait for the band S11,
+  band loss and compression records.
+
+The figures of this datasheet are those of the CI run of commit 6878da5 and
+of the startup run named under the figure. They will be taken again from the
+final run.

@@ -17,6 +17,10 @@ Dayring is the I-path down-conversion mixer of a zero-IF MB-OFDM band #1 receive
 
 The IF network starts with a series resistor in each line, so the sum product and the LO harmonics at the ring see about 30 ohm instead of a capacitor's short. That keeps the ring's input impedance between about 120 and 190 ohm over the corners, and the shunt array then brings the port to 100 ohm. Each trim bit adds shunt conductance, and its switch sits at the differential midpoint of its segment, where it sees no RF.
 
+Dayring contains no logic. TRIM and EN are static pins, the EN gating is drawn in transistors inside the LO buffers, and the trim procedure runs on the tester, so the project has no RTL testbench, no reset test, no OpenROAD flow and no logic fault.
+
+The document Dayring datasheet describes the macro for a receiver designer.
+
 ## Results
 
 Figures from `.ci/run` on a clean clone of commit 6878da5 on 2026-12-24, with an empty HOME, which runs `signoff run` on `signoff/dayring.toml` (the whole mixer) and on `signoff/dayring_core.toml` (the drawn core alone). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ.
@@ -88,6 +92,8 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 
 `make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It runs three samples at a time unless `MISMATCH_JOBS` says otherwise, took 19.5 minutes with `MISMATCH_JOBS=8` on 8 cores, and is not part of `make check`.
 
+`make plots` draws the datasheet's plots and is not part of `make check`. `make plot-startup` runs the startup testbench at typ into `build/datasheet/startup` and draws `doc/startup_en.png` from its waveform file. `make plot-records` draws `doc/s11_trim.png`, `doc/band_loss.png` and `doc/compression.png` from the long transistor records in `doc/records/` (`s11_band.csv`, `band_loss.csv` and `compression.csv`), and stops with an error while a record is missing or garbled.
+
 `make sim BENCH=trim CORNER=slow_hot` runs one testbench at one corner. The project needs these tools on the machine:
 
 | Tool | Used for |
@@ -107,10 +113,10 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf` and `dayring` |
 | `layout/` | the Magic script that draws the core, the EXTBlock repair and the picture script |
 | `tb/` | the plain ngspice testbenches, and the deck that the trim testbench fills in (`tb/trim.sp`) |
-| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples and the rule measurement |
+| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples, the reader of the long records and the rule measurement |
 | `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models) and of the drawn core (`dayring_core.toml`, kind analog), their locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the layout picture and one note for each design failure met |
+| `doc/` | the datasheet and its plot scripts (`doc/plots/`), the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the layout picture and one note for each design failure met |
 
 ## Testbenches
 
