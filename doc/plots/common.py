@@ -9,9 +9,9 @@ sys.path.insert(0, str(ROOT))
 import matplotlib
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.pyplot as plt
 
-from dayring.measure import MeasureError  # noqa: E402
+from dayring.measure import MeasureError
 
 WIDTH_IN = 6.4
 HEIGHT_IN = 4.0
