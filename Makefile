@@ -5,6 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= mixer
 CORNER ?= typ
+comma := ,
 
 .PHONY: mixer sim test layout layout-png rules check signoff pending clean
 
@@ -50,6 +51,73 @@ trim-mismatch: layout
 	$(PYTHON) -m dayring.trimrecord --table $(MISMATCH_DIR)/record/spec/trim_record \
 		--leakage $(MISMATCH_DIR)/leakage/spec/leakage > $(MISMATCH_DIR)/table.md
 	cat $(MISMATCH_DIR)/table.md
+
+# long transistor records, outside CI: each run leaves its command, commit, date, times and exit
+# status in RECORDS_DIR/NAME.run, and the tables step writes doc/records/*.csv from the run folders
+# A record that fails is let pass so that the others still run. The tables step then names it and
+# exits 1.
+RECORDS_DIR := build/records
+RECORDS_JOBS ?= 4
+RECORD_CORNERS := typ slow_hot slow_cold fast_cold
+ALL_CORNERS := typ$(comma)slow_hot$(comma)slow_cold$(comma)fast_cold
+SIM := signoff sim signoff/dayring.toml
+
+# $(1) record name, $(2) command
+define timed_run
+	@mkdir -p $(RECORDS_DIR)
+	@set +e; run=$(RECORDS_DIR)/$(1).run; \
+	{ echo "command $(strip $(2))"; \
+	  echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"; \
+	  echo "date $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; } > $$run; \
+	echo "$(strip $(2))"; \
+	/usr/bin/time -o $$run.time -f 'wall_s %e\nuser_s %U\nsystem_s %S' $(2); status=$$?; \
+	grep -E '^(wall|user|system)_s ' $$run.time >> $$run; rm -f $$run.time; \
+	echo "exit $$status" >> $$run; echo "$(1): exit $$status"; exit $$status
+endef
+
+.PHONY: records records-s11 records-band-loss records-iip3 records-compression records-noise records-tables
+records: layout
+	-$(MAKE) --no-print-directory records-s11
+	-$(MAKE) --no-print-directory records-band-loss
+	-$(MAKE) --no-print-directory records-iip3
+	-$(MAKE) --no-print-directory records-compression
+	-$(MAKE) --no-print-directory records-noise
+	$(MAKE) --no-print-directory records-tables
+
+# band S11 at every code and the trim pick, at every corner
+records-s11:
+	$(call timed_run,s11,$(SIM) trim_record --corner $(ALL_CORNERS) \
+		-j $(RECORDS_JOBS) --out $(RECORDS_DIR)/s11)
+
+# conversion loss of both sidebands at the trimmed code, at typ and at the corner of worst loss
+records-band-loss:
+	$(call timed_run,band_loss,$(SIM) band_loss --corner typ$(comma)slow_hot -j 2 \
+		--out $(RECORDS_DIR)/band_loss)
+
+# two tones at two levels at TRIM = 4, at typ and the corners of lowest P1dB and worst loss
+records-iip3:
+	$(call timed_run,iip3,$(SIM) two_tone --corner typ$(comma)slow_cold$(comma)slow_hot \
+		--at tone_dbm=-20$(comma)-10 -j $(RECORDS_JOBS) --out $(RECORDS_DIR)/iip3)
+
+records-compression:
+	$(call timed_run,compression,$(SIM) compression --corner slow_cold \
+		--out $(RECORDS_DIR)/compression)
+
+# noise estimate at the code that the S11 record picked at each corner
+records-noise:
+	@for corner in $(RECORD_CORNERS); do \
+		code=$$($(PYTHON) -m dayring.records code $(RECORDS_DIR)/s11 $$corner) || exit 1; \
+		$(MAKE) --no-print-directory records-noise-one NOISE_CORNER=$$corner NOISE_CODE=$$code || exit 1; \
+	done
+
+.PHONY: records-noise-one
+records-noise-one:
+	$(call timed_run,noise_$(NOISE_CORNER),$(SIM) noise --corner $(NOISE_CORNER) \
+		--at trim_code=$(NOISE_CODE) --out $(RECORDS_DIR)/noise/$(NOISE_CORNER))
+
+records-tables:
+	$(PYTHON) -m dayring.records tables $(RECORDS_DIR) doc/records > $(RECORDS_DIR)/tables.rst
+	@echo "tables in $(RECORDS_DIR)/tables.rst, CSV files in doc/records"
 
 # drawn core: Magic draws it from the kit's generators, KLayout adds the EXTBlock Magic leaves off
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

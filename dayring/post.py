@@ -82,21 +82,28 @@ def plateaus(time, values, minimum):
     return [(first, last) for first, last in found if last - first >= minimum]
 
 
-def compression(folder):
-    waves = read_wrdata(folder / "compression.txt")
+def compression_curve(waves):
+    """(input dBm available, gain dB, IF output dBm) at every power step, over the last IF
+    period of each step."""
     time = waves.time
     steps = plateaus(time, waves["v(pdbm)"], IF_PERIOD)
     if len(steps) < 3:
-        raise MeasureError(f"compression.txt: {len(steps)} power steps found, need 3 or more")
+        raise MeasureError(f"{waves.path.name}: {len(steps)} power steps found, need 3 or more")
     emf_values = differential(waves, "v(srp)", "v(srn)")
     if_values = differential(waves, "v(ifp)", "v(ifn)")
-    powers, gains = [], []
+    powers, gains, outputs = [], [], []
     for _, stop in steps:
         start = stop - IF_PERIOD
         emf = line(time, emf_values, F_RF, start, stop, label="RF EMF")
         output = line(time, if_values, F_IF, start, stop, label="IF")
         powers.append(available_dbm(emf, SOURCE_OHMS))
         gains.append(-conversion_loss_db(emf, output))
+        outputs.append(dbm(output, LOAD_OHMS))
+    return powers, gains, outputs
+
+
+def compression(folder):
+    powers, gains, _ = compression_curve(read_wrdata(folder / "compression.txt"))
     emit("p1db_dbm", p1db(powers, gains, reference_dbm=-30.0))
 
 

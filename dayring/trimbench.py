@@ -8,7 +8,6 @@ import sys
 from pathlib import Path
 
 from .bench import (
-    F_IF,
     F_LO,
     F_RF,
     HIGH_TONES,
@@ -338,13 +337,16 @@ def band_s11(runner, conditions, codes):
     return results
 
 
-def loss_at(runner, conditions, code):
+def loss_at(runner, conditions, code, rf=F_RF, name="loss"):
+    """Conversion loss in dB of one tone at rf, read at its IF over the last 15.152 ns."""
+    if abs(rf - F_LO) < 1.0:
+        raise MeasureError(f"{rf:g} Hz mixes to DC, so its loss depends on its phase against the LO")
     start = LOSS_STOP - 2 * IF_PERIOD
-    waves = runner.transient("loss", conditions, f"conversion loss, code {code}",
-                             tone_sources([(F_RF, LOSS_DBM, 0.0)]), [(0.0, code)], LOSS_STOP,
+    waves = runner.transient(name, conditions, f"conversion loss at {rf / 1e9:.6g} GHz, code {code}",
+                             tone_sources([(rf, LOSS_DBM, 0.0)]), [(0.0, code)], LOSS_STOP,
                              start - 0.2e-9,
                              saved=("v(srp)", "v(srn)", "v(ifp)", "v(ifn)"))
-    emf, output = source_and_if(waves, [F_RF], [F_IF], start, LOSS_STOP)
+    emf, output = source_and_if(waves, [rf], [abs(rf - F_LO)], start, LOSS_STOP)
     return conversion_loss_db(emf[0], output[0])
 
 

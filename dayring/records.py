@@ -1,0 +1,478 @@
+"""Tables of the Dayring long records, read back from the run folders that make records leaves."""
+
+import argparse
+import csv
+import io
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from .bandloss import if_frequency, read_band_loss, sideband
+from .bench import TRIM_CODES, UNTRIMMED_CODE
+from .measure import MeasureError, p1db, worst
+from .post import compression_curve
+from .trim import read_readings, select
+from .trimrecord import read_band
+from .twotone import CODE as TWO_TONE_CODE
+from .twotone import WAVES_FILE as TWO_TONE_FILE
+from .twotone import two_tone_figures, window
+from .waves import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "dayring.limits.toml"
+GENERATOR = "python3 -m dayring.records"
+
+# the compression testbench holds TRIM = 0, its worst code
+COMPRESSION_CODE = 0
+COMPRESSION_CORNER = "slow_cold"
+
+RUN_KEYS = ("command", "commit", "date", "wall_s", "user_s", "system_s", "exit")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+COLUMNS = {
+    "s11_band": ("corner", "code", "picked", "frequency_ghz", "s11_db"),
+    "band_loss": ("corner", "code", "sideband", "rf_ghz", "if_mhz", "conversion_loss_db"),
+    "compression": ("corner", "code", "input_dbm", "gain_db", "output_dbm"),
+    "iip3": ("corner", "code", "source", "tone_dbm", "fundamental_out_dbm", "im3_out_dbm",
+             "iip3_dbm"),
+    "noise": ("corner", "code", "nf_ssb_db", "nf_frozen_db"),
+}
+
+
+def corner_names(limits=LIMITS):
+    corners = [corner["name"] for corner in tomllib.loads(Path(limits).read_text()).get("corner", [])]
+    if not corners:
+        raise MeasureError(f"{limits}: no corners")
+    return corners
+
+
+def corner_of(folder_name, corners):
+    """The corner whose name the run folder carries, alone or before a swept parameter."""
+    found = [corner for corner in corners
+             if folder_name == corner or folder_name.startswith(corner + "_")]
+    if len(found) != 1:
+        raise MeasureError(f"run folder {folder_name!r} names {len(found)} corners")
+    return found[0]
+
+
+# run files
+
+def parse_run(text, name="run"):
+    """{key: value} of a run file, every key present once, the times as numbers."""
+    run = {}
+    for number, row in enumerate(text.splitlines(), 1):
+        if not row.strip():
+            continue
+        key, _, value = row.partition(" ")
+        if key not in RUN_KEYS:
+            raise MeasureError(f"{name}: line {number} has the unknown key {key!r}")
+        if key in run:
+            raise MeasureError(f"{name}: line {number} repeats {key}")
+        run[key] = value.strip()
+    missing = [key for key in RUN_KEYS if key not in run]
+    if missing:
+        raise MeasureError(f"{name}: no {', '.join(missing)} (the run did not finish)")
+    for key in ("wall_s", "user_s", "system_s"):
+        try:
+            run[key] = float(run[key])
+        except ValueError:
+            raise MeasureError(f"{name}: {key} {run[key]!r} is not a number") from None
+    try:
+        run["exit"] = int(run["exit"])
+    except ValueError:
+        raise MeasureError(f"{name}: exit {run['exit']!r} is not a number") from None
+    return run
+
+
+def read_run(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+    run = parse_run(text, str(path))
+    if run["exit"] != 0:
+        raise MeasureError(f"{path}: the run failed (exit {run['exit']}): {run['command']}")
+    return run
+
+
+def logged_figures(path):
+    """{name: value} of the 'name = number' lines of a log, each name once."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+    figures = {}
+    for row in text.splitlines():
+        found = FIGURE_LINE.match(row)
+        if not found:
+            continue
+        name, value = found.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            continue
+        if name in figures:
+            raise MeasureError(f"{path}: {name} is printed twice")
+        if not math.isfinite(number):
+            raise MeasureError(f"{path}: {name} = {value}")
+        figures[name] = number
+    return figures
+
+
+def bench_folders(folder, bench, corners):
+    """{corner: [run folders]} under FOLDER/spec/BENCH."""
+    base = Path(folder) / "spec" / bench
+    found = {}
+    for path in sorted(base.iterdir()) if base.is_dir() else []:
+        if path.is_dir():
+            found.setdefault(corner_of(path.name, corners), []).append(path)
+    if not found:
+        raise MeasureError(f"{base}: no run folders")
+    return found
+
+
+def single_folders(folder, bench, corners, wanted):
+    found = bench_folders(folder, bench, corners)
+    missing = [corner for corner in wanted if corner not in found]
+    if missing:
+        raise MeasureError(f"{folder}: no {bench} run at {', '.join(missing)}")
+    for corner in wanted:
+        if len(found[corner]) != 1:
+            raise MeasureError(f"{folder}: {len(found[corner])} {bench} runs at {corner}")
+    return {corner: found[corner][0] for corner in wanted}
+
+
+# the five records
+
+def s11_record(folder, corners, wanted=None):
+    """{corner: (picked code, band)} from the trim record runs."""
+    picks = {}
+    wanted = corners if wanted is None else wanted
+    for corner, path in single_folders(folder, "trim_record", corners, wanted).items():
+        code, _ = select(read_readings(path / "readings.txt"))
+        picks[corner] = (code, read_band(path / "band.txt"))
+    return picks
+
+
+def s11_rows(picks):
+    return [(corner, code, int(code == picked), f"{freq / 1e9:.3f}", f"{band[code][freq]:.3f}")
+            for corner, (picked, band) in picks.items()
+            for code in TRIM_CODES for freq in sorted(band[code])]
+
+
+def band_loss_record(folder, corners, wanted, picks=None):
+    """{corner: (code, {RF: loss})}; the code must be the trim record's pick where there is one."""
+    losses = {}
+    for corner, path in single_folders(folder, "band_loss", corners, wanted).items():
+        code, by_tone = read_band_loss(path / "band_loss.txt")
+        if picks is not None and corner in picks and picks[corner][0] != code:
+            raise MeasureError(f"{path}: code {code}, the trim record picked {picks[corner][0]}")
+        losses[corner] = (code, by_tone)
+    return losses
+
+
+def band_loss_rows(losses):
+    return [(corner, code, sideband(rf), f"{rf / 1e9:.3f}", f"{if_frequency(rf) / 1e6:.0f}",
+             f"{by_tone[rf]:.3f}")
+            for corner, (code, by_tone) in losses.items() for rf in sorted(by_tone)]
+
+
+def iip3_record(folder, corners, wanted):
+    """{corner: [figures at each level, lowest level first]}, at least two levels a corner."""
+    start, stop = window()
+    found = bench_folders(folder, "two_tone", corners)
+    runs = {}
+    for corner in wanted:
+        levels = [two_tone_figures(read_wrdata(path / TWO_TONE_FILE), start, stop)
+                  for path in found.get(corner, [])]
+        if len(levels) < 2:
+            raise MeasureError(f"{folder}: {len(levels)} two-tone levels at {corner}, need 2")
+        runs[corner] = sorted(levels, key=lambda figures: figures["tone_dbm"])
+    return runs
+
+
+def slope(low, high, key):
+    """dB of change in KEY for each dB of input, between two levels."""
+    step = high["tone_dbm"] - low["tone_dbm"]
+    if step <= 0.5:
+        raise MeasureError(f"levels {low['tone_dbm']:.2f} and {high['tone_dbm']:.2f} dBm "
+                           "are too close for a slope")
+    return (high[key] - low[key]) / step
+
+
+def iip3_rows(runs):
+    return [(corner, TWO_TONE_CODE, "transistor", f"{figures['tone_dbm']:.2f}",
+             f"{figures['fundamental_out_dbm']:.3f}", f"{figures['im3_out_dbm']:.3f}",
+             f"{figures['iip3_dbm']:.2f}")
+            for corner, levels in runs.items() for figures in levels]
+
+
+def compression_record(folder, corners):
+    path = single_folders(folder, "compression", corners, [COMPRESSION_CORNER])[COMPRESSION_CORNER]
+    powers, gains, outputs = compression_curve(read_wrdata(path / "compression.txt"))
+    return powers, gains, outputs, p1db(powers, gains, reference_dbm=-30.0)
+
+
+def compression_rows(curve):
+    powers, gains, outputs, _ = curve
+    return [(COMPRESSION_CORNER, COMPRESSION_CODE, f"{power:.2f}", f"{gain:.3f}", f"{output:.3f}")
+            for power, gain, output in zip(powers, gains, outputs)]
+
+
+def noise_record(folder, corners, picks):
+    """{corner: (code, nf_ssb_db, nf_frozen_db)} at each corner's picked code."""
+    results = {}
+    for corner in corners:
+        path = single_folders(Path(folder) / corner, "noise", corners, [corner])[corner]
+        figures = logged_figures(path / "run.log")
+        for name in ("nf_ssb_db", "nf_frozen_db", "trim_code"):
+            if name not in figures:
+                raise MeasureError(f"{path}/run.log: no {name}")
+        code = round(figures["trim_code"])
+        if abs(figures["trim_code"] - code) > 1e-6 or code not in TRIM_CODES:
+            raise MeasureError(f"{path}/run.log: trim_code = {figures['trim_code']}")
+        if corner not in picks or picks[corner][0] != code:
+            picked = picks[corner][0] if corner in picks else "no code"
+            raise MeasureError(f"{path}: run at code {code}, the trim record picked {picked}")
+        results[corner] = (code, figures["nf_ssb_db"], figures["nf_frozen_db"])
+    return results
+
+
+def noise_rows(results):
+    return [(corner, code, f"{ssb:.3f}", f"{frozen:.3f}")
+            for corner, (code, ssb, frozen) in results.items()]
+
+
+# writers
+
+def csv_text(name, rows, comments):
+    columns = COLUMNS[name]
+    for row in rows:
+        if len(row) != len(columns):
+            raise MeasureError(f"{name}: a row of {len(row)} fields against {len(columns)} columns")
+    buffer = io.StringIO()
+    for comment in comments:
+        buffer.write(f"# {comment}\n")
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(columns)
+    writer.writerows(rows)
+    return buffer.getvalue()
+
+
+def read_csv(path, name):
+    """Rows of a record table as dicts, the columns checked against the expected ones."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+    body = [row for row in text.splitlines() if row.strip() and not row.startswith("#")]
+    if not body:
+        raise MeasureError(f"{path}: no header line")
+    reader = csv.reader(body)
+    header = tuple(next(reader))
+    if header != COLUMNS[name]:
+        raise MeasureError(f"{path}: columns {','.join(header)}, expected {','.join(COLUMNS[name])}")
+    rows = []
+    for number, row in enumerate(reader, 2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path}: data row {number} has {len(row)} fields")
+        rows.append(dict(zip(header, row)))
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    return rows
+
+
+def run_comments(runs):
+    lines = []
+    for run in runs:
+        lines.append(f"Run: {run['command']}")
+        lines.append(f"  on commit {run['commit']}, {run['date']}")
+    return lines
+
+
+def rst_table(header, rows):
+    cells = [[str(cell) for cell in header]] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[index]) for row in cells) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return "\n".join([rule, line(cells[0]), rule] + [line(row) for row in cells[1:]] + [rule])
+
+
+def run_table(runs):
+    rows = []
+    for name, run in runs:
+        cpu = run["user_s"] + run["system_s"]
+        rows.append((name, run["commit"], run["date"], f"{run['wall_s'] / 60:.1f}",
+                     f"{cpu / 60:.1f}"))
+    return rst_table(("Record", "Commit", "Date (UTC)", "Wall (min)", "CPU (min)"), rows)
+
+
+# text of each record for the document
+
+def s11_text(picks):
+    summary = []
+    for corner, (picked, band) in picks.items():
+        before_tone, before = worst(band[UNTRIMMED_CODE])
+        after_tone, after = worst(band[picked])
+        summary.append((corner, picked, f"{before:.2f}", f"{before_tone / 1e9:.3f}",
+                        f"{after:.2f}", f"{after_tone / 1e9:.3f}"))
+    blocks = [rst_table(("Corner", "Picked code", "Before trim, worst (dB)", "at (GHz)",
+                         "After trim, worst (dB)", "at (GHz)"), summary)]
+    blocks.append(rst_table(
+        ("Corner",) + tuple(f"code {code}" for code in TRIM_CODES),
+        [(corner,) + tuple(f"{worst(band[code])[1]:.2f}" + "*" * (code == picked)
+                           for code in TRIM_CODES)
+         for corner, (picked, band) in picks.items()]))
+    tones = sorted(next(iter(picks.values()))[1][UNTRIMMED_CODE])
+    header = ["Frequency (GHz)"]
+    for corner, (picked, _) in picks.items():
+        header += [f"{corner} code {UNTRIMMED_CODE}", f"{corner} code {picked}"]
+    blocks.append(rst_table(header, [
+        [f"{freq / 1e9:.3f}"] + [f"{band[code][freq]:.2f}" for _, (picked, band) in picks.items()
+                                 for code in (UNTRIMMED_CODE, picked)]
+        for freq in tones]))
+    return blocks
+
+
+def band_loss_text(losses):
+    corners = list(losses)
+    header = ["RF (GHz)", "Sideband", "IF (MHz)"] + [
+        f"{corner} code {losses[corner][0]} (dB)" for corner in corners]
+    tones = sorted(losses[corners[0]][1])
+    rows = [[f"{rf / 1e9:.3f}", sideband(rf), f"{if_frequency(rf) / 1e6:.0f}"]
+            + [f"{losses[corner][1][rf]:.2f}" for corner in corners] for rf in tones]
+    return [rst_table(header, rows)]
+
+
+def iip3_text(runs):
+    rows = []
+    slopes = []
+    for corner, levels in runs.items():
+        for figures in levels:
+            rows.append((corner, TWO_TONE_CODE, f"{figures['tone_dbm']:.1f}",
+                         f"{figures['fundamental_out_dbm']:.2f}",
+                         f"{figures['im3_low_out_dbm']:.2f}", f"{figures['im3_high_out_dbm']:.2f}",
+                         f"{figures['gain_db']:.2f}", f"{figures['iip3_dbm']:.2f}", "not yet"))
+        low, high = levels[0], levels[-1]
+        slopes.append((corner, f"{low['tone_dbm']:.1f} to {high['tone_dbm']:.1f}",
+                       f"{slope(low, high, 'fundamental_out_dbm'):.3f}",
+                       f"{slope(low, high, 'im3_low_out_dbm'):.3f}",
+                       f"{slope(low, high, 'im3_high_out_dbm'):.3f}"))
+    return [
+        rst_table(("Corner", "Code", "Tone (dBm)", "Fundamental out (dBm)",
+                   "IM3 at 127.875 MHz (dBm)", "IM3 at 140.25 MHz (dBm)", "Gain (dB)",
+                   "IIP3 (dBm)", "Model IIP3 (dBm)"), rows),
+        rst_table(("Corner", "Levels (dBm)", "Fundamental slope (dB/dB)", "IM3 low slope (dB/dB)",
+                   "IM3 high slope (dB/dB)"), slopes),
+    ]
+
+
+def compression_text(curve):
+    powers, gains, outputs, point = curve
+    rows = [(f"{power:.2f}", f"{gain:.3f}", f"{gain - gains[0]:+.3f}", f"{output:.2f}")
+            for power, gain, output in zip(powers, gains, outputs)]
+    return [rst_table(("Input (dBm)", "Gain (dB)", "Change from -30 dBm (dB)", "Output (dBm)"),
+                      rows), f"P1dB = {point:.2f} dBm"]
+
+
+def noise_text(results):
+    return [rst_table(("Corner", "Code", "SSB NF estimate (dB)", "Frozen-switch NF (dB)"),
+                      [(corner, code, f"{ssb:.2f}", f"{frozen:.2f}")
+                       for corner, (code, ssb, frozen) in results.items()])]
+
+
+# all tables
+
+def tables(records_dir, out_dir, command):
+    """Write the CSV tables of every record that ran, and return (text for the document, failures)."""
+    records_dir = Path(records_dir)
+    out_dir = Path(out_dir)
+    corners = corner_names()
+    worst_loss = ["typ", "slow_hot"]
+    two_tone_corners = ["typ", "slow_cold", "slow_hot"]
+    blocks = []
+    failures = []
+    runs = []
+    picks = None
+
+    def record(name, title, run_names, measure, rows, text):
+        try:
+            these = [(run_name, read_run(records_dir / f"{run_name}.run")) for run_name in run_names]
+            result = measure()
+            table_rows = rows(result)
+        except MeasureError as error:
+            failures.append(f"{title}: {error}")
+            blocks.append(f"{title}\n\nFAILED: {error}")
+            return None
+        runs.extend(these)
+        comments = [f"Generated by {command}, do not edit",
+                    *run_comments([run for _, run in these])]
+        out_dir.mkdir(parents=True, exist_ok=True)
+        (out_dir / f"{name}.csv").write_text(csv_text(name, table_rows, comments))
+        blocks.append("\n\n".join([title] + text(result)))
+        return result
+
+    picks = record("s11_band", "S11 over the band", ["s11"],
+                   lambda: s11_record(records_dir / "s11", corners), s11_rows, s11_text)
+    record("band_loss", "Conversion loss over the band", ["band_loss"],
+           lambda: band_loss_record(records_dir / "band_loss", corners, worst_loss, picks),
+           band_loss_rows, band_loss_text)
+    record("iip3", "Two-tone IIP3", ["iip3"],
+           lambda: iip3_record(records_dir / "iip3", corners, two_tone_corners),
+           iip3_rows, iip3_text)
+    record("compression", "Compression", ["compression"],
+           lambda: compression_record(records_dir / "compression", corners),
+           compression_rows, compression_text)
+
+    def noise():
+        if picks is None:
+            raise MeasureError("no trim picks, because the S11 record failed")
+        return noise_record(records_dir / "noise", corners, picks)
+
+    record("noise", "Noise estimate", [f"noise_{corner}" for corner in corners], noise,
+           noise_rows, noise_text)
+
+    if runs:
+        blocks.insert(0, "Runs\n\n" + run_table(runs))
+    return "\n\n\n".join(blocks) + "\n", failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog=GENERATOR, description="Tables of the long transistor records.")
+    commands = parser.add_subparsers(dest="action", required=True)
+    code_parser = commands.add_parser("code", help="the code that a trim record run picked")
+    code_parser.add_argument("record_dir")
+    code_parser.add_argument("corner")
+    table_parser = commands.add_parser("tables", help="CSV tables and the text of the records")
+    table_parser.add_argument("records_dir")
+    table_parser.add_argument("out_dir")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.action == "code":
+            corner = arguments.corner
+            path = single_folders(arguments.record_dir, "trim_record", corner_names(), [corner])
+            code, _ = select(read_readings(path[corner] / "readings.txt"))
+            print(code)
+            return 0
+        command = f"{GENERATOR} tables {arguments.records_dir} {arguments.out_dir}"
+        text, failures = tables(arguments.records_dir, arguments.out_dir, command)
+    except (MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
