@@ -306,13 +306,16 @@ def rst_table(header, rows):
     return "\n".join([rule, line(cells[0]), rule] + [line(row) for row in cells[1:]] + [rule])
 
 
+def duration(seconds):
+    return f"{seconds:.1f} s" if seconds < 60 else f"{seconds / 60:.1f} min"
+
+
 def run_table(runs):
     rows = []
     for name, run in runs:
         cpu = run["user_s"] + run["system_s"]
-        rows.append((name, run["commit"], run["date"], f"{run['wall_s'] / 60:.1f}",
-                     f"{cpu / 60:.1f}"))
-    return rst_table(("Record", "Commit", "Date (UTC)", "Wall (min)", "CPU (min)"), rows)
+        rows.append((name, run["commit"], run["date"], duration(run["wall_s"]), duration(cpu)))
+    return rst_table(("Record", "Commit", "Date (UTC)", "Wall time", "CPU time"), rows)
 
 
 # text of each record for the document

@@ -29,6 +29,11 @@ exit 0
 
 # run files
 
+def test_durations_in_seconds_and_minutes():
+    assert records.duration(1.11) == "1.1 s"
+    assert records.duration(699.91) == "11.7 min"
+
+
 def test_run_file_known_answer():
     run = records.parse_run(RUN)
     assert run["commit"] == "abc1234"

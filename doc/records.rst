@@ -1,0 +1,278 @@
+Long transistor records
+=======================
+
+Some figures need transistor runs that are too long for a CI run: S11 over the
+band at every trim code and corner, conversion loss over the band, a two-tone
+IIP3 over a 242.4 ns window, the whole compression curve and the noise
+estimate at each corner's trimmed code. ``make records`` runs them outside
+``make check``, in the way ``make trim-mismatch`` runs the trim on mismatch
+samples. Every run goes through ``signoff sim signoff/dayring.toml``, so the
+corner, the kit's models and the cells are set up exactly as in sign-off, and
+dayring_core is the netlist that Magic extracted from
+``build/layout/dayring_core.gds``. The LO buffers and the IF network are their
+schematics with the route estimates of ``spice/dayring.spice``.
+
+The target draws the layout, runs the five records one after another and then
+writes the tables::
+
+    make records                  # RECORDS_JOBS=4 cores by default
+
+Each run leaves ``build/records/NAME.run`` with its command, the commit (marked
+if the worktree had local changes), the start time, the wall and CPU time
+(user and system, taken by ``/usr/bin/time``) and the exit status. A record
+that fails is let pass so that the others still run. The last step,
+``python3 -m dayring.records tables build/records doc/records``, then reads
+every figure back from the files that the runs wrote, writes the CSV tables
+below for the datasheet's plots, prints the text tables of this document to
+``build/records/tables.rst``, names every record that failed or is missing and
+exits 1 if there is one. Each CSV file begins with comment lines that name
+the generator and the run.
+
+===========================  ===============================================================================
+File                         Columns
+===========================  ===============================================================================
+doc/records/s11_band.csv     corner, code, picked, frequency_ghz, s11_db
+doc/records/band_loss.csv    corner, code, sideband, rf_ghz, if_mhz, conversion_loss_db
+doc/records/iip3.csv         corner, code, source, tone_dbm, fundamental_out_dbm, im3_out_dbm, iip3_dbm
+doc/records/compression.csv  corner, code, input_dbm, gain_db, output_dbm
+doc/records/noise.csv        corner, code, nf_ssb_db, nf_frozen_db
+===========================  ===============================================================================
+
+The runs
+--------
+
+The records below come from one ``make records`` on 2026-12-24 with the
+default of 4 cores. The S11 record ran on commit df3d449, and the other four
+on commit 2207676, which only adds tests to it. The whole target took 34 min
+of wall time and about 98 min of CPU time, with other work sharing the
+machine. No run failed.
+
+===============  =======  ====================  =========  ========
+Record           Commit   Date (UTC)            Wall time  CPU time
+===============  =======  ====================  =========  ========
+s11              df3d449  2026-12-24T08:30:39Z  11.7 min   44.0 min
+band_loss        2207676  2026-12-24T08:42:19Z  6.8 min    13.4 min
+iip3             2207676  2026-12-24T08:49:08Z  12.6 min   38.0 min
+compression      2207676  2026-12-24T09:01:45Z  2.5 min    2.5 min
+noise_typ        2207676  2026-12-24T09:04:12Z  1.1 s      1.5 s
+noise_slow_hot   2207676  2026-12-24T09:04:13Z  1.1 s      1.4 s
+noise_slow_cold  2207676  2026-12-24T09:04:15Z  1.0 s      1.4 s
+noise_fast_cold  2207676  2026-12-24T09:04:16Z  1.1 s      1.5 s
+===============  =======  ====================  =========  ========
+
+==============  ==========================================================================================================
+Record          Command
+==============  ==========================================================================================================
+s11             ``signoff sim signoff/dayring.toml trim_record --corner typ,slow_hot,slow_cold,fast_cold -j 4 --out build/records/s11``
+band_loss       ``signoff sim signoff/dayring.toml band_loss --corner typ,slow_hot -j 2 --out build/records/band_loss``
+iip3            ``signoff sim signoff/dayring.toml two_tone --corner typ,slow_cold,slow_hot --at tone_dbm=-20,-10 -j 4 --out build/records/iip3``
+compression     ``signoff sim signoff/dayring.toml compression --corner slow_cold --out build/records/compression``
+noise_CORNER    ``signoff sim signoff/dayring.toml noise --corner CORNER --at trim_code=CODE --out build/records/noise/CORNER``
+==============  ==========================================================================================================
+
+The noise runs take each corner's code from the S11 record
+(``python3 -m dayring.records code build/records/s11 CORNER``), which gave
+codes 4, 6, 6 and 2 at typ, slow_hot, slow_cold and fast_cold.
+
+S11 over the band
+-----------------
+
+The trim_record testbench (the same one that ``make trim-mismatch`` runs on
+mismatch samples) is run at every corner with no mismatch. It takes the trim
+readings at 27 C and 1.2 V with the corner's process and passives, picks the
+code from them as the tester does, and then reads S11 at the nine band tones
+(3.168 to 3.696 GHz on the 66 MHz grid, LO running) at all eight codes at the
+corner's own temperature and supply. The tone at 3.432 GHz is the four-phase
+mean of a reading run. Before trim means TRIM = 4, and after trim means the
+picked code. The picks agree with those of the trim testbench in the last CI
+run, and so do the band-worst values of the picked code and of code 4.
+
+=========  ===========  =======================  ========  ======================  ========
+Corner     Picked code  Before trim, worst (dB)  at (GHz)  After trim, worst (dB)  at (GHz)
+=========  ===========  =======================  ========  ======================  ========
+typ        4            -19.82                   3.696     -19.82                  3.696
+slow_hot   6            -18.89                   3.696     -21.10                  3.696
+slow_cold  6            -19.16                   3.696     -21.06                  3.696
+fast_cold  2            -17.64                   3.696     -18.50                  3.696
+=========  ===========  =======================  ========  ======================  ========
+
+The band-worst S11 of every code, with the picked code marked by ``*``:
+
+=========  ======  ======  =======  ======  =======  ======  =======  ======
+Corner     code 0  code 1  code 2   code 3  code 4   code 5  code 6   code 7
+=========  ======  ======  =======  ======  =======  ======  =======  ======
+typ        -17.47  -18.42  -19.18   -19.70  -19.82*  -19.64  -19.18   -18.59
+slow_hot   -14.29  -15.38  -16.52   -17.70  -18.89   -20.06  -21.10*  -21.90
+slow_cold  -14.60  -15.72  -16.84   -18.02  -19.16   -20.22  -21.06*  -21.60
+fast_cold  -18.32  -18.59  -18.50*  -18.18  -17.64   -17.01  -16.34   -15.68
+=========  ======  ======  =======  ======  =======  ======  =======  ======
+
+S11 at each tone before and after trim. At typ the pick is code 4, so the two
+columns are the same:
+
+===============  ==========  ==========  ===============  ===============  ================  ================  ================  ================
+Frequency (GHz)  typ code 4  typ code 4  slow_hot code 4  slow_hot code 6  slow_cold code 4  slow_cold code 6  fast_cold code 4  fast_cold code 2
+===============  ==========  ==========  ===============  ===============  ================  ================  ================  ================
+3.168            -27.37      -27.37      -22.97           -28.90           -24.38            -30.67            -20.64            -24.48
+3.234            -26.75      -26.75      -22.10           -27.27           -23.29            -28.70            -20.71            -24.13
+3.300            -25.74      -25.74      -21.35           -25.87           -22.35            -26.97            -20.58            -23.46
+3.366            -24.56      -24.56      -20.72           -24.68           -21.56            -25.49            -20.27            -22.59
+3.432            -23.36      -23.36      -20.16           -23.66           -20.83            -24.21            -19.84            -21.68
+3.498            -22.30      -22.30      -19.68           -22.77           -20.25            -23.15            -19.30            -20.75
+3.564            -21.34      -21.34      -19.30           -22.06           -19.76            -22.29            -18.74            -19.92
+3.630            -20.51      -20.51      -19.05           -21.52           -19.40            -21.60            -18.18            -19.17
+3.696            -19.82      -19.82      -18.89           -21.10           -19.16            -21.06            -17.64            -18.50
+===============  ==========  ==========  ===============  ===============  ================  ================  ================  ================
+
+The worst tone is the band edge at 3.696 GHz at every corner and code except
+the lowest codes at the slow corners (codes 0 and 1 at slow_hot, code 0 at
+slow_cold), where it is 3.630 GHz. The
+pick is made at 27 C and 1.2 V, while the band is judged at the corner's own
+temperature and supply, so the picked code is not always the band-best one.
+At both slow corners the band-best code is 7, and the pick (code 6) gives
+away 0.81 dB at slow_hot and 0.54 dB at slow_cold. At fast_cold the band-best
+code is 1, 0.09 dB better than the pick. Every corner keeps at least 8.5 dB
+of margin to the s11_trimmed limit of -10 dB after trim, and 7.6 dB before.
+
+Conversion loss over the band
+-----------------------------
+
+The band_loss testbench (``dayring/bandloss.py``) picks the code from its own
+readings at 27 C and 1.2 V, as the trim testbench does, and then reads the
+conversion loss of each band tone at that code at the corner's own
+temperature and supply, at -30 dBm available into the 100 ohm load with
+0.5 pF. It runs at typ and at slow_hot, the corner with the worst loss. The
+tables step checks that both picks equal those of the S11 record (4 and 6).
+
+The LO and every band tone sit on the 66 MHz grid (the LO is 52 times
+66 MHz), so every mixing product of two tones lands on the grid as well, and
+for each pair of tones of one sideband some product reaches an IF line that
+is read. 3.300 and 3.366 GHz (IF 132 and 66 MHz) meet at 66 MHz in second
+order, 3.168 and 3.366 GHz (IF 264 and 66 MHz) in fourth order, and even the
+best pair, IF 198 and 264 MHz, in sixth order. We therefore run one tone a
+run, eight runs a corner, each with the window and settling of the trim
+testbench's loss run (25 ns, read over the last 15.152 ns). The tone at
+3.432 GHz mixes to DC, where its output depends on the RF phase against the
+LO, so it is left out.
+
+========  ========  ========  ===============  ====================
+RF (GHz)  Sideband  IF (MHz)  typ code 4 (dB)  slow_hot code 6 (dB)
+========  ========  ========  ===============  ====================
+3.168     lower     264       10.21            11.14
+3.234     lower     198       9.96             10.82
+3.300     lower     132       9.77             10.58
+3.366     lower     66        9.65             10.43
+3.498     upper     66        9.65             10.43
+3.564     upper     132       9.77             10.58
+3.630     upper     198       9.96             10.82
+3.696     upper     264       10.21            11.14
+========  ========  ========  ===============  ====================
+
+At 3.564 GHz the record reads exactly the conversion_loss row of the last CI
+run (9.77 dB at typ and 10.58 dB at slow_hot). The two sidebands agree within
+0.01 dB at every IF. The loss follows the IF and rises from 66 to 264 MHz by
+0.56 dB at typ and 0.71 dB at slow_hot, as the IF network rolls off. The worst
+point, 11.14 dB at 3.696 GHz and slow_hot, keeps 1.86 dB to the 13 dB limit.
+
+Two-tone IIP3
+-------------
+
+The two_tone testbench (``dayring/twotone.py``) drives two tones at 3.564 and
+3.568125 GHz, each at the level that ``--at tone_dbm`` sets (dBm of available
+source power), at TRIM = 4, the code at which the model works. The run lets
+the LO bias settle for 30 ns and then reads one coherent window of
+242.4242 ns, which holds whole periods of both tones, of the LO and of every
+product. The IF lines are 132 and 136.125 MHz, and IM3 falls at 127.875 and
+140.25 MHz. The conversion gain at 3.564 GHz into 132 MHz from the same run
+refers the IM3 to the input, and::
+
+    IIP3 = Pin + (Pin - Pim3_in) / 2 = Pin + (P132 - Pim3) / 2
+
+where P132 and Pim3 are powers delivered to the load. IIP3 is taken from the
+higher of the two IM3 lines. The record runs at typ, at slow_cold (lowest
+P1dB) and at slow_hot (worst loss), at -20 and -10 dBm per tone.
+
+=========  ====  ==========  =====================  ========================  =======================  =========  ==========  ================
+Corner     Code  Tone (dBm)  Fundamental out (dBm)  IM3 at 127.875 MHz (dBm)  IM3 at 140.25 MHz (dBm)  Gain (dB)  IIP3 (dBm)  Model IIP3 (dBm)
+=========  ====  ==========  =====================  ========================  =======================  =========  ==========  ================
+typ        4     -20.0       -29.78                 -104.43                   -104.52                  -9.78      17.32       not yet
+typ        4     -10.0       -19.82                 -73.49                    -73.64                   -9.82      16.84       not yet
+slow_cold  4     -20.0       -29.98                 -95.64                    -95.70                   -9.98      12.83       not yet
+slow_cold  4     -10.0       -20.10                 -65.52                    -65.57                   -10.10     12.71       not yet
+slow_hot   4     -20.0       -30.25                 -97.05                    -97.16                   -10.25     13.40       not yet
+slow_hot   4     -10.0       -20.36                 -66.72                    -66.82                   -10.36     13.18       not yet
+=========  ====  ==========  =====================  ========================  =======================  =========  ==========  ================
+
+=========  ==============  =========================  =====================  ======================
+Corner     Levels (dBm)    Fundamental slope (dB/dB)  IM3 low slope (dB/dB)  IM3 high slope (dB/dB)
+=========  ==============  =========================  =====================  ======================
+typ        -20.0 to -10.0  0.995                      3.093                  3.088
+slow_cold  -20.0 to -10.0  0.988                      3.012                  3.013
+slow_hot   -20.0 to -10.0  0.989                      3.033                  3.034
+=========  ==============  =========================  =====================  ======================
+
+The IM3 lines rise by 3.01 to 3.09 dB for each dB of input and the
+fundamental by 0.99, so both levels sit in the small-signal region.
+The lowest IIP3 is 12.71 dBm at slow_cold, at -10 dBm per tone, which is above
+the iip3 limit of 0 dBm and the 5 dBm stretch goal. Note that those two rows
+take their figure from the model on the same tones, not from this record.
+
+The model column is still empty, because the real-number model
+(``model/dayring_model.sv`` and the command bench ``model``) is not on this
+branch yet. Once it is, its IIP3 at typ, slow_cold and slow_hot, TRIM = 4, with
+the same tones and levels, goes into the table and into
+``doc/records/iip3.csv`` as rows with source ``model``. Until then the
+long-records item stays in ``signoff/pending``.
+
+Compression
+-----------
+
+The compression testbench (``tb/compression.sp``) holds TRIM = 0, its worst
+code, and steps one tone at 3.564 GHz from -30 to +9 dBm, reading one coherent
+7.576 ns window a step. The record runs it at slow_cold, the corner with the
+lowest P1dB in the last CI run, and reads the gain of every step back from the
+waveform through the same code as the testbench's post-processing.
+
+===========  =========  ========================  ============
+Input (dBm)  Gain (dB)  Change from -30 dBm (dB)  Output (dBm)
+===========  =========  ========================  ============
+-30.00       -9.234     +0.000                    -39.23
+-20.00       -9.235     -0.001                    -29.24
+-12.00       -9.262     -0.028                    -21.26
+-8.00        -9.310     -0.076                    -17.31
+-5.00        -9.395     -0.161                    -14.40
+-3.00        -9.494     -0.260                    -12.49
+-1.00        -9.655     -0.421                    -10.66
+1.00         -9.906     -0.672                    -8.91
+3.00         -10.262    -1.028                    -7.26
+5.00         -10.729    -1.495                    -5.73
+7.00         -11.422    -2.188                    -4.42
+9.00         -12.510    -3.276                    -3.51
+===========  =========  ========================  ============
+
+P1dB = 2.84 dBm, the same as the input_p1db row of the last CI run, 5.84 dB above
+the limit of -3 dBm.
+
+Noise estimate
+--------------
+
+The noise testbench (``tb/noise.sp``) is an estimate, because ngspice has no
+periodic noise analysis. It runs ``.noise`` with the switches frozen in each
+LO phase, averages the two noise figures and converts the result to SSB with
+the square-wave conversion gain (2/pi)^2. The deck takes the code as the
+parameter trim_code (4 unless ``--at trim_code=N`` sets it), drives the three
+TRIM bits from it through 1 kohm and prints the code that its sources drive,
+which the tables step checks against the S11 record's pick.
+
+=========  ====  ====================  =====================
+Corner     Code  SSB NF estimate (dB)  Frozen-switch NF (dB)
+=========  ====  ====================  =====================
+typ        4     9.24                  5.32
+slow_hot   6     9.96                  6.04
+slow_cold  6     9.80                  5.88
+fast_cold  2     8.65                  4.73
+=========  ====  ====================  =====================
+
+At slow_hot the picked code 6 reads 9.96 dB, against 9.56 dB at TRIM = 4 in
+the nf_ssb_estimate row of the last CI run, because each set bit adds shunt
+conductance and so loss. Every corner stays below the 12 dB stretch goal.

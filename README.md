@@ -88,6 +88,8 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 
 `make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It runs three samples at a time unless `MISMATCH_JOBS` says otherwise, took 19.5 minutes with `MISMATCH_JOBS=8` on 8 cores, and is not part of `make check`.
 
+`make records` runs the long transistor records on the extracted core, outside `make check`: S11 over the band at every code and corner before and after trim, conversion loss of both sidebands over the band at typ and slow_hot, two-tone IIP3 at typ, slow_cold and slow_hot, the compression curve at slow_cold and the noise estimate at each corner's trimmed code. It took 34 minutes on 4 cores (`RECORDS_JOBS`), writes the tables in `doc/records/*.csv` for the datasheet's plots, and its figures, commands and run times are in the document Long transistor records.
+
 `make sim BENCH=trim CORNER=slow_hot` runs one testbench at one corner. The project needs these tools on the machine:
 
 | Tool | Used for |
@@ -107,10 +109,10 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf` and `dayring` |
 | `layout/` | the Magic script that draws the core, the EXTBlock repair and the picture script |
 | `tb/` | the plain ngspice testbenches, and the deck that the trim testbench fills in (`tb/trim.sp`) |
-| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples and the rule measurement |
+| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples, the band loss and two-tone testbenches, the record tables and the rule measurement |
 | `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models) and of the drawn core (`dayring_core.toml`, kind analog), their locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the layout picture and one note for each design failure met |
+| `doc/` | the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the long transistor records and their CSV tables (`doc/records/`), the layout picture and one note for each design failure met |
 
 ## Testbenches
 
@@ -124,7 +126,9 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | power | supply current averaged over 25 LO periods | total_mw |
 | loop | self-bias loop opened between OUT and FB, voltage and current injection combined | phase_margin_deg, unity_gain_mhz |
 | startup | EN rises at 5 ns and falls at 55 ns with the LO running, 60 ns | settle_ns, off_current_ua, gate_off_mv, enable_glitch_mv, overlap_ps, disable_ns, lop_duty_pct, lon_duty_pct, rise_ps, fall_ps |
-| noise | `.noise` with the switches frozen in each phase, an estimate | nf_ssb_db, nf_frozen_db, rppd_noise_ratio |
+| noise | `.noise` with the switches frozen in each phase, an estimate, at TRIM = 4 or the code that `--at trim_code=N` sets | nf_ssb_db, nf_frozen_db, rppd_noise_ratio, trim_code |
+| band_loss | outside sign-off: the trim pick as in trim, then conversion loss of the eight band tones off the LO at the picked code, one tone a run | code, loss_lower_264_db to loss_upper_264_db, loss_worst_db |
+| two_tone | outside sign-off: tones at 3.564 and 3.568125 GHz at the level that `--at tone_dbm=P` sets, TRIM = 4, one 242.4 ns window | tone_dbm, fundamental_out_dbm, gain_db, im3_low_out_dbm, im3_high_out_dbm, im3_out_dbm, iip3_dbm |
 | core (`signoff/dayring_core.toml`) | the extracted core alone at TRIM = 4, RF from 100 ohm, gates driven by pulses with the chain's edges through its output resistance, IF network and load behind it | conversion_loss_db |
 
 Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Every whole-mixer testbench simulates the extracted core. The routes outside it (LO from the chains to the core edge, RF and IF to the pins) are estimated as capacitors in `spice/dayring.spice`, and the loop testbench loads the chain with the core and the same LO route estimate.
