@@ -106,7 +106,7 @@ records-compression:
 # noise estimate at the code that the S11 record picked at each corner
 records-noise:
 	@for corner in $(RECORD_CORNERS); do \
-		code=$$($(PYTHON) -m dayring.records code $(RECORDS_DIR)/s11 $$corner) || exit 1; \
+		code=$$($(PYTHON) -m dayring.recordtables code $(RECORDS_DIR)/s11 $$corner) || exit 1; \
 		$(MAKE) --no-print-directory records-noise-one NOISE_CORNER=$$corner NOISE_CODE=$$code || exit 1; \
 	done
 
@@ -116,7 +116,7 @@ records-noise-one:
 		--at trim_code=$(NOISE_CODE) --out $(RECORDS_DIR)/noise/$(NOISE_CORNER))
 
 records-tables:
-	$(PYTHON) -m dayring.records tables $(RECORDS_DIR) doc/records > $(RECORDS_DIR)/tables.rst
+	$(PYTHON) -m dayring.recordtables tables $(RECORDS_DIR) doc/records > $(RECORDS_DIR)/tables.rst
 	@echo "tables in $(RECORDS_DIR)/tables.rst, CSV files in doc/records"
 
 # drawn core: Magic draws it from the kit's generators, KLayout adds the EXTBlock Magic leaves off

@@ -21,7 +21,7 @@ Each run leaves ``build/records/NAME.run`` with its command, the commit (marked
 if the worktree had local changes), the start time, the wall and CPU time
 (user and system, taken by ``/usr/bin/time``) and the exit status. A record
 that fails is let pass so that the others still run. The last step,
-``python3 -m dayring.records tables build/records doc/records``, then reads
+``python3 -m dayring.recordtables tables build/records doc/records``, then reads
 every figure back from the files that the runs wrote, writes the CSV tables
 below for the datasheet's plots, prints the text tables of this document to
 ``build/records/tables.rst``, names every record that failed or is missing and
@@ -71,7 +71,7 @@ noise_CORNER    ``signoff sim signoff/dayring.toml noise --corner CORNER --at tr
 ==============  ==========================================================================================================
 
 The noise runs take each corner's code from the S11 record
-(``python3 -m dayring.records code build/records/s11 CORNER``), which gave
+(``python3 -m dayring.recordtables code build/records/s11 CORNER``), which gave
 codes 4, 6, 6 and 2 at typ, slow_hot, slow_cold and fast_cold.
 
 S11 over the band

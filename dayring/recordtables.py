@@ -22,7 +22,7 @@ from .waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dayring.limits.toml"
-GENERATOR = "python3 -m dayring.records"
+GENERATOR = "python3 -m dayring.recordtables"
 
 # the compression testbench holds TRIM = 0, its worst code
 COMPRESSION_CODE = 0
