@@ -314,23 +314,42 @@ mismatch samples at typ the pick lands on the code with the best band S11 10
 times and one code below it twice, at most 0.04 dB worse (document Trim on
 mismatch samples, section Results).
 
-The curves of S11 against frequency at all eight codes come from the band S11
-record (``doc/records/s11_band.csv``, every code at the nine tones at every
-corner, with the picked code marked). That record is not in the repository
-yet, so the plot ``s11_trim.png`` is not drawn. ``make plot-records`` draws
-it from the record with ``doc/plots/s11.py``, code 4 dashed and the picked
-code solid, and prints the band-worst S11 before and after trim at each
-corner.
+.. figure:: s11_trim.png
+
+   S11 against RF frequency at every code and corner, with the LO running.
+   The dashed curve is code 4 (before trim), the solid one the picked code
+   (after trim) and the grey ones the other codes. From the band S11 record
+   (``signoff sim signoff/dayring.toml trim_record --corner
+   typ,slow_hot,slow_cold,fast_cold -j 4 --out build/records/s11`` on commit
+   df3d449, document Long transistor records), drawn by ``doc/plots/s11.py``
+   (``make plot-records``).
+
+The record repeats the pick of the trim testbench at every corner (codes 4,
+6, 6 and 2) and gives the same band-worst figures before and after trim as
+the table above. The pick is the code with the best reflection at 3.432 GHz,
+and that is not always the code with the best band-worst S11. At slow_hot and
+slow_cold code 7 would be 0.81 and 0.54 dB better at the band edge, and at
+fast_cold code 1 would be 0.09 dB better. Every code meets the S11 row at
+every corner, so the choice only moves the margin, and a lower code burns
+less of the RF power in the array.
 
 Conversion loss over the band
 -----------------------------
 
-The table above gives conversion loss at 3.564 GHz (IF 132 MHz). The loss
-across the RF band, in the lower and upper sideband, comes from the band loss
-record (``doc/records/band_loss.csv``, typ and slow_hot). That record is not
-in the repository yet, so the plot ``band_loss.png`` is not drawn. ``make
-plot-records`` draws it with ``doc/plots/loss.py`` and prints the worst
-loss of each corner.
+The table above gives conversion loss at 3.564 GHz (IF 132 MHz). Across the
+band the loss rises towards both band edges, mostly from the roll-off of the
+IF network at 264 MHz. At typ (code 4) it runs from 9.65 to 10.21 dB and at
+slow_hot (code 6) from 10.43 to 11.14 dB, and the two sidebands agree within
+0.01 dB. The tone at 3.432 GHz is left out, because it mixes to DC and its
+output depends on its phase against the LO.
+
+.. figure:: band_loss.png
+
+   Conversion loss against RF frequency at typ (code 4) and slow_hot (code 6),
+   one tone at -30 dBm a run, the lower sideband left of the LO and the upper
+   right. From the band loss record (``signoff sim signoff/dayring.toml
+   band_loss --corner typ,slow_hot -j 2 --out build/records/band_loss`` on
+   commit 2207676), drawn by ``doc/plots/loss.py``.
 
 Compression
 -----------
@@ -341,11 +360,13 @@ one coherent 7.576 ns window a step. Input P1dB is the input level at which
 the gain has dropped 1 dB from its value at -30 dBm. The CI run gave
 2.84 dBm at slow_cold and 3.15 dBm at slow_hot.
 
-The curve of gain against input level at slow_cold comes from the
-compression record (``doc/records/compression.csv``). That record is not in
-the repository yet, so the plot ``compression.png`` is not drawn. ``make
-plot-records`` draws it with ``doc/plots/compression.py``, which reads P1dB
-off the curve against the gain at -30 dBm and marks the -3 dBm limit.
+.. figure:: compression.png
+
+   Conversion gain against available RF input at slow_cold, TRIM = 0. The gain
+   is -9.23 dB at -30 dBm, and input P1dB is 2.84 dBm. From the compression
+   record (``signoff sim signoff/dayring.toml compression --corner slow_cold
+   --out build/records/compression`` on commit 2207676), drawn by
+   ``doc/plots/compression.py``.
 
 EN and start-up
 ---------------
