@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= mixer
 CORNER ?= typ
 
-.PHONY: mixer sim test layout layout-png rules check signoff pending clean
+.PHONY: mixer sim model model-lint test layout layout-png rules check signoff pending clean
 
 # whole mixer at typ
 mixer:
@@ -15,6 +15,15 @@ mixer:
 # one testbench at one corner
 sim:
 	signoff sim signoff/dayring.toml $(BENCH) --corner $(CORNER)
+
+# model testbench at one corner: block parameters, the transistor gain and two-tone run, the model
+model:
+	signoff sim signoff/dayring.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+# the model and its testbench through Verilator's lint
+model-lint:
+	verilator --lint-only -Wall --timing --top-module dayring_model_tb \
+		model/dayring_model.sv model/dayring_model_tb.sv
 
 # trim pick from a tester's readings file, or from the netlist at a corner
 # signoff runs the nominal case and samples 1 to N together, so SAMPLE=N runs N + 1 trims

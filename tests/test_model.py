@@ -1,5 +1,6 @@
 import math
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -174,6 +175,15 @@ def test_missing_iverilog_fails(tmp_path, monkeypatch):
 
 def test_iverilog_is_on_path():
     assert shutil.which("iverilog") and shutil.which("vvp")
+
+
+def test_model_lints_in_verilator():
+    assert shutil.which("verilator"), "verilator is not on PATH"
+    result = subprocess.run(
+        ["verilator", "--lint-only", "-Wall", "--timing", "--top-module", "dayring_model_tb"]
+        + [str(source) for source in model.SOURCES],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
 
 
 def test_model_bench_without_signoff_fails(monkeypatch, capsys):
