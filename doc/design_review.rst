@@ -72,8 +72,8 @@ and gave R2.1 and R3.1 to R3.5.
      - Zring, a1 and a3 come from the ring with the IF network and load,
        driven from 100 ohm through the array at the same code, and Zin is
        R(TRIM) in parallel with Zring.
-     - row model_agreement at typ. The model is not built yet and is
-       pending.
+     - row model_agreement at typ (0.0046 dB, ``signoff sim
+       signoff/dayring.toml model --corner typ``).
    * - DR6
      - One RC section cannot give both 0.5 dB loss at 264 MHz and 20 dB of
        sum rejection over the cmim spread.
@@ -145,8 +145,9 @@ and gave R2.1 and R3.1 to R3.5.
        ``tests/test_trimbench.py``. The trim testbench was run once on the
        extracted core while drawing (``signoff sim signoff/dayring.toml trim
        --corner typ``, with the former header-gated LO chain): code 4, S11 worst -19.73 dB, conversion loss
-       9.78 dB, Re Zring 144.2 ohm. The model bench follows the same rule
-       when it is built.
+       9.78 dB, Re Zring 144.2 ohm. The model testbench follows the same
+       rule (``test_port_deck_instantiates_the_whole_mixer_only`` in
+       ``tests/test_model.py``).
    * - R3.2
      - A tester's analyser shares its reference with the LO, so one reading
        at 3.432 GHz sits at a fixed phase and its image term (about 0.08 to
@@ -166,10 +167,13 @@ and gave R2.1 and R3.1 to R3.5.
      - A short two-tone transistor run at 3.630 and 3.696 GHz at two levels
        gives the transistor IIP3, and the model bench compares the model's
        IIP3 on the same tones with it.
-     - covered in the model's part, which is not built yet (``model`` in
-       ``signoff/pending``): the model bench and a row of the project's own
-       configuration on the IIP3 difference, and the model-moving fault
-       aimed at a3.
+     - rows model_iip3_check (at most 1.5 dB) and model_im3_slope (2.7 to
+       3.3) of the project's own configuration at every corner, 0.17 dB and
+       3.11 at typ. a3 comes from two-tone IM3, because the compression's a3
+       is about 1.6 times larger in this ring (failure note on the model's
+       a3). The planted fault ``tests/faults/lochain_long_last_stage.patch``
+       moves a3 and the model's IIP3 and fails model_iip3_check at
+       slow_hot.
    * - R3.4
      - One trim reading of 75 LO periods a code and phase made the trim
        testbench about 272 k points a corner and the longest serial job 5

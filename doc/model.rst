@@ -1,0 +1,262 @@
+Real-number model
+=================
+
+The model (``model/dayring_model.sv``) follows one RF sample at a time through
+the mixer. It stands in for the transistors where a run would be too long,
+above all for IIP3 at the specification's tones (3.564 and 3.568125 GHz, which
+need a coherent window of 242.4 ns). Its parameters come from short transistor
+runs of the core at the same corner and code, and one command
+(``python3 -m dayring.modelbench``, the model testbench in
+``signoff/dayring.toml``) makes them, runs the model in Icarus and compares it
+with the transistors.
+
+Equations
+---------
+
+For a source EMF e(t) from 100 ohm, the port voltage is
+
+.. math::
+
+   Z_{in} = R(\mathrm{TRIM}) \parallel Z_{ring}, \qquad
+   v(t) = \left| \frac{Z_{in}}{Z_{in} + 100\,\Omega} \right| e(t)
+
+The divider enters as its magnitude at 3.564 GHz, because a fixed phase turn of
+a tone changes none of the lines that are read. The ring applies
+
+.. math::
+
+   y(t) = a_1 v(t) + a_3 v(t)^3
+
+and a unit square wave s(t) at 3.432 GHz (+1 for the first half of each LO
+period, -1 for the second) commutates it, m(t) = s(t) y(t). The difference
+product of cos and the square wave carries 2/pi. The IF network is a single
+pole K / (1 + j f / f_p), whose K and f_p are chosen so that its gain at
+132 MHz equals the measured complex gain of the IF network. It is sampled by
+the bilinear transform, prewarped at 132 MHz, and its output is the IF voltage
+across the load.
+
+The model runs at 64 samples a LO period (4.55 ps), so the square wave is exact
+and every tone on the 4.125 MHz grid is coherent in a whole number of LO
+periods. Sampling the square wave raises its fundamental by (pi/64)/sin(pi/64),
+which is 0.0035 dB. The testbench (``model/dayring_model_tb.sv``) reads a case
+file of tones and read frequencies, lets the IF pole settle for 52 LO periods,
+and sums the EMF and IF lines over a coherent window.
+
+For a tone pair of equal amplitude A at the port, IM3 equals the fundamental
+at A = sqrt(4/3 |a1/a3|), and the model's IIP3 is that amplitude referred back
+to the available power of the source.
+
+Parameters
+----------
+
+Every parameter comes from ``dayring_core`` as a whole, which is the extracted
+core in sign-off, with the IF network and its load behind it and both LO
+buffers driving the gates through the LO route estimate, exactly as in the
+mixer. TRIM is 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - R(TRIM), codes 0 to 7
+     - 1/Y of the RF port at 3.564 GHz with EN low, which holds both gate nets
+       low (``tb/port.sp``, one ``.ac`` run that alters TRIM). The bench checks
+       that both gate nets are below 10 mV at every code. R(TRIM) is complex
+       and holds the off ring and the port capacitance.
+   * - Zring
+     - 1/(Y with the LO running - Y with EN low) at TRIM = 4, Y with the LO
+       running from the first window of the block run. R(TRIM) || Zring is
+       then the port as measured.
+   * - a1
+     - ring gain V_ring(132 MHz) / (2/pi V_port(3.564 GHz)) with a tone of
+       -20 dBm, taken back to zero amplitude with the compression between
+       -20 and -8 dBm
+   * - a3
+     - IM3 of a tone pair at 3.597 and 3.630 GHz, -13 dBm each. The ring line
+       at 132 MHz (IM3 at 3.564 GHz) divided by 2/pi 3/4 V1^2 V2* of the port
+       lines gives the size, and its phase against the fundamental's gives the
+       sign. The part in quadrature is printed as a3_quadrature.
+   * - IF gain
+     - V_IF / V_ring at 132 MHz with the -20 dBm tone
+
+a1 and a3 are read against the port voltage, never against the source EMF,
+because an a3 fitted against the EMF and applied to the port is about 0.49 of
+the right one and reads IIP3 3.1 dB too high. a3 is not taken from the
+compression of a single tone, because in this ring that is about 1.6 times the
+a3 that two tones see (see the failure note on the model's a3). The
+compression's a3 is still printed as a3_compression.
+
+The block run holds the -20 dBm tone for one IF period after 9.85 ns of
+settling, the -8 dBm tone for one IF period, and the pair for four IF periods,
+each after a 2 ns gap (59 ns in all).
+
+Comparison with the transistors
+-------------------------------
+
+The model is never fitted to the figures that it is compared with. The bench
+runs two more transistor cases at the same corner and code:
+
+- the whole mixer's conversion gain, as the mixer testbench reads it
+  (3.564 GHz at -30 dBm, IF 132 MHz into the load, 25 ns), and
+- a short two-tone run at 3.630 and 3.696 GHz, at -16 and then -10 dBm per
+  tone, each read over 15.152 ns. IM3 falls at 3.564 GHz and so at 132 MHz,
+  clear of IM2 (66 MHz) and HD2.
+
+The model runs on the same tones. Model and transistors refer IM3 to the
+input the same way, through their own gain at 3.564 GHz, because the
+fundamentals at 198 and 264 MHz see a different part of the IF roll-off:
+
+.. math::
+
+   P_{IIP3} = P_{in} + (P_{in} - P_{IM3,in})/2, \qquad
+   P_{IM3,in} = P_{IM3,out} - G(3.564\,\mathrm{GHz} \to 132\,\mathrm{MHz})
+
+with P_in the available power of each tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Meaning
+   * - gain_db
+     - 
+     - model conversion gain at 3.564 GHz and -30 dBm
+   * - gain_error_db
+     - model_agreement (typ)
+     - |model gain - transistor gain|
+   * - iip3_dbm
+     - iip3, iip3_stretch
+     - model IIP3 at 3.564 and 3.568125 GHz (-20 dBm a tone, 242.4 ns), the
+       lower of the two IM3 products
+   * - iip3_difference_db
+     - model_iip3_check
+     - largest |model IIP3 - transistor IIP3| of the two levels of the short
+       two-tone run
+   * - im3_slope
+     - model_im3_slope
+     - rise of the transistor IM3 in dB per dB between -16 and -10 dBm
+   * - transistor_gain_db, two_tone_iip3_0_dbm, two_tone_iip3_1_dbm
+     - 
+     - the transistor figures
+   * - model_two_tone_iip3_0_dbm, model_two_tone_iip3_1_dbm
+     - 
+     - the model on the same tones
+   * - a1, a3, a3_quadrature, a3_compression, iip3_port_v, r_trim_ohm,
+       zring_re_ohm, zring_im_ohm, if_gain_db, port_gain
+     - 
+     - the parameters, the port amplitude at IIP3, R(TRIM = 4) real part and
+       the model's |V_port / EMF|
+
+The project's own rows hold the IIP3 difference to at most 1.5 dB and the
+slope to 2.7 to 3.3 at every corner. 1.5 dB catches the EMF slip (3.1 dB) with
+room for the model's single, frequency-independent a3.
+
+Results
+-------
+
+Each column comes from ``signoff sim signoff/dayring.toml model --corner C
+--out build/model/C`` (``make model CORNER=C``) on the extracted core. CPU
+time is user plus system time of that command on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - a1
+     - 0.8553
+     - 0.7584
+     - 0.8000
+     - 0.9153
+   * - a3 (two-tone IM3)
+     - -0.1173
+     - -0.2070
+     - -0.2517
+     - -0.0677
+   * - a3 from compression (not used)
+     - -0.1874
+     - -0.2952
+     - -0.3511
+     - -0.1159
+   * - R(TRIM = 4), real part (ohm)
+     - 263.3
+     - 287.0
+     - 283.2
+     - 240.3
+   * - Zring (ohm)
+     - 143.5 - j15.9
+     - 178.7 - j19.0
+     - 174.1 - j19.8
+     - 126.4 - j14.5
+   * - IF gain at 132 MHz (dB)
+     - -4.28
+     - -4.45
+     - -4.55
+     - -4.12
+   * - model gain (dB)
+     - -9.767
+     - -10.232
+     - -9.962
+     - -9.564
+   * - transistor gain (dB)
+     - -9.772
+     - -10.238
+     - -9.967
+     - -9.568
+   * - gain error (dB)
+     - 0.0046
+     - 0.0054
+     - 0.0056
+     - 0.0042
+   * - model IIP3, specification's tones (dBm)
+     - 17.08
+     - 13.34
+     - 12.81
+     - 20.31
+   * - transistor two-tone IIP3, -16 / -10 dBm (dBm)
+     - 17.24 / 16.91
+     - 13.37 / 13.26
+     - 12.81 / 12.77
+     - 20.62 / 20.19
+   * - model on the same tones (dBm)
+     - 17.08
+     - 13.34
+     - 12.81
+     - 20.31
+   * - IIP3 difference (dB)
+     - 0.17
+     - 0.07
+     - 0.04
+     - 0.31
+   * - IM3 slope (dB/dB)
+     - 3.11
+     - 3.04
+     - 3.01
+     - 3.14
+   * - CPU time (s)
+     - about 175
+     - 187
+     - 174
+     - 174
+
+IIP3 is lowest at slow_cold, 12.8 dBm against the specification's 0 dBm and
+the stretch goal of +5 dBm. These figures come from the model. The recorded
+242.4 ns transistor run at the specification's tones is not run yet and stands
+in the pending list.
+
+Planted fault
+-------------
+
+``tests/faults/lochain_long_last_stage.patch`` draws the LO chain's last stage
+at l=1.3u instead of 0.13u. The ring gates then swing only part of the way.
+With the patch applied to a copy of the project, ``signoff sim
+signoff/dayring.toml model --corner slow_hot`` reads a3 = +0.127 (expanding),
+a model IIP3 of 5.25 dBm, a transistor IM3 slope of 7.2 and an IIP3
+difference of 11.6 dB, so row model_iip3_check fails. At typ (``--corner typ``) the
+same patch reads 10.23 dBm of model IIP3, a difference of 0.35 dB and a slope of 2.86,
+so only the slow corner catches it. The fault reruns its row at every corner.

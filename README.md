@@ -60,6 +60,7 @@ slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 
 |---|---|---|---|
 | `tests/faults/lobuf_same_phase.patch` | `signoff/dayring.toml` | the N-phase LO buffer is fed from LOP | row function_typ (108.96 dB on a patched copy at typ) |
 | `tests/faults/quad_missing_gate_via.patch` | `signoff/dayring_core.toml` | the gate strap and via stack of one ring switch are left out of the layout script | LVS |
+| `tests/faults/lochain_long_last_stage.patch` | `signoff/dayring.toml` | the LO chain's last stage is drawn at l=1.3u instead of 0.13u | row model_iip3_check at slow_hot (11.6 dB against 1.5 dB on a patched copy, model IIP3 5.25 dBm) |
 | `tests/faults/ring_gate_phase.patch` | `signoff/dayring_core.toml` | ring switch M3 is wired to LON_G in the ring's schematic | LVS, because the extracted core is simulated in every row and the ring's schematic is the reference that the layout is compared with |
 
 ## Ports
@@ -88,6 +89,8 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 
 `make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It runs three samples at a time unless `MISMATCH_JOBS` says otherwise, took 19.5 minutes with `MISMATCH_JOBS=8` on 8 cores, and is not part of `make check`.
 
+`make model CORNER=typ` runs the model testbench at one corner and leaves its runs in `build/model/CORNER`, and `make model-lint` passes the model through Verilator's lint.
+
 `make sim BENCH=trim CORNER=slow_hot` runs one testbench at one corner. The project needs these tools on the machine:
 
 | Tool | Used for |
@@ -96,6 +99,7 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | ngspice 45 | every testbench, with the kit's OSDI models |
 | IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv_nmos, sg13_lv_pmos, rppd and cmim, and the kit's Magic set-up and device generators |
 | Magic 8.3 and netgen | drawing the core, and extraction and LVS inside `signoff` |
+| Icarus Verilog 13 (`iverilog`, `vvp`) and Verilator 5 | the real-number model, its testbench and its lint |
 | Python 3 with NumPy, pytest and KLayout's `klayout` module | the measurement code in `dayring/`, the EXTBlock repair and the rule measurement, and their tests |
 
 `.ci/run` installs the Debian packages it needs, installs the `klayout` module from PyPI where `/usr/bin/python3` lacks it, and calls `make check`.
@@ -107,8 +111,9 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf` and `dayring` |
 | `layout/` | the Magic script that draws the core, the EXTBlock repair and the picture script |
 | `tb/` | the plain ngspice testbenches, and the deck that the trim testbench fills in (`tb/trim.sp`) |
-| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples and the rule measurement |
+| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples, the model testbench command and the rule measurement |
 | `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models) and of the drawn core (`dayring_core.toml`, kind analog), their locked limits and the pending list |
+| `model/` | the real-number SystemVerilog model and its testbench |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the layout picture and one note for each design failure met |
 
@@ -125,6 +130,7 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | loop | self-bias loop opened between OUT and FB, voltage and current injection combined | phase_margin_deg, unity_gain_mhz |
 | startup | EN rises at 5 ns and falls at 55 ns with the LO running, 60 ns | settle_ns, off_current_ua, gate_off_mv, enable_glitch_mv, overlap_ps, disable_ns, lop_duty_pct, lon_duty_pct, rise_ps, fall_ps |
 | noise | `.noise` with the switches frozen in each phase, an estimate | nf_ssb_db, nf_frozen_db, rppd_noise_ratio |
+| model | the core's port with EN low at every code (`.ac`), a block run at TRIM = 4 (one tone at -20 and -8 dBm, then a pair at 3.597 and 3.630 GHz), the whole mixer's gain, a short two-tone run at 3.630 and 3.696 GHz, then the real-number model in Icarus (see [Real-number model](#real-number-model)) | gain_db, gain_error_db, iip3_dbm, iip3_difference_db, im3_slope, the transistor figures and the model's parameters |
 | core (`signoff/dayring_core.toml`) | the extracted core alone at TRIM = 4, RF from 100 ohm, gates driven by pulses with the chain's edges through its output resistance, IF network and load behind it | conversion_loss_db |
 
 Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Every whole-mixer testbench simulates the extracted core. The routes outside it (LO from the chains to the core edge, RF and IF to the pins) are estimated as capacitors in `spice/dayring.spice`, and the loop testbench loads the chain with the core and the same LO route estimate.
@@ -209,3 +215,16 @@ The trim testbench (`dayring/trimbench.py`, deck `tb/trim.sp`) works on the whol
 The figures of the trim testbench at every corner are in [Results](#results). Before the core was drawn, `signoff sim signoff/dayring.toml trim` on the schematic netlists picked code 3 at typ and code 5 at slow_hot. On the extracted core one command takes about 4 minutes at typ and 5.5 minutes at slow_hot on one core (`signoff sim signoff/dayring.toml trim --corner typ` and `--corner slow_hot`, with other runs sharing the machine), so the testbench's `minutes` is 8.
 
 The 8-period segments were checked at typ against the same reading run with `READING_SEGMENT_PERIODS` set to 16. The means agree within 1.0e-4 in Gamma (0.008 dB) with nearly the same offset at every code, and both pick code 3. The S11 window after the TRIM step (code 4 at typ) read a band-worst S11 of -20.799 dB, against -20.798 dB from the earlier form of the testbench, which held TRIM = 4 for the whole run.
+
+## Real-number model
+
+`model/dayring_model.sv` forms the port voltage from the source EMF through Zin(TRIM) = R(TRIM) || Zring, applies the ring's a1 v + a3 v^3, commutates it with a unit square wave at 3.432 GHz and brings it to the load through a single pole that has the IF network's gain at 132 MHz. It runs in Icarus at 64 samples a LO period and reads its parameters from a file that the model testbench writes. A missing or unreadable parameter stops it with `$fatal` and a message that names the line, and the testbench command then fails. The model testbench (`dayring/modelbench.py`) takes every parameter from the core at the corner and TRIM = 4, runs the whole mixer's gain and a short two-tone run on transistors, and compares the model with both. The equations, the source of each parameter and the figures at every corner are in the document Real-number model, and the reason why a3 comes from two-tone IM3 rather than from compression is in the failure note on the model's a3.
+
+| Corner | a3 | model gain (dB) | transistor gain (dB) | gain error (dB) | model IIP3 (dBm) | two-tone IIP3 on transistors, -16 / -10 dBm (dBm) | IIP3 difference (dB) | IM3 slope |
+|---|---|---|---|---|---|---|---|---|
+| typ | -0.117 | -9.767 | -9.772 | 0.005 | 17.08 | 17.24 / 16.91 | 0.17 | 3.11 |
+| slow_hot | -0.207 | -10.232 | -10.238 | 0.005 | 13.34 | 13.37 / 13.26 | 0.07 | 3.04 |
+| slow_cold | -0.252 | -9.962 | -9.967 | 0.006 | 12.81 | 12.81 / 12.77 | 0.04 | 3.01 |
+| fast_cold | -0.068 | -9.564 | -9.568 | 0.004 | 20.31 | 20.62 / 20.19 | 0.31 | 3.14 |
+
+These come from `make model CORNER=C` at each corner on the extracted core. IIP3 is a model figure. The 242.4 ns transistor record at the specification's tones is still pending.
