@@ -253,10 +253,36 @@ Planted fault
 -------------
 
 ``tests/faults/lochain_long_last_stage.patch`` draws the LO chain's last stage
-at l=1.3u instead of 0.13u. The ring gates then swing only part of the way.
-With the patch applied to a copy of the project, ``signoff sim
-signoff/dayring.toml model --corner slow_hot`` reads a3 = +0.127 (expanding),
-a model IIP3 of 5.25 dBm, a transistor IM3 slope of 7.2 and an IIP3
-difference of 11.6 dB, so row model_iip3_check fails. At typ (``--corner typ``) the
-same patch reads 10.23 dBm of model IIP3, a difference of 0.35 dB and a slope of 2.86,
-so only the slow corner catches it. The fault reruns its row at every corner.
+at l=1.3u instead of 0.13u. The ring gates then swing only part of the way, a3
+changes with the corner and at slow_hot even turns expanding, and the model's
+IIP3 falls by 5 to 10 dB. ``signoff run signoff/dayring.toml`` reruns row
+model_iip3_check on a patched copy at every corner and reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model IIP3 (dBm)
+     - IIP3 difference (dB)
+     - IM3 slope
+   * - typ
+     - 10.23
+     - 0.35
+     - 2.86
+   * - slow_hot
+     - 5.25
+     - 11.61
+     - 7.16
+   * - slow_cold
+     - 3.26
+     - 3.40
+     - 4.36
+   * - fast_cold
+     - 14.07
+     - 0.12
+     - 2.93
+
+The row fails at both slow corners, where the weak stage no longer drives the
+gates near the rails and the ring stops behaving as a cubic. The model's IIP3
+stays above the specification's 0 dBm at every corner under this fault, so row
+iip3 alone would not catch it.

@@ -31,15 +31,17 @@ In every whole-mixer row the core (ring, matching array and trim switches) is th
 | Input 1 dB compression point at the slow corners (TRIM = 0) | at least -3 | 2.8415 | dBm | slow_cold | 2.8415 | 3.1505 | extracted core, schematic buffers | met |
 | LO power at the RF port, worst of a fixed-seed mismatch run at typical | at most -30 | -40.777 | dBm | typ sample 28 | -74.225 | -40.777 | extracted core, schematic buffers | met |
 | Supply power with the LO running, typical, 1.2 V | at most 12 | 6.0097 | mW | typ | 6.0097 | 6.0097 | extracted core, schematic buffers | met |
-| IIP3 with tones at 3.564 and 3.568125 GHz (model) | at least 0 |  | dBm |  |  |  | model | not measured, pending |
-| Model conversion gain against the transistors, absolute difference | at most 0.5 |  | dB |  |  |  | model | not measured, pending |
+| IIP3 with tones at 3.564 and 3.568125 GHz (model) | at least 0 | 12.81 | dBm | slow_cold | 12.81 | 20.307 | model, parameters from the extracted core | met |
+| Model conversion gain against the transistors, absolute difference | at most 0.5 | 0.0046 | dB | typ | 0.0046 | 0.0046 | model against extracted core, schematic buffers | met |
 | Phase margin of the self-bias feedback loop of the LO input stage | at least 60 | 76.97 | deg | slow_hot | 76.97 | 81.53 | schematic buffer, extracted core as its load | met |
 | Time from EN rising until the duty of both ring gates stays within 50 +- 3 % | at most 1000 | 8.3474 | ns | slow_hot | 5.2926 | 8.3474 | extracted core, schematic buffers | met |
-| IIP3 stretch goal (model) | at least 5 |  | dBm |  |  |  | model | not measured (stretch) |
+| IIP3 stretch goal (model) | at least 5 | 12.81 | dBm | slow_cold | 12.81 | 20.307 | model, parameters from the extracted core | met (stretch) |
 | SSB noise figure, an estimate from .noise with the switches frozen in each LO phase | at most 12 | 9.5609 | dB | slow_hot | 9.1294 | 9.5609 | extracted core | met (stretch) |
+| Model IIP3 against the short two-tone transistor run at 3.630 and 3.696 GHz (the project's own row) | at most 1.5 | 0.308 | dB | fast_cold | 0.040 | 0.308 | model against extracted core, schematic buffers | met |
+| IM3 slope between the two levels of that run (the project's own row) | 2.7 to 3.3 | 3.14 |  | fast_cold | 3.01 | 3.14 | extracted core, schematic buffers | met |
 | Conversion loss of the extracted core alone, gates driven with the LO chain's edges and output resistance | at most 13 | 10.278 | dB | slow_hot | 9.6648 | 10.278 | extracted core | met |
 
-The whole-mixer configuration ends SIGNOFF OPEN, and its only open rows are the two model rows, which stand in `signoff/pending` because the real-number model is not built yet. The locked limits compared equal in both configurations. The core configuration ends SIGNOFF PASS, with zero DRC errors, an LVS match of 29 devices and 10 ports, and 91 fF of extracted wiring. All three planted faults were caught (see [Planted faults](#planted-faults)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. Every open item is listed in `signoff/pending`, and `make check` prints that list before the sign-off runs.
+The model rows and the project's own rows on the model's IIP3 come from a later `signoff run signoff/dayring.toml -j 3` in the project's own checkout, with the model testbench in place. That run ends SIGNOFF PASS, every other row read the same figure as above, and both planted faults of the configuration were caught. It took 26.6 minutes of wall time on 3 cores and 58.3 minutes of CPU time. The earlier clean-clone run ended SIGNOFF OPEN on the two model rows, which stood in `signoff/pending` because the model was not built yet. The locked limits compared equal in both configurations. The core configuration ends SIGNOFF PASS, with zero DRC errors, an LVS match of 29 devices and 10 ports, and 91 fF of extracted wiring. All planted faults were caught (see [Planted faults](#planted-faults)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. Every open item is listed in `signoff/pending`, and `make check` prints that list before the sign-off runs.
 
 The trim testbench gave these figures in the same run. The code is picked at 27 C and 1.2 V with the corner's process and passives, and S11 and the loss are judged at that code at the corner's own temperature and supply. s11_untrimmed_db is the band-worst S11 at TRIM = 4, the value before trim.
 
@@ -60,7 +62,7 @@ slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 
 |---|---|---|---|
 | `tests/faults/lobuf_same_phase.patch` | `signoff/dayring.toml` | the N-phase LO buffer is fed from LOP | row function_typ (108.96 dB on a patched copy at typ) |
 | `tests/faults/quad_missing_gate_via.patch` | `signoff/dayring_core.toml` | the gate strap and via stack of one ring switch are left out of the layout script | LVS |
-| `tests/faults/lochain_long_last_stage.patch` | `signoff/dayring.toml` | the LO chain's last stage is drawn at l=1.3u instead of 0.13u | row model_iip3_check at slow_hot (11.6 dB against 1.5 dB on a patched copy, model IIP3 5.25 dBm) |
+| `tests/faults/lochain_long_last_stage.patch` | `signoff/dayring.toml` | the LO chain's last stage is drawn at l=1.3u instead of 0.13u | row model_iip3_check at slow_hot (11.61 dB against at most 1.5 dB) and slow_cold (3.40 dB), with the model's IIP3 down to 5.25 and 3.26 dBm |
 | `tests/faults/ring_gate_phase.patch` | `signoff/dayring_core.toml` | ring switch M3 is wired to LON_G in the ring's schematic | LVS, because the extracted core is simulated in every row and the ring's schematic is the reference that the layout is compared with |
 
 ## Ports
