@@ -239,7 +239,7 @@ time is user plus system time of that command on one core.
      - 3.01
      - 3.14
    * - CPU time (s)
-     - about 175
+     - 160
      - 187
      - 174
      - 174
