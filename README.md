@@ -35,15 +35,17 @@ In every whole-mixer row the core (ring, matching array and trim switches) is th
 | Input 1 dB compression point at the slow corners (TRIM = 0) | at least -3 | 2.8415 | dBm | slow_cold | 2.8415 | 3.1505 | extracted core, schematic buffers | met |
 | LO power at the RF port, worst of a fixed-seed mismatch run at typical | at most -30 | -40.777 | dBm | typ sample 28 | -74.225 | -40.777 | extracted core, schematic buffers | met |
 | Supply power with the LO running, typical, 1.2 V | at most 12 | 6.0097 | mW | typ | 6.0097 | 6.0097 | extracted core, schematic buffers | met |
-| IIP3 with tones at 3.564 and 3.568125 GHz (model) | at least 0 |  | dBm |  |  |  | model | not measured, pending |
-| Model conversion gain against the transistors, absolute difference | at most 0.5 |  | dB |  |  |  | model | not measured, pending |
+| IIP3 with tones at 3.564 and 3.568125 GHz (model) | at least 0 | 12.81 | dBm | slow_cold | 12.81 | 20.307 | model, parameters from the extracted core | met |
+| Model conversion gain against the transistors, absolute difference | at most 0.5 | 0.0046 | dB | typ | 0.0046 | 0.0046 | model against extracted core, schematic buffers | met |
 | Phase margin of the self-bias feedback loop of the LO input stage | at least 60 | 76.97 | deg | slow_hot | 76.97 | 81.53 | schematic buffer, extracted core as its load | met |
 | Time from EN rising until the duty of both ring gates stays within 50 +- 3 % | at most 1000 | 8.3474 | ns | slow_hot | 5.2926 | 8.3474 | extracted core, schematic buffers | met |
-| IIP3 stretch goal (model) | at least 5 |  | dBm |  |  |  | model | not measured (stretch) |
+| IIP3 stretch goal (model) | at least 5 | 12.81 | dBm | slow_cold | 12.81 | 20.307 | model, parameters from the extracted core | met (stretch) |
 | SSB noise figure, an estimate from .noise with the switches frozen in each LO phase | at most 12 | 9.5609 | dB | slow_hot | 9.1294 | 9.5609 | extracted core | met (stretch) |
+| Model IIP3 against the short two-tone transistor run at 3.630 and 3.696 GHz (the project's own row) | at most 1.5 | 0.308 | dB | fast_cold | 0.040 | 0.308 | model against extracted core, schematic buffers | met |
+| IM3 slope between the two levels of that run (the project's own row) | 2.7 to 3.3 | 3.14 |  | fast_cold | 3.01 | 3.14 | extracted core, schematic buffers | met |
 | Conversion loss of the extracted core alone, gates driven with the LO chain's edges and output resistance | at most 13 | 10.278 | dB | slow_hot | 9.6648 | 10.278 | extracted core | met |
 
-The whole-mixer configuration ends SIGNOFF OPEN, and its only open rows are the two model rows, which stand in `signoff/pending` because the real-number model is not built yet. The locked limits compared equal in both configurations. The core configuration ends SIGNOFF PASS, with zero DRC errors, an LVS match of 29 devices and 10 ports, and 91 fF of extracted wiring. All three planted faults were caught (see [Planted faults](#planted-faults)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. Every open item is listed in `signoff/pending`, and `make check` prints that list before the sign-off runs.
+The model rows and the project's own rows on the model's IIP3 come from a later `signoff run signoff/dayring.toml -j 3` in the project's own checkout, with the model testbench in place. That run ends SIGNOFF PASS, every other row read the same figure as above, and both planted faults of the configuration were caught. It took 26.6 minutes of wall time on 3 cores and 58.3 minutes of CPU time. The earlier clean-clone run ended SIGNOFF OPEN on the two model rows, which stood in `signoff/pending` because the model was not built yet. The locked limits compared equal in both configurations. The core configuration ends SIGNOFF PASS, with zero DRC errors, an LVS match of 29 devices and 10 ports, and 91 fF of extracted wiring. All planted faults were caught (see [Planted faults](#planted-faults)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. Every open item is listed in `signoff/pending`, and `make check` prints that list before the sign-off runs.
 
 The trim testbench gave these figures in the same run. The code is picked at 27 C and 1.2 V with the corner's process and passives, and S11 and the loss are judged at that code at the corner's own temperature and supply. s11_untrimmed_db is the band-worst S11 at TRIM = 4, the value before trim.
 
@@ -64,6 +66,7 @@ slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 
 |---|---|---|---|
 | `tests/faults/lobuf_same_phase.patch` | `signoff/dayring.toml` | the N-phase LO buffer is fed from LOP | row function_typ (108.96 dB on a patched copy at typ) |
 | `tests/faults/quad_missing_gate_via.patch` | `signoff/dayring_core.toml` | the gate strap and via stack of one ring switch are left out of the layout script | LVS |
+| `tests/faults/lochain_long_last_stage.patch` | `signoff/dayring.toml` | the LO chain's last stage is drawn at l=1.3u instead of 0.13u | row model_iip3_check at slow_hot (11.61 dB against at most 1.5 dB) and slow_cold (3.40 dB), with the model's IIP3 down to 5.25 and 3.26 dBm |
 | `tests/faults/ring_gate_phase.patch` | `signoff/dayring_core.toml` | ring switch M3 is wired to LON_G in the ring's schematic | LVS, because the extracted core is simulated in every row and the ring's schematic is the reference that the layout is compared with |
 
 ## Ports
@@ -96,6 +99,8 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 
 `make plots` draws the datasheet's plots and is not part of `make check`. `make plot-startup` runs the startup testbench at typ into `build/datasheet/startup` and draws `doc/startup_en.png` from its waveform file. `make plot-records` draws `doc/s11_trim.png`, `doc/band_loss.png` and `doc/compression.png` from the long transistor records in `doc/records/` (`s11_band.csv`, `band_loss.csv` and `compression.csv`), and stops with an error while a record is missing or garbled.
 
+`make model CORNER=typ` runs the model testbench at one corner and leaves its runs in `build/model/CORNER`, and `make model-lint` passes the model through Verilator's lint.
+
 `make sim BENCH=trim CORNER=slow_hot` runs one testbench at one corner. The project needs these tools on the machine:
 
 | Tool | Used for |
@@ -104,6 +109,7 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | ngspice 45 | every testbench, with the kit's OSDI models |
 | IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv_nmos, sg13_lv_pmos, rppd and cmim, and the kit's Magic set-up and device generators |
 | Magic 8.3 and netgen | drawing the core, and extraction and LVS inside `signoff` |
+| Icarus Verilog 13 (`iverilog`, `vvp`) and Verilator 5 | the real-number model, its testbench and its lint |
 | Python 3 with NumPy, pytest and KLayout's `klayout` module | the measurement code in `dayring/`, the EXTBlock repair and the rule measurement, and their tests |
 
 `.ci/run` installs the Debian packages it needs, installs the `klayout` module from PyPI where `/usr/bin/python3` lacks it, and calls `make check`.
@@ -115,8 +121,9 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf` and `dayring` |
 | `layout/` | the Magic script that draws the core, the EXTBlock repair and the picture script |
 | `tb/` | the plain ngspice testbenches, and the deck that the trim testbench fills in (`tb/trim.sp`) |
-| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples, the band loss and two-tone testbenches, the record tables, the reader of the records for the plots and the rule measurement |
+| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples, the band loss and two-tone testbenches, the record tables, the reader of the records for the plots, the model testbench command and the rule measurement |
 | `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models) and of the drawn core (`dayring_core.toml`, kind analog), their locked limits and the pending list |
+| `model/` | the real-number SystemVerilog model and its testbench |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plot scripts (`doc/plots/`), the long transistor records and their CSV tables (`doc/records/`), the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the layout picture and one note for each design failure met |
 
@@ -135,6 +142,7 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | noise | `.noise` with the switches frozen in each phase, an estimate, at TRIM = 4 or the code that `--at trim_code=N` sets | nf_ssb_db, nf_frozen_db, rppd_noise_ratio, trim_code |
 | band_loss | outside sign-off: the trim pick as in trim, then conversion loss of the eight band tones off the LO at the picked code, one tone a run | code, loss_lower_264_db to loss_upper_264_db, loss_worst_db |
 | two_tone | outside sign-off: tones at 3.564 and 3.568125 GHz at the level that `--at tone_dbm=P` sets, TRIM = 4, one 242.4 ns window | tone_dbm, fundamental_out_dbm, gain_db, im3_low_out_dbm, im3_high_out_dbm, im3_out_dbm, iip3_dbm |
+| model | the core's port with EN low at every code (`.ac`), a block run at TRIM = 4 (one tone at -20 and -8 dBm, then a pair at 3.597 and 3.630 GHz), the whole mixer's gain, a short two-tone run at 3.630 and 3.696 GHz, then the real-number model in Icarus (see [Real-number model](#real-number-model)) | gain_db, gain_error_db, iip3_dbm, iip3_difference_db, im3_slope, the transistor figures and the model's parameters |
 | core (`signoff/dayring_core.toml`) | the extracted core alone at TRIM = 4, RF from 100 ohm, gates driven by pulses with the chain's edges through its output resistance, IF network and load behind it | conversion_loss_db |
 
 Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Every whole-mixer testbench simulates the extracted core. The routes outside it (LO from the chains to the core edge, RF and IF to the pins) are estimated as capacitors in `spice/dayring.spice`, and the loop testbench loads the chain with the core and the same LO route estimate.
@@ -219,3 +227,16 @@ The trim testbench (`dayring/trimbench.py`, deck `tb/trim.sp`) works on the whol
 The figures of the trim testbench at every corner are in [Results](#results). Before the core was drawn, `signoff sim signoff/dayring.toml trim` on the schematic netlists picked code 3 at typ and code 5 at slow_hot. On the extracted core one command takes about 4 minutes at typ and 5.5 minutes at slow_hot on one core (`signoff sim signoff/dayring.toml trim --corner typ` and `--corner slow_hot`, with other runs sharing the machine), so the testbench's `minutes` is 8.
 
 The 8-period segments were checked at typ against the same reading run with `READING_SEGMENT_PERIODS` set to 16. The means agree within 1.0e-4 in Gamma (0.008 dB) with nearly the same offset at every code, and both pick code 3. The S11 window after the TRIM step (code 4 at typ) read a band-worst S11 of -20.799 dB, against -20.798 dB from the earlier form of the testbench, which held TRIM = 4 for the whole run.
+
+## Real-number model
+
+`model/dayring_model.sv` forms the port voltage from the source EMF through Zin(TRIM) = R(TRIM) || Zring, applies the ring's a1 v + a3 v^3, commutates it with a unit square wave at 3.432 GHz and brings it to the load through a single pole that has the IF network's gain at 132 MHz. It runs in Icarus at 64 samples a LO period and reads its parameters from a file that the model testbench writes. A missing or unreadable parameter stops it with `$fatal` and a message that names the line, and the testbench command then fails. The model testbench (`dayring/modelbench.py`) takes every parameter from the core at the corner and TRIM = 4, runs the whole mixer's gain and a short two-tone run on transistors, and compares the model with both. The equations, the source of each parameter and the figures at every corner are in the document Real-number model, and the reason why a3 comes from two-tone IM3 rather than from compression is in the failure note on the model's a3.
+
+| Corner | a3 | model gain (dB) | transistor gain (dB) | gain error (dB) | model IIP3 (dBm) | two-tone IIP3 on transistors, -16 / -10 dBm (dBm) | IIP3 difference (dB) | IM3 slope |
+|---|---|---|---|---|---|---|---|---|
+| typ | -0.117 | -9.767 | -9.772 | 0.005 | 17.08 | 17.24 / 16.91 | 0.17 | 3.11 |
+| slow_hot | -0.207 | -10.232 | -10.238 | 0.005 | 13.34 | 13.37 / 13.26 | 0.07 | 3.04 |
+| slow_cold | -0.252 | -9.962 | -9.967 | 0.006 | 12.81 | 12.81 / 12.77 | 0.04 | 3.01 |
+| fast_cold | -0.068 | -9.564 | -9.568 | 0.004 | 20.31 | 20.62 / 20.19 | 0.31 | 3.14 |
+
+These come from `make model CORNER=C` at each corner on the extracted core. IIP3 is a model figure. The 242.4 ns transistor record at the specification's tones is still pending.
