@@ -84,11 +84,12 @@ define timed_run
 	echo "exit $$status" >> $$run; echo "$(1): exit $$status"; exit $$status
 endef
 
-.PHONY: records records-s11 records-band-loss records-iip3 records-compression records-noise records-tables
+.PHONY: records records-s11 records-band-loss records-iip3 records-model records-compression records-noise records-tables
 records: layout
 	-$(MAKE) --no-print-directory records-s11
 	-$(MAKE) --no-print-directory records-band-loss
 	-$(MAKE) --no-print-directory records-iip3
+	-$(MAKE) --no-print-directory records-model
 	-$(MAKE) --no-print-directory records-compression
 	-$(MAKE) --no-print-directory records-noise
 	$(MAKE) --no-print-directory records-tables
@@ -107,6 +108,11 @@ records-band-loss:
 records-iip3:
 	$(call timed_run,iip3,$(SIM) two_tone --corner typ$(comma)slow_cold$(comma)slow_hot \
 		--at tone_dbm=-20$(comma)-10 -j $(RECORDS_JOBS) --out $(RECORDS_DIR)/iip3)
+
+# the model testbench at the corners of the two-tone record, for the model's IIP3 beside it
+records-model:
+	$(call timed_run,model,$(SIM) model --corner typ$(comma)slow_cold$(comma)slow_hot \
+		-j $(RECORDS_JOBS) --out $(RECORDS_DIR)/model)
 
 records-compression:
 	$(call timed_run,compression,$(SIM) compression --corner slow_cold \

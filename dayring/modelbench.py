@@ -4,8 +4,8 @@ import math
 import sys
 from pathlib import Path
 
-from .bench import F_IF, F_LO, F_RF, IF_PERIOD, LOSS_DBM, TRIM_CODES, UNTRIMMED_CODE
-from .measure import MeasureError, gamma_from_phasors, lines
+from .bench import F_IF, F_LO, F_RF, IF_PERIOD, LOAD_OHMS, LOSS_DBM, TRIM_CODES, UNTRIMMED_CODE
+from .measure import MeasureError, dbm, gamma_from_phasors, lines
 from .model import (
     Parameters,
     build,
@@ -228,15 +228,19 @@ def model_gain(compiled, folder, parameters_path):
 
 
 def model_spec_iip3(compiled, folder, parameters_path, reference_gain_db):
-    """Lower IIP3 of the two IM3 products of the specification's tones."""
+    """(tone dBm, fundamental and IM3 output dBm, IIP3 dBm) of the specification's tones,
+    at the IM3 product that gives the lower IIP3."""
     first, second = SPEC_TONES
+    fundamental = first - F_LO
     products = (2 * first - second - F_LO, 2 * second - first - F_LO)
     found = run_case(compiled, folder, "spec_tones", parameters_path,
                      [(freq, emf_peak(SPEC_TONE_DBM), 0.0) for freq in SPEC_TONES],
-                     list(products), CODE, SETTLE_PERIODS, SPEC_WINDOW_PERIODS)
+                     [fundamental, *products], CODE, SETTLE_PERIODS, SPEC_WINDOW_PERIODS)
     emf = [line_at(found.emf, freq, "EMF") for freq in SPEC_TONES]
-    return min(two_tone_iip3(emf, line_at(found.output, product, "IF"), reference_gain_db)[2]
-               for product in products)
+    tone, im3, iip3 = min((two_tone_iip3(emf, line_at(found.output, product, "IF"),
+                                         reference_gain_db) for product in products),
+                          key=lambda figures: figures[2])
+    return tone, dbm(line_at(found.output, fundamental, "IF"), LOAD_OHMS), im3, iip3
 
 
 def model_two_tone(compiled, folder, parameters_path, reference_gain_db):
@@ -292,12 +296,16 @@ def model_bench(folder, header_path, netlist, temp, vdd, source="the model testb
     # the model
     compiled = build(folder)
     gain, found = model_gain(compiled, folder, parameters_path)
-    iip3 = model_spec_iip3(compiled, folder, parameters_path, gain)
+    spec_tone, spec_fundamental, spec_im3, iip3 = model_spec_iip3(compiled, folder,
+                                                                   parameters_path, gain)
     model = model_two_tone(compiled, folder, parameters_path, gain)
 
     emit("gain_db", gain)
     emit("gain_error_db", abs(gain - transistor_gain))
     emit("iip3_dbm", iip3)
+    emit("spec_tone_dbm", spec_tone)
+    emit("spec_fundamental_out_dbm", spec_fundamental)
+    emit("spec_im3_out_dbm", spec_im3)
     emit("iip3_difference_db", worst_difference(model, transistor))
     emit("im3_slope", slope([row[0] for row in transistor], [row[1] for row in transistor]))
     emit("transistor_gain_db", transistor_gain)

@@ -195,6 +195,27 @@ def iip3_record(folder, corners, wanted):
     return runs
 
 
+MODEL_FIGURES = ("spec_tone_dbm", "spec_fundamental_out_dbm", "spec_im3_out_dbm", "iip3_dbm")
+
+
+def model_iip3_record(folder, corners, wanted):
+    """{corner: figures} of the model's IIP3 at the specification's tones, from the model
+    testbench's log at each corner."""
+    figures = {}
+    for corner, path in single_folders(folder, "model", corners, wanted).items():
+        logged = logged_figures(path / "command.log")
+        missing = [name for name in MODEL_FIGURES if name not in logged]
+        if missing:
+            raise MeasureError(f"{path / 'command.log'}: no {', '.join(missing)}")
+        figures[corner] = {
+            "tone_dbm": logged["spec_tone_dbm"],
+            "fundamental_out_dbm": logged["spec_fundamental_out_dbm"],
+            "im3_out_dbm": logged["spec_im3_out_dbm"],
+            "iip3_dbm": logged["iip3_dbm"],
+        }
+    return figures
+
+
 def slope(low, high, key):
     """dB of change in KEY for each dB of input, between two levels."""
     step = high["tone_dbm"] - low["tone_dbm"]
@@ -204,11 +225,17 @@ def slope(low, high, key):
     return (high[key] - low[key]) / step
 
 
-def iip3_rows(runs):
-    return [(corner, TWO_TONE_CODE, "transistor", f"{figures['tone_dbm']:.2f}",
+def iip3_rows(record):
+    runs, model = record
+    rows = [(corner, TWO_TONE_CODE, "transistor", f"{figures['tone_dbm']:.2f}",
              f"{figures['fundamental_out_dbm']:.3f}", f"{figures['im3_out_dbm']:.3f}",
              f"{figures['iip3_dbm']:.2f}")
             for corner, levels in runs.items() for figures in levels]
+    rows += [(corner, TWO_TONE_CODE, "model", f"{figures['tone_dbm']:.2f}",
+              f"{figures['fundamental_out_dbm']:.3f}", f"{figures['im3_out_dbm']:.3f}",
+              f"{figures['iip3_dbm']:.2f}")
+             for corner, figures in model.items()]
+    return rows
 
 
 def compression_record(folder, corners):
@@ -355,7 +382,8 @@ def band_loss_text(losses):
     return [rst_table(header, rows)]
 
 
-def iip3_text(runs):
+def iip3_text(record):
+    runs, model = record
     rows = []
     slopes = []
     for corner, levels in runs.items():
@@ -363,7 +391,8 @@ def iip3_text(runs):
             rows.append((corner, TWO_TONE_CODE, f"{figures['tone_dbm']:.1f}",
                          f"{figures['fundamental_out_dbm']:.2f}",
                          f"{figures['im3_low_out_dbm']:.2f}", f"{figures['im3_high_out_dbm']:.2f}",
-                         f"{figures['gain_db']:.2f}", f"{figures['iip3_dbm']:.2f}", "not yet"))
+                         f"{figures['gain_db']:.2f}", f"{figures['iip3_dbm']:.2f}",
+                         f"{model[corner]['iip3_dbm']:.2f}"))
         low, high = levels[0], levels[-1]
         slopes.append((corner, f"{low['tone_dbm']:.1f} to {high['tone_dbm']:.1f}",
                        f"{slope(low, high, 'fundamental_out_dbm'):.3f}",
@@ -428,8 +457,9 @@ def tables(records_dir, out_dir, command):
     record("band_loss", "Conversion loss over the band", ["band_loss"],
            lambda: band_loss_record(records_dir / "band_loss", corners, worst_loss, picks),
            band_loss_rows, band_loss_text)
-    record("iip3", "Two-tone IIP3", ["iip3"],
-           lambda: iip3_record(records_dir / "iip3", corners, two_tone_corners),
+    record("iip3", "Two-tone IIP3", ["iip3", "model"],
+           lambda: (iip3_record(records_dir / "iip3", corners, two_tone_corners),
+                    model_iip3_record(records_dir / "model", corners, two_tone_corners)),
            iip3_rows, iip3_text)
     record("compression", "Compression", ["compression"],
            lambda: compression_record(records_dir / "compression", corners),

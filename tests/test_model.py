@@ -105,6 +105,20 @@ def test_doubled_a3_costs_3_db_of_iip3(compiled, tmp_path):
     assert single - double == pytest.approx(10 * math.log10(2), abs=0.05)
 
 
+
+def test_spec_tones_meet_the_cubic_and_the_gain(compiled, tmp_path):
+    values = parameters()
+    path = tmp_path / "dayring_model.par"
+    model.write_parameters(path, values)
+    gain, found = model_gain_db(compiled, tmp_path, values)
+    tone, fundamental, im3, iip3 = modelbench.model_spec_iip3(compiled, tmp_path, path, gain)
+    assert tone == pytest.approx(modelbench.SPEC_TONE_DBM, abs=0.01)
+    assert fundamental - tone == pytest.approx(gain, abs=0.05)
+    assert iip3 == pytest.approx(tone + (tone - (im3 - gain)) / 2)
+    emf = math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (iip3 / 10))
+    expected = model.iip3_port_amplitude(values.a1, values.a3)
+    assert 20 * math.log10(found.port_gain * emf / expected) == pytest.approx(0.0, abs=0.1)
+
 # parameter file
 
 GARBLED = {

@@ -203,3 +203,42 @@ def test_band_loss_at_another_code_than_the_pick_fails(tmp_path):
     rows = recordtables.band_loss_rows(recordtables.band_loss_record(tmp_path / "band_loss", CORNERS,
                                                            ["typ"], picks))
     assert rows[0] == ("typ", GOOD_PICK, "lower", "3.168", "264", "10.000")
+
+
+def model_run(base, corner, text):
+    folder = base / "model" / "spec" / "model" / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+MODEL_LOG = ("gain_db = -9.77\niip3_dbm = 17.08\nspec_tone_dbm = -20\n"
+             "spec_fundamental_out_dbm = -29.77\nspec_im3_out_dbm = -104.1\n")
+
+
+def test_model_iip3_record_reads_each_corner(tmp_path):
+    model_run(tmp_path, "typ", MODEL_LOG)
+    model_run(tmp_path, "slow_cold", MODEL_LOG.replace("17.08", "12.81"))
+    record = recordtables.model_iip3_record(tmp_path / "model", CORNERS, ["typ", "slow_cold"])
+    assert record["typ"]["iip3_dbm"] == pytest.approx(17.08)
+    assert record["slow_cold"]["iip3_dbm"] == pytest.approx(12.81)
+    assert record["typ"]["im3_out_dbm"] == pytest.approx(-104.1)
+    rows = recordtables.iip3_rows(({}, record))
+    assert rows[0] == ("typ", 4, "model", "-20.00", "-29.770", "-104.100", "17.08")
+
+
+@pytest.mark.parametrize("text, message", [
+    (MODEL_LOG.replace("iip3_dbm = 17.08\n", ""), "no iip3_dbm"),
+    (MODEL_LOG.replace("spec_im3_out_dbm", "im3"), "no spec_im3_out_dbm"),
+    (MODEL_LOG + "iip3_dbm = 3\n", "printed twice"),
+    (MODEL_LOG.replace("17.08", "nan"), "iip3_dbm = nan"),
+])
+def test_model_iip3_record_refuses_a_bad_log(tmp_path, text, message):
+    model_run(tmp_path, "typ", text)
+    with pytest.raises(MeasureError, match=message):
+        recordtables.model_iip3_record(tmp_path / "model", CORNERS, ["typ"])
+
+
+def test_model_iip3_record_needs_every_corner(tmp_path):
+    model_run(tmp_path, "typ", MODEL_LOG)
+    with pytest.raises(MeasureError, match="no model run at slow_cold"):
+        recordtables.model_iip3_record(tmp_path / "model", CORNERS, ["typ", "slow_cold"])
