@@ -45,7 +45,10 @@ The records below come from one ``make records`` on 2026-12-24 with the
 default of 4 cores. The S11 record ran on commit df3d449, and the other four
 on commit 2207676, which only adds tests to it. The whole target took 34 min
 of wall time and about 98 min of CPU time, with other work sharing the
-machine. No run failed.
+machine. No run failed. The model's IIP3 beside the two-tone record was added
+later by ``make records-model`` on commit 3775ca0, once the model was built,
+and ``make records-tables`` then wrote the tables again from the same run
+folders.
 
 ===============  =======  ====================  =========  ========
 Record           Commit   Date (UTC)            Wall time  CPU time
@@ -58,6 +61,7 @@ noise_typ        2207676  2026-12-24T09:04:12Z  1.1 s      1.5 s
 noise_slow_hot   2207676  2026-12-24T09:04:13Z  1.1 s      1.4 s
 noise_slow_cold  2207676  2026-12-24T09:04:15Z  1.0 s      1.4 s
 noise_fast_cold  2207676  2026-12-24T09:04:16Z  1.1 s      1.5 s
+model            3775ca0  2026-12-24T10:06:37Z  2.8 min    8.4 min
 ===============  =======  ====================  =========  ========
 
 ==============  ==========================================================================================================
@@ -68,6 +72,7 @@ band_loss       ``signoff sim signoff/dayring.toml band_loss --corner typ,slow_h
 iip3            ``signoff sim signoff/dayring.toml two_tone --corner typ,slow_cold,slow_hot --at tone_dbm=-20,-10 -j 4 --out build/records/iip3``
 compression     ``signoff sim signoff/dayring.toml compression --corner slow_cold --out build/records/compression``
 noise_CORNER    ``signoff sim signoff/dayring.toml noise --corner CORNER --at trim_code=CODE --out build/records/noise/CORNER``
+model           ``signoff sim signoff/dayring.toml model --corner typ,slow_cold,slow_hot -j 3 --out build/records/model``
 ==============  ==========================================================================================================
 
 The noise runs take each corner's code from the S11 record
@@ -195,12 +200,12 @@ P1dB) and at slow_hot (worst loss), at -20 and -10 dBm per tone.
 =========  ====  ==========  =====================  ========================  =======================  =========  ==========  ================
 Corner     Code  Tone (dBm)  Fundamental out (dBm)  IM3 at 127.875 MHz (dBm)  IM3 at 140.25 MHz (dBm)  Gain (dB)  IIP3 (dBm)  Model IIP3 (dBm)
 =========  ====  ==========  =====================  ========================  =======================  =========  ==========  ================
-typ        4     -20.0       -29.78                 -104.43                   -104.52                  -9.78      17.32       not yet
-typ        4     -10.0       -19.82                 -73.49                    -73.64                   -9.82      16.84       not yet
-slow_cold  4     -20.0       -29.98                 -95.64                    -95.70                   -9.98      12.83       not yet
-slow_cold  4     -10.0       -20.10                 -65.52                    -65.57                   -10.10     12.71       not yet
-slow_hot   4     -20.0       -30.25                 -97.05                    -97.16                   -10.25     13.40       not yet
-slow_hot   4     -10.0       -20.36                 -66.72                    -66.82                   -10.36     13.18       not yet
+typ        4     -20.0       -29.78                 -104.43                   -104.52                  -9.78      17.32       17.08
+typ        4     -10.0       -19.82                 -73.49                    -73.64                   -9.82      16.84       17.08
+slow_cold  4     -20.0       -29.98                 -95.64                    -95.70                   -9.98      12.83       12.81
+slow_cold  4     -10.0       -20.10                 -65.52                    -65.57                   -10.10     12.71       12.81
+slow_hot   4     -20.0       -30.25                 -97.05                    -97.16                   -10.25     13.40       13.34
+slow_hot   4     -10.0       -20.36                 -66.72                    -66.82                   -10.36     13.18       13.34
 =========  ====  ==========  =====================  ========================  =======================  =========  ==========  ================
 
 =========  ==============  =========================  =====================  ======================
@@ -217,12 +222,15 @@ The lowest IIP3 is 12.71 dBm at slow_cold, at -10 dBm per tone, which is above
 the iip3 limit of 0 dBm and the 5 dBm stretch goal. Note that those two rows
 take their figure from the model on the same tones, not from this record.
 
-The model column is still empty, because the real-number model
-(``model/dayring_model.sv`` and the command bench ``model``) is not on this
-branch yet. Once it is, its IIP3 at typ, slow_cold and slow_hot, TRIM = 4, with
-the same tones and levels, goes into the table and into
-``doc/records/iip3.csv`` as rows with source ``model``. Until then the
-long-records item stays in ``signoff/pending``.
+The model column comes from the model testbench at the same corners, at
+TRIM = 4 and on the same tones at -20 dBm a tone
+(``signoff sim signoff/dayring.toml model --corner typ,slow_cold,slow_hot -j 3
+--out build/records/model`` on commit 3775ca0, run by ``make records-model``
+on 2026-12-24 in 2.8 min of wall time and 8.4 min of CPU time). The model's
+polynomial is cubic alone, so its IIP3 does not depend on the level. It lies
+within 0.24 dB of the transistors at both levels at all three corners. The model takes its a3 from a two-tone pair at
+3.597 and 3.630 GHz (document Real-number model), so none of these tones was
+used to set it.
 
 Compression
 -----------
