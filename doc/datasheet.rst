@@ -48,7 +48,7 @@ Each LO buffer is a self-biased, AC-coupled inverter (dayring_lobias) followed
 by a chain of five stages (dayring_lochain). LOP drives the gates of M1 and M3,
 LON those of M2 and M4.
 
-Only the core (ring, matching array and trim switches) is drawn so far. The
+Only the core (ring, matching array and trim switches) is drawn. The
 LO buffers and the IF network are schematics with estimated wire loads, and
 every figure below says which netlist it comes from.
 
@@ -158,7 +158,7 @@ Performance
 -----------
 
 The figures below come from one CI run, ``.ci/run`` on a clean clone of
-commit 6878da5, which runs ``signoff run signoff/dayring.toml`` (the whole
+commit 19444d6, which runs ``signoff run signoff/dayring.toml`` (the whole
 mixer) and ``signoff run signoff/dayring_core.toml`` (the drawn core alone)
 at the four corners. In the whole-mixer rows the core is the netlist that
 Magic extracted from the layout, with its wiring capacitance, while the LO
@@ -168,7 +168,7 @@ over the corners. Conversion loss is the available RF power of the 100 ohm
 source against the IF power at 132 MHz delivered into the 100 ohm load, with
 RF at 3.564 GHz and -30 dBm.
 
-.. list-table:: Results of the CI run of commit 6878da5
+.. list-table:: Results of the CI run of commit 19444d6
    :header-rows: 1
    :widths: 28 10 12 14 12 24
 
@@ -240,25 +240,32 @@ RF at 3.564 GHz and -30 dBm.
      - 9.66 to 10.28 dB
      - slow_hot
      - extracted core, schematic IF network
-   * - IIP3, tones at 3.564 and 3.568125 GHz
+   * - IIP3, tones at 3.564 and 3.568125 GHz (model)
      - at least 0 dBm (+5 dBm stretch)
-     - not measured
-     -
-     -
-     - model, not built yet
-   * - Model conversion gain against the transistors
+     - 12.81 dBm
+     - 12.81 to 20.31 dBm
+     - slow_cold
+     - model, parameters from the extracted core, schematic buffers and IF
+       network
+   * - Model conversion gain against the transistors, absolute difference
+       (model)
      - at most 0.5 dB
-     - not measured
+     - 0.005 dB
      -
-     - typ
-     - model, not built yet
+     - typ only
+     - model against the extracted core, schematic buffers and IF network
 
 Every figure of the table is from transistors (extracted core and schematic
-blocks), and none is from a model. IIP3 and the model's agreement have no
-figure yet, because the real-number model and its testbench are not built.
-They stand on the pending list, and the whole-mixer sign-off ends SIGNOFF
-OPEN on them alone. The core configuration ends SIGNOFF PASS with zero DRC
-errors and an LVS match.
+blocks) except IIP3 and the model's agreement, which come from the
+real-number model. The model testbench takes the model's parameters from
+transistor runs of the extracted core with its LO buffers and IF network at
+the same corner and TRIM = 4, and compares the model's IIP3 with a short
+two-tone run on transistors (tones at 3.630 and 3.696 GHz), within 0.31 dB at
+every corner. The recorded 242.4 ns transistor run at the specification's
+tones gives 16.84, 13.18 and 12.71 dBm at typ, slow_hot and slow_cold with
+-10 dBm a tone (document Long transistor records, section Two-tone IIP3),
+within 0.24 dB of the model. Both sign-off configurations end SIGNOFF PASS,
+and the core configuration shows zero DRC errors and an LVS match.
 
 S11 before and after trim
 -------------------------
@@ -270,7 +277,7 @@ keeps the code that the tester picked. Before trim means TRIM = 4, the
 mid-scale code. S11 is the worst of nine tones from 3.168 to 3.696 GHz on a
 66 MHz grid, read from the transient with the LO running.
 
-.. list-table:: Band-worst S11, trim testbench in the CI run of commit 6878da5
+.. list-table:: Band-worst S11, trim testbench in the CI run of commit 19444d6
    :header-rows: 1
 
    * - Corner
@@ -445,7 +452,7 @@ not the supply current, so the off current is given as the figure that the
 testbench prints.
 
 The supply power with the LO running is 6.01 mW at typ (power testbench, CI
-run of commit 6878da5), the average over 25 LO periods of a transient, so it
+run of commit 19444d6), the average over 25 LO periods of a transient, so it
 is about 5.0 mA from 1.2 V. The ring itself draws no DC current.
 
 Trim procedure
@@ -532,7 +539,7 @@ The IF load resistor is noiseless in the testbench, so the figure is that of
 the mixer alone. The noise of the LO buffers and that of the switches during
 their edges are not in the estimate. The testbench
 also runs one array unit alone to show that the kit's rppd makes noise
-(rppd_noise_ratio). The CI run of commit 6878da5 gave 9.13 to 9.56 dB, worst at
+(rppd_noise_ratio). The CI run of commit 19444d6 gave 9.13 to 9.56 dB, worst at
 slow_hot, against the stretch goal of 12 dB, which gates nothing.
 
 Layout
@@ -550,21 +557,16 @@ LON_G on the other), and the RF and gate nets are mirror-symmetric about both
 axes of the quad, because the cancellation of LO leakage rests on that
 balance. A substrate ring surrounds the core. The core's pins are RFP, RFN,
 LOP_G and LON_G on Metal3, RINGP and RINGN on Metal4, TRIM2 to TRIM0 on
-Metal2 and VSS on Metal1. The LO buffers and the IF network are not drawn
-yet.
+Metal2 and VSS on Metal1. The LO buffers and the IF network are not drawn,
+and every figure simulates them as schematics.
 
 Open items
 ----------
 
-These items are on the pending list of the sign-off and are not in this
-datasheet yet:
+The pending list of the sign-off is empty. The LO buffers and the IF network
+are schematics with estimated route loads, and no periodic noise analysis
+backs the noise estimate.
 
-- IIP3 and the model's conversion gain against the transistors, which need
-  the real-number model and its testbench.
-- The plots of S11 against frequency before and after trim, conversion loss
-  over the band and gain against input level, which wait for the band S11,
-  band loss and compression records.
-
-The figures of this datasheet are those of the CI run of commit 6878da5 and
-of the startup run named under the figure. They will be taken again from the
-final run.
+The figures of this datasheet are those of the CI run of commit 19444d6, of
+the long records named under each plot and of the startup run named under its
+figure.

@@ -43,7 +43,7 @@ file of tones and read frequencies, lets the IF pole settle for 52 LO periods,
 and sums the EMF and IF lines over a coherent window.
 
 For a tone pair of equal amplitude A at the port, IM3 equals the fundamental
-at A = sqrt(4/3 |a1/a3|), and the model's IIP3 is that amplitude referred back
+at A = ``sqrt(4/3 |a1/a3|)``, and the model's IIP3 is that amplitude referred back
 to the available power of the source.
 
 Parameters

@@ -23,7 +23,7 @@ The document Dayring datasheet describes the macro for a receiver designer.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 6878da5 on 2026-12-24, with an empty HOME, which runs `signoff run` on `signoff/dayring.toml` (the whole mixer) and on `signoff/dayring_core.toml` (the drawn core alone). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ.
+Figures from `.ci/run` on a clean clone of commit 19444d6 on 2026-12-24, with an empty HOME, which runs `signoff run` on `signoff/dayring.toml` (the whole mixer) and on `signoff/dayring_core.toml` (the drawn core alone). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ.
 
 In every whole-mixer row the core (ring, matching array and trim switches) is the netlist that Magic extracted from `build/layout/dayring_core.gds`, with its wiring capacitance, and the LO buffers and the IF network are their schematics with the route estimates of `spice/dayring.spice`. signoff prints such a row as "met on the schematic" because part of the circuit is schematic. The core row of the analog configuration simulates the extracted core alone.
 
@@ -45,7 +45,7 @@ In every whole-mixer row the core (ring, matching array and trim switches) is th
 | IM3 slope between the two levels of that run (the project's own row) | 2.7 to 3.3 | 3.14 |  | fast_cold | 3.01 | 3.14 | extracted core, schematic buffers | met |
 | Conversion loss of the extracted core alone, gates driven with the LO chain's edges and output resistance | at most 13 | 10.278 | dB | slow_hot | 9.6648 | 10.278 | extracted core | met |
 
-The model rows and the project's own rows on the model's IIP3 come from a later `signoff run signoff/dayring.toml -j 3` in the project's own checkout, with the model testbench in place. That run ends SIGNOFF PASS, every other row read the same figure as above, and both planted faults of the configuration were caught. It took 26.6 minutes of wall time on 3 cores and 58.3 minutes of CPU time. The earlier clean-clone run ended SIGNOFF OPEN on the two model rows, which stood in `signoff/pending` because the model was not built yet. The locked limits compared equal in both configurations. The core configuration ends SIGNOFF PASS, with zero DRC errors, an LVS match of 29 devices and 10 ports, and 91 fF of extracted wiring. All planted faults were caught (see [Planted faults](#planted-faults)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. Every open item is listed in `signoff/pending`, and `make check` prints that list before the sign-off runs.
+Both configurations end SIGNOFF PASS, and `signoff/pending` is empty. The locked limits compared equal in both. The model rows come from the model testbench, which takes the model's parameters from transistor runs of the extracted core with its LO buffers and IF network at the same corner and runs the real-number model in Icarus (see [Real-number model](#real-number-model)). The two rows marked as the project's own are not in the specification's locked limits. They hold the model's IIP3 to a short two-tone run on transistors and check that run's IM3 slope. The core configuration shows zero DRC errors, an LVS match of 29 devices and 10 ports, and 91 fF of extracted wiring. All four planted faults were caught (see [Planted faults](#planted-faults)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. Any open item would be listed in `signoff/pending`, which `make check` prints before the sign-off runs.
 
 The trim testbench gave these figures in the same run. The code is picked at 27 C and 1.2 V with the corner's process and passives, and S11 and the loss are judged at that code at the corner's own temperature and supply. s11_untrimmed_db is the band-worst S11 at TRIM = 4, the value before trim.
 
@@ -58,7 +58,7 @@ The trim testbench gave these figures in the same run. The code is picked at 27 
 
 slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 V, because they share the process and the passives.
 
-`.ci/run` took 5 min 31 s of wall time on 8 cores and 33 min 33 s of CPU time (user and system), the Debian installs, the layout, pytest and both sign-off runs included. Its transient runs wrote about 1.38 million time points (the rows of every waveform file that the testbenches and the planted fault saved, each after its own start time). The power testbench keeps no waveform, so its points are not in that count.
+`.ci/run` took 11 min 11 s of wall time on 8 cores and 66 min 44 s of CPU time (user and system), the Debian installs, the layout, pytest and both sign-off runs included. Its transient runs wrote about 2.16 million time points (the rows of every waveform file that the testbenches and the planted faults saved, each after its own start time). The power testbench keeps no waveform and the model's own runs in Icarus write none, so their points are not in that count.
 
 ### Planted faults
 
@@ -66,7 +66,7 @@ slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 
 |---|---|---|---|
 | `tests/faults/lobuf_same_phase.patch` | `signoff/dayring.toml` | the N-phase LO buffer is fed from LOP | row function_typ (108.96 dB on a patched copy at typ) |
 | `tests/faults/quad_missing_gate_via.patch` | `signoff/dayring_core.toml` | the gate strap and via stack of one ring switch are left out of the layout script | LVS |
-| `tests/faults/lochain_long_last_stage.patch` | `signoff/dayring.toml` | the LO chain's last stage is drawn at l=1.3u instead of 0.13u | row model_iip3_check at slow_hot (11.61 dB against at most 1.5 dB) and slow_cold (3.40 dB), with the model's IIP3 down to 5.25 and 3.26 dBm |
+| `tests/faults/lochain_long_last_stage.patch` | `signoff/dayring.toml` | the LO chain's last stage is drawn at l=1.3u instead of 0.13u | row model_iip3_check at slow_hot (11.61 dB against at most 1.5 dB) and slow_cold (3.40 dB), with the model's IIP3 down to 5.25 and 3.26 dBm there |
 | `tests/faults/ring_gate_phase.patch` | `signoff/dayring_core.toml` | ring switch M3 is wired to LON_G in the ring's schematic | LVS, because the extracted core is simulated in every row and the ring's schematic is the reference that the layout is compared with |
 
 ## Ports
@@ -239,4 +239,4 @@ The 8-period segments were checked at typ against the same reading run with `REA
 | slow_cold | -0.252 | -9.962 | -9.967 | 0.006 | 12.81 | 12.81 / 12.77 | 0.04 | 3.01 |
 | fast_cold | -0.068 | -9.564 | -9.568 | 0.004 | 20.31 | 20.62 / 20.19 | 0.31 | 3.14 |
 
-These come from `make model CORNER=C` at each corner on the extracted core. IIP3 is a model figure. The 242.4 ns transistor record at the specification's tones is still pending.
+These come from `make model CORNER=C` at each corner on the extracted core, and the clean-clone CI run of commit 19444d6 read the same figures. IIP3 is a model figure. The 242.4 ns transistor record at the specification's tones (document Long transistor records, section Two-tone IIP3) gives 16.84, 13.18 and 12.71 dBm at typ, slow_hot and slow_cold with -10 dBm a tone, within 0.24 dB of the model.
