@@ -125,14 +125,14 @@ with P_in the available power of each tone.
      - model conversion gain at 3.564 GHz and -30 dBm
    * - gain_error_db
      - model_agreement (typ)
-     - |model gain - transistor gain|
+     - the absolute value of model gain minus transistor gain
    * - iip3_dbm
      - iip3, iip3_stretch
      - model IIP3 at 3.564 and 3.568125 GHz (-20 dBm a tone, 242.4 ns), the
        lower of the two IM3 products
    * - iip3_difference_db
      - model_iip3_check
-     - largest |model IIP3 - transistor IIP3| of the two levels of the short
+     - largest absolute difference of model IIP3 and transistor IIP3 over the two levels of the short
        two-tone run
    * - im3_slope
      - model_im3_slope
@@ -147,7 +147,7 @@ with P_in the available power of each tone.
        zring_re_ohm, zring_im_ohm, if_gain_db, port_gain
      - 
      - the parameters, the port amplitude at IIP3, R(TRIM = 4) real part and
-       the model's |V_port / EMF|
+       the model's ``|V_port / EMF|``
 
 The project's own rows hold the IIP3 difference to at most 1.5 dB and the
 slope to 2.7 to 3.3 at every corner. 1.5 dB catches the EMF slip (3.1 dB) with
