@@ -7,7 +7,15 @@ from .bench import F_LO, HIGH_TONES, LOW_TONES
 from .measure import MeasureError
 from .post import emit
 from .trim import coded_lines, number_field
-from .trimbench import Conditions, Runner, loss_at, signoff_run, tester_conditions, tester_pick
+from .trimbench import (
+    Conditions,
+    Runner,
+    loss_at,
+    run_command,
+    signoff_run,
+    tester_conditions,
+    tester_pick,
+)
 
 # 3.432 GHz mixes to DC and is left out. One tone a run, because the LO and every tone sit on the
 # 66 MHz grid, so each pair of tones has products on the IF lines that are read.
@@ -93,12 +101,7 @@ def band_loss_bench(folder, header_path, netlist, temp, vdd, source):
 
 
 def main():
-    try:
-        band_loss_bench(*signoff_run())
-    except (MeasureError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_command(lambda: band_loss_bench(*signoff_run()))
 
 
 if __name__ == "__main__":

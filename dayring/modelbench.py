@@ -29,6 +29,7 @@ from .trimbench import (
     emf_peak,
     fill,
     loss_at,
+    run_command,
     signoff_run,
 )
 
@@ -325,13 +326,11 @@ def model_bench(folder, header_path, netlist, temp, vdd, source="the model testb
 
 
 def main():
-    try:
+    def bench():
         folder, header, netlist, temp, vdd, source = signoff_run()
         model_bench(folder, header, netlist, temp, vdd, f"the model testbench at {source}")
-    except (MeasureError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return run_command(bench)
 
 
 if __name__ == "__main__":

@@ -436,14 +436,22 @@ def signoff_run():
     return folder, header, netlist, temp, vdd, source
 
 
-def main():
+def run_command(bench):
+    """Exit status of a testbench command: 1 with the message of a measurement or file error."""
     try:
-        folder, header, netlist, temp, vdd, source = signoff_run()
-        trim_bench(folder, header, netlist, temp, vdd, f"the trim testbench at {source}")
+        bench()
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main():
+    def bench():
+        folder, header, netlist, temp, vdd, source = signoff_run()
+        trim_bench(folder, header, netlist, temp, vdd, f"the trim testbench at {source}")
+
+    return run_command(bench)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 from .bench import F_LO, LOAD_OHMS, SOURCE_OHMS, UNTRIMMED_CODE
 from .measure import MeasureError, available_dbm, dbm, lines
 from .post import differential, emit
-from .trimbench import Conditions, Runner, signoff_run, tone_sources
+from .trimbench import Conditions, Runner, run_command, signoff_run, tone_sources
 from .waves import read_wrdata
 
 # tones 4.125 MHz apart, so 242.4242 ns holds whole periods of both, of the LO and of every product
@@ -104,14 +104,12 @@ def two_tone_bench(folder, header_path, netlist, temp, vdd, level):
 
 
 def main():
-    try:
+    def bench():
         level = requested_level()
         folder, header, netlist, temp, vdd, _ = signoff_run()
         two_tone_bench(folder, header, netlist, temp, vdd, level)
-    except (MeasureError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return run_command(bench)
 
 
 if __name__ == "__main__":
