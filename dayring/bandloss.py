@@ -16,6 +16,7 @@ from .trimbench import (
     tester_conditions,
     tester_pick,
 )
+from .waves import read_text
 
 # 3.432 GHz mixes to DC and is left out. One tone a run, because the LO and every tone sit on the
 # 66 MHz grid, so each pair of tones has products on the IF lines that are read.
@@ -72,10 +73,7 @@ def parse_band_loss(text, name="band loss"):
 
 def read_band_loss(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    text = read_text(path)
     return parse_band_loss(text, str(path))
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 from .bench import F_IF, F_LO, LOAD_OHMS, SOURCE_OHMS, TRIM_CODES
 from .measure import MeasureError, available_dbm, dbm
 from .post import conversion_loss_db
+from .waves import read_text
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "model" / "dayring_model.sv", ROOT / "model" / "dayring_model_tb.sv")
@@ -137,10 +138,7 @@ def line_at(found, freq, label):
 
 def read_lines(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    text = read_text(path)
     lines = Lines()
     for number, row in enumerate(text.splitlines(), 1):
         fields = row.split()

@@ -2,11 +2,11 @@
 
 import csv
 import math
-from pathlib import Path
 
 from .bench import F_LO, LOSS_DBM, TRIM_CODES
 from .measure import MeasureError, p1db
-from .trimrecord import BAND_TONES, band_worst
+from .trimrecord import BAND_TONES, band_gaps, band_worst
+from .waves import read_text
 
 CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
 SIDEBANDS = ("lower", "upper")
@@ -112,14 +112,6 @@ def parse_rows(text, kind, name):
     return rows
 
 
-def read_text(path):
-    path = Path(path)
-    try:
-        return path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
-
-
 def unique(rows, key, name, what):
     seen = {}
     for number, row in rows:
@@ -157,11 +149,7 @@ def parse_s11_band(text, name="s11_band"):
         if corner not in bands:
             continue
         band = bands[corner]
-        missing = []
-        for code in TRIM_CODES:
-            absent = [f"{tone / 1e9:.3f}" for tone in BAND_TONES if tone not in band.get(code, {})]
-            if absent:
-                missing.append(f"code {code} has no S11 at {', '.join(absent)} GHz")
+        missing = band_gaps(band)
         if missing:
             raise MeasureError(f"{name}: {corner}: " + "; ".join(missing))
 

@@ -18,7 +18,7 @@ from .trimrecord import read_band
 from .twotone import CODE as TWO_TONE_CODE
 from .twotone import WAVES_FILE as TWO_TONE_FILE
 from .twotone import two_tone_figures, window
-from .waves import read_wrdata
+from .waves import read_text, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dayring.limits.toml"
@@ -88,10 +88,7 @@ def parse_run(text, name="run"):
 
 def read_run(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    text = read_text(path)
     run = parse_run(text, str(path))
     if run["exit"] != 0:
         raise MeasureError(f"{path}: the run failed (exit {run['exit']}): {run['command']}")
@@ -293,10 +290,7 @@ def csv_text(name, rows, comments):
 def read_csv(path, name):
     """Rows of a record table as dicts, the columns checked against the expected ones."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    text = read_text(path)
     body = [row for row in text.splitlines() if row.strip() and not row.startswith("#")]
     if not body:
         raise MeasureError(f"{path}: no header line")

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .bench import TRIM_CODES, TRIM_PHASES
 from .measure import MeasureError, four_phase_gamma, s11_db
+from .waves import read_text
 
 STEPS_PER_DB = 100
 FIELDS = "code, phase in degrees, real and imaginary part of Gamma"
@@ -85,10 +86,7 @@ def parse_readings(text, name="readings"):
 
 def read_readings(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    text = read_text(path)
     return parse_readings(text, str(path))
 
 

@@ -21,7 +21,7 @@ from .trimbench import (
     tester_conditions,
     tester_pick,
 )
-from .waves import read_wrdata
+from .waves import read_text, read_wrdata
 
 BAND_TONES = tuple(sorted(LOW_TONES + (F_LO,) + HIGH_TONES))
 BAND_FILE = "band.txt"
@@ -75,22 +75,25 @@ def parse_band(text, name="band"):
         seen[code, freq] = number
         band.setdefault(code, {})[freq] = value
 
-    missing = []
-    for code in TRIM_CODES:
-        absent = [f"{tone / 1e9:.3f}" for tone in BAND_TONES if tone not in band.get(code, {})]
-        if absent:
-            missing.append(f"code {code} has no S11 at {', '.join(absent)} GHz")
+    missing = band_gaps(band)
     if missing:
         raise MeasureError(f"{name}: " + "; ".join(missing))
     return band
 
 
+def band_gaps(band):
+    """One line for each code that lacks a band tone."""
+    missing = []
+    for code in TRIM_CODES:
+        absent = [f"{tone / 1e9:.3f}" for tone in BAND_TONES if tone not in band.get(code, {})]
+        if absent:
+            missing.append(f"code {code} has no S11 at {', '.join(absent)} GHz")
+    return missing
+
+
 def read_band(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    text = read_text(path)
     return parse_band(text, str(path))
 
 

@@ -9,6 +9,15 @@ class MeasureError(Exception):
     pass
 
 
+def read_text(path):
+    """Text of a file, or a MeasureError that names the file."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+
 class Waves:
     """Columns of one wrdata file, looked up by name without regard to case."""
 
@@ -39,10 +48,7 @@ def read_wrdata(path, names=None):
     """Read a transient written with wr_singlescale and wr_vecnames set."""
     path = Path(path)
     where = path.name
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    text = read_text(path)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
     lines = [(number, fields) for number, fields in lines if fields]
