@@ -134,14 +134,26 @@ records-tables:
 	$(PYTHON) -m dayring.recordtables tables $(RECORDS_DIR) doc/records > $(RECORDS_DIR)/tables.rst
 	@echo "tables in $(RECORDS_DIR)/tables.rst, CSV files in doc/records"
 
-# drawn core: Magic draws it from the kit's generators, KLayout adds the EXTBlock Magic leaves off
+# drawn cells: Magic draws each from the kit's generators, KLayout adds the EXTBlock that Magic
+# leaves off rppd. Leaves come first, because the macro reads their GDS as instances.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEAVES := dayring_core dayring_lobias dayring_lochain dayring_ifnet
+RPPD_CELLS := dayring_core dayring_lobias dayring_ifnet
+DRAWN := $(foreach cell,$(LEAVES) dayring,$(if $(wildcard layout/$(cell).tcl),$(cell)))
 
 layout:
-	rm -f build/layout/dayring_core.gds build/layout/dayring_core_magic.gds
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dayring_core.tcl </dev/null
-	$(PYTHON) layout/extblock.py build/layout/dayring_core_magic.gds build/layout/dayring_core.gds
+	@set -e; for cell in $(DRAWN); do \
+		echo "magic layout/$$cell.tcl"; \
+		rm -f build/layout/$$cell.gds build/layout/$${cell}_magic.gds; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1 \
+			|| { tail -20 build/layout/$$cell.log; exit 1; }; \
+		if echo " $(RPPD_CELLS) " | grep -q " $$cell "; then \
+			$(PYTHON) layout/extblock.py build/layout/$${cell}_magic.gds build/layout/$$cell.gds; \
+		else \
+			cp build/layout/$${cell}_magic.gds build/layout/$$cell.gds; \
+		fi; \
+	done
 
 # picture of the drawn core for the documents
 layout-png: layout
