@@ -154,6 +154,7 @@ layout:
 			cp build/layout/$${cell}_magic.gds build/layout/$$cell.gds; \
 		fi; \
 	done
+	$(PYTHON) layout/lvsref.py spice/dayring.spice build/layout/dayring_lvs.spice
 
 # picture of the drawn core for the documents
 layout-png: layout
