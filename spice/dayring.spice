@@ -18,6 +18,13 @@ XBUFN LON LON_G EN VDD VSS dayring_lobuf
 XCORE RFP RFN LOP_G LON_G RINGP RINGN TRIM2 TRIM1 TRIM0 VSS dayring_core
 XIF RINGP RINGN IFP IFN VSS dayring_ifnet
 
+* Supply decoupling beside the IF network, two columns of two units, about 3.5 pF
+* Top plates on VDD, bottom plates on VSS
+XCDEC1 VDD VSS cap_cmim w=22u l=26u
+XCDEC2 VDD VSS cap_cmim w=22u l=26u
+XCDEC3 VDD VSS cap_cmim w=22u l=26u
+XCDEC4 VDD VSS cap_cmim w=22u l=26u
+
 * Routes outside the core, estimates
 CWRFP RFP VSS {cw_rf_route}
 CWRFN RFN VSS {cw_rf_route}
