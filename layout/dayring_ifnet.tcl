@@ -55,7 +55,7 @@ load dayring_ifnet
 box values 0 0 0 0
 
 # Device cells
-# The kit's generator takes a cmim of at most 30 um a side, so the 3 pF is four 22.5 um units,
+# The kit's generator bounds a cmim at 30 um a side, so the 3 pF is four 22.5 um units,
 # two a column. An rppd must be at least 0.5 um long, so each 30 ohm arm is 6.42 um wide.
 set series_cell [magic::gencell_makecell sg13g2::rppd w 6.42 l 0.5 guard 0 bar 0 doports 0]
 set pulldown_cell [magic::gencell_makecell sg13g2::rppd w 0.5 l 19 guard 0 bar 0 doports 0]

@@ -1,5 +1,5 @@
 Series arm of the IF network shorter than the kit's rppd
-=======================================================
+========================================================
 
 The IF network's schematic gave each series arm as one rppd of w = 6 um and
 l = 0.45 um (about 31 ohm). The first layout drew that size from the kit's
