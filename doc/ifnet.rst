@@ -17,7 +17,7 @@ at 30 um a side, so the 3 pF is four units of 22.5 by 22.5 um in two
 columns of two, 49.4 by 48.0 um over their bottom plates. The west column has
 its top plate on IFP and the east column on IFN, so each line carries two top
 plates and two bottom plates and both lines see the same plate capacitance to
-the substrate (25.5 fF from each IF line to VSS in the extraction). Each line
+the substrate (25.7 fF from each IF line to VSS in the extraction). Each line
 has an IF bus outside its own column, on Metal4 with Metal5 beside the
 columns. The bus reaches its own column's top plates through TopMetal1 tabs,
 and the far column's bottom plates through a Metal4 strap under one row
