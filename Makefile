@@ -7,7 +7,7 @@ BENCH ?= mixer
 CORNER ?= typ
 comma := ,
 
-.PHONY: mixer sim model model-lint test layout layout-png rules check signoff pending plots plot-startup plot-records clean
+.PHONY: mixer sim model model-lint test layout layout-png route-caps rules check signoff pending plots plot-startup plot-records clean
 
 # whole mixer at typ
 mixer:
@@ -155,6 +155,14 @@ layout:
 		fi; \
 	done
 	$(PYTHON) layout/lvsref.py spice/dayring.spice build/layout/dayring_lvs.spice
+	$(PYTHON) layout/lvsref.py spice/dayring_lobuf.spice build/layout/dayring_lobuf_lvs.spice
+
+# capacitance of the macro's top-level routes, for the estimates in spice/dayring.spice
+route-caps: layout
+	rm -rf build/routecaps
+	mkdir -p build/routecaps
+	cd build/routecaps && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/routecaps.tcl </dev/null >magic.log 2>&1
+	$(PYTHON) layout/routecaps.py build/routecaps/dayring.ext
 
 # picture of the drawn core for the documents
 layout-png: layout

@@ -51,10 +51,10 @@ proc stack {x y from to} {
         set lower [lindex $metals [expr {$level - 1}]]
         set upper [lindex $metals $level]
         if {$level == 5} {
-            # TopVia1 is 0.42 um with 0.1 um of Metal5 and 0.42 um of TopMetal1 around it
-            rect m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-            rect m6 [expr {$x - 0.84}] [expr {$y - 0.84}] [expr {$x + 0.84}] [expr {$y + 0.84}]
-            rect via5 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+            # Magic writes TopVia1 only for a via5 area of 0.72 um or more
+            rect m5 [expr {$x - 0.46}] [expr {$y - 0.46}] [expr {$x + 0.46}] [expr {$y + 0.46}]
+            rect m6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+            rect via5 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
         } else {
             via via$level $lower $upper $x $y
         }
@@ -122,12 +122,14 @@ set mid_x [expr {$chain_outer + 1.2}]
 set bias_out_y [expr {$chain_top + 6.6}]
 set bias_fb_y [expr {$chain_top + 2.2}]
 set chain_in_y [expr {$chain_top - 8.4}]
-foreach side {-1 1} {
+foreach side {-1 1} net {MIDP MIDN} {
     rect m3 [mirror $side [expr {$mid_x - 0.25}]] $chain_in_y [mirror $side [expr {$mid_x + 0.25}]] [expr {$bias_out_y + 0.25}]
-    rect m3 [mirror $side [expr {$mid_x - 0.25}]] [expr {$bias_out_y - 0.25}] [mirror $side $chain_outer] [expr {$bias_out_y + 0.25}]
-    rect m3 [mirror $side [expr {$mid_x - 0.25}]] [expr {$chain_in_y - 0.5}] [mirror $side $chain_outer] [expr {$chain_in_y + 0.5}]
-    rect m2 [mirror $side [expr {$mid_x - 0.25}]] [expr {$bias_fb_y - 0.18}] [mirror $side $chain_outer] [expr {$bias_fb_y + 0.18}]
+    set inside [expr {$chain_outer - 0.3}]
+    rect m3 [mirror $side [expr {$mid_x + 0.25}]] [expr {$bias_out_y - 0.25}] [mirror $side $inside] [expr {$bias_out_y + 0.25}]
+    rect m3 [mirror $side [expr {$mid_x + 0.25}]] [expr {$chain_in_y - 0.5}] [mirror $side $inside] [expr {$chain_in_y + 0.5}]
+    rect m2 [mirror $side [expr {$mid_x + 0.25}]] [expr {$bias_fb_y - 0.18}] [mirror $side $inside] [expr {$bias_fb_y + 0.18}]
     via via2 m2 m3 [mirror $side $mid_x] $bias_fb_y
+    name $net m3 [mirror $side [expr {$mid_x - 0.25}]] [expr {$chain_in_y + 1.0}] [mirror $side [expr {$mid_x + 0.25}]] [expr {$bias_fb_y - 1.0}]
 }
 
 # EN: a bus above the bias stages, down to their pins and along the outer sides to the chains
@@ -228,7 +230,7 @@ set decap_y [expr {$ifnet_y + 1.8}]
 foreach side {-1 1} {
     place $decap_cell [mirror $side $decap_x] $decap_y
     rect m6 [mirror $side $vdd_inner] [expr {$decap_y + 12.0}] [mirror $side [expr {$decap_x - 10.0}]] [expr {$decap_y + 26.0}]
-    rect m5 [mirror $side $vss_inner] [expr {$decap_y - 26.0}] [mirror $side [expr {$decap_x - 11.0}]] [expr {$decap_y - 12.0}]
+    rect m5 [mirror $side $vss_outer] [expr {$decap_y - 26.0}] [mirror $side [expr {$decap_x - 11.0}]] [expr {$decap_y - 12.0}]
     rect via4 [mirror $side [expr {$vss_inner + 0.3}]] [expr {$decap_y - 25.5}] [mirror $side [expr {$vss_outer - 0.3}]] [expr {$decap_y - 12.5}]
 }
 

@@ -1,12 +1,13 @@
 * Dayring macro, I-path down-conversion mixer
 
-* Wire-load estimates for the routes outside the drawn core
-* LO route from each chain output to the core edge, about 40 um of Metal3 at 2 um
-.param cw_lo_route=6f
-* RF route from each pin to the core edge, about 70 um of Metal5
-.param cw_rf_route=7f
-* Ring output from the core edge to the IF network, about 30 um of Metal4
-.param cw_ring_route=4f
+* Wire loads of the top-level routes between the drawn leaves, from the macro's own
+* extracted wiring (make route-caps), with the coupling to other nets taken to ground
+* RF route from each pin to the core
+.param cw_rfp_route=5.6f cw_rfn_route=4.6f
+* LO gate route from each chain to the core, and the two routes' coupling to each other
+.param cw_lo_route=0.8f cw_lo_pair=0.8f
+* Ring output from the core to the IF network
+.param cw_ring_route=0.3f
 
 .subckt dayring RFP RFN LOP LON IFP IFN TRIM2 TRIM1 TRIM0 EN VDD VSS
 
@@ -25,11 +26,12 @@ XCDEC2 VDD VSS cap_cmim w=22u l=26u
 XCDEC3 VDD VSS cap_cmim w=22u l=26u
 XCDEC4 VDD VSS cap_cmim w=22u l=26u
 
-* Routes outside the core, estimates
-CWRFP RFP VSS {cw_rf_route}
-CWRFN RFN VSS {cw_rf_route}
+* Top-level routes, estimates
+CWRFP RFP VSS {cw_rfp_route}
+CWRFN RFN VSS {cw_rfn_route}
 CWLOP LOP_G VSS {cw_lo_route}
 CWLON LON_G VSS {cw_lo_route}
+CWLOG LOP_G LON_G {cw_lo_pair}
 CWRGP RINGP VSS {cw_ring_route}
 CWRGN RINGN VSS {cw_ring_route}
 

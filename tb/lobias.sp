@@ -1,6 +1,7 @@
 Dayring LO input stage self-bias loop gain, extracted block
 
-* Route estimates of the macro (cw_lo_route)
+* Route estimates of the macro
+.include spice/dayring_lobuf.spice
 .include spice/dayring.spice
 .include spice/dayring_lochain.spice
 .include spice/dayring_core.spice
@@ -23,7 +24,9 @@ IINJ 0 FB DC 0 AC 0
 * stages after it, and the chain is kept whole.
 XCHAIN OUT GATE EN VDD 0 dayring_lochain
 XCORE 0 0 GATE 0 0 0 0 0 0 0 dayring_core
-CROUTE GATE 0 {cw_lo_route}
+* The other phase's gate route swings in antiphase, so its coupling counts twice
+CROUTE GATE 0 {cw_lo_route + 2*cw_lo_pair}
+CMID OUT 0 {cw_mid_route}
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 Dayring LO buffer self-bias loop gain
 
+.include spice/dayring_lobuf.spice
 .include spice/dayring.spice
 
 * Supplies and enable
@@ -18,7 +19,9 @@ IINJ 0 FB DC 0 AC 0
 * The core itself loads the gate net, and the wire estimates are those of the mixer
 XCHAIN OUT GATE EN VDD 0 dayring_lochain
 XCORE 0 0 GATE 0 0 0 0 0 0 0 dayring_core
-CROUTE GATE 0 {cw_lo_route}
+* The other phase's gate route swings in antiphase, so its coupling counts twice
+CROUTE GATE 0 {cw_lo_route + 2*cw_lo_pair}
+CMID OUT 0 {cw_mid_route}
 
 .control
 set num_threads=1
