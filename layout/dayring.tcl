@@ -114,8 +114,11 @@ foreach side {-1 1} net {LOP_G LON_G} {
     rect m3 [mirror $side [expr {$chain_gap + 0.5}]] $gate_top [mirror $side 0.3] [expr {$gate_top + 1.0}]
     rect m3 [mirror $side 1.3] [expr {$core_top - 0.3}] [mirror $side 0.3] [expr {$gate_top + 1.0}]
     rect m3 [mirror $side 0.7] [expr {$core_top - 1.0}] [mirror $side 0.3] $core_top
-    name $net m3 [mirror $side 1.3] [expr {$core_top - 0.3}] [mirror $side 0.3] $gate_top
 }
+
+# Gate net names one above the other, so that both stay readable in a picture
+name LOP_G m3 -1.3 [expr {$gate_top - 2.0}] -0.3 [expr {$gate_top - 1.0}]
+name LON_G m3 0.3 [expr {$core_top + 1.0}] 1.3 [expr {$core_top + 2.0}]
 
 # Bias stage to chain: OUT and FB joined outside the bias cell, then down to the chain's IN
 set mid_x [expr {$chain_outer + 1.2}]

@@ -30,6 +30,7 @@ def picture(source, target, width_px, top_labels, text_um):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     if text_um:
+        view.set_config("text-color", "#000000")
         view.set_config("default-text-size", str(text_um))
         view.set_config("apply-text-trans", "false")
     layout = db.Layout()
