@@ -7,7 +7,7 @@ BENCH ?= mixer
 CORNER ?= typ
 comma := ,
 
-.PHONY: mixer sim model model-lint test layout layout-png route-caps rules check signoff pending plots plot-startup plot-records clean
+.PHONY: mixer sim model model-lint test layout layout-png route-caps ripple rules check signoff pending plots plot-startup plot-records clean
 
 # whole mixer at typ
 mixer:
@@ -156,6 +156,10 @@ layout:
 	done
 	$(PYTHON) layout/lvsref.py spice/dayring.spice build/layout/dayring_lvs.spice
 	$(PYTHON) layout/lvsref.py spice/dayring_lobuf.spice build/layout/dayring_lobuf_lvs.spice
+
+# supply ripple through 1 nH and 0.5 ohm, with and without the decoupling cmim
+ripple: layout
+	signoff sim signoff/dayring.toml ripple --corner slow_hot --out build/ripple
 
 # capacitance of the macro's top-level routes, for the estimates in spice/dayring.spice
 route-caps: layout

@@ -241,5 +241,5 @@ select top cell
 puts "dayring bounding box: [box values]"
 file mkdir [file dirname $output]
 gds write $output
-lef write $lef
+lef write $lef -hide
 quit -noprompt
