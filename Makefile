@@ -168,9 +168,10 @@ route-caps: layout
 	cd build/routecaps && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/routecaps.tcl </dev/null >magic.log 2>&1
 	$(PYTHON) layout/routecaps.py build/routecaps/dayring.ext
 
-# picture of the drawn core for the documents
+# pictures of the drawn core and the macro for the documents
 layout-png: layout
 	$(PYTHON) layout/picture.py build/layout/dayring_core.gds doc/layout_core.png
+	$(PYTHON) layout/picture.py build/layout/dayring.gds doc/layout_macro.png --width 1200 --top-labels --text-um 2.5
 
 # datasheet plots, outside make check: the start-up from its own run, the rest from the records
 DATASHEET_DIR := build/datasheet

@@ -11,7 +11,9 @@ stands in ``signoff/pending``.
 
 A second round read the plan for the trim procedure, the drawn core and the
 model after the first landing, with the landed netlists and figures to hand,
-and gave R2.1 and R3.1 to R3.5.
+and gave R2.1 and R3.1 to R3.5. A third round read the plan beyond the
+specification (the drawn macro, the Q-path twin and band group 1) with the
+landed netlists, testbenches and configurations, and gave R4.1 to R4.5.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +200,55 @@ and gave R2.1 and R3.1 to R3.5.
        with the core and the same route estimate.
      - startup testbench (edges and duty) and loop testbench on the
        extracted core in ``signoff run``.
+   * - R4.1
+     - The IF network's leaf row set no source impedance. Driven stiffly at
+       the ring, the network gives only 14.6 dB of sum rejection at
+       fast_cold, while in the mixer, with the ring's resistance in series,
+       it gives about 19 dB.
+     - high
+     - The leaf testbench drives RINGP and RINGN through a stated 100 ohm
+       differential source that stands for the ring.
+     - row ifnet_sum_rejection of ``signoff/dayring_ifnet.toml`` (at least
+       15 dB, 18.94 dB at fast_cold on the extracted network), compared once
+       with the mixer's sum_rejection_db (19.02 dB at fast_cold) in the
+       document IF network layout.
+   * - R4.2
+     - A pair testbench that feeds each RF port from its own source isolates
+       the I and Q rings by construction, while one shared LNA node would
+       load it with two 100 ohm ports and tie each RF terminal to an I and a
+       Q ring node at once.
+     - medium
+     - The Q-path twin expects its own 100 ohm drive, and a recorded run
+       with both ports on one source shows the cost.
+     - not built yet: the pair and its shared-node record stand in
+       ``signoff/pending`` (dayring_iq).
+   * - R4.3
+     - The macro's LVS reference did not fit the tool: the decoupling cmim
+       was in no schematic, estimates moved to a testbench's top level land
+       on new floating nodes, and route values read from the flat extraction
+       count the leaves' own wiring twice.
+     - medium
+     - The decoupling cmim are devices of ``spice/dayring.spice``, the
+       estimates stay inside their subcircuits, ``layout/lvsref.py`` writes
+       the LVS references without them, dayring_lobuf is listed with the
+       children, and the route values come from the top cell's own wiring
+       (``make route-caps``).
+     - LVS of ``signoff/dayring_macro.toml``, ``tests/test_lvsref.py`` and
+       ``tests/test_routecaps.py``, and the route figures with their source
+       in the document Drawn macro.
+   * - R4.4
+     - A hop at a common zero crossing leaves the bias and the gate drive
+       unchanged, so a hop row at 9.47 ns could fail only on a gross slip.
+     - medium
+     - The hop is a recorded demonstration at several LO phases, not a row.
+     - not built yet: ``make hop`` and its record stand in
+       ``signoff/pending`` (band_group).
+   * - R4.5
+     - The band-group trim folded into the trim testbench would triple its
+       span past its time limit, and the pair's 30 samples and the bands
+       would push CI near 25 minutes.
+     - medium
+     - One command testbench a band, 8 pair samples in CI and 30 as a make
+       target, and the CI time recorded at each landing.
+     - the CI wall time and CPU time in the README. The bands and the pair
+       are not built yet and stand in ``signoff/pending``.
