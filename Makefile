@@ -7,7 +7,7 @@ BENCH ?= mixer
 CORNER ?= typ
 comma := ,
 
-.PHONY: mixer sim model model-lint test layout layout-png route-caps ripple rules check signoff pending plots plot-startup plot-records clean
+.PHONY: mixer sim model model-lint test layout extracted layout-png route-caps ripple rules check signoff pending plots plot-startup plot-records clean
 
 # whole mixer at typ
 mixer:
@@ -161,6 +161,17 @@ layout:
 ripple: layout
 	signoff sim signoff/dayring.toml ripple --corner slow_hot --out build/ripple
 
+# netlists that the models configuration simulates: Magic's extraction (through each leaf's own
+# configuration) with the fingers of each transistor merged into one device with ng, which the
+# kit's model evaluates several times faster than one device a finger
+FINGER_CELLS := dayring_core dayring_lobias dayring_lochain
+
+extracted: layout
+	@set -e; for cell in $(FINGER_CELLS); do \
+		signoff extract signoff/$$cell.toml $$cell; \
+		$(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/extracted/$$cell.fingers.spice; \
+	done
+
 # capacitance of the macro's top-level routes, for the estimates in spice/dayring.spice
 route-caps: layout
 	rm -rf build/routecaps
@@ -188,9 +199,9 @@ plot-records:
 	$(PYTHON) doc/plots/loss.py $(RECORDS)/band_loss.csv doc/band_loss.png
 	$(PYTHON) doc/plots/compression.py $(RECORDS)/compression.csv doc/compression.png
 
-# own measurement of LU.b and the wide-metal spacing rules
+# own measurement of LU.b and the wide-metal spacing rules, on the whole macro
 rules: layout
-	$(PYTHON) -m dayring.rules build/layout/dayring_core.gds
+	$(PYTHON) -m dayring.rules build/layout/dayring.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -205,7 +216,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: rules test pending signoff
+check: rules extracted test pending signoff
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,0 +1,112 @@
+"""Merges the fingers of each drawn MOS device in an extracted netlist into one device with ng.
+
+Magic writes every finger of a multi-finger transistor as a device of its own. The fingers of one
+device share gate, bulk, width and length, and their source and drain nets alternate, so they are
+exactly parallel. Merged, they are the device that the schematic names (w summed, ng = count, the
+junction areas and perimeters added on the side of each net), and the kit's model evaluates one
+device in place of many. Everything else in the netlist is copied as it is.
+"""
+
+import re
+import sys
+
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
+
+
+def value(text, where):
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"{where}: cannot read the value {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def device(line, number):
+    """(name, nets, model, parameters) of a MOS line, or None for any other line."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in MOS_MODELS:
+        return None
+    parameters = {}
+    for field in fields[6:]:
+        key, equals, text = field.partition("=")
+        if not equals:
+            raise ValueError(f"line {number}: parameter {field!r} has no value")
+        parameters[key] = text
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise ValueError(f"line {number}: {fields[0]} has no {key}")
+    if "ng" in parameters or "m" in parameters:
+        raise ValueError(f"line {number}: {fields[0]} is already a multi-finger device")
+    return fields[0], fields[1:5], fields[5], parameters
+
+
+def merge_fingers(lines):
+    """The netlist with parallel fingers merged, and the count of devices before and after."""
+    groups = {}
+    order = []
+    for number, line in enumerate(lines, start=1):
+        found = device(line, number)
+        if found is None:
+            order.append(line)
+            continue
+        name, (drain, gate, source, bulk), model, parameters = found
+        key = (model, gate, bulk, frozenset((drain, source)), parameters["w"], parameters["l"])
+        if drain == source or key not in groups:
+            key = key if drain != source else (name,)
+            groups[key] = []
+            order.append(key)
+        groups[key].append((name, drain, source, parameters, number))
+
+    merged = []
+    devices = 0
+    for entry in order:
+        if isinstance(entry, str):
+            merged.append(entry)
+            continue
+        fingers = groups[entry]
+        devices += len(fingers)
+        name, drain, source, parameters, number = fingers[0]
+        model = entry[0] if len(entry) > 1 else None
+        if len(fingers) == 1 or model is None:
+            merged.append(lines[number - 1])
+            continue
+        totals = {"ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0}
+        for finger_name, finger_drain, _, finger_parameters, finger_number in fingers:
+            where = f"line {finger_number}"
+            same = finger_drain == drain
+            for side, other in (("ad", "as"), ("pd", "ps")):
+                if side not in finger_parameters or other not in finger_parameters:
+                    raise ValueError(f"{where}: {finger_name} lacks {side} or {other}")
+                totals[side if same else other] += value(finger_parameters[side], where)
+                totals[other if same else side] += value(finger_parameters[other], where)
+        width = value(parameters["w"], f"line {number}") * len(fingers)
+        extra = " ".join(f"{key}={text}" for key, text in parameters.items()
+                         if key not in ("ad", "pd", "as", "ps", "w", "l"))
+        text = (f"{name} {drain} {entry[1]} {source} {entry[2]} {model} "
+                f"ad={totals['ad']:.6g} pd={totals['pd']:.6g} as={totals['as']:.6g} ps={totals['ps']:.6g} "
+                f"w={width:.6g} l={parameters['l']} ng={len(fingers)}")
+        merged.append(text + (" " + extra if extra else "") + "\n")
+    kept = sum(1 for entry in order if not isinstance(entry, str))
+    return merged, devices, kept
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: fingers.py EXTRACTED.spice MERGED.spice")
+    with open(argv[1]) as source:
+        lines = source.readlines()
+    try:
+        merged, before, after = merge_fingers(lines)
+    except ValueError as error:
+        raise SystemExit(f"{argv[1]}: {error}")
+    if before == 0:
+        raise SystemExit(f"{argv[1]}: no MOS device found")
+    with open(argv[2], "w") as target:
+        target.write(f"* Written by layout/fingers.py from {argv[1]}: parallel fingers merged\n")
+        target.writelines(merged)
+    print(f"{argv[2]}: {before} MOS fingers as {after} devices")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

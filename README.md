@@ -3,17 +3,20 @@
 Dayring is the I-path down-conversion mixer of a zero-IF MB-OFDM band #1 receiver, a hard macro in IHP SG13G2 with 1.2 V devices only. It is a double-balanced passive ring of four sg13_lv NMOS switches. The RF port is matched to 100 ohm differential by a trimmed rppd shunt instead of an LC network, and the ring carries no DC current. Its DC level is ground, set through the centre tap of that shunt. The only supply current is that of the two LO buffers, which square the 0 dBm LO into rail-to-rail gate drive.
 
 ```
-             +------------------ dayring_core ------------------+
+             +------------------ dayring_core (drawn) -----------+
  RFP o-------+--[ dayring_match ]--+                             |
-             |  fixed rppd, centre |      +--[ dayring_ring ]--+ |    +--[ dayring_ifnet ]--+
-             |  tap to VSS, three  +------+ M1..M4, body VSS   +-+----+ 30 ohm series rppd, +--o IFP, IFN
- RFN o-------+  binary segments    |      +---------+----------+ |    | 3 pF cmim across    |   (100 ohm || 0.5 pF)
-             |  (TRIM2..0)         |                | gates      |    +---------------------+
+             |  fixed rppd, centre |      +--[ dayring_ring ]--+ |    +--[ dayring_ifnet (drawn) ]--+
+             |  tap to VSS, three  +------+ M1..M4, body VSS   +-+----+ 30 ohm series rppd,         +--o IFP, IFN
+ RFN o-------+  binary segments    |      +---------+----------+ |    | 3 pF cmim across            |   (100 ohm || 0.5 pF)
+             |  (TRIM2..0)         |                | gates      |    +-----------------------------+
              +---------------------+----------------|------------+
- LOP o--[ dayring_lobias ]--[ dayring_lochain ]-----+ LOP_G (M1, M3)
- LON o--[ dayring_lobias ]--[ dayring_lochain ]-----+ LON_G (M2, M4)
+ LOP o--[ dayring_lobias (drawn) ]--[ dayring_lochain (drawn) ]--+ LOP_G (M1, M3)
+ LON o--[ dayring_lobias (drawn) ]--[ dayring_lochain (drawn) ]--+ LON_G (M2, M4)
  EN  o---- powers both LO buffers; low holds LOP_G = LON_G = 0
+ VDD o---- decoupling cmim to VSS (drawn in the macro's top cell)
 ```
+
+Every block is drawn. Each leaf has its own Magic script, and the macro `dayring` places the leaves as instances and adds the top-level routes, pins, supply straps and decoupling (see [Drawn macro](#drawn-macro)).
 
 The IF network starts with a series resistor in each line, so the sum product and the LO harmonics at the ring see about 30 ohm instead of a capacitor's short. That keeps the ring's input impedance between about 120 and 190 ohm over the corners, and the shunt array then brings the port to 100 ohm. Each trim bit adds shunt conductance, and its switch sits at the differential midpoint of its segment, where it sees no RF.
 
