@@ -1,0 +1,83 @@
+Dayring LO chain alone, duty and edges at the ring gates
+
+.include spice/dayring_core.spice
+.include spice/dayring.spice
+
+* Input drive, taken from the input stage dayring_lobias at slow_hot (ss, 1.08 V, 85 C,
+* passives wcs) with FB joined to OUT, driven by the 0 dBm LO through 50 ohm and loaded by
+* the extracted chain and one gate net of the core (signoff sim signoff/dayring_lochain.toml
+* lobias_drive --corner slow_hot, deck tb/lobias_drive.sp). Its OUT rises from 10 to 90 %
+* in 70.5 ps and falls in 54.5 ps, averaged over the last 7 LO periods of 10 ns. Its
+* output resistance is 1040 ohm at the high level and 704 ohm at the low level (slope of
+* the highest and lowest level of OUT against +-20 uA fed into OUT with the LO running),
+* and the pulses are fed through the higher of the two. A linear ramp spends 80 % of its
+* time between 10 and 90 %.
+.param flo=3.432e9
+.param trise={70.5p/0.8} tfall={54.5p/0.8} rbias=1040
+.param tlo={1/flo}
+.param thigh={tlo/2 - (trise + tfall)/2}
+
+* Supplies and enable
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VEN EN 0 {vdd}
+
+* Input, 50 % duty at mid-swing
+VIN SIN 0 pulse(0 {vdd} 0 {trise} {tfall} {thigh} {tlo})
+RIN SIN IN {rbias}
+
+* Chain, and one gate net of the core with the route estimate, as in tb/loop.sp.
+* VGATE only carries the gate current to a measure.
+XDUT IN OUT EN VDD VSS dayring_lochain
+VGATE OUT GATE 0
+XCORE 0 0 GATE 0 0 0 0 0 0 0 dayring_core
+CROUTE GATE 0 {cw_lo_route}
+
+* Duty, edges and currents of the 8 LO periods that start after 1.5 ns. The current
+* figures size the rails and the OUT strap of the layout.
+.control
+set num_threads=1
+save v(out) v(vdd) i(vdd) i(vss) i(vgate)
+tran 0.5p 4.2n 1.2n
+
+let tlo = 1/3.432e9
+let vmid = 0.5*v(vdd)[0]
+let vlow = 0.1*v(vdd)[0]
+let vhigh = 0.9*v(vdd)[0]
+let highs = 0
+let rises = 0
+let falls = 0
+foreach n 1 2 3 4 5 6 7 8
+  meas tran up when v(out)=$&vmid rise=$n td=1.5n > /dev/null
+  meas tran down when v(out)=$&vmid fall=1 td=$&up > /dev/null
+  let before = up - tlo/2
+  meas tran up_low when v(out)=$&vlow rise=last from=$&before to=$&up > /dev/null
+  meas tran up_high when v(out)=$&vhigh rise=1 td=$&up > /dev/null
+  meas tran down_high when v(out)=$&vhigh fall=last from=$&up to=$&down > /dev/null
+  meas tran down_low when v(out)=$&vlow fall=1 td=$&down > /dev/null
+  let highs = highs + down - up
+  let rises = rises + up_high - up_low
+  let falls = falls + down_low - down_high
+end
+let duty_pct = 100*highs/(8*tlo)
+let rise_ps = rises/8*1e12
+let fall_ps = falls/8*1e12
+echo "duty_pct = $&duty_pct"
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
+
+let stop = 1.5n + 8*tlo
+let gate = abs(i(vgate))
+meas tran supply avg i(vdd) from=1.5n to=$&stop > /dev/null
+meas tran drawn min i(vdd) from=1.5n to=$&stop > /dev/null
+meas tran returned max i(vss) from=1.5n to=$&stop > /dev/null
+meas tran gate_peak max gate from=1.5n to=$&stop > /dev/null
+let supply_ma = -supply*1e3
+let supply_peak_ma = max(-drawn, returned)*1e3
+let gate_peak_ma = gate_peak*1e3
+echo "supply_ma = $&supply_ma"
+echo "supply_peak_ma = $&supply_peak_ma"
+echo "gate_peak_ma = $&gate_peak_ma"
+.endc
+
+.end
