@@ -33,7 +33,7 @@ out in Metal2 so that their pins sit at least 3 um apart. VDD runs down both
 sides in TopMetal1 and VSS in Metal4, and via stacks just inside the straps
 pick up the leaves' Metal1 rails.
 
-The macro measures 129 by 120 um (15480 um2).
+The macro measures 150.4 by 122 um (18351 um2).
 
 Pins
 ----
@@ -54,15 +54,15 @@ Coordinates are those of the LEF, with the origin at the lower left corner.
    * - EN
      - north
      - Metal2
-     - x = 64.5
+     - x = 75.2
    * - LON
      - north
      - Metal3
-     - x = 79.6
+     - x = 101.0
    * - VDD
      - west
      - TopMetal1
-     - y = 113 to 117
+     - y = 115 to 119
    * - RFP
      - west
      - Metal3
@@ -90,11 +90,11 @@ Coordinates are those of the LEF, with the origin at the lower left corner.
    * - IFP
      - south
      - Metal4
-     - x = 37.3
+     - x = 48.0
    * - IFN
      - south
      - Metal4
-     - x = 91.7
+     - x = 102.4
 
 Extraction and LVS
 ------------------
@@ -138,25 +138,25 @@ printed:
      - To other nets (fF)
      - Estimate in the netlists
    * - RFP
-     - 3.77
-     - 1.80
-     - cw_rfp_route = 5.6 fF
+     - 4.49
+     - 2.34
+     - cw_rfp_route = 6.8 fF
    * - RFN
-     - 3.91
-     - 0.73
-     - cw_rfn_route = 4.6 fF
+     - 4.64
+     - 0.86
+     - cw_rfn_route = 5.5 fF
    * - LOP_G, LON_G
-     - 0.62 each
-     - 0.20 each, and 0.83 between the two
-     - cw_lo_route = 0.8 fF each, cw_lo_pair = 0.8 fF between them
+     - 0.70 each
+     - 0.24 each, and 0.97 between the two
+     - cw_lo_route = 0.9 fF each, cw_lo_pair = 1.0 fF between them
    * - RINGP, RINGN
      - 0.25 and 0.26
      - below 0.03
      - cw_ring_route = 0.3 fF
    * - MIDP, MIDN
-     - 1.29 each
-     - 0.60 each
-     - cw_mid_route = 1.9 fF in ``spice/dayring_lobuf.spice``
+     - 1.36 each
+     - 0.61 each
+     - cw_mid_route = 2.0 fF in ``spice/dayring_lobuf.spice``
 
 The coupling to other nets is taken to ground, except that of the two gate
 routes to each other, which is kept as a capacitor between LOP_G and LON_G

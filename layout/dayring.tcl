@@ -73,7 +73,7 @@ foreach leaf {dayring_core dayring_lobias dayring_lochain dayring_ifnet} {
     gds read build/layout/$leaf.gds
 }
 
-set decap_cell [magic::gencell_makecell sg13g2::cap_cmim w 22 l 26 nx 1 ny 2 doports 0]
+set decap_cell [magic::gencell_makecell sg13g2::cap_cmim w 30 l 26 nx 1 ny 2 doports 0]
 
 cellname create dayring
 load dayring
@@ -87,14 +87,14 @@ set quad_x 29.6
 set core_y 70.0
 set ifnet_y 28.0
 set chain_gap 2.0
-set chain_width 53.86
-set chain_height 17.7
+set chain_width 64.57
+set chain_height 19.7
 set chain_top [expr {81.3 + $chain_height}]
 set bias_width 40.0
 set bias_height 18.0
 set bias_top [expr {$chain_top + $bias_height}]
 set chain_outer [expr {$chain_gap + $chain_width}]
-set edge_x 64.5
+set edge_x [expr {$chain_outer + 8.64}]
 set north_edge [expr {$bias_top + 3.0}]
 
 place dayring_core [expr {-$quad_x}] $core_y
@@ -124,7 +124,7 @@ name LON_G m3 0.3 [expr {$core_top + 1.0}] 1.3 [expr {$core_top + 2.0}]
 set mid_x [expr {$chain_outer + 1.2}]
 set bias_out_y [expr {$chain_top + 6.6}]
 set bias_fb_y [expr {$chain_top + 2.2}]
-set chain_in_y [expr {$chain_top - 8.4}]
+set chain_in_y [expr {$chain_top - 9.4}]
 foreach side {-1 1} net {MIDP MIDN} {
     rect m3 [mirror $side [expr {$mid_x - 0.25}]] $chain_in_y [mirror $side [expr {$mid_x + 0.25}]] [expr {$bias_out_y + 0.25}]
     set inside [expr {$chain_outer - 0.3}]
@@ -193,9 +193,9 @@ foreach bit {2 1 0} core_offset {2.12 1.6 -1.6} jog_x {-40.0 -42.0 -40.0} pin_of
 # Supply
 # VDD runs down both sides in TopMetal1 and VSS in Metal4, each fed from the leaves' Metal1 rails
 # by via stacks just inside the strap. The bias and chain rows' rails are joined across the axis.
-set vdd_inner 61.5
-set vss_inner 59.0
-set vss_outer 61.0
+set vdd_inner [expr {$chain_outer + 5.64}]
+set vss_inner [expr {$chain_outer + 3.14}]
+set vss_outer [expr {$chain_outer + 5.14}]
 set vdd_x [expr {($vdd_inner + $edge_x) / 2.0}]
 set vss_x [expr {($vss_inner + $vss_outer) / 2.0}]
 set bottom 0.5
@@ -205,7 +205,7 @@ foreach side {-1 1} {
     rect m4 [mirror $side $vss_inner] $bottom [mirror $side $vss_outer] [expr {$chain_top + 1.2}]
 
     # VDD: the bias stage's rail at the top, the chain's rail next to the core
-    foreach y [list [expr {$bias_top - 0.6}] [expr {$chain_top - $chain_height + 2.25}]] height {0.6 2.25} {
+    foreach y [list [expr {$bias_top - 0.6}] [expr {$chain_top - $chain_height + 2.75}]] height {0.6 2.75} {
         rect m1 [mirror $side $chain_outer] [expr {$y - $height}] [mirror $side [expr {$edge_x - 0.5}]] [expr {$y + $height}]
         stack [mirror $side $vdd_x] $y 1 6
     }
@@ -219,7 +219,7 @@ foreach side {-1 1} {
     rect m1 [mirror $side 30.8] [expr {$ifnet_y - 27.0}] [mirror $side $vss_outer] [expr {$ifnet_y - 26.0}]
     stack [mirror $side $vss_x] [expr {$ifnet_y - 26.5}] 1 4
 }
-foreach y [list [expr {$bias_top - 0.6}] [expr {$chain_top - $chain_height + 2.25}]] height {0.6 2.25} {
+foreach y [list [expr {$bias_top - 0.6}] [expr {$chain_top - $chain_height + 2.75}]] height {0.6 2.75} {
     rect m1 [expr {-$chain_gap}] [expr {$y - $height}] $chain_gap [expr {$y + $height}]
 }
 rect m1 [expr {-$chain_outer + $bias_width}] [expr {$bias_top - 1.2}] [expr {$chain_outer - $bias_width}] $bias_top
@@ -228,7 +228,7 @@ pin VDD m6 [expr {-$edge_x}] [expr {$top - 4.0}] [expr {-$vdd_inner}] $top
 pin VSS m4 [expr {-$edge_x}] [expr {$core_y - 0.5}] [expr {-$vss_outer}] [expr {$core_y + 0.5}]
 
 # Decoupling cmim beside the IF network, top plates on VDD, bottom plates on VSS
-set decap_x 44.0
+set decap_x 50.0
 set decap_y [expr {$ifnet_y + 1.8}]
 foreach side {-1 1} {
     place $decap_cell [mirror $side $decap_x] $decap_y

@@ -3,9 +3,9 @@
 * Wire loads of the top-level routes between the drawn leaves, from the macro's own
 * extracted wiring (make route-caps), with the coupling to other nets taken to ground
 * RF route from each pin to the core
-.param cw_rfp_route=5.6f cw_rfn_route=4.6f
+.param cw_rfp_route=6.8f cw_rfn_route=5.5f
 * LO gate route from each chain to the core, and the two routes' coupling to each other
-.param cw_lo_route=0.8f cw_lo_pair=0.8f
+.param cw_lo_route=0.9f cw_lo_pair=1.0f
 * Ring output from the core to the IF network
 .param cw_ring_route=0.3f
 
@@ -19,12 +19,12 @@ XBUFN LON LON_G EN VDD VSS dayring_lobuf
 XCORE RFP RFN LOP_G LON_G RINGP RINGN TRIM2 TRIM1 TRIM0 VSS dayring_core
 XIF RINGP RINGN IFP IFN VSS dayring_ifnet
 
-* Supply decoupling beside the IF network, two columns of two units, about 3.5 pF
+* Supply decoupling beside the IF network, two columns of two units, about 4.8 pF
 * Top plates on VDD, bottom plates on VSS
-XCDEC1 VDD VSS cap_cmim w=22u l=26u
-XCDEC2 VDD VSS cap_cmim w=22u l=26u
-XCDEC3 VDD VSS cap_cmim w=22u l=26u
-XCDEC4 VDD VSS cap_cmim w=22u l=26u
+XCDEC1 VDD VSS cap_cmim w=30u l=26u
+XCDEC2 VDD VSS cap_cmim w=30u l=26u
+XCDEC3 VDD VSS cap_cmim w=30u l=26u
+XCDEC4 VDD VSS cap_cmim w=30u l=26u
 
 * Top-level routes, estimates
 CWRFP RFP VSS {cw_rfp_route}

@@ -1,7 +1,7 @@
 * Dayring LO buffer, one phase
 
 * Route from the bias stage to the chain, from the macro's extracted top cell (make route-caps)
-.param cw_mid_route=1.9f
+.param cw_mid_route=2.0f
 
 .subckt dayring_lobuf LO OUT EN VDD VSS
 XBIAS LO MID MID EN VDD VSS dayring_lobias
