@@ -86,11 +86,11 @@ The pulses take the input stage's own edges. The bench lobias_drive
 dayring_lobias with FB joined to OUT, driven by the 0 dBm LO through 50 ohm
 and loaded by the extracted chain with one core gate net and the route
 estimate. At slow_hot (``signoff sim signoff/dayring_lochain.toml lobias_drive
---corner slow_hot``) its OUT rises from 10 to 90 % in 70.5 ps and falls in
-54.5 ps, averaged over the last 7 LO periods of a 10 ns run, between a
-highest level of 1.057 V and a lowest of 0.026 V. The output resistance is
+--corner slow_hot``) its OUT rises from 10 to 90 % in 74.4 ps and falls in
+58.2 ps, averaged over the last 7 LO periods of a 10 ns run, between a
+highest level of 1.049 V and a lowest of 0.030 V. The output resistance is
 the slope of those two levels against a steady +-20 uA fed into OUT with the
-LO running: 1040 ohm at the high level and 704 ohm at the low level. The
+LO running: 1014 ohm at the high level and 664 ohm at the low level. The
 pulses go through the higher value.
 
 ``signoff run signoff/dayring_lochain.toml -j 2`` ends SIGNOFF PASS. The kit's

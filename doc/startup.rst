@@ -121,6 +121,45 @@ the LO running is 6.01 mW at typ on the extracted core (``signoff sim
 signoff/dayring.toml power --corner typ``), and 6.06 mW on the schematic
 core.
 
+Every block drawn
+-----------------
+
+Once the LO buffers and the IF network were drawn, the chain as first drawn
+rose in 37.7 ps at slow_hot in its own testbench, because of its own wiring,
+and stages 3 to 5 were widened (failure note on the drawn chain's rise). The
+figures below come from ``signoff sim signoff/dayring.toml startup --corner
+slow_hot,fast_cold`` after ``make extracted``, so with all four leaves
+extracted and the route estimates of the drawn macro. Each edge time is the
+longest over both gates, and the duty is that of the last five LO periods
+before EN falls.
+
+.. list-table:: Ring gates with every leaf extracted
+   :header-rows: 1
+
+   * - Corner
+     - lop_duty_pct
+     - lon_duty_pct
+     - rise_ps
+     - fall_ps
+     - settle_ns
+   * - slow_hot
+     - 50.61
+     - 50.61
+     - 27.0
+     - 24.8
+     - 7.90
+   * - fast_cold
+     - 49.63
+     - 49.63
+     - 12.7
+     - 12.1
+     - 5.28
+
+The rising edge at slow_hot is now 8 ps inside the 35 ps budget, and both
+gates stay within 50 +- 3 %. The estimate on each gate route fell from 6 fF to
+0.9 fF with 1.0 fF to the other gate route, once it came from the drawn top
+cell's own wiring.
+
 EN falling
 ----------
 

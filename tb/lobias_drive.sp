@@ -2,6 +2,7 @@ Dayring LO input stage driving the chain, edges and output resistance at its OUT
 
 .include spice/dayring_lobias.spice
 .include spice/dayring_core.spice
+.include spice/dayring_lobuf.spice
 .include spice/dayring.spice
 
 .param iprobe=0
@@ -16,12 +17,14 @@ RLO LOS LO 50
 
 * Input stage with FB joined to OUT, as in dayring_lobuf
 XBIAS LO MID MID EN VDD 0 dayring_lobias
+CMID MID 0 {cw_mid_route}
 IPROBE 0 MID {iprobe}
 
 * Chain, and one gate net of the core with the route estimate
 XCHAIN MID GATE EN VDD 0 dayring_lochain
 XCORE 0 0 GATE 0 0 0 0 0 0 0 dayring_core
-CROUTE GATE 0 {cw_lo_route}
+* The other phase's gate route swings in antiphase, so its coupling counts twice
+CROUTE GATE 0 {cw_lo_route + 2*cw_lo_pair}
 
 * Edges from the last 7 LO periods of 10 ns. The output resistance is the slope of the
 * highest and lowest level of OUT against a steady current of +-20 uA fed into OUT.

@@ -5,15 +5,15 @@ Dayring LO chain alone, duty and edges at the ring gates
 
 * Input drive, taken from the input stage dayring_lobias at slow_hot (ss, 1.08 V, 85 C,
 * passives wcs) with FB joined to OUT, driven by the 0 dBm LO through 50 ohm and loaded by
-* the extracted chain and one gate net of the core (signoff sim signoff/dayring_lochain.toml
+* the extracted chain, the route estimates and one gate net of the core (signoff sim signoff/dayring_lochain.toml
 * lobias_drive --corner slow_hot, deck tb/lobias_drive.sp). Its OUT rises from 10 to 90 %
-* in 70.5 ps and falls in 54.5 ps, averaged over the last 7 LO periods of 10 ns. Its
-* output resistance is 1040 ohm at the high level and 704 ohm at the low level (slope of
+* in 74.4 ps and falls in 58.2 ps, averaged over the last 7 LO periods of 10 ns. Its
+* output resistance is 1014 ohm at the high level and 664 ohm at the low level (slope of
 * the highest and lowest level of OUT against +-20 uA fed into OUT with the LO running),
 * and the pulses are fed through the higher of the two. A linear ramp spends 80 % of its
 * time between 10 and 90 %.
 .param flo=3.432e9
-.param trise={70.5p/0.8} tfall={54.5p/0.8} rbias=1040
+.param trise={74.4p/0.8} tfall={58.2p/0.8} rbias=1014
 .param tlo={1/flo}
 .param thigh={tlo/2 - (trise + tfall)/2}
 
@@ -31,7 +31,8 @@ RIN SIN IN {rbias}
 XDUT IN OUT EN VDD VSS dayring_lochain
 VGATE OUT GATE 0
 XCORE 0 0 GATE 0 0 0 0 0 0 0 dayring_core
-CROUTE GATE 0 {cw_lo_route}
+* The other phase's gate route swings in antiphase, so its coupling counts twice
+CROUTE GATE 0 {cw_lo_route + 2*cw_lo_pair}
 
 * Duty, edges and currents of the 8 LO periods that start after 1.5 ns. The current
 * figures size the rails and the OUT strap of the layout.

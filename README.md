@@ -92,7 +92,7 @@ make mixer    # the whole mixer at typ, prints conversion loss, sum rejection an
 make check    # layout and rule measurement, pytest, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws the core with Magic from `layout/dayring_core.tcl` and writes `build/layout/dayring_core.gds` (see [Drawn core](#drawn-core)). `make rules` builds it and measures LU.b and the wide-metal spacing rules on it. `make layout-png` redraws `doc/layout_core.png`.
+`make layout` draws every leaf with Magic from its script in `layout/` (core, LO input stage, LO chain, IF network), then the macro from `layout/dayring.tcl`, which places the leaves as instances, and writes `build/layout/CELL.gds`, the macro's LEF `build/layout/dayring.lef` and the LVS references of the two upper levels (see [Drawn macro](#drawn-macro)). `make extracted` extracts the core, the input stage and the chain with Magic and merges each transistor's fingers into one device (`layout/fingers.py`), the netlists that the whole-mixer configuration simulates. `make rules` measures LU.b and the wide-metal spacing rules on the whole macro. `make layout-png` redraws `doc/layout_core.png` and `doc/layout_macro.png`. `make route-caps` prints the capacitance of the macro's top-level routes, the source of the route estimates in `spice/dayring.spice` and `spice/dayring_lobuf.spice`. `make ripple` runs the supply-ripple testbench at slow_hot.
 
 `make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (see [Trim procedure](#trim-procedure)).
 
@@ -122,10 +122,10 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf` and `dayring` |
-| `layout/` | the Magic script that draws the core, the EXTBlock repair and the picture script |
+| `layout/` | the Magic script of each drawn leaf and of the macro, the EXTBlock repair, the LVS-reference writer, the finger merge, the route-capacitance reader and the picture script |
 | `tb/` | the plain ngspice testbenches, and the deck that the trim testbench fills in (`tb/trim.sp`) |
 | `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples, the band loss and two-tone testbenches, the record tables, the reader of the records for the plots, the model testbench command and the rule measurement |
-| `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models) and of the drawn core (`dayring_core.toml`, kind analog), their locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models), of each drawn leaf (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`) and of the macro extracted as one cell (`dayring_macro.toml`), all kind analog, their locked limits and the pending list |
 | `model/` | the real-number SystemVerilog model and its testbench |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plot scripts (`doc/plots/`), the long transistor records and their CSV tables (`doc/records/`), the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the layout picture and one note for each design failure met |
@@ -146,9 +146,15 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | band_loss | outside sign-off: the trim pick as in trim, then conversion loss of the eight band tones off the LO at the picked code, one tone a run | code, loss_lower_264_db to loss_upper_264_db, loss_worst_db |
 | two_tone | outside sign-off: tones at 3.564 and 3.568125 GHz at the level that `--at tone_dbm=P` sets, TRIM = 4, one 242.4 ns window | tone_dbm, fundamental_out_dbm, gain_db, im3_low_out_dbm, im3_high_out_dbm, im3_out_dbm, iip3_dbm |
 | model | the core's port with EN low at every code (`.ac`), a block run at TRIM = 4 (one tone at -20 and -8 dBm, then a pair at 3.597 and 3.630 GHz), the whole mixer's gain, a short two-tone run at 3.630 and 3.696 GHz, then the real-number model in Icarus (see [Real-number model](#real-number-model)) | gain_db, gain_error_db, iip3_dbm, iip3_difference_db, im3_slope, the transistor figures and the model's parameters |
+| ripple | outside sign-off (`make ripple`): two macros fed through 1 nH and 0.5 ohm each, one with and one without the decoupling cmim, LO running, 30 ns | ripple_decap_mv, ripple_bare_mv |
 | core (`signoff/dayring_core.toml`) | the extracted core alone at TRIM = 4, RF from 100 ohm, gates driven by pulses with the chain's edges through its output resistance, IF network and load behind it | conversion_loss_db |
+| lobias (`signoff/dayring_lobias.toml`) | the extracted input stage alone, loop opened between OUT and FB as in loop, the chain and one core gate net as load | phase_margin_deg, unity_gain_mhz |
+| lochain (`signoff/dayring_lochain.toml`) | the extracted chain alone at 3.432 GHz, driven with the input stage's measured edges through its output resistance, one core gate net as load | duty_pct, rise_ps, fall_ps, supply_ma, supply_peak_ma, gate_peak_ma |
+| lobias_drive (`signoff/dayring_lochain.toml`) | outside sign-off: the input stage's edges and output resistance when it drives the chain, the source of the drive in lochain | rise_ps, fall_ps, top_v, bottom_v, r_high_ohm, r_low_ohm |
+| ifnet (`signoff/dayring_ifnet.toml`) | the extracted IF network alone, `.ac`, driven through 100 ohm differential that stands for the ring, IF load behind it | sum_rejection_db, if_rolloff_db |
+| macro (`signoff/dayring_macro.toml`) | the whole macro extracted as one flat cell at TRIM = 7, otherwise as mixer | conversion_loss_db, sum_rejection_db, if_rolloff_db |
 
-Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Every whole-mixer testbench simulates the extracted core. The routes outside it (LO from the chains to the core edge, RF and IF to the pins) are estimated as capacitors in `spice/dayring.spice`, and the loop testbench loads the chain with the core and the same LO route estimate.
+Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Every whole-mixer testbench simulates the four extracted leaves. The routes between them (RF from the pins to the core, LO from the chains to the core, bias stage to chain, ring to IF network) are estimated as capacitors in `spice/dayring.spice` and `spice/dayring_lobuf.spice`, from the macro's own top-level wiring, and the loop testbenches load the chain with the core and the same LO route estimate.
 
 ## Drawn core
 
@@ -163,6 +169,27 @@ Magic writes its rppd resistors without the EXTBlock layer (111/0) that the kit'
 `signoff/dayring_core.toml` (kind analog) judges the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match (29 devices and 10 ports), the extracted wiring capacitance (91 fF) and the core testbench's conversion loss at every corner. Its planted fault (`tests/faults/quad_missing_gate_via.patch`) leaves out the gate strap and via stack of one ring switch, and LVS must catch it. `signoff/dayring.toml` gives dayring_core its `layout` key, so every whole-mixer row simulates the extracted core.
 
 `dayring/rules.py` measures two rule groups of our own on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. The kit's deck flags an N+ region for LU.b only when no part of it comes within 20 um of a tie, so a long region with a tie at one end passes there, and our script measures every part. `make rules` runs it on the core, and `tests/test_rules.py` writes small layouts that break each rule.
+
+## Drawn macro
+
+Every block of Dayring is drawn. Each leaf has its own Magic script from the kit's device generators and its own configuration of kind analog with one row of the project's on the block alone, loaded by its real next stage:
+
+| Leaf | Script | Size (um) | Row on the block alone | Document |
+|---|---|---|---|---|
+| dayring_core | `layout/dayring_core.tcl` | 44.3 x 17.6 | conversion loss at most 13 dB, gates driven with the chain's edges | [Drawn core](#drawn-core) |
+| dayring_lobias | `layout/dayring_lobias.tcl` | 40 x 18 | loop phase margin at least 60 degrees, loop opened at OUT and FB | LO input stage layout |
+| dayring_lochain | `layout/dayring_lochain.tcl` | 64.6 x 19.7 | duty of OUT within 50 +- 3 %, driven with the input stage's measured edges | Drawn LO driver chain |
+| dayring_ifnet | `layout/dayring_ifnet.tcl` | 61.6 x 57.6 | sum product at least 15 dB below the IF product, driven through 100 ohm | IF network layout |
+
+The macro (`layout/dayring.tcl`) reads the leaves' GDS files and places them as instances: the two LO buffers mirrored about the core's axis, so that both gate routes have the same length and shape, the IF network under the core and two columns of decoupling cmim beside it. The top cell draws only the routes between the leaves, the pins on the macro edge, the VDD straps in TopMetal1 and the VSS straps in Metal4. The macro measures 150.4 by 122 um.
+
+![Drawn macro](doc/layout_macro.png)
+
+`signoff/dayring_macro.toml` lists the top cell dayring with its layout and its children with their schematics only, so Magic extracts the macro as one flat cell, and judges DRC, LVS against the hierarchical netlist, the LEF abstract and the row macro_conversion_loss (the whole extracted macro at TRIM = 7, whose loss bounds that of every code). The wire-load estimates stay inside `spice/dayring.spice` and `spice/dayring_lobuf.spice` for simulation, and `layout/lvsref.py` writes the LVS references without them. The estimates come from the top cell's own extracted wiring (`make route-caps`), never from the flat totals, which hold the leaves' own wiring too. Floor plan, pins, route figures and the views that ship are in the document Drawn macro.
+
+In `signoff/dayring.toml` every leaf has its `layout` key, so every whole-mixer row simulates the four extracted leaves. Magic writes each finger of a transistor as a device of its own, which made a whole-mixer run three times slower, so `make extracted` merges the exactly parallel fingers of each device into one device with ng (`layout/fingers.py`), and the configuration simulates those netlists (`extracted` key). On the mixer testbench at typ the merged netlists gave 9.7702 dB against 9.7718 dB for Magic's own, in 44 s against 193 s.
+
+The decoupling cmim (4.8 pF) holds the supply ripple down when the macro is fed through a bond wire. With VDD fed through 1 nH and 0.5 ohm at slow_hot, `make ripple` reads the peak-to-peak ripple at the macro's VDD with and without it (see the datasheet).
 
 ## Trim procedure
 
