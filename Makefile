@@ -52,7 +52,7 @@ MISMATCH_JOBS ?= 3
 MISMATCH_DIR := build/trim_mismatch
 
 .PHONY: trim-mismatch
-trim-mismatch: layout
+trim-mismatch: extracted
 	-signoff sim signoff/dayring.toml leakage --corner typ -j $(MISMATCH_JOBS) --samples $(MISMATCH_SAMPLES) \
 		--seed $(MISMATCH_SEED) --out $(MISMATCH_DIR)/leakage
 	signoff sim signoff/dayring.toml trim_record --corner typ -j $(MISMATCH_JOBS) --samples $(MISMATCH_SAMPLES) \
@@ -85,7 +85,7 @@ define timed_run
 endef
 
 .PHONY: records records-s11 records-band-loss records-iip3 records-model records-compression records-noise records-tables
-records: layout
+records: extracted
 	-$(MAKE) --no-print-directory records-s11
 	-$(MAKE) --no-print-directory records-band-loss
 	-$(MAKE) --no-print-directory records-iip3
@@ -158,7 +158,7 @@ layout:
 	$(PYTHON) layout/lvsref.py spice/dayring_lobuf.spice build/layout/dayring_lobuf_lvs.spice
 
 # supply ripple through 1 nH and 0.5 ohm, with and without the decoupling cmim
-ripple: layout
+ripple: extracted
 	signoff sim signoff/dayring.toml ripple --corner slow_hot --out build/ripple
 
 # netlists that the models configuration simulates: Magic's extraction (through each leaf's own
@@ -190,7 +190,7 @@ RECORDS := doc/records
 
 plots: plot-startup plot-records
 
-plot-startup: layout
+plot-startup: extracted
 	signoff sim signoff/dayring.toml startup --corner typ --out $(DATASHEET_DIR)/startup
 	$(PYTHON) doc/plots/startup.py $(DATASHEET_DIR)/startup/spec/startup/typ doc/startup_en.png
 

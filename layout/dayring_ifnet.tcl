@@ -4,28 +4,7 @@
 set output build/layout/dayring_ifnet_magic.gds
 
 # helpers, all coordinates in um
-
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc place {cell x y {orient 0}} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    getcell $cell $orient child 0 0
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-}
+source layout/procs.tcl
 
 # Via array over an area, with both metals 0.05 um around it
 proc cuts {level x1 y1 x2 y2} {
@@ -37,7 +16,7 @@ proc cuts {level x1 y1 x2 y2} {
     rect via$level $x1 $y1 $x2 $y2
 }
 
-proc stack {x1 y1 x2 y2 from to} {
+proc stack_area {x1 y1 x2 y2 from to} {
     for {set level $from} {$level < $to} {incr level} {
         cuts $level $x1 $y1 $x2 $y2
     }
@@ -122,9 +101,9 @@ foreach side {-1 1} line {P N} {
         rect $layer [expr {$x - $series_half}] [expr {$series_y - 3.0}] [expr {$x + $series_half}] [expr {$series_y - 0.305}]
         rect $layer [expr {$x - $series_half}] [expr {$series_y + 0.305}] [expr {$x + $series_half}] [expr {$series_y + 2.2}]
     }
-    stack [expr {$x - 2.9}] [expr {$series_y - 2.7}] [expr {$x + 2.9}] [expr {$series_y - 1.1}] 1 4
+    stack_area [expr {$x - 2.9}] [expr {$series_y - 2.7}] [expr {$x + 2.9}] [expr {$series_y - 1.1}] 1 4
     rect m4 [expr {$x - $side * $series_half}] [expr {$series_y - 3.0}] $inner [expr {$series_y - 0.8}]
-    stack [expr {$x - 2.9}] [expr {$series_y + 0.9}] [expr {$x + 2.9}] [expr {$series_y + 2.1}] 1 4
+    stack_area [expr {$x - 2.9}] [expr {$series_y + 0.9}] [expr {$x + 2.9}] [expr {$series_y + 2.1}] 1 4
     pin RING$line m4 [expr {$x - $series_half}] [expr {$series_y + 0.85}] [expr {$x + $series_half}] $north_edge
 
     # Pull-down beside the bus, its lower head on the VSS rail
@@ -136,7 +115,7 @@ foreach side {-1 1} line {P N} {
         rect $layer [expr {$side * ($bus_outer - 0.7)}] [expr {$top - 0.2}] [expr {$x + $side * 0.23}] [expr {$top + 0.2}]
     }
     rect m2 [expr {$x - 0.18}] [expr {$bottom - 0.5}] [expr {$x + 0.18}] [expr {$bottom + 0.185}]
-    stack [expr {$side * ($bus_outer - 0.65)}] [expr {$top - 0.15}] [expr {$side * ($bus_outer - 0.35)}] [expr {$top + 0.15}] 1 4
+    stack_area [expr {$side * ($bus_outer - 0.65)}] [expr {$top - 0.15}] [expr {$side * ($bus_outer - 0.35)}] [expr {$top + 0.15}] 1 4
     rect m1 [expr {$x - 0.23}] [expr {$south_edge + 0.5}] [expr {$x + 0.23}] [expr {$bottom + 0.2}]
 
     pin IF$line m4 $inner $south_edge $outer [expr {$south_edge + 2}]

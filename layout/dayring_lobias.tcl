@@ -4,43 +4,7 @@
 set output build/layout/dayring_lobias_magic.gds
 
 # helpers, all coordinates in um
-
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc place {cell x y {orient 0}} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    getcell $cell $orient child 0 0
-}
-
-# Sticky labels, because Magic cuts a plain label's rectangle short at the first contact in a rail
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c -$layer
-    select area label
-    port make
-}
-
-proc via {cut lower upper x y {half 0.15}} {
-    rect $lower [expr {$x - $half - 0.05}] [expr {$y - $half - 0.05}] \
-        [expr {$x + $half + 0.05}] [expr {$y + $half + 0.05}]
-    rect $upper [expr {$x - $half - 0.05}] [expr {$y - $half - 0.05}] \
-        [expr {$x + $half + 0.05}] [expr {$y + $half + 0.05}]
-    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc stack {x y from to} {
-    set metals {m1 m2 m3 m4 m5}
-    for {set level $from} {$level < $to} {incr level} {
-        via via$level [lindex $metals [expr {$level - 1}]] [lindex $metals $level] $x $y
-    }
-}
+source layout/procs.tcl
 
 # Tie strip: contact row in tap diffusion under Metal1
 proc tap {diffusion contact x1 y1 x2 y2} {

@@ -4,36 +4,7 @@
 set output build/layout/dayring_lochain_magic.gds
 
 # helpers, all coordinates in um
-
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc place {cell x y {orient 0}} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    getcell $cell $orient child 0 0
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-}
-
-# One cut area with its two metals around it, so every via keeps its enclosure
-proc via {cut lower upper x y {half 0.1}} {
-    rect $lower [expr {$x - $half - 0.05}] [expr {$y - $half - 0.05}] \
-        [expr {$x + $half + 0.05}] [expr {$y + $half + 0.05}]
-    rect $upper [expr {$x - $half - 0.05}] [expr {$y - $half - 0.05}] \
-        [expr {$x + $half + 0.05}] [expr {$y + $half + 0.05}]
-    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source layout/procs.tcl
 
 # Via arrays from Metal1 through Metal2 to Metal3 over an area
 proc stitch {x1 y1 x2 y2} {
@@ -137,14 +108,14 @@ place $cell(enp) $x_e $y_p
 set y_enn [expr {$channel_low - 0.29}]
 place $cell(enn) $x_e $y_enn
 plate [expr {$x_en - 0.25}] [expr {$x_e + 0.69}]
-via via1 m1 m2 $x_en [expr {$mid - 0.1}]
+via via1 m1 m2 $x_en [expr {$mid - 0.1}] 0.1
 pin EN m2 [expr {$x_en - 0.2}] 0 [expr {$x_en + 0.2}] 0.5
 rect m2 [expr {$x_en - 0.2}] 0 [expr {$x_en + 0.2}] $mid
 rect m2 [expr {$x_e - 0.355}] [expr {$y_p + 0.225}] [expr {$x_e - 0.155}] [expr {$height - 0.3}]
 rect m1 [expr {$x_e - 1.3}] [expr {$y_enn - 0.08}] [expr {$x_e - 0.56}] [expr {$y_enn + 0.08}]
 rect m1 [expr {$x_e - 1.3}] $rail [expr {$x_e - 1.0}] [expr {$y_enn + 0.08}]
 rect m1 [expr {$x_e + 0.56}] [expr {$y_enn - 0.08}] [expr {$x_e + 1.15}] [expr {$y_enn + 0.08}]
-via via1 m1 m2 [expr {$x_e + 1.0}] $y_enn
+via via1 m1 m2 [expr {$x_e + 1.0}] $y_enn 0.1
 
 # Single gate contacts, widened to the Metal1 area rule
 rect m1 [expr {$x_e - 0.32}] [expr {$y_p + 1.14}] [expr {$x_e + 0.32}] [expr {$y_p + 1.3}]
@@ -153,8 +124,8 @@ rect m1 [expr {$x_e - 0.32}] [expr {$y_p + 1.14}] [expr {$x_e + 0.32}] [expr {$y
 set x_drop 3.6
 rect m2 [expr {$x_e + 0.155}] [expr {$y_enn - 0.15}] [expr {$x_drop + 0.2}] $out_high
 rect m2 [expr {$x_drop - 0.2}] [expr {$track_low - 0.05}] [expr {$x_drop + 0.2}] [expr {$mid + 0.5}]
-via via1 m1 m2 $x_drop [expr {($track_low + $track_high) / 2.0}]
-via via1 m1 m2 $x_drop [expr {$channel_low + 0.3}]
+via via1 m1 m2 $x_drop [expr {($track_low + $track_high) / 2.0}] 0.1
+via via1 m1 m2 $x_drop [expr {$channel_low + 0.3}] 0.1
 
 # Stage 1, NOR of IN and ENB
 # The header sits west of the IN pMOS, with its drain strips drawn long so that one strap
