@@ -48,9 +48,10 @@ Each LO buffer is a self-biased, AC-coupled inverter (dayring_lobias) followed
 by a chain of five stages (dayring_lochain). LOP drives the gates of M1 and M3,
 LON those of M2 and M4.
 
-Only the core (ring, matching array and trim switches) is drawn. The
-LO buffers and the IF network are schematics with estimated wire loads, and
-every figure below says which netlist it comes from.
+Every block is drawn, and the macro is a hard macro with its GDS, LEF and
+LVS netlist (see Layout). Every figure below says which netlist it comes
+from. The long records and the start-up plot were made before the LO buffers
+and the IF network were drawn, and say so.
 
 Ports
 -----
@@ -158,17 +159,18 @@ Performance
 -----------
 
 The figures below come from one CI run, ``.ci/run`` on a clean clone of
-commit 19444d6, which runs ``signoff run signoff/dayring.toml`` (the whole
-mixer) and ``signoff run signoff/dayring_core.toml`` (the drawn core alone)
-at the four corners. In the whole-mixer rows the core is the netlist that
-Magic extracted from the layout, with its wiring capacitance, while the LO
-buffers and the IF network are their schematics with the route estimates of
-``spice/dayring.spice``. The Range column gives the least and greatest value
-over the corners. Conversion loss is the available RF power of the 100 ohm
-source against the IF power at 132 MHz delivered into the 100 ohm load, with
-RF at 3.564 GHz and -30 dBm.
+commit 36226da, which runs ``signoff run`` at the four corners on every
+configuration: the whole mixer (``signoff/dayring.toml``), each drawn leaf
+alone and the macro extracted as one cell (``signoff/dayring_macro.toml``).
+In the whole-mixer rows the four leaves are the netlists that Magic
+extracted from their layouts, with their wiring capacitance, and the top
+level carries the route estimates taken from the drawn macro. The macro row
+simulates the whole macro extracted flat. The Range column gives the least
+and greatest value over the corners. Conversion loss is the available RF
+power of the 100 ohm source against the IF power at 132 MHz delivered into
+the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
 
-.. list-table:: Results of the CI run of commit 19444d6
+.. list-table:: Results of the CI run of commit 36226da
    :header-rows: 1
    :widths: 28 10 12 14 12 24
 
@@ -178,94 +180,118 @@ RF at 3.564 GHz and -30 dBm.
      - Range
      - Where
      - Netlist
+   * - Conversion loss of the whole macro at TRIM = 7 (macro)
+     - at most 13 dB
+     - 10.79 dB
+     - 10.15 to 10.79 dB
+     - slow_hot
+     - whole macro extracted as one cell
    * - Conversion loss at TRIM = 4 (mixer)
      - at most 13 dB
-     - 9.77 dB
+     - 9.78 dB
      -
      - typ only
-     - extracted core, schematic buffers and IF network
+     - four extracted leaves
    * - Conversion loss at the trimmed code (trim)
      - at most 13 dB
-     - 10.58 dB
-     - 9.15 to 10.58 dB
+     - 10.44 dB
+     - 9.13 to 10.44 dB
      - slow_hot
-     - extracted core, schematic buffers and IF network
+     - four extracted leaves
    * - S11 from 3.168 to 3.696 GHz after trim, LO running (trim)
      - at most -10 dB
-     - -18.50 dB
-     - -21.10 to -18.50 dB
+     - -19.07 dB
+     - -21.38 to -19.07 dB
      - fast_cold
-     - extracted core, schematic buffers and IF network
+     - four extracted leaves
    * - Input P1dB at TRIM = 0 (compression)
      - at least -3 dBm
-     - 2.84 dBm
-     - 2.84 to 3.15 dBm
+     - 3.01 dBm
+     - 3.01 to 3.32 dBm
      - slow_cold, of the two slow corners
-     - extracted core, schematic buffers and IF network
+     - four extracted leaves
    * - LO power at the RF port, worst of 30 fixed-seed mismatch samples
        (leakage)
      - at most -30 dBm
-     - -40.78 dBm
-     - -74.23 to -40.78 dBm
-     - typ, sample 28
-     - extracted core, schematic buffers and IF network
+     - -41.08 dBm
+     - -60.07 to -41.08 dBm
+     - typ, sample 26
+     - four extracted leaves
    * - Supply power with the LO running (power)
      - at most 12 mW
-     - 6.01 mW
+     - 6.52 mW
      -
      - typ only
-     - extracted core, schematic buffers and IF network
+     - four extracted leaves
    * - Phase margin of the self-bias loop (loop)
      - at least 60 deg
-     - 76.97 deg
-     - 76.97 to 81.53 deg
+     - 74.46 deg
+     - 74.46 to 78.69 deg
      - slow_hot
-     - schematic buffer, extracted core as its load
+     - extracted input stage, chain and core
    * - Start-up, EN rising to both gate duties within 50 +- 3 % (startup)
      - at most 1000 ns
-     - 8.35 ns
-     - 5.29 to 8.35 ns
+     - 7.90 ns
+     - 5.28 to 7.90 ns
      - slow_hot
-     - extracted core, schematic buffers and IF network
+     - four extracted leaves
    * - SSB noise figure, an estimate (noise)
      - at most 12 dB (stretch)
-     - 9.56 dB
-     - 9.13 to 9.56 dB
+     - 9.57 dB
+     - 9.12 to 9.57 dB
      - slow_hot
-     - extracted core, schematic IF network
-   * - Conversion loss of the core alone, gates driven with the LO chain's
-       edges (core)
-     - at most 13 dB
-     - 10.28 dB
-     - 9.66 to 10.28 dB
-     - slow_hot
-     - extracted core, schematic IF network
+     - extracted core and IF network
    * - IIP3, tones at 3.564 and 3.568125 GHz (model)
      - at least 0 dBm (+5 dBm stretch)
-     - 12.81 dBm
-     - 12.81 to 20.31 dBm
+     - 13.17 dBm
+     - 13.17 to 20.01 dBm
      - slow_cold
-     - model, parameters from the extracted core, schematic buffers and IF
-       network
+     - model, parameters from the four extracted leaves
    * - Model conversion gain against the transistors, absolute difference
        (model)
      - at most 0.5 dB
-     - 0.005 dB
+     - 0.004 dB
      -
      - typ only
-     - model against the extracted core, schematic buffers and IF network
+     - model against the four extracted leaves
+   * - Conversion loss of the core alone, gates driven with the LO chain's
+       edges (core)
+     - at most 13 dB
+     - 10.29 dB
+     - 9.66 to 10.29 dB
+     - slow_hot
+     - extracted core and IF network alone
+   * - Phase margin of the input stage alone (lobias)
+     - at least 60 deg
+     - 74.47 deg
+     - 74.47 to 79.12 deg
+     - slow_hot
+     - extracted input stage alone
+   * - Duty of the chain's output alone (lochain)
+     - 47 to 53 %
+     - 51.63 %
+     - 49.40 to 51.63 %
+     - fast_cold
+     - extracted chain alone
+   * - Sum product below the IF product, IF network alone from 100 ohm (ifnet)
+     - at least 15 dB
+     - 18.94 dB
+     - 18.94 to 20.50 dB
+     - fast_cold
+     - extracted IF network alone
 
-Every figure of the table is from transistors (extracted core and schematic
-blocks) except IIP3 and the model's agreement, which come from the
-real-number model. The model testbench takes the model's parameters from
-transistor runs of the extracted core with its LO buffers and IF network at
-the same corner and TRIM = 4, and compares the model's IIP3 with a short
-two-tone run on transistors (tones at 3.630 and 3.696 GHz), within 0.31 dB at
+Every figure of the table is from transistors except IIP3 and the model's
+agreement, which come from the real-number model. The model testbench takes
+the model's parameters from transistor runs of the extracted leaves at the
+same corner and TRIM = 4, and compares the model's IIP3 with a short
+two-tone run on transistors (tones at 3.630 and 3.696 GHz), within 0.62 dB at
 every corner. The recorded 242.4 ns transistor run at the specification's
 tones gives 16.84, 13.18 and 12.71 dBm at typ, slow_hot and slow_cold with
--10 dBm a tone (document Long transistor records, section Two-tone IIP3),
-within 0.24 dB of the model. Both sign-off configurations end SIGNOFF PASS,
-and the core configuration shows zero DRC errors and an LVS match.
+-10 dBm a tone (document Long transistor records, section Two-tone IIP3).
+It was made with the LO buffers and the IF network as schematics and was not
+run again on the drawn leaves. All six sign-off configurations end SIGNOFF
+PASS, with zero DRC errors and an LVS match for every drawn cell and the
+macro.
 
 S11 before and after trim
 -------------------------
@@ -277,7 +303,7 @@ keeps the code that the tester picked. Before trim means TRIM = 4, the
 mid-scale code. S11 is the worst of nine tones from 3.168 to 3.696 GHz on a
 66 MHz grid, read from the transient with the LO running.
 
-.. list-table:: Band-worst S11, trim testbench in the CI run of commit 19444d6
+.. list-table:: Band-worst S11, trim testbench in the CI run of commit 36226da
    :header-rows: 1
 
    * - Corner
@@ -287,34 +313,34 @@ mid-scale code. S11 is the worst of nine tones from 3.168 to 3.696 GHz on a
      - Conversion loss after trim
      - R(TRIM) at the picked code
    * - typ
-     - 4
-     - -19.82 dB
-     - -19.82 dB
-     - 9.77 dB
-     - 282.4 ohm
+     - 3
+     - -20.37 dB
+     - -20.44 dB
+     - 9.58 dB
+     - 320.9 ohm
    * - slow_hot
-     - 6
-     - -18.89 dB
-     - -21.10 dB
-     - 10.58 dB
-     - 249.5 ohm
+     - 5
+     - -20.04 dB
+     - -21.22 dB
+     - 10.44 dB
+     - 276.0 ohm
    * - slow_cold
-     - 6
-     - -19.16 dB
-     - -21.06 dB
-     - 10.31 dB
-     - 249.5 ohm
+     - 5
+     - -20.45 dB
+     - -21.38 dB
+     - 10.18 dB
+     - 276.0 ohm
    * - fast_cold
      - 2
-     - -17.64 dB
-     - -18.50 dB
-     - 9.15 dB
-     - 336.1 ohm
+     - -17.95 dB
+     - -19.07 dB
+     - 9.13 dB
+     - 337.0 ohm
 
 At every sign-off corner the port meets the S11 row at code 4 as well. The
-trim gains 0.9 to 2.2 dB at the band edge at the slow and fast corners, where
+trim gains 0.9 to 1.2 dB at the band edge at the slow and fast corners, where
 the passive corner moves the rppd resistance and the transistor corner moves
-Zring, and keeps code 4 at typ. slow_hot and slow_cold pick the same code, because the pick is made at
+Zring, and 0.07 dB at typ, where it picks code 3. slow_hot and slow_cold pick the same code, because the pick is made at
 27 C and 1.2 V and both corners share the process and the passives. R(TRIM)
 is the port resistance with EN low at 27 C and 1.2 V. On 12 fixed-seed
 mismatch samples at typ the pick lands on the code with the best band S11 10
@@ -400,7 +426,7 @@ phase at a time, and settle at 0 V.
    rises at 5 ns and falls at 55 ns. The dashed line is where the duty of both
    gates stays within 50 +- 3 %.
 
-.. list-table:: Startup testbench, figures of the same run at typ and the range over the four corners
+.. list-table:: Startup testbench in the CI run of commit 36226da (every leaf extracted), typ and the range over the four corners
    :header-rows: 1
 
    * - Figure
@@ -408,52 +434,53 @@ phase at a time, and settle at 0 V.
      - Range over the corners
      - Meaning
    * - settle_ns
-     - 6.37 ns
-     - 5.29 to 8.35 ns
+     - 6.21 ns
+     - 5.28 to 7.90 ns
      - EN rising to the last moment that either gate's duty is outside
        50 +- 3 %
    * - lop_duty_pct, lon_duty_pct
-     - 49.86 %
-     - 49.57 to 50.04 %
+     - 50.07 %
+     - 49.63 to 50.75 %
      - duty of each ring gate over the last five LO periods before EN falls
    * - rise_ps, fall_ps
-     - 23.2 ps, 20.9 ps
-     - 16.1 to 33.8 ps, 15.2 to 30.9 ps
+     - 18.4 ps, 16.7 ps
+     - 12.7 to 27.0 ps, 12.1 to 24.8 ps
      - 10 to 90 % edges at the ring gates, longest over both gates
    * - off_current_ua
-     - 0.238 uA
-     - 0.036 to 0.254 uA
+     - 0.322 uA
+     - 0.066 to 0.339 uA
      - supply current with EN low and the LO running, averaged over 10 LO
        periods
    * - gate_off_mv
-     - 0.031 mV
-     - 0.023 to 0.041 mV
+     - 0.015 mV
+     - 0.010 to 0.020 mV
      - highest level of either gate with EN low
    * - enable_glitch_mv
-     - 13.2 mV
-     - 4.7 to 18.9 mV
+     - 7.7 mV
+     - 2.2 to 11.2 mV
      - highest level that both gates reach together before either reaches
        VDD/2 after EN rises
    * - overlap_ps
-     - 0 ps
-     - 0 to 0.41 ps
+     - 0.17 ps
+     - 0 to 3.07 ps
      - longest time that both gates are above VDD/2 together
    * - disable_ns
-     - 0.53 ns
-     - 0.35 to 0.72 ns
+     - 0.51 ns
+     - 0.34 to 0.79 ns
      - EN falling until both gates stay below 10 % of VDD
 
 The typ column is the run of the figure above. The range column is the
 startup testbench at each corner on the extracted core, as recorded in the
 document LO buffer start-up (section EN rising and section EN falling). The
-startup row of the CI run gave the same slowest corner (8.35 ns at slow_hot).
+startup row of the CI run of commit 36226da, with every leaf drawn, gave the
+same slowest corner (7.90 ns at slow_hot).
 The startup testbench writes EN and both gate nets to its waveform file but
 not the supply current, so the off current is given as the figure that the
 testbench prints.
 
-The supply power with the LO running is 6.01 mW at typ (power testbench, CI
-run of commit 19444d6), the average over 25 LO periods of a transient, so it
-is about 5.0 mA from 1.2 V. The ring itself draws no DC current.
+The supply power with the LO running is 6.52 mW at typ (power testbench, CI
+run of commit 36226da, with the chain widened when it was drawn), the average over 25 LO periods of a transient, so it
+is about 5.4 mA from 1.2 V. The ring itself draws no DC current.
 
 Trim procedure
 --------------
@@ -539,34 +566,91 @@ The IF load resistor is noiseless in the testbench, so the figure is that of
 the mixer alone. The noise of the LO buffers and that of the switches during
 their edges are not in the estimate. The testbench
 also runs one array unit alone to show that the kit's rppd makes noise
-(rppd_noise_ratio). The CI run of commit 19444d6 gave 9.13 to 9.56 dB, worst at
+(rppd_noise_ratio). The CI run of commit 36226da gave 9.12 to 9.57 dB, worst at
 slow_hot, against the stretch goal of 12 dB, which gates nothing.
 
 Layout
 ------
 
-.. figure:: layout_core.png
+.. figure:: layout_macro.png
 
-   The drawn core (dayring_core), 44.3 by 17.6 um, from ``make layout-png``.
+   The drawn macro (dayring), 150.4 by 122 um, from ``make layout-png``. Only
+   the labels of the top cell are shown.
 
-The array is two rows of 13 equal rppd units of 1 by 4 um, the RFP half above
-and the RFN half below, with a dummy at both ends of each row. The three
-segment switches sit in the channel between the rows. The four ring switches
-form a common-centroid quad (M1 and M3 on LOP_G on one diagonal, M2 and M4 on
-LON_G on the other), and the RF and gate nets are mirror-symmetric about both
-axes of the quad, because the cancellation of LO leakage rests on that
-balance. A substrate ring surrounds the core. The core's pins are RFP, RFN,
-LOP_G and LON_G on Metal3, RINGP and RINGN on Metal4, TRIM2 to TRIM0 on
-Metal2 and VSS on Metal1. The LO buffers and the IF network are not drawn,
-and every figure simulates them as schematics.
+The macro places its four drawn leaves as instances. The core sits in the
+middle with the quad's axis on the macro's axis. The two LO buffers are
+mirror images about that axis, each a chain (dayring_lochain) next to the
+core with its output at the axis and a bias stage (dayring_lobias) above it,
+so both gate routes have the same length and shape. The IF network
+(dayring_ifnet) sits under the core, and two columns of decoupling cmim
+(4.8 pF in all, top plates on VDD) fill the space beside it. VDD runs down
+both sides in TopMetal1 and VSS in Metal4.
+
+.. list-table:: Pins, with the origin at the macro's lower left corner
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Metal
+     - Position (um)
+   * - LOP, EN, LON
+     - north
+     - Metal3, Metal2, Metal3
+     - x = 49.4, 75.2, 101.0
+   * - VDD
+     - west
+     - TopMetal1
+     - y = 115 to 119
+   * - RFP, TRIM2, TRIM1, VSS, TRIM0, RFN
+     - west
+     - Metal3, Metal2, Metal2, Metal4, Metal2, Metal3
+     - y = 79.8, 76.0, 73.0, 70.0, 66.0, 60.2
+   * - IFP, IFN
+     - south
+     - Metal4
+     - x = 48.0, 102.4
+
+.. list-table:: Views
+   :header-rows: 1
+
+   * - View
+     - Made by
+   * - GDS (``build/layout/dayring.gds``)
+     - ``make layout``
+   * - LEF abstract (``build/layout/dayring.lef``), pins and one obstruction a layer
+     - ``make layout``
+   * - LVS netlist (``build/layout/dayring_lvs.spice`` with the leaves' netlists in ``spice/``)
+     - ``make layout``
+   * - Extracted netlist, flat, wiring capacitance (``build/extracted/dayring.spice``)
+     - ``signoff extract signoff/dayring_macro.toml dayring``
+   * - Real-number model (``model/dayring_model.sv``)
+     - committed
+
+The core alone is 44.3 by 17.6 um (``doc/layout_core.png``). Its array is two
+rows of 13 equal rppd units with a dummy at both ends, and its four ring
+switches form a common-centroid quad, with the RF and gate nets
+mirror-symmetric about both axes, because the cancellation of LO leakage
+rests on that balance.
+
+Supply decoupling
+-----------------
+
+The LO buffers draw their current in short pulses at every edge, so a bond
+wire in the supply sees a large ripple without decoupling. With VDD fed
+through 1 nH and 0.5 ohm from the bench supply at slow_hot, LO running and
+TRIM = 4, the peak-to-peak ripple at the macro's VDD is 32.2 mV with the
+decoupling cmim and 322.2 mV without it (``make ripple`` at commit ee8c2cb,
+testbench ``tb/ripple.sp``, all four leaves extracted, the macro's top level
+as its netlist). It is a figure of this datasheet, not a row.
 
 Open items
 ----------
 
-The pending list of the sign-off is empty. The LO buffers and the IF network
-are schematics with estimated route loads, and no periodic noise analysis
-backs the noise estimate.
+The pending list of the sign-off holds two parts that are not built yet: the
+Q-path twin (dayring_iq) and bands #2 and #3 of band group 1. Every row of
+the specification is met. No periodic noise analysis backs the noise
+estimate.
 
-The figures of this datasheet are those of the CI run of commit 19444d6, of
-the long records named under each plot and of the startup run named under its
-figure.
+The figures of the Performance section are those of the CI run named there,
+the long records and the start-up plot are those named under each of them,
+and the supply ripple is that of the run named in its section.

@@ -133,6 +133,11 @@ and the route estimates of ``spice/dayring.spice``, not this layout. The two
 figures agree within 0.1 dB, so the 100 ohm source is a fair stand-in for the
 ring.
 
+The whole macro extracted as one cell, this layout included, printed
+sum_rejection_db = 19.08 dB at fast_cold in its macro row (CI run of commit
+36226da, ``signoff/dayring_macro.toml``), again within 0.15 dB of the network
+alone.
+
 Schematic changes
 -----------------
 

@@ -99,43 +99,34 @@ margin of the self-bias loop to at least 60 degrees on the extracted block.
 The testbench ``tb/lobias.sp`` opens the loop between OUT and FB as the
 whole-mixer loop testbench does, combining voltage and current injection,
 and loads OUT with the whole LO chain (schematic), whose output drives one
-ring gate net of the core's schematic and the 6 fF LO route estimate. The
+ring gate net of the core's schematic and the LO route estimates of the
+drawn macro, and OUT also carries the route estimate to the chain. The
 whole chain is kept because every stage sits near mid-supply at the DC point,
 so the input capacitance of the first stage depends on the stages behind it.
 
-.. list-table:: Loop of the input stage, ``signoff run signoff/dayring_lobias.toml -j 2`` (extracted) and ``signoff sim signoff/dayring_lobias.toml lobias --corner CORNER -j 1 --schematic`` (schematic)
+.. list-table:: Loop of the extracted input stage, CI run of commit 36226da (``signoff run signoff/dayring_lobias.toml``)
    :header-rows: 1
 
    * - Corner
-     - Phase margin, extracted
-     - Unity gain, extracted
-     - Phase margin, schematic
-     - Unity gain, schematic
+     - Phase margin
+     - Unity gain
    * - typ
-     - 78.67 deg
-     - 271.0 MHz
-     - 80.17 deg
-     - 276.9 MHz
+     - 77.29 deg
+     - 269.6 MHz
    * - slow_hot
-     - 75.49 deg
-     - 168.5 MHz
-     - 76.97 deg
-     - 172.8 MHz
+     - 74.47 deg
+     - 165.8 MHz
    * - slow_cold
-     - 76.06 deg
-     - 135.2 MHz
-     - 77.78 deg
-     - 139.5 MHz
+     - 74.79 deg
+     - 132.9 MHz
    * - fast_cold
-     - 80.22 deg
-     - 361.9 MHz
-     - 81.53 deg
-     - 367.1 MHz
+     - 79.12 deg
+     - 361.4 MHz
 
-The drawn gate node costs 1.3 to 1.7 degrees of margin and 4 to 6 MHz of
-unity-gain frequency. On the schematic the testbench gives 76.97 deg at
-slow_hot and 81.53 deg at fast_cold, the least and greatest of the
-whole-mixer loop row in the README.
+Before the chain was widened, the same testbench gave 75.49 to 80.22 degrees
+on the extracted stage and 76.97 to 81.53 degrees on its schematic, so the
+drawn gate node cost 1.3 to 1.7 degrees. The wider chain, which loads OUT with more
+gate capacitance, and the new route estimates take about one more degree.
 
 The same sign-off run ended SIGNOFF PASS with zero DRC errors in the kit's
 KLayout deck, an LVS match of 8 devices and 6 ports (the fingers of each

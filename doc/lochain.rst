@@ -93,11 +93,14 @@ the slope of those two levels against a steady +-20 uA fed into OUT with the
 LO running: 1014 ohm at the high level and 664 ohm at the low level. The
 pulses go through the higher value.
 
-``signoff run signoff/dayring_lochain.toml -j 2`` ends SIGNOFF PASS. The kit's
-KLayout deck finds no DRC error, LVS matches 15 devices and 5 ports, and Magic
-extracts 142.4 fF of wiring. The row's figures from that run are:
+In the clean-clone CI run of commit 36226da, ``signoff run
+signoff/dayring_lochain.toml`` ends SIGNOFF PASS. The kit's KLayout deck
+finds no DRC error, LVS matches 15 devices and 5 ports, and Magic extracts
+142.4 fF of wiring. The row's figures from that run, with the route
+estimates of the drawn macro (0.9 fF on the gate route and 1.0 fF to the
+other gate route, counted twice), are:
 
-.. list-table:: tb/lochain.sp on the extracted chain
+.. list-table:: tb/lochain.sp on the extracted chain, CI run of commit 36226da
    :header-rows: 1
 
    * - Corner
@@ -105,24 +108,26 @@ extracts 142.4 fF of wiring. The row's figures from that run are:
      - rise_ps
      - fall_ps
    * - typ
-     - 50.88
-     - 23.07
-     - 20.18
+     - 50.95
+     - 22.83
+     - 19.92
    * - slow_hot
-     - 49.38
-     - 33.57
-     - 30.28
+     - 49.40
+     - 33.20
+     - 29.89
    * - slow_cold
-     - 50.11
-     - 30.52
-     - 28.18
+     - 50.10
+     - 30.18
+     - 27.81
    * - fast_cold
-     - 51.58
-     - 16.12
-     - 14.42
+     - 51.63
+     - 15.97
+     - 14.24
 
-The rise at slow_hot is 33.6 ps against the 35 ps budget of the chain. The
+The rise at slow_hot is 33.2 ps against the 35 ps budget of the chain. The
 chain as first drawn with the schematic's earlier sizes rose in 37.7 ps there,
 so stages 3 to 5 were widened (see the failure note Drawn LO chain misses the
-35 ps rise at slow_hot). One chain now draws 3.19 mA at typ in this testbench
-(supply_ma), against 2.57 mA as first drawn.
+35 ps rise at slow_hot). One chain now draws 3.18 mA at typ in this testbench
+(supply_ma), against 2.57 mA as first drawn. In the whole mixer, with the
+chain's own drive from the drawn input stage, the ring gates rise in 27.0 ps
+at slow_hot (document LO buffer start-up).

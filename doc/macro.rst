@@ -118,6 +118,14 @@ extracted macro at TRIM = 7, the code with the highest shunt conductance,
 whose loss bounds that of every code the trim can pick. Its testbench
 ``tb/macro.sp`` is the mixer testbench with every trim bit set.
 
+In the clean-clone CI run of commit 36226da the kit's deck found no DRC
+error, LVS matched 87 devices and 12 ports, Magic extracted 672.4 fF of
+wiring in the flat macro, and the LEF passed signoff's lef check. The macro
+row read 10.33, 10.79, 10.53 and 10.15 dB at typ, slow_hot, slow_cold and
+fast_cold, against at most 13 dB. The planted fault of this configuration
+(``tests/faults/macro_en_bus_short.patch``, the EN bus drawn only as far as
+the axis) was caught by LVS, which found the EN net split.
+
 Route estimates
 ---------------
 

@@ -26,51 +26,71 @@ The document Dayring datasheet describes the macro for a receiver designer.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 19444d6 on 2026-12-24, with an empty HOME, which runs `signoff run` on `signoff/dayring.toml` (the whole mixer) and on `signoff/dayring_core.toml` (the drawn core alone). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ.
+Figures from `.ci/run` on a clean clone of commit 36226da on 2026-12-24, with an empty HOME, which runs `signoff run` on each configuration in `signoff/`: the whole mixer (`dayring.toml`), each drawn leaf alone (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`) and the macro extracted as one cell (`dayring_macro.toml`). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ. All six configurations end SIGNOFF PASS.
 
-In every whole-mixer row the core (ring, matching array and trim switches) is the netlist that Magic extracted from `build/layout/dayring_core.gds`, with its wiring capacitance, and the LO buffers and the IF network are their schematics with the route estimates of `spice/dayring.spice`. signoff prints such a row as "met on the schematic" because part of the circuit is schematic. The core row of the analog configuration simulates the extracted core alone.
+In every whole-mixer row the four leaves are the netlists that Magic extracted from their layouts, with their wiring capacitance and each transistor's fingers merged into one device (`make extracted`), and the top level is `spice/dayring.spice` with the route estimates taken from the drawn macro. The macro row simulates the whole macro extracted flat from `build/layout/dayring.gds`, its top-level routes included. Each leaf row simulates that leaf extracted alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Whole mixer down-converts at typical (conversion loss, TRIM = 4) | at most 13 | 9.7722 | dB | typ | 9.7722 | 9.7722 | extracted core, schematic buffers | met |
-| Conversion loss at the trimmed code, RF 3.564 GHz at -30 dBm, LO 0 dBm, IF into 100 ohm with 0.5 pF | at most 13 | 10.581 | dB | slow_hot | 9.1505 | 10.581 | extracted core, schematic buffers | met |
-| S11 from 3.168 to 3.696 GHz after trim, from the transient with the LO running | at most -10 | -18.499 | dB | fast_cold | -21.096 | -18.499 | extracted core, schematic buffers | met |
-| Input 1 dB compression point at the slow corners (TRIM = 0) | at least -3 | 2.8415 | dBm | slow_cold | 2.8415 | 3.1505 | extracted core, schematic buffers | met |
-| LO power at the RF port, worst of a fixed-seed mismatch run at typical | at most -30 | -40.777 | dBm | typ sample 28 | -74.225 | -40.777 | extracted core, schematic buffers | met |
-| Supply power with the LO running, typical, 1.2 V | at most 12 | 6.0097 | mW | typ | 6.0097 | 6.0097 | extracted core, schematic buffers | met |
-| IIP3 with tones at 3.564 and 3.568125 GHz (model) | at least 0 | 12.81 | dBm | slow_cold | 12.81 | 20.307 | model, parameters from the extracted core | met |
-| Model conversion gain against the transistors, absolute difference | at most 0.5 | 0.0046 | dB | typ | 0.0046 | 0.0046 | model against extracted core, schematic buffers | met |
-| Phase margin of the self-bias feedback loop of the LO input stage | at least 60 | 76.97 | deg | slow_hot | 76.97 | 81.53 | schematic buffer, extracted core as its load | met |
-| Time from EN rising until the duty of both ring gates stays within 50 +- 3 % | at most 1000 | 8.3474 | ns | slow_hot | 5.2926 | 8.3474 | extracted core, schematic buffers | met |
-| IIP3 stretch goal (model) | at least 5 | 12.81 | dBm | slow_cold | 12.81 | 20.307 | model, parameters from the extracted core | met (stretch) |
-| SSB noise figure, an estimate from .noise with the switches frozen in each LO phase | at most 12 | 9.5609 | dB | slow_hot | 9.1294 | 9.5609 | extracted core | met (stretch) |
-| Model IIP3 against the short two-tone transistor run at 3.630 and 3.696 GHz (the project's own row) | at most 1.5 | 0.308 | dB | fast_cold | 0.040 | 0.308 | model against extracted core, schematic buffers | met |
-| IM3 slope between the two levels of that run (the project's own row) | 2.7 to 3.3 | 3.14 |  | fast_cold | 3.01 | 3.14 | extracted core, schematic buffers | met |
-| Conversion loss of the extracted core alone, gates driven with the LO chain's edges and output resistance | at most 13 | 10.278 | dB | slow_hot | 9.6648 | 10.278 | extracted core | met |
+| Conversion loss of the whole macro extracted as one cell, TRIM = 7 (macro_conversion_loss) | at most 13 | 10.789 | dB | slow_hot | 10.154 | 10.789 | whole macro, flat extraction | met |
+| Whole mixer down-converts at typical (conversion loss, TRIM = 4) | at most 13 | 9.7778 | dB | typ | 9.7778 | 9.7778 | four extracted leaves | met |
+| Conversion loss at the trimmed code, RF 3.564 GHz at -30 dBm, LO 0 dBm, IF into 100 ohm with 0.5 pF | at most 13 | 10.436 | dB | slow_hot | 9.1306 | 10.436 | four extracted leaves | met |
+| S11 from 3.168 to 3.696 GHz after trim, from the transient with the LO running | at most -10 | -19.074 | dB | fast_cold | -21.383 | -19.074 | four extracted leaves | met |
+| Input 1 dB compression point at the slow corners (TRIM = 0) | at least -3 | 3.0132 | dBm | slow_cold | 3.0132 | 3.3178 | four extracted leaves | met |
+| LO power at the RF port, worst of a fixed-seed mismatch run at typical | at most -30 | -41.078 | dBm | typ sample 26 | -60.069 | -41.078 | four extracted leaves | met |
+| Supply power with the LO running, typical, 1.2 V | at most 12 | 6.5178 | mW | typ | 6.5178 | 6.5178 | four extracted leaves | met |
+| IIP3 with tones at 3.564 and 3.568125 GHz (model) | at least 0 | 13.165 | dBm | slow_cold | 13.165 | 20.010 | model, parameters from the four extracted leaves | met |
+| Model conversion gain against the transistors, absolute difference | at most 0.5 | 0.0045 | dB | typ | 0.0045 | 0.0045 | model against the four extracted leaves | met |
+| Phase margin of the self-bias feedback loop of the LO input stage | at least 60 | 74.461 | deg | slow_hot | 74.461 | 78.685 | extracted input stage, chain and core | met |
+| Time from EN rising until the duty of both ring gates stays within 50 +- 3 % | at most 1000 | 7.8971 | ns | slow_hot | 5.2810 | 7.8971 | four extracted leaves | met |
+| IIP3 stretch goal (model) | at least 5 | 13.165 | dBm | slow_cold | 13.165 | 20.010 | model, parameters from the four extracted leaves | met (stretch) |
+| SSB noise figure, an estimate from .noise with the switches frozen in each LO phase | at most 12 | 9.5653 | dB | slow_hot | 9.1219 | 9.5653 | four extracted leaves | met (stretch) |
+| Model IIP3 against the short two-tone transistor run at 3.630 and 3.696 GHz (the project's own row) | at most 1.5 | 0.618 | dB | fast_cold | 0.114 | 0.618 | model against the four extracted leaves | met |
+| IM3 slope between the two levels of that run (the project's own row) | 2.7 to 3.3 | 3.11 |  | typ | 3.05 | 3.11 | four extracted leaves | met |
+| Conversion loss of the extracted core alone, gates driven with the LO chain's edges and output resistance (the project's own row) | at most 13 | 10.285 | dB | slow_hot | 9.6559 | 10.285 | extracted core alone | met |
+| Phase margin of the extracted input stage alone, loop opened at OUT and FB, chain and core gate net as load (the project's own row) | at least 60 | 74.474 | deg | slow_hot | 74.474 | 79.124 | extracted input stage alone | met |
+| Duty of the extracted chain's OUT at VDD/2, driven with the input stage's measured edges (the project's own row) | 47 to 53 | 51.631 | % | fast_cold | 49.403 | 51.631 | extracted chain alone | met |
+| Sum product below the IF product at the IF pins of the extracted network, driven from 100 ohm (the project's own row) | at least 15 | 18.941 | dB | fast_cold | 18.941 | 20.498 | extracted IF network alone | met |
 
-Both configurations end SIGNOFF PASS, and `signoff/pending` is empty. The locked limits compared equal in both. The model rows come from the model testbench, which takes the model's parameters from transistor runs of the extracted core with its LO buffers and IF network at the same corner and runs the real-number model in Icarus (see [Real-number model](#real-number-model)). The two rows marked as the project's own are not in the specification's locked limits. They hold the model's IIP3 to a short two-tone run on transistors and check that run's IM3 slope. The core configuration shows zero DRC errors, an LVS match of 29 devices and 10 ports, and 91 fF of extracted wiring. All four planted faults were caught (see [Planted faults](#planted-faults)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis. Any open item would be listed in `signoff/pending`, which `make check` prints before the sign-off runs.
+The macro row is locked in `signoff/dayring_macro.limits.toml` and is the specification's main row on the whole drawn macro. The rows marked as the project's own are not in the specification's locked limits. The model rows come from the model testbench, which takes the model's parameters from transistor runs of the extracted leaves at the same corner and runs the real-number model in Icarus (see [Real-number model](#real-number-model)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis.
+
+| Configuration | DRC errors | LVS | Wiring (fF) | Area (um2) |
+|---|---|---|---|---|
+| dayring_core | 0 | 29 devices, 10 ports | 91.1 | 691.5 |
+| dayring_lobias | 0 | 8 devices, 6 ports | 35.9 | 720 |
+| dayring_lochain | 0 | 15 devices, 5 ports | 142.4 | 1272 |
+| dayring_ifnet | 0 | 8 devices, 5 ports | 118.2 | 3548 |
+| dayring_macro (dayring, flat) | 0 | 87 devices, 12 ports | 672.4 | 18351 |
+
+The macro's LEF abstract passed signoff's lef check. The macro row at each corner was 10.33 dB at typ, 10.79 dB at slow_hot, 10.53 dB at slow_cold and 10.15 dB at fast_cold, and the same runs printed a sum rejection of 19.08 dB at fast_cold on the whole extracted macro against 18.94 dB for the IF network alone driven from 100 ohm.
+
+`signoff/pending` holds the two parts that are not built yet: the Q-path twin (dayring_iq) and bands #2 and #3 of band group 1 (band_group). Every row of every configuration is met.
 
 The trim testbench gave these figures in the same run. The code is picked at 27 C and 1.2 V with the corner's process and passives, and S11 and the loss are judged at that code at the corner's own temperature and supply. s11_untrimmed_db is the band-worst S11 at TRIM = 4, the value before trim.
 
 | Corner | code | s11_worst_db | s11_untrimmed_db | conversion_loss_db | s11_lo_db | r_trim_ohm | re_zring_ohm |
 |---|---|---|---|---|---|---|---|
-| typ | 4 | -19.82 | -19.82 | 9.77 | -23.36 | 282.4 | 146.1 |
-| slow_hot | 6 | -21.10 | -18.89 | 10.58 | -23.66 | 249.5 | 156.6 |
-| slow_cold | 6 | -21.06 | -19.16 | 10.31 | -24.21 | 249.5 | 156.6 |
-| fast_cold | 2 | -18.50 | -17.64 | 9.15 | -21.68 | 336.1 | 138.1 |
+| typ | 3 | -20.44 | -20.37 | 9.58 | -24.34 | 320.9 | 144.0 |
+| slow_hot | 5 | -21.22 | -20.04 | 10.44 | -23.56 | 276.0 | 152.8 |
+| slow_cold | 5 | -21.38 | -20.45 | 10.18 | -24.63 | 276.0 | 152.8 |
+| fast_cold | 2 | -19.07 | -17.95 | 9.13 | -22.50 | 337.0 | 137.3 |
 
-slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 V, because they share the process and the passives.
+slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 V, because they share the process and the passives. With every leaf drawn the picks moved one code lower at typ and at the slow corners than with the schematic buffers and IF network (4, 6, 6, 2 in the CI run of commit 19444d6).
 
-`.ci/run` took 11 min 11 s of wall time on 8 cores and 66 min 44 s of CPU time (user and system), the Debian installs, the layout, pytest and both sign-off runs included. Its transient runs wrote about 2.16 million time points (the rows of every waveform file that the testbenches and the planted faults saved, each after its own start time). The power testbench keeps no waveform and the model's own runs in Icarus write none, so their points are not in that count.
+`.ci/run` took 13 min 46 s of wall time on 8 cores and 73 min of CPU time (user and system), the Debian installs, the layout, the extraction, pytest and the six sign-off runs included. The longest single part is the macro row, whose flat netlist keeps Magic's finger-by-finger devices (220 s for its four corners and its fault).
 
 ### Planted faults
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
-| `tests/faults/lobuf_same_phase.patch` | `signoff/dayring.toml` | the N-phase LO buffer is fed from LOP | row function_typ (108.96 dB on a patched copy at typ) |
+| `tests/faults/lobuf_same_phase.patch` | `signoff/dayring.toml` | the N-phase LO buffer is fed from LOP | row function_typ (111.78 dB on a patched copy at typ) |
+| `tests/faults/ifnet_series_narrow.patch` | `signoff/dayring.toml` | the IF network's series arms entered at w=0.642u instead of 6.42u, in the schematic and the layout script drawn from it, which moves the model's gain with the loss | row function_typ (19.37 dB at typ) |
 | `tests/faults/quad_missing_gate_via.patch` | `signoff/dayring_core.toml` | the gate strap and via stack of one ring switch are left out of the layout script | LVS |
-| `tests/faults/lochain_long_last_stage.patch` | `signoff/dayring.toml` | the LO chain's last stage is drawn at l=1.3u instead of 0.13u | row model_iip3_check at slow_hot (11.61 dB against at most 1.5 dB) and slow_cold (3.40 dB), with the model's IIP3 down to 5.25 and 3.26 dBm there |
-| `tests/faults/ring_gate_phase.patch` | `signoff/dayring_core.toml` | ring switch M3 is wired to LON_G in the ring's schematic | LVS, because the extracted core is simulated in every row and the ring's schematic is the reference that the layout is compared with |
+| `tests/faults/ring_gate_phase.patch` | `signoff/dayring_core.toml` | ring switch M3 is wired to LON_G in the ring's schematic | LVS, because the extracted core is simulated in every row |
+| `tests/faults/lochain_long_last_stage.patch` | `signoff/dayring_lochain.toml` | the chain's last stage entered at l=1.3u instead of 0.13u in its schematic | LVS (L=1.3 in the schematic against 0.13 drawn), because the extracted chain is simulated in every row |
+| `tests/faults/macro_en_bus_short.patch` | `signoff/dayring_macro.toml` | the EN bus above the bias stages ends at the axis, so the N-phase buffer gets no enable | LVS of the macro (the EN net split) |
+
+The chain fault was caught by model_iip3_check while the chain was a schematic. It stopped reaching that row once the chain was widened and drawn, and moved to the chain's own configuration (failure note on the chain fault).
 
 ## Ports
 
@@ -158,7 +178,7 @@ Sources feed every input through its real impedance, TRIM and EN are driven thro
 
 ## Drawn core
 
-The core (dayring_core: the ring, the matching array and its trim switches) is drawn by one Magic script, `layout/dayring_core.tcl`, from the kit's device generators, and measures 44.3 by 17.6 um. The IF network and the LO buffers stay schematic.
+The core (dayring_core: the ring, the matching array and its trim switches) is drawn by one Magic script, `layout/dayring_core.tcl`, from the kit's device generators, and measures 44.3 by 17.6 um. It was the first block drawn, and the other leaves follow its style (see [Drawn macro](#drawn-macro)).
 
 ![Drawn core](doc/layout_core.png)
 
@@ -264,9 +284,9 @@ The 8-period segments were checked at typ against the same reading run with `REA
 
 | Corner | a3 | model gain (dB) | transistor gain (dB) | gain error (dB) | model IIP3 (dBm) | two-tone IIP3 on transistors, -16 / -10 dBm (dBm) | IIP3 difference (dB) | IM3 slope |
 |---|---|---|---|---|---|---|---|---|
-| typ | -0.117 | -9.767 | -9.772 | 0.005 | 17.08 | 17.24 / 16.91 | 0.17 | 3.11 |
-| slow_hot | -0.207 | -10.232 | -10.238 | 0.005 | 13.34 | 13.37 / 13.26 | 0.07 | 3.04 |
-| slow_cold | -0.252 | -9.962 | -9.967 | 0.006 | 12.81 | 12.81 / 12.77 | 0.04 | 3.01 |
-| fast_cold | -0.068 | -9.564 | -9.568 | 0.004 | 20.31 | 20.62 / 20.19 | 0.31 | 3.14 |
+| typ | -0.112 | -9.773 | -9.778 | 0.004 | 17.35 | 17.58 / 17.24 | 0.23 | 3.11 |
+| slow_hot | -0.194 | -10.256 | -10.262 | 0.005 | 13.76 | 13.83 / 13.62 | 0.14 | 3.07 |
+| slow_cold | -0.242 | -9.998 | -10.004 | 0.006 | 13.17 | 13.21 / 13.05 | 0.11 | 3.05 |
+| fast_cold | -0.073 | -9.548 | -9.552 | 0.004 | 20.01 | 20.63 / 20.39 | 0.62 | 3.08 |
 
-These come from `make model CORNER=C` at each corner on the extracted core, and the clean-clone CI run of commit 19444d6 read the same figures. IIP3 is a model figure. The 242.4 ns transistor record at the specification's tones (document Long transistor records, section Two-tone IIP3) gives 16.84, 13.18 and 12.71 dBm at typ, slow_hot and slow_cold with -10 dBm a tone, within 0.24 dB of the model.
+These come from the model testbench in the clean-clone CI run of commit 36226da, with all four leaves extracted. The model document gives the figures of the earlier run with the core alone drawn. IIP3 is a model figure. The 242.4 ns transistor record at the specification's tones (document Long transistor records, section Two-tone IIP3) gives 16.84, 13.18 and 12.71 dBm at typ, slow_hot and slow_cold with -10 dBm a tone. That record was made with the LO buffers and the IF network as schematics and was within 0.24 dB of the model of the same netlists. It was not run again on the drawn leaves.
