@@ -50,8 +50,8 @@ LON those of M2 and M4.
 
 Every block is drawn, and the macro is a hard macro with its GDS, LEF and
 LVS netlist (see Layout). Every figure below says which netlist it comes
-from. The long records and the start-up plot were made before the LO buffers
-and the IF network were drawn, and say so.
+from. The long records were made before the LO buffers and the IF network
+were drawn, and say so.
 
 Ports
 -----
@@ -420,8 +420,8 @@ phase at a time, and settle at 0 V.
 .. figure:: startup_en.png
 
    EN and both ring gate nets, ``signoff sim signoff/dayring.toml startup
-   --corner typ --out build/datasheet/startup`` on commit 9add5f2 (extracted
-   core, schematic LO buffers and IF network, tt, 1.2 V, 27 C, TRIM = 4, LO
+   --corner typ --out build/datasheet/startup`` on commit d0dd2d4 (every
+   leaf extracted, tt, 1.2 V, 27 C, TRIM = 4, LO
    at 0 dBm), drawn by ``doc/plots/startup.py`` (``make plot-startup``). EN
    rises at 5 ns and falls at 55 ns. The dashed line is where the duty of both
    gates stays within 50 +- 3 %.
