@@ -10,15 +10,15 @@ comma := ,
 .PHONY: mixer sim model model-lint test layout extracted layout-png route-caps ripple rules check signoff pending plots plot-startup plot-records clean
 
 # whole mixer at typ
-mixer:
+mixer: extracted
 	signoff sim signoff/dayring.toml mixer --corner typ
 
 # one testbench at one corner
-sim:
+sim: extracted
 	signoff sim signoff/dayring.toml $(BENCH) --corner $(CORNER)
 
 # model testbench at one corner: block parameters, the transistor gain and two-tone run, the model
-model:
+model: extracted
 	signoff sim signoff/dayring.toml model --corner $(CORNER) --out build/model/$(CORNER)
 
 # the model and its testbench through Verilator's lint

@@ -114,7 +114,7 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 
 `make layout` draws every leaf with Magic from its script in `layout/` (core, LO input stage, LO chain, IF network), then the macro from `layout/dayring.tcl`, which places the leaves as instances, and writes `build/layout/CELL.gds`, the macro's LEF `build/layout/dayring.lef` and the LVS references of the two upper levels (see [Drawn macro](#drawn-macro)). `make extracted` extracts the core, the input stage and the chain with Magic and merges each transistor's fingers into one device (`layout/fingers.py`), the netlists that the whole-mixer configuration simulates. `make rules` measures LU.b and the wide-metal spacing rules on the whole macro. `make layout-png` redraws `doc/layout_core.png` and `doc/layout_macro.png`. `make route-caps` prints the capacitance of the macro's top-level routes, the source of the route estimates in `spice/dayring.spice` and `spice/dayring_lobuf.spice`. `make ripple` runs the supply-ripple testbench at slow_hot.
 
-`make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (see [Trim procedure](#trim-procedure)).
+`make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (after `make extracted`) (see [Trim procedure](#trim-procedure)).
 
 `make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It runs three samples at a time unless `MISMATCH_JOBS` says otherwise, took 19.5 minutes with `MISMATCH_JOBS=8` on 8 cores, and is not part of `make check`.
 
