@@ -139,7 +139,7 @@ records-tables:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := dayring_core dayring_lobias dayring_lochain dayring_ifnet
 RPPD_CELLS := dayring_core dayring_lobias dayring_ifnet
-DRAWN := $(foreach cell,$(LEAVES) dayring,$(if $(wildcard layout/$(cell).tcl),$(cell)))
+DRAWN := $(LEAVES) dayring
 
 layout:
 	mkdir -p build/layout
@@ -169,7 +169,7 @@ FINGER_CELLS := dayring_core dayring_lobias dayring_lochain
 extracted: layout
 	@set -e; for cell in $(FINGER_CELLS); do \
 		signoff extract signoff/$$cell.toml $$cell; \
-		$(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/extracted/$$cell.fingers.spice; \
+		$(PYTHON) -m layout.fingers build/extracted/$$cell.spice build/extracted/$$cell.fingers.spice; \
 	done
 
 # capacitance of the macro's top-level routes, for the estimates in spice/dayring.spice

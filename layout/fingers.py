@@ -7,19 +7,19 @@ junction areas and perimeters added on the side of each net), and the kit's mode
 device in place of many. Everything else in the netlist is copied as it is.
 """
 
-import re
 import sys
 
+from dayring.trimrecord import spice_number
+from dayring.waves import MeasureError
+
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
 
 
 def value(text, where):
-    match = NUMBER.match(text)
-    if not match:
-        raise ValueError(f"{where}: cannot read the value {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
+    try:
+        return spice_number(text)
+    except MeasureError as error:
+        raise ValueError(f"{where}: cannot read the value {text!r}") from error
 
 
 def device(line, number):
@@ -45,32 +45,35 @@ def merge_fingers(lines):
     """The netlist with parallel fingers merged, and the count of devices before and after."""
     groups = {}
     order = []
+    before = 0
     for number, line in enumerate(lines, start=1):
         found = device(line, number)
         if found is None:
             order.append(line)
             continue
+        before += 1
         name, (drain, gate, source, bulk), model, parameters = found
+        if drain == source:
+            # a shorted dummy joins no group and is copied as it is
+            order.append(line)
+            continue
         key = (model, gate, bulk, frozenset((drain, source)), parameters["w"], parameters["l"])
-        if drain == source or key not in groups:
-            key = key if drain != source else (name,)
+        if key not in groups:
             groups[key] = []
             order.append(key)
         groups[key].append((name, drain, source, parameters, number))
 
     merged = []
-    devices = 0
     for entry in order:
         if isinstance(entry, str):
             merged.append(entry)
             continue
         fingers = groups[entry]
-        devices += len(fingers)
         name, drain, source, parameters, number = fingers[0]
-        model = entry[0] if len(entry) > 1 else None
-        if len(fingers) == 1 or model is None:
+        if len(fingers) == 1:
             merged.append(lines[number - 1])
             continue
+        model, gate, bulk = entry[:3]
         totals = {"ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0}
         for finger_name, finger_drain, _, finger_parameters, finger_number in fingers:
             where = f"line {finger_number}"
@@ -83,17 +86,17 @@ def merge_fingers(lines):
         width = value(parameters["w"], f"line {number}") * len(fingers)
         extra = " ".join(f"{key}={text}" for key, text in parameters.items()
                          if key not in ("ad", "pd", "as", "ps", "w", "l"))
-        text = (f"{name} {drain} {entry[1]} {source} {entry[2]} {model} "
+        text = (f"{name} {drain} {gate} {source} {bulk} {model} "
                 f"ad={totals['ad']:.6g} pd={totals['pd']:.6g} as={totals['as']:.6g} ps={totals['ps']:.6g} "
                 f"w={width:.6g} l={parameters['l']} ng={len(fingers)}")
         merged.append(text + (" " + extra if extra else "") + "\n")
-    kept = sum(1 for entry in order if not isinstance(entry, str))
-    return merged, devices, kept
+    after = before - sum(len(fingers) - 1 for fingers in groups.values())
+    return merged, before, after
 
 
 def main(argv):
     if len(argv) != 3:
-        raise SystemExit("usage: fingers.py EXTRACTED.spice MERGED.spice")
+        raise SystemExit("usage: python3 -m layout.fingers EXTRACTED.spice MERGED.spice")
     with open(argv[1]) as source:
         lines = source.readlines()
     try:
