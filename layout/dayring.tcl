@@ -145,9 +145,8 @@ set vss_outer [expr {$chain_outer + 5.14}]
 set vdd_x [expr {($vdd_inner + $edge_x) / 2.0}]
 set vss_x [expr {($vss_inner + $vss_outer) / 2.0}]
 set bottom 0.5
-set top [expr {$bias_top}]
 foreach side {-1 1} {
-    rect m6 [mirror $side $vdd_inner] $bottom [mirror $side $edge_x] $top
+    rect m6 [mirror $side $vdd_inner] $bottom [mirror $side $edge_x] $bias_top
     rect m4 [mirror $side $vss_inner] $bottom [mirror $side $vss_outer] [expr {$chain_top + 1.2}]
 
     # VDD: the bias stage's rail at the top, the chain's rail next to the core
@@ -165,12 +164,10 @@ foreach side {-1 1} {
     rect m1 [mirror $side 30.8] [expr {$ifnet_y - 27.0}] [mirror $side $vss_outer] [expr {$ifnet_y - 26.0}]
     stack [mirror $side $vss_x] [expr {$ifnet_y - 26.5}] 1 4
 }
-foreach y [list [expr {$bias_top - 0.6}] [expr {$chain_top - $chain_height + 2.75}]] height {0.6 2.75} {
-    rect m1 [expr {-$chain_gap}] [expr {$y - $height}] $chain_gap [expr {$y + $height}]
-}
 rect m1 [expr {-$chain_outer + $bias_width}] [expr {$bias_top - 1.2}] [expr {$chain_outer - $bias_width}] $bias_top
+rect m1 [expr {-$chain_gap}] [expr {$chain_top - $chain_height}] $chain_gap [expr {$chain_top - $chain_height + 5.5}]
 rect m1 [expr {-$chain_gap}] [expr {$chain_top - 4.5}] $chain_gap [expr {$chain_top}]
-pin VDD m6 [expr {-$edge_x}] [expr {$top - 4.0}] [expr {-$vdd_inner}] $top
+pin VDD m6 [expr {-$edge_x}] [expr {$bias_top - 4.0}] [expr {-$vdd_inner}] $bias_top
 pin VSS m4 [expr {-$edge_x}] [expr {$core_y - 0.5}] [expr {-$vss_outer}] [expr {$core_y + 0.5}]
 
 # Decoupling cmim beside the IF network, top plates on VDD, bottom plates on VSS
