@@ -13,13 +13,16 @@ from .measure import (
     dbm,
     duty_cycles,
     edge_times,
+    gamma_from_phasors,
     line,
     lines,
     longest_overlap,
     p1db,
+    s11_db,
     settle_time,
 )
 from .bench import F_EDGE, F_IF, F_LO, F_RF, IF_PERIOD, LO_PERIOD, LOAD_OHMS, SOURCE_OHMS
+from .iq import balance, image_rejection_db
 from .waves import read_wrdata
 
 
@@ -145,6 +148,40 @@ def leakage(folder):
     emit("if_dc_offset_mv", abs(offset) * 1e3)
 
 
+# I/Q pair
+
+def iq_figures(waves):
+    """Balance, image rejection and each path's loss over the last IF period."""
+    stop = waves.time[-1]
+    start = stop - IF_PERIOD
+    emf = line(waves.time, differential(waves, "v(srp)", "v(srn)"), F_RF, start, stop,
+               label="RF EMF")
+    i_tone = line(waves.time, differential(waves, "v(ifip)", "v(ifin)"), F_IF, start, stop,
+                  label="I IF")
+    q_tone = line(waves.time, differential(waves, "v(ifqp)", "v(ifqn)"), F_IF, start, stop,
+                  label="Q IF")
+    gain, phase_error = balance(i_tone, q_tone)
+    emit("gain_imbalance_db", 20 * math.log10(gain))
+    emit("phase_error_deg", phase_error)
+    emit("irr_db", image_rejection_db(gain, phase_error))
+    emit("loss_i_db", conversion_loss_db(emf, i_tone))
+    emit("loss_q_db", conversion_loss_db(emf, q_tone))
+    return emf, start, stop
+
+
+def iq(folder):
+    iq_figures(read_wrdata(folder / "iq.txt"))
+
+
+def iq_shared(folder):
+    """As iq, with both RF ports on one source, and the reflection at that node."""
+    waves = read_wrdata(folder / "iq_shared.txt")
+    emf, start, stop = iq_figures(waves)
+    node = line(waves.time, differential(waves, "v(rfip)", "v(rfin)"), F_RF, start, stop,
+                label="RF node")
+    emit("s11_node_db", s11_db(gamma_from_phasors(emf, node)))
+
+
 # start-up
 
 GATES = {"lop": "v(xdut.lop_g)", "lon": "v(xdut.lon_g)"}
@@ -231,6 +268,8 @@ BENCHES = {
     "mixer": mixer,
     "compression": compression,
     "leakage": leakage,
+    "iq": iq,
+    "iq_shared": iq_shared,
 }
 
 
