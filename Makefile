@@ -7,7 +7,7 @@ BENCH ?= mixer
 CORNER ?= typ
 comma := ,
 
-.PHONY: mixer sim model model-lint test layout extracted layout-png route-caps ripple rules check signoff pending plots plot-startup plot-records clean
+.PHONY: mixer sim model model-lint test layout extracted layout-png route-caps ripple rules check signoff pending plots plot-startup plot-records plot-iq clean
 
 # whole mixer at typ
 mixer: extracted
@@ -134,6 +134,30 @@ records-tables:
 	$(PYTHON) -m dayring.recordtables tables $(RECORDS_DIR) doc/records > $(RECORDS_DIR)/tables.rst
 	@echo "tables in $(RECORDS_DIR)/tables.rst, CSV files in doc/records"
 
+# I/Q pair records, outside CI: nominal at every corner, 30 fixed-seed mismatch samples at typ
+# (the first 8 are the samples of the iq_irr_mismatch row) and both RF ports on one node
+IQ_SAMPLES ?= 30
+
+.PHONY: iq-records iq-corners iq-mismatch iq-shared
+iq-records: extracted
+	-$(MAKE) --no-print-directory iq-corners
+	-$(MAKE) --no-print-directory iq-mismatch
+	-$(MAKE) --no-print-directory iq-shared
+	$(PYTHON) -m dayring.recordtables tables $(RECORDS_DIR) doc/records --pair > $(RECORDS_DIR)/iq_tables.rst
+	@echo "tables in $(RECORDS_DIR)/iq_tables.rst, CSV files in doc/records"
+
+iq-corners:
+	$(call timed_run,iq_corners,$(SIM) iq --corner $(ALL_CORNERS) --samples 0 \
+		-j $(RECORDS_JOBS) --out $(RECORDS_DIR)/iq_corners)
+
+iq-mismatch:
+	$(call timed_run,iq_mismatch,$(SIM) iq --corner typ --samples $(IQ_SAMPLES) \
+		-j $(RECORDS_JOBS) --out $(RECORDS_DIR)/iq_mismatch)
+
+iq-shared:
+	$(call timed_run,iq_shared,$(SIM) iq_shared --corner typ \
+		--out $(RECORDS_DIR)/iq_shared)
+
 # drawn cells: Magic draws each from the kit's generators, KLayout adds the EXTBlock that Magic
 # leaves off rppd. Leaves come first, because the macro reads their GDS as instances.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -188,7 +212,7 @@ layout-png: layout
 DATASHEET_DIR := build/datasheet
 RECORDS := doc/records
 
-plots: plot-startup plot-records
+plots: plot-startup plot-records plot-iq
 
 plot-startup: extracted
 	signoff sim signoff/dayring.toml startup --corner typ --out $(DATASHEET_DIR)/startup
@@ -198,6 +222,9 @@ plot-records:
 	$(PYTHON) doc/plots/s11.py $(RECORDS)/s11_band.csv doc/s11_trim.png
 	$(PYTHON) doc/plots/loss.py $(RECORDS)/band_loss.csv doc/band_loss.png
 	$(PYTHON) doc/plots/compression.py $(RECORDS)/compression.csv doc/compression.png
+
+plot-iq:
+	$(PYTHON) doc/plots/iq.py $(RECORDS)/iq_corners.csv $(RECORDS)/iq_mismatch.csv doc/iq_irr.png
 
 # own measurement of LU.b and the wide-metal spacing rules, on the whole macro
 rules: layout

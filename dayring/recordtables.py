@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 from .bandloss import if_frequency, read_band_loss, sideband
 from .bench import TRIM_CODES, UNTRIMMED_CODE
 from .measure import MeasureError, p1db, worst
@@ -38,6 +40,12 @@ COLUMNS = {
     "iip3": ("corner", "code", "source", "tone_dbm", "fundamental_out_dbm", "im3_out_dbm",
              "iip3_dbm"),
     "noise": ("corner", "code", "nf_ssb_db", "nf_frozen_db"),
+    "iq_corners": ("corner", "gain_imbalance_db", "phase_error_deg", "irr_db", "loss_i_db",
+                   "loss_q_db"),
+    "iq_mismatch": ("corner", "sample", "gain_imbalance_db", "phase_error_deg", "irr_db",
+                    "loss_i_db", "loss_q_db"),
+    "iq_shared": ("corner", "s11_node_db", "gain_imbalance_db", "phase_error_deg", "irr_db",
+                  "loss_i_db", "loss_q_db"),
 }
 
 
@@ -271,6 +279,98 @@ def noise_rows(results):
             for corner, (code, ssb, frozen) in results.items()]
 
 
+# I/Q pair records
+
+IQ_FIGURES = ("gain_imbalance_db", "phase_error_deg", "irr_db", "loss_i_db", "loss_q_db")
+SAMPLE_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
+
+
+def post_figures(path, names):
+    """The named figures that a bench's post script printed into post.log."""
+    figures = logged_figures(Path(path) / "post.log")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{path}/post.log: no {', '.join(missing)}")
+    return {name: figures[name] for name in names}
+
+
+def iq_corners_record(folder, corners):
+    """{corner: figures} of the pair at nominal, one run at every corner."""
+    return {corner: post_figures(path, IQ_FIGURES)
+            for corner, path in single_folders(folder, "iq", corners, corners).items()}
+
+
+def iq_mismatch_record(folder, corners, corner="typ"):
+    """[(sample, figures)] of the mismatch run, the nominal case as sample 0."""
+    found = bench_folders(folder, "iq", corners)
+    samples = []
+    for path in found.get(corner, []):
+        if path.name == corner:
+            number = 0
+        else:
+            match = SAMPLE_FOLDER.match(path.name)
+            if not match or match.group(1) != corner:
+                raise MeasureError(f"{path}: not a sample folder of {corner}")
+            number = int(match.group(2))
+        samples.append((number, post_figures(path, IQ_FIGURES)))
+    samples.sort()
+    numbers = [number for number, _ in samples]
+    if len(numbers) < 2 or numbers != list(range(len(numbers))):
+        raise MeasureError(f"{folder}: samples {numbers} at {corner}, expected 0 to N")
+    return samples
+
+
+def iq_shared_record(folder, corners, corner="typ"):
+    path = single_folders(folder, "iq_shared", corners, [corner])[corner]
+    return {corner: post_figures(path, ("s11_node_db",) + IQ_FIGURES)}
+
+
+def iq_values(figures, names=IQ_FIGURES):
+    return tuple(f"{figures[name]:.3f}" for name in names)
+
+
+def iq_corners_rows(record):
+    return [(corner,) + iq_values(figures) for corner, figures in record.items()]
+
+
+def iq_mismatch_rows(samples):
+    return [("typ", number) + iq_values(figures) for number, figures in samples]
+
+
+def iq_shared_rows(record):
+    return [(corner,) + iq_values(figures, ("s11_node_db",) + IQ_FIGURES)
+            for corner, figures in record.items()]
+
+
+def spread(values):
+    values = np.asarray(values, dtype=float)
+    return values.min(), values.max(), values.mean(), values.std(ddof=1)
+
+
+IQ_HEADER = ("Gain imbalance (dB)", "Phase error (deg)", "IRR (dB)", "I loss (dB)", "Q loss (dB)")
+
+
+def iq_corners_text(record):
+    return [rst_table(("Corner",) + IQ_HEADER, iq_corners_rows(record))]
+
+
+def iq_mismatch_text(samples):
+    drawn = [figures for number, figures in samples if number > 0]
+    rows = []
+    for name, label in zip(IQ_FIGURES, IQ_HEADER):
+        low, high, mean, sigma = spread([figures[name] for figures in drawn])
+        rows.append((label, f"{low:.3f}", f"{high:.3f}", f"{mean:.3f}", f"{sigma:.3f}"))
+    worst_number, worst_figures = min(((number, figures) for number, figures in samples
+                                       if number > 0), key=lambda item: item[1]["irr_db"])
+    return [rst_table(("Figure", "Lowest", "Highest", "Mean", "Sigma"), rows),
+            f"{len(drawn)} samples at typ, lowest IRR {worst_figures['irr_db']:.2f} dB "
+            f"(sample {worst_number})"]
+
+
+def iq_shared_text(record):
+    return [rst_table(("Corner", "S11 at the node (dB)") + IQ_HEADER, iq_shared_rows(record))]
+
+
 # writers
 
 def csv_text(name, rows, comments):
@@ -417,8 +517,9 @@ def noise_text(results):
 
 # all tables
 
-def tables(records_dir, out_dir, command):
-    """Write the CSV tables of every record that ran, and return (text for the document, failures)."""
+def tables(records_dir, out_dir, command, pair=False):
+    """Write the CSV tables of every record that ran, and return (text for the document, failures).
+    With pair, the I/Q pair's records (make iq-records) in place of the single macro's."""
     records_dir = Path(records_dir)
     out_dir = Path(out_dir)
     corners = corner_names()
@@ -445,6 +546,20 @@ def tables(records_dir, out_dir, command):
         (out_dir / f"{name}.csv").write_text(csv_text(name, table_rows, comments))
         blocks.append("\n\n".join([title] + text(result)))
         return result
+
+    if pair:
+        record("iq_corners", "I/Q pair at every corner", ["iq_corners"],
+               lambda: iq_corners_record(records_dir / "iq_corners", corners),
+               iq_corners_rows, iq_corners_text)
+        record("iq_mismatch", "I/Q pair over mismatch", ["iq_mismatch"],
+               lambda: iq_mismatch_record(records_dir / "iq_mismatch", corners),
+               iq_mismatch_rows, iq_mismatch_text)
+        record("iq_shared", "I/Q pair on one shared RF node", ["iq_shared"],
+               lambda: iq_shared_record(records_dir / "iq_shared", corners),
+               iq_shared_rows, iq_shared_text)
+        if runs:
+            blocks.insert(0, "Runs\n\n" + run_table(runs))
+        return "\n\n\n".join(blocks) + "\n", failures
 
     picks = record("s11_band", "S11 over the band", ["s11"],
                    lambda: s11_record(records_dir / "s11", corners), s11_rows, s11_text)
@@ -482,6 +597,8 @@ def main(argv=None):
     table_parser = commands.add_parser("tables", help="CSV tables and the text of the records")
     table_parser.add_argument("records_dir")
     table_parser.add_argument("out_dir")
+    table_parser.add_argument("--pair", action="store_true",
+                              help="the I/Q pair's records in place of the single macro's")
     arguments = parser.parse_args(argv)
     try:
         if arguments.action == "code":
@@ -491,7 +608,9 @@ def main(argv=None):
             print(code)
             return 0
         command = f"{GENERATOR} tables {arguments.records_dir} {arguments.out_dir}"
-        text, failures = tables(arguments.records_dir, arguments.out_dir, command)
+        if arguments.pair:
+            command += " --pair"
+        text, failures = tables(arguments.records_dir, arguments.out_dir, command, arguments.pair)
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

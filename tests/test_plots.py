@@ -1,3 +1,4 @@
+import math
 import os
 import struct
 import subprocess
@@ -116,3 +117,50 @@ def test_garbled_record_fails(tmp_path, script):
     result = plot(script, CASES / "records_s11_garbled.csv", tmp_path / "out.png")
     assert result.returncode == 1
     assert "error:" in result.stderr
+
+
+# I/Q pair
+
+def iq_records(tmp_path, samples=30):
+    from dayring import recordtables
+    from test_recordtables import IQ_LOG, iq_run
+
+    base = tmp_path / "records"
+    for corner, irr in zip(CORNERS, ("99.80", "75.10", "80.00", "90.00")):
+        iq_run(base, "iq_corners", "iq", corner, IQ_LOG.replace("37.65", irr))
+    for number in range(samples + 1):
+        name = "typ" if number == 0 else f"typ_sample_{number}"
+        phase = 2.0 * math.sin(number)
+        text = (IQ_LOG.replace("1.500", f"{phase:.3f}")
+                .replace("37.65", f"{max(25.0, 31.63 + 20 * math.log10(3 / max(abs(phase), 0.01))):.2f}"))
+        iq_run(base, "iq_mismatch", "iq", name, text)
+    iq_run(base, "iq_shared", "iq_shared", "typ", "s11_node_db = -8.9\n" + IQ_LOG)
+    recordtables.tables(base, tmp_path, "python3 -m dayring.recordtables tables", pair=True)
+    return tmp_path / "iq_corners.csv", tmp_path / "iq_mismatch.csv"
+
+
+def test_iq_plot(tmp_path):
+    corners, mismatch = iq_records(tmp_path)
+    result = plot("iq.py", corners, mismatch, tmp_path / "iq.png")
+    assert result.returncode == 0, result.stderr
+    assert_small_png(tmp_path / "iq.png")
+    assert "corners: typ 99.80 dB, slow_hot 75.10 dB" in result.stdout
+    assert "30 samples: lowest" in result.stdout
+
+
+def test_iq_plot_with_too_few_samples_fails(tmp_path):
+    corners, mismatch = iq_records(tmp_path, samples=5)
+    result = plot("iq.py", corners, mismatch, tmp_path / "iq.png")
+    assert result.returncode == 1
+    assert "5 samples, at least 8 expected" in result.stderr
+    assert not (tmp_path / "iq.png").exists()
+
+
+def test_iq_plot_without_a_corner_fails(tmp_path):
+    corners, mismatch = iq_records(tmp_path)
+    text = "\n".join(line for line in corners.read_text().splitlines()
+                     if not line.startswith("slow_cold"))
+    corners.write_text(text + "\n")
+    result = plot("iq.py", corners, mismatch, tmp_path / "iq.png")
+    assert result.returncode == 1
+    assert "no row at slow_cold" in result.stderr

@@ -242,3 +242,56 @@ def test_model_iip3_record_needs_every_corner(tmp_path):
     model_run(tmp_path, "typ", MODEL_LOG)
     with pytest.raises(MeasureError, match="no model run at slow_cold"):
         recordtables.model_iip3_record(tmp_path / "model", CORNERS, ["typ", "slow_cold"])
+
+
+# I/Q pair records
+
+IQ_LOG = ("gain_imbalance_db = 0.010\nphase_error_deg = 1.500\nirr_db = 37.65\n"
+          "loss_i_db = 9.58\nloss_q_db = 9.59\n")
+
+
+def iq_run(base, record, bench, folder_name, text=IQ_LOG):
+    folder = base / record / "spec" / bench / folder_name
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+    (base / f"{record}.run").write_text(RUN.replace("trim_record", bench))
+
+
+def test_iq_tables_write_the_three_pair_records(tmp_path):
+    base = tmp_path / "records"
+    out = tmp_path / "tables"
+    for corner in CORNERS:
+        iq_run(base, "iq_corners", "iq", corner)
+    for number, phase in enumerate(["1.500", "-2.500", "0.500", "3.000"]):
+        name = "typ" if number == 0 else f"typ_sample_{number}"
+        iq_run(base, "iq_mismatch", "iq", name, IQ_LOG.replace("1.500", phase))
+    iq_run(base, "iq_shared", "iq_shared", "typ", "s11_node_db = -6.2\n" + IQ_LOG)
+
+    text, failures = recordtables.tables(base, out, "python3 -m dayring.recordtables tables",
+                                         pair=True)
+
+    assert failures == []
+    assert sorted(path.name for path in out.iterdir()) == [
+        "iq_corners.csv", "iq_mismatch.csv", "iq_shared.csv"]
+    samples = recordtables.read_csv(out / "iq_mismatch.csv", "iq_mismatch")
+    assert [row["sample"] for row in samples] == ["0", "1", "2", "3"]
+    assert [row["phase_error_deg"] for row in samples] == ["1.500", "-2.500", "0.500", "3.000"]
+    shared = recordtables.read_csv(out / "iq_shared.csv", "iq_shared")
+    assert shared[0]["s11_node_db"] == "-6.200"
+    assert "3 samples at typ" in text
+
+
+def test_iq_mismatch_record_needs_every_sample(tmp_path):
+    iq_run(tmp_path, "iq_mismatch", "iq", "typ")
+    iq_run(tmp_path, "iq_mismatch", "iq", "typ_sample_1")
+    iq_run(tmp_path, "iq_mismatch", "iq", "typ_sample_3")
+    with pytest.raises(MeasureError, match=r"samples \[0, 1, 3\]"):
+        recordtables.iq_mismatch_record(tmp_path / "iq_mismatch", CORNERS)
+
+
+def test_iq_record_without_a_figure_fails(tmp_path):
+    for corner in CORNERS:
+        text = IQ_LOG.replace("irr_db = 37.65\n", "") if corner == "slow_cold" else IQ_LOG
+        iq_run(tmp_path, "iq_corners", "iq", corner, text)
+    with pytest.raises(MeasureError, match="slow_cold/post.log: no irr_db"):
+        recordtables.iq_corners_record(tmp_path / "iq_corners", CORNERS)
