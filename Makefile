@@ -135,11 +135,12 @@ records-tables:
 	@echo "tables in $(RECORDS_DIR)/tables.rst, CSV files in doc/records"
 
 # drawn cells: Magic draws each from the kit's generators, KLayout adds the EXTBlock that Magic
-# leaves off rppd. Leaves come first, because the macro reads their GDS as instances.
+# leaves off rppd. Leaves come first, because the macro reads their GDS as instances, and the
+# macro comes before the I/Q pair, which reads its GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := dayring_core dayring_lobias dayring_lochain dayring_ifnet
 RPPD_CELLS := dayring_core dayring_lobias dayring_ifnet
-DRAWN := $(LEAVES) dayring
+DRAWN := $(LEAVES) dayring dayring_iq
 
 layout:
 	mkdir -p build/layout
@@ -156,21 +157,27 @@ layout:
 	done
 	$(PYTHON) layout/lvsref.py spice/dayring.spice build/layout/dayring_lvs.spice
 	$(PYTHON) layout/lvsref.py spice/dayring_lobuf.spice build/layout/dayring_lobuf_lvs.spice
+	$(PYTHON) layout/lvsref.py spice/dayring_iq.spice build/layout/dayring_iq_lvs.spice
 
 # supply ripple through 1 nH and 0.5 ohm, with and without the decoupling cmim
 ripple: extracted
 	signoff sim signoff/dayring.toml ripple --corner slow_hot --out build/ripple
 
-# netlists that the models configuration simulates: Magic's extraction (through each leaf's own
-# configuration) with the fingers of each transistor merged into one device with ng, which the
-# kit's model evaluates several times faster than one device a finger
+# netlists that the models configuration and the I/Q pair's configuration simulate: Magic's
+# extraction (through each cell's own configuration) with the fingers of each transistor merged
+# into one device with ng, which the kit's model evaluates several times faster than one device
+# a finger
 FINGER_CELLS := dayring_core dayring_lobias dayring_lochain
 
+# The pair's configuration names its merged netlist in the extracted key, and signoff extract would
+# hand that file back, so the empty merged_netlist takes the key away for this step.
 extracted: layout
 	@set -e; for cell in $(FINGER_CELLS); do \
 		signoff extract signoff/$$cell.toml $$cell; \
 		$(PYTHON) -m layout.fingers build/extracted/$$cell.spice build/extracted/$$cell.fingers.spice; \
 	done
+	signoff extract signoff/dayring_iq.toml dayring_iq -D merged_netlist=
+	$(PYTHON) -m layout.fingers build/extracted/dayring_iq.spice build/extracted/dayring_iq.fingers.spice
 
 # capacitance of the macro's top-level routes, for the estimates in spice/dayring.spice
 route-caps: layout
@@ -199,9 +206,10 @@ plot-records:
 	$(PYTHON) doc/plots/loss.py $(RECORDS)/band_loss.csv doc/band_loss.png
 	$(PYTHON) doc/plots/compression.py $(RECORDS)/compression.csv doc/compression.png
 
-# own measurement of LU.b and the wide-metal spacing rules, on the whole macro
+# own measurement of LU.b and the wide-metal spacing rules, on the whole macro and the I/Q pair
 rules: layout
 	$(PYTHON) -m dayring.rules build/layout/dayring.gds
+	$(PYTHON) -m dayring.rules build/layout/dayring_iq.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
