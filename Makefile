@@ -7,7 +7,7 @@ BENCH ?= mixer
 CORNER ?= typ
 comma := ,
 
-.PHONY: mixer sim model model-lint test layout extracted layout-png route-caps ripple rules check signoff pending plots plot-startup plot-records clean
+.PHONY: mixer sim model model-lint test layout extracted layout-png route-caps iq-route-caps ripple rules check signoff pending plots plot-startup plot-records clean
 
 # whole mixer at typ
 mixer: extracted
@@ -185,6 +185,13 @@ route-caps: layout
 	mkdir -p build/routecaps
 	cd build/routecaps && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/routecaps.tcl </dev/null >magic.log 2>&1
 	$(PYTHON) layout/routecaps.py build/routecaps/dayring.ext
+
+# capacitance of the I/Q pair's own IF routes, for the estimates in spice/dayring_iq.spice
+iq-route-caps: layout
+	rm -rf build/routecaps_iq
+	mkdir -p build/routecaps_iq
+	cd build/routecaps_iq && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/routecaps_iq.tcl </dev/null >magic.log 2>&1
+	$(PYTHON) layout/routecaps.py build/routecaps_iq/dayring_iq.ext IFIP IFIN IFQP IFQN
 
 # pictures of the drawn core and the macro for the documents
 layout-png: layout

@@ -1,9 +1,10 @@
-"""Capacitance of the macro's top-level routes, read from the top cell's own .ext file."""
+"""Capacitance of a top cell's own routes, read from its .ext file."""
 
 import sys
 from collections import defaultdict
 
-# Nets whose route estimates spice/dayring.spice keeps for the models configuration
+# Nets whose route estimates spice/dayring.spice keeps for the models configuration, read when
+# no nets are named
 ROUTES = ["RFP", "RFN", "LOP_G", "LON_G", "RINGP", "RINGN", "MIDP", "MIDN"]
 
 
@@ -43,12 +44,13 @@ def route_caps(lines, nets):
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: routecaps.py dayring.ext")
+    if len(argv) < 2:
+        raise SystemExit("usage: routecaps.py CELL.ext [NET ...]")
+    nets = argv[2:] or ROUTES
     with open(argv[1]) as source:
         lines = source.readlines()
     try:
-        table, between = route_caps(lines, ROUTES)
+        table, between = route_caps(lines, nets)
     except ValueError as error:
         raise SystemExit(f"{argv[1]}: {error}")
     print("| Net | to ground (fF) | to other nets (fF) |")

@@ -1,8 +1,9 @@
 * Dayring I/Q pair, two drawn macros sharing VDD, VSS and the substrate
 
 * IF routes from each macro's IF pins in the gap between the macros to the pair's east edge,
-* estimate from the drawn route length on Metal3
-.param cw_if_route=4f
+* from the pair's own extracted wiring (make iq-route-caps), with the coupling to other nets taken
+* to ground. The P route runs across the whole gap and the N route only its east half.
+.param cw_ifp_route=12.7f cw_ifn_route=8.1f
 
 .subckt dayring_iq RFIP RFIN RFQP RFQN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN
 + TRIMI2 TRIMI1 TRIMI0 TRIMQ2 TRIMQ1 TRIMQ0 ENI ENQ VDD VSS
@@ -14,9 +15,9 @@ XI RFIP RFIN LOIP LOIN IFIP IFIN TRIMI2 TRIMI1 TRIMI0 ENI VDD VSS dayring
 XQ RFQP RFQN LOQP LOQN IFQP IFQN TRIMQ2 TRIMQ1 TRIMQ0 ENQ VDD VSS dayring
 
 * Top-level routes, estimates
-CWIFIP IFIP VSS {cw_if_route}
-CWIFIN IFIN VSS {cw_if_route}
-CWIFQP IFQP VSS {cw_if_route}
-CWIFQN IFQN VSS {cw_if_route}
+CWIFIP IFIP VSS {cw_ifp_route}
+CWIFIN IFIN VSS {cw_ifn_route}
+CWIFQP IFQP VSS {cw_ifp_route}
+CWIFQN IFQN VSS {cw_ifn_route}
 
 .ends dayring_iq

@@ -1,6 +1,6 @@
 import pytest
 
-from layout.routecaps import route_caps
+from layout.routecaps import main, route_caps
 
 EXT = """\
 tech ihp-sg13g2
@@ -42,3 +42,13 @@ def test_garbled_line_fails():
 def test_file_without_scale_fails():
     with pytest.raises(ValueError, match="no scale line"):
         route_caps([line for line in EXT.splitlines() if not line.startswith("scale")], ["A"])
+
+
+def test_nets_named_on_the_command_line(tmp_path, capsys):
+    path = tmp_path / "top.ext"
+    path.write_text(EXT)
+    main(["routecaps.py", str(path), "A", "B"])
+    printed = capsys.readouterr().out
+    assert "| A | 1.20 | 0.10 |" in printed
+    assert "| A to B | | 0.60 |" in printed
+    assert "RFP" not in printed
