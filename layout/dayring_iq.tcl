@@ -55,7 +55,7 @@ foreach side {1 -1} path {I Q} {
         rect m4 [expr {$x - $if_half}] [mirror $side $bottom] [expr {$x + $if_half}] [mirror $side [expr {$gap_half + 1.0}]]
         rect m3 [expr {$x - $if_half}] [mirror $side $bottom] $edge_x [mirror $side $top]
         via via3 m3 m4 $x [mirror $side [expr {($top + $bottom) / 2.0}]] [expr {$if_half - 0.1}]
-        pin IF$path$phase m3 [expr {$edge_x - 12.0}] [mirror $side $bottom] $edge_x [mirror $side $top]
+        pin IF$path$phase m3 [expr {$edge_x - 24.0}] [mirror $side $bottom] $edge_x [mirror $side $top]
     }
 }
 
