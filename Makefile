@@ -193,10 +193,11 @@ iq-route-caps: layout
 	cd build/routecaps_iq && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/routecaps_iq.tcl </dev/null >magic.log 2>&1
 	$(PYTHON) layout/routecaps.py build/routecaps_iq/dayring_iq.ext IFIP IFIN IFQP IFQN
 
-# pictures of the drawn core and the macro for the documents
+# pictures of the drawn core, the macro and the I/Q pair for the documents
 layout-png: layout
 	$(PYTHON) layout/picture.py build/layout/dayring_core.gds doc/layout_core.png
 	$(PYTHON) layout/picture.py build/layout/dayring.gds doc/layout_macro.png --width 1200 --top-labels --text-um 2.5
+	$(PYTHON) layout/picture.py build/layout/dayring_iq.gds doc/layout_iq.png --width 700 --top-labels --text-um 4
 
 # datasheet plots, outside make check: the start-up from its own run, the rest from the records
 DATASHEET_DIR := build/datasheet
