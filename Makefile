@@ -7,7 +7,7 @@ BENCH ?= mixer
 CORNER ?= typ
 comma := ,
 
-.PHONY: mixer sim model model-lint test layout extracted layout-png route-caps ripple rules check signoff pending plots plot-startup plot-records plot-iq clean
+.PHONY: mixer sim model model-lint test layout extracted layout-png route-caps iq-route-caps ripple rules check signoff pending plots plot-startup plot-records plot-iq clean
 
 # whole mixer at typ
 mixer: extracted
@@ -159,11 +159,12 @@ iq-shared:
 		--out $(RECORDS_DIR)/iq_shared)
 
 # drawn cells: Magic draws each from the kit's generators, KLayout adds the EXTBlock that Magic
-# leaves off rppd. Leaves come first, because the macro reads their GDS as instances.
+# leaves off rppd. Leaves come first, because the macro reads their GDS as instances, and the
+# macro comes before the I/Q pair, which reads its GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := dayring_core dayring_lobias dayring_lochain dayring_ifnet
 RPPD_CELLS := dayring_core dayring_lobias dayring_ifnet
-DRAWN := $(LEAVES) dayring
+DRAWN := $(LEAVES) dayring dayring_iq
 
 layout:
 	mkdir -p build/layout
@@ -180,21 +181,27 @@ layout:
 	done
 	$(PYTHON) layout/lvsref.py spice/dayring.spice build/layout/dayring_lvs.spice
 	$(PYTHON) layout/lvsref.py spice/dayring_lobuf.spice build/layout/dayring_lobuf_lvs.spice
+	$(PYTHON) layout/lvsref.py spice/dayring_iq.spice build/layout/dayring_iq_lvs.spice
 
 # supply ripple through 1 nH and 0.5 ohm, with and without the decoupling cmim
 ripple: extracted
 	signoff sim signoff/dayring.toml ripple --corner slow_hot --out build/ripple
 
-# netlists that the models configuration simulates: Magic's extraction (through each leaf's own
-# configuration) with the fingers of each transistor merged into one device with ng, which the
-# kit's model evaluates several times faster than one device a finger
+# netlists that the models configuration and the I/Q pair's configuration simulate: Magic's
+# extraction (through each cell's own configuration) with the fingers of each transistor merged
+# into one device with ng, which the kit's model evaluates several times faster than one device
+# a finger
 FINGER_CELLS := dayring_core dayring_lobias dayring_lochain
 
+# The pair's configuration names its merged netlist in the extracted key, and signoff extract would
+# hand that file back, so the empty merged_netlist takes the key away for this step.
 extracted: layout
 	@set -e; for cell in $(FINGER_CELLS); do \
 		signoff extract signoff/$$cell.toml $$cell; \
 		$(PYTHON) -m layout.fingers build/extracted/$$cell.spice build/extracted/$$cell.fingers.spice; \
 	done
+	signoff extract signoff/dayring_iq.toml dayring_iq -D merged_netlist=
+	$(PYTHON) -m layout.fingers build/extracted/dayring_iq.spice build/extracted/dayring_iq.fingers.spice
 
 # capacitance of the macro's top-level routes, for the estimates in spice/dayring.spice
 route-caps: layout
@@ -203,10 +210,18 @@ route-caps: layout
 	cd build/routecaps && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/routecaps.tcl </dev/null >magic.log 2>&1
 	$(PYTHON) layout/routecaps.py build/routecaps/dayring.ext
 
-# pictures of the drawn core and the macro for the documents
+# capacitance of the I/Q pair's own IF routes, for the estimates in spice/dayring_iq.spice
+iq-route-caps: layout
+	rm -rf build/routecaps_iq
+	mkdir -p build/routecaps_iq
+	cd build/routecaps_iq && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/routecaps_iq.tcl </dev/null >magic.log 2>&1
+	$(PYTHON) layout/routecaps.py build/routecaps_iq/dayring_iq.ext IFIP IFIN IFQP IFQN
+
+# pictures of the drawn core, the macro and the I/Q pair for the documents
 layout-png: layout
 	$(PYTHON) layout/picture.py build/layout/dayring_core.gds doc/layout_core.png
 	$(PYTHON) layout/picture.py build/layout/dayring.gds doc/layout_macro.png --width 1200 --top-labels --text-um 2.5
+	$(PYTHON) layout/picture.py build/layout/dayring_iq.gds doc/layout_iq.png --width 700 --top-labels --text-um 4
 
 # datasheet plots, outside make check: the start-up from its own run, the rest from the records
 DATASHEET_DIR := build/datasheet
@@ -226,9 +241,10 @@ plot-records:
 plot-iq:
 	$(PYTHON) doc/plots/iq.py $(RECORDS)/iq_corners.csv $(RECORDS)/iq_mismatch.csv doc/iq_irr.png
 
-# own measurement of LU.b and the wide-metal spacing rules, on the whole macro
+# own measurement of LU.b and the wide-metal spacing rules, on the whole macro and the I/Q pair
 rules: layout
 	$(PYTHON) -m dayring.rules build/layout/dayring.gds
+	$(PYTHON) -m dayring.rules build/layout/dayring_iq.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
