@@ -251,6 +251,18 @@ records, section Two-tone IIP3) gives 16.84, 13.18 and 12.71 dBm at typ,
 slow_hot and slow_cold with -10 dBm a tone, within 0.25 dB of the model at each
 of the three corners.
 
+What the model does not cover
+-----------------------------
+
+The model is one macro with an ideal square-wave LO. It has no LO buffer, so
+it knows nothing of the gate edges, the duty, the start-up after EN or the
+LO leakage at the RF port, and it has no noise. S11 enters only through
+Zin at 3.564 GHz. For the I/Q pair, the model carries no LO phase and no
+mismatch, so it does not give the pair's gain imbalance, phase error or image
+rejection. No bench of the model needs those figures, so no pair of model
+instances was added, and they come from the transistor testbench of the pair
+(``tb/iq.sp``, document I/Q pair).
+
 Planted fault
 -------------
 
