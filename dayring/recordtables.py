@@ -94,11 +94,11 @@ def parse_run(text, name="run"):
     return run
 
 
-def read_run(path):
+def read_run(path, exits=(0,)):
     path = Path(path)
     text = read_text(path)
     run = parse_run(text, str(path))
-    if run["exit"] != 0:
+    if run["exit"] not in exits:
         raise MeasureError(f"{path}: the run failed (exit {run['exit']}): {run['command']}")
     return run
 
@@ -281,6 +281,7 @@ def noise_rows(results):
 
 # I/Q pair records
 
+IRR_LIMIT_DB = 30.0
 IQ_FIGURES = ("gain_imbalance_db", "phase_error_deg", "irr_db", "loss_i_db", "loss_q_db")
 SAMPLE_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
 
@@ -362,9 +363,12 @@ def iq_mismatch_text(samples):
         rows.append((label, f"{low:.3f}", f"{high:.3f}", f"{mean:.3f}", f"{sigma:.3f}"))
     worst_number, worst_figures = min(((number, figures) for number, figures in samples
                                        if number > 0), key=lambda item: item[1]["irr_db"])
+    under = [number for number, figures in samples
+             if number > 0 and figures["irr_db"] < IRR_LIMIT_DB]
     return [rst_table(("Figure", "Lowest", "Highest", "Mean", "Sigma"), rows),
             f"{len(drawn)} samples at typ, lowest IRR {worst_figures['irr_db']:.2f} dB "
-            f"(sample {worst_number})"]
+            f"(sample {worst_number}), {len(under)} under {IRR_LIMIT_DB:.0f} dB"
+            + (f" (samples {', '.join(map(str, under))})" if under else "")]
 
 
 def iq_shared_text(record):
@@ -530,9 +534,10 @@ def tables(records_dir, out_dir, command, pair=False):
     runs = []
     picks = None
 
-    def record(name, title, run_names, measure, rows, text):
+    def record(name, title, run_names, measure, rows, text, exits=(0,)):
         try:
-            these = [(run_name, read_run(records_dir / f"{run_name}.run")) for run_name in run_names]
+            these = [(run_name, read_run(records_dir / f"{run_name}.run", exits))
+                     for run_name in run_names]
             result = measure()
             table_rows = rows(result)
         except MeasureError as error:
@@ -551,9 +556,11 @@ def tables(records_dir, out_dir, command, pair=False):
         record("iq_corners", "I/Q pair at every corner", ["iq_corners"],
                lambda: iq_corners_record(records_dir / "iq_corners", corners),
                iq_corners_rows, iq_corners_text)
+        # signoff sim exits 1 when a sample misses the row's limit. Every sample must still
+        # have printed its figures, so a sample that failed to simulate is refused all the same.
         record("iq_mismatch", "I/Q pair over mismatch", ["iq_mismatch"],
                lambda: iq_mismatch_record(records_dir / "iq_mismatch", corners),
-               iq_mismatch_rows, iq_mismatch_text)
+               iq_mismatch_rows, iq_mismatch_text, exits=(0, 1))
         record("iq_shared", "I/Q pair on one shared RF node", ["iq_shared"],
                lambda: iq_shared_record(records_dir / "iq_shared", corners),
                iq_shared_rows, iq_shared_text)

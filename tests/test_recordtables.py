@@ -295,3 +295,27 @@ def test_iq_record_without_a_figure_fails(tmp_path):
         iq_run(tmp_path, "iq_corners", "iq", corner, text)
     with pytest.raises(MeasureError, match="slow_cold/post.log: no irr_db"):
         recordtables.iq_corners_record(tmp_path / "iq_corners", CORNERS)
+
+
+def test_iq_mismatch_record_with_a_sample_under_the_limit(tmp_path):
+    base = tmp_path / "records"
+    for number, irr in enumerate(["99.00", "37.65", "27.50", "41.00"]):
+        name = "typ" if number == 0 else f"typ_sample_{number}"
+        iq_run(base, "iq_mismatch", "iq", name, IQ_LOG.replace("37.65", irr))
+    run = base / "iq_mismatch.run"
+    run.write_text(run.read_text().replace("exit 0", "exit 1"))
+
+    text, failures = recordtables.tables(base, tmp_path / "tables", "tables", pair=True)
+
+    assert not [failure for failure in failures if failure.startswith("I/Q pair over mismatch")]
+    assert "lowest IRR 27.50 dB (sample 2), 1 under 30 dB (samples 2)" in text
+
+
+def test_iq_mismatch_record_with_a_failed_sample_is_refused(tmp_path):
+    base = tmp_path / "records"
+    iq_run(base, "iq_mismatch", "iq", "typ")
+    iq_run(base, "iq_mismatch", "iq", "typ_sample_1", "irr_db = 37.65\n")
+    run = base / "iq_mismatch.run"
+    run.write_text(run.read_text().replace("exit 0", "exit 1"))
+    text, failures = recordtables.tables(base, tmp_path / "tables", "tables", pair=True)
+    assert any("typ_sample_1/post.log: no gain_imbalance_db" in failure for failure in failures)

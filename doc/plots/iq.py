@@ -66,7 +66,7 @@ def draw(corners_path, mismatch_path, target):
     left.set_xticks(range(len(CORNERS) + 1), [*CORNERS, f"typ,\n{len(irr)} samples"])
     left.set_ylabel("image rejection (dB)")
     left.grid(alpha=0.3, axis="y")
-    left.legend(loc="center left")
+    left.legend(loc="lower left", framealpha=0.9)
 
     # Samples against the 30 dB contour
     # even counts keep the exactly balanced point, where IRR has no value, off the grid
