@@ -8,7 +8,8 @@ buffers that square the 0 dBm LO into rail-to-rail gate drive. The RF port is
 matched to 100 ohm differential by a trimmed rppd shunt instead of an LC
 network. The ring carries no DC current and sits at ground through the centre
 tap of that shunt, so the RF and IF pins rest at 0 V. The only supply current
-is that of the two LO buffers.
+is that of the two LO buffers. A second macro on the quadrature LO makes
+the Q path, and the two form the I/Q pair of the section of that name.
 
 The trim code is picked once on the tester from the reflection of the RF port
 at 3.432 GHz, and the part keeps it. The receiver then holds TRIM[2:0] at that
@@ -643,13 +644,87 @@ decoupling cmim and 322.2 mV without it (``make ripple`` at commit ee8c2cb,
 testbench ``tb/ripple.sp``, all four leaves extracted, the macro's top level
 as its netlist). It is a figure of this datasheet, not a row.
 
+I/Q pair
+--------
+
+Two macros make the I and Q paths of a zero-IF receiver (dayring_iq,
+``spice/dayring_iq.spice``). They share VDD, VSS and the substrate, and
+each keeps its own RF drive, trim code and EN. The document I/Q pair
+describes the design, its testbenches and its records.
+
+.. list-table:: Ports of the pair
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - RFIP, RFIN
+     - input
+     - RF of the I path, from its own 100 ohm differential source
+   * - RFQP, RFQN
+     - input
+     - RF of the Q path, from its own 100 ohm differential source, in phase
+       with the I path's
+   * - LOIP, LOIN
+     - input
+     - LO of the I path at 0 and 180 degrees, 0 dBm from 50 ohm each
+   * - LOQP, LOQN
+     - input
+     - LO of the Q path at 90 and 270 degrees (leading the I path), 0 dBm
+       from 50 ohm each
+   * - IFIP, IFIN, IFQP, IFQN
+     - output
+     - IF of each path, into 100 ohm differential with 0.5 pF across. The Q
+       tone lags the I tone by 90 degrees for RF above the LO.
+   * - TRIMI2 to TRIMI0, TRIMQ2 to TRIMQ0
+     - input
+     - trim code of each path, each picked on the tester as for one macro
+   * - ENI, ENQ
+     - input
+     - enable of each path
+   * - VDD, VSS
+     - supply
+     - shared
+
+Each path must have its own 100 ohm differential drive, as from an LNA with
+two output stages. With both RF ports on one node fed from one 100 ohm
+source, the node's S11 is -8.93 dB and each path loses 13.97 dB at typ,
+against 9.58 dB on its own drive (``make iq-shared`` on commit 7cee61c).
+
+The gain imbalance g and the phase error phi are read from the two IF tones
+at 132 MHz with RF at 3.564 GHz, both paths at TRIM = 3, and the image
+rejection is IRR = (1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2). On
+the records of ``make iq-records`` (commit 7cee61c), without mismatch the
+IRR is 75 to 111 dB at the four corners, with each path's loss within
+0.003 dB of the other's. Over 30 fixed-seed mismatch samples at typ the gain
+imbalance stays within plus or minus 0.07 dB (sigma 0.032 dB), the phase
+error has a sigma of 1.97 degrees, and the IRR runs from 27.64 to
+54.45 dB. Three of the 30 samples fall under 30 dB, so about 7 % of pairs
+would. The CI row holds the 8 samples that the sign-off runs (33.06 dB at
+worst), and the tail stands in the pending list.
+
+.. figure:: iq_irr.png
+
+   Image rejection at nominal at each corner, and the 30 mismatch samples
+   at typ against the 30 and 40 dB contours of IRR. From the records
+   ``iq_corners`` and ``iq_mismatch`` (``signoff sim signoff/dayring.toml iq
+   --corner typ --samples 30 -j 6`` on commit 7cee61c), drawn by
+   ``doc/plots/iq.py``.
+
+The drawn pair (``layout/dayring_iq.tcl``) places the macro twice, Q
+mirrored under I with a 17 um gap, and measures 150.42 by 261 um
+(39260 um2). The LO pins and EN lie on the outer edges, RF, trim and
+supply on the west edge and the four IF pins on the east edge
+(``doc/layout_iq.png``).
+
 Open items
 ----------
 
-The pending list of the sign-off holds two parts that are not built yet: the
-Q-path twin (dayring_iq) and bands #2 and #3 of band group 1. Every row of
-the specification is met. No periodic noise analysis backs the noise
-estimate.
+The pending list of the sign-off holds the tail of the I/Q pair's image
+rejection over mismatch and the parts that are not built yet: bands #2 and
+#3 of band group 1, and the polyphase filter, the LO amplifiers and the
+I/Q down-converter that make the quadrature on chip. Every row of the
+specification is met. No periodic noise analysis backs the noise estimate.
 
 The figures of the Performance section are those of the CI run named there,
 the long records and the start-up plot are those named under each of them,

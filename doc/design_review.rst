@@ -220,8 +220,10 @@ landed netlists, testbenches and configurations, and gave R4.1 to R4.5.
      - medium
      - The Q-path twin expects its own 100 ohm drive, and a recorded run
        with both ports on one source shows the cost.
-     - not built yet: the pair and its shared-node record stand in
-       ``signoff/pending`` (dayring_iq).
+     - rows iq_irr and iq_irr_mismatch of ``signoff/dayring.toml`` on
+       separate drives, the pair's ports in the datasheet, and the
+       shared-node record (``make iq-shared``, S11 of -8.93 dB at the node
+       and 13.97 dB of loss in each path at typ) in the document I/Q pair.
    * - R4.3
      - The macro's LVS reference did not fit the tool: the decoupling cmim
        was in no schematic, estimates moved to a testbench's top level land
@@ -250,5 +252,6 @@ landed netlists, testbenches and configurations, and gave R4.1 to R4.5.
      - medium
      - One command testbench a band, 8 pair samples in CI and 30 as a make
        target, and the CI time recorded at each landing.
-     - the CI wall time and CPU time in the README. The bands and the pair
-       are not built yet and stand in ``signoff/pending``.
+     - the CI wall time and CPU time in the README, row iq_irr_mismatch
+       (8 samples) and ``make iq-mismatch`` (30 samples, 17.4 CPU minutes).
+       The bands are not built yet and stand in ``signoff/pending``.

@@ -18,6 +18,8 @@ Dayring is the I-path down-conversion mixer of a zero-IF MB-OFDM band #1 receive
 
 Every block is drawn. Each leaf has its own Magic script, and the macro `dayring` places the leaves as instances and adds the top-level routes, pins, supply straps and decoupling (see [Drawn macro](#drawn-macro)).
 
+Two macros on LOs in quadrature make the I and Q paths of the receiver. The I/Q pair `dayring_iq` places the drawn macro twice, Q mirrored under I, and each path keeps its own 100 ohm RF drive, trim code and EN (see [I/Q pair](#iq-pair)).
+
 The IF network starts with a series resistor in each line, so the sum product and the LO harmonics at the ring see about 30 ohm instead of a capacitor's short. That keeps the ring's input impedance between about 120 and 190 ohm over the corners, and the shunt array then brings the port to 100 ohm. Each trim bit adds shunt conductance, and its switch sits at the differential midpoint of its segment, where it sees no RF.
 
 Dayring contains no logic. TRIM and EN are static pins, the EN gating is drawn in transistors inside the LO buffers, and the trim procedure runs on the tester, so the project has no RTL testbench, no reset test, no OpenROAD flow and no logic fault.
@@ -89,6 +91,7 @@ slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 
 | `tests/faults/ring_gate_phase.patch` | `signoff/dayring_core.toml` | ring switch M3 is wired to LON_G in the ring's schematic | LVS, because the extracted core is simulated in every row |
 | `tests/faults/lochain_long_last_stage.patch` | `signoff/dayring_lochain.toml` | the chain's last stage entered at l=1.3u instead of 0.13u in its schematic | LVS (L=1.3 in the schematic against 0.13 drawn), because the extracted chain is simulated in every row |
 | `tests/faults/macro_en_bus_short.patch` | `signoff/dayring_macro.toml` | the EN bus above the bias stages ends at the axis, so the N-phase buffer gets no enable | LVS of the macro (the EN net split) |
+| `tests/faults/iq_q_lo_swapped.patch` | `signoff/dayring.toml` | the Q macro's LO pins exchanged in the pair's netlist, so the Q IF comes out turned over | row iq_irr (IRR_CI_FAULT) |
 
 The chain fault was caught by model_iip3_check while the chain was a schematic. It stopped reaching that row once the chain was widened and drawn, and moved to the chain's own configuration (failure note on the chain fault).
 
@@ -112,7 +115,9 @@ make mixer    # the whole mixer at typ, prints conversion loss, sum rejection an
 make check    # layout and rule measurement, pytest, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws every leaf with Magic from its script in `layout/` (core, LO input stage, LO chain, IF network), then the macro from `layout/dayring.tcl`, which places the leaves as instances, and writes `build/layout/CELL.gds`, the macro's LEF `build/layout/dayring.lef` and the LVS references of the two upper levels (see [Drawn macro](#drawn-macro)). `make extracted` extracts the core, the input stage and the chain with Magic and merges each transistor's fingers into one device (`layout/fingers.py`), the netlists that the whole-mixer configuration simulates. `make rules` measures LU.b and the wide-metal spacing rules on the whole macro. `make layout-png` redraws `doc/layout_core.png` and `doc/layout_macro.png`. `make route-caps` prints the capacitance of the macro's top-level routes, the source of the route estimates in `spice/dayring.spice` and `spice/dayring_lobuf.spice`. `make ripple` runs the supply-ripple testbench at slow_hot.
+`make layout` draws every leaf with Magic from its script in `layout/` (core, LO input stage, LO chain, IF network), then the macro from `layout/dayring.tcl`, which places the leaves as instances, then the I/Q pair from `layout/dayring_iq.tcl`, which places the macro twice, and writes `build/layout/CELL.gds`, the LEF abstracts of the macro and the pair and the LVS references of the three upper levels (see [Drawn macro](#drawn-macro)). `make extracted` extracts the core, the input stage and the chain with Magic and merges each transistor's fingers into one device (`layout/fingers.py`), the netlists that the whole-mixer configuration simulates, and does the same for the pair extracted flat, which its own configuration simulates. `make rules` measures LU.b and the wide-metal spacing rules on the whole macro and on the pair. `make layout-png` redraws `doc/layout_core.png`, `doc/layout_macro.png` and `doc/layout_iq.png`. `make route-caps` prints the capacitance of the macro's top-level routes, the source of the route estimates in `spice/dayring.spice` and `spice/dayring_lobuf.spice`. `make ripple` runs the supply-ripple testbench at slow_hot.
+
+`make iq-records` runs the I/Q pair's records outside `make check`: the pair at nominal at every corner (`make iq-corners`), 30 fixed-seed mismatch samples at typ (`make iq-mismatch`, `IQ_SAMPLES`) and both RF ports on one 100 ohm node (`make iq-shared`). It took 4.5 minutes on 6 cores (`RECORDS_JOBS=6`) and writes `doc/records/iq_corners.csv`, `iq_mismatch.csv` and `iq_shared.csv`, from which `make plot-iq` draws `doc/iq_irr.png`. `make iq-route-caps` prints the capacitance of the pair's own IF routes, the source of the estimates in `spice/dayring_iq.spice`.
 
 `make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (after `make extracted`) (see [Trim procedure](#trim-procedure)).
 
@@ -141,14 +146,14 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf` and `dayring` |
-| `layout/` | the Magic script of each drawn leaf and of the macro, the EXTBlock repair, the LVS-reference writer, the finger merge, the route-capacitance reader and the picture script |
+| `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf`, `dayring` and the I/Q pair `dayring_iq` |
+| `layout/` | the Magic script of each drawn leaf, of the macro and of the I/Q pair, the EXTBlock repair, the LVS-reference writer, the finger merge, the route-capacitance reader and the picture script |
 | `tb/` | the plain ngspice testbenches, and the deck that the trim testbench fills in (`tb/trim.sp`) |
-| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples, the band loss and two-tone testbenches, the record tables, the reader of the records for the plots, the model testbench command and the rule measurement |
-| `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models), of each drawn leaf (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`) and of the macro extracted as one cell (`dayring_macro.toml`), all kind analog, their locked limits and the pending list |
+| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples, the band loss and two-tone testbenches, the record tables, the reader of the records for the plots, the model testbench command, the I/Q balance measurement and the rule measurement |
+| `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models), of each drawn leaf (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`) of the macro extracted as one cell (`dayring_macro.toml`) and of the I/Q pair extracted as one cell (`dayring_iq.toml`), all kind analog, their locked limits and the pending list |
 | `model/` | the real-number SystemVerilog model and its testbench |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its plot scripts (`doc/plots/`), the long transistor records and their CSV tables (`doc/records/`), the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the layout picture and one note for each design failure met |
+| `doc/` | the datasheet and its plot scripts (`doc/plots/`), the long transistor records and their CSV tables (`doc/records/`), the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the I/Q pair and its records, the layout pictures and one note for each design failure met |
 
 ## Testbenches
 
@@ -173,6 +178,8 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | lobias_drive (`signoff/dayring_lochain.toml`) | outside sign-off: the input stage's edges and output resistance when it drives the chain, the source of the drive in lochain | rise_ps, fall_ps, top_v, bottom_v, r_high_ohm, r_low_ohm |
 | ifnet (`signoff/dayring_ifnet.toml`) | the extracted IF network alone, `.ac`, driven through 100 ohm differential that stands for the ring, IF load behind it | sum_rejection_db, if_rolloff_db |
 | macro (`signoff/dayring_macro.toml`) | the whole macro extracted as one flat cell at TRIM = 7, otherwise as mixer | conversion_loss_db, sum_rejection_db, if_rolloff_db |
+| iq | the I/Q pair, one RF generator at 3.564 GHz and -30 dBm into both ports through 100 ohm each, four 50 ohm LO sources at 0, 90, 180 and 270 degrees, both paths at TRIM = 3, 17.2 ns, one coherent IF period read. In `signoff/dayring_iq.toml` the same testbench runs on the pair extracted as one cell | gain_imbalance_db, phase_error_deg, irr_db, loss_i_db, loss_q_db |
+| iq_shared | outside sign-off (`make iq-shared`): as iq with both RF ports on one node from one 100 ohm source | as iq, and s11_node_db |
 
 Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Every whole-mixer testbench simulates the four extracted leaves. The routes between them (RF from the pins to the core, LO from the chains to the core, bias stage to chain, ring to IF network) are estimated as capacitors in `spice/dayring.spice` and `spice/dayring_lobuf.spice`, from the macro's own top-level wiring, and the loop testbenches load the chain with the core and the same LO route estimate.
 
@@ -210,6 +217,18 @@ The macro (`layout/dayring.tcl`) reads the leaves' GDS files and places them as 
 In `signoff/dayring.toml` every leaf has its `layout` key, so every whole-mixer row simulates the four extracted leaves. Magic writes each finger of a transistor as a device of its own, which made a whole-mixer run three times slower, so `make extracted` merges the exactly parallel fingers of each device into one device with ng (`layout/fingers.py`), and the configuration simulates those netlists (`extracted` key). On the mixer testbench at typ the merged netlists gave 9.7702 dB against 9.7718 dB for Magic's own, in 44 s against 193 s.
 
 The decoupling cmim (4.8 pF) holds the supply ripple down when the macro is fed through a bond wire. With VDD fed through 1 nH and 0.5 ohm at slow_hot, `make ripple` reads the peak-to-peak ripple at the macro's VDD with and without it (see the datasheet).
+
+## I/Q pair
+
+The pair `dayring_iq` (`spice/dayring_iq.spice`) is two macros, XI with its LO at 0 and 180 degrees and XQ at 90 and 270 degrees, sharing VDD, VSS and the substrate and nothing else. Each path expects its own 100 ohm differential RF drive, as from an LNA with two output stages. The testbench iq drives both RF ports from one generator in phase and reads the gain imbalance g and the phase error phi of the two IF tones at 132 MHz, and the image rejection IRR = (1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2) (`dayring/iq.py`).
+
+`layout/dayring_iq.tcl` places the drawn macro twice, Q mirrored under I with a 17 um gap, the LO pins and EN on the outer edges, RF, trim and supply on the west edge and the IF routes through the gap to the east edge, the Q routes the mirror images of the I routes. The pair measures 150.42 by 261 um. `signoff/dayring_iq.toml` extracts it as one flat cell with its children as schematics, judges DRC, LVS and the LEF, and runs the testbench iq on the flat extraction with merged fingers (row iq_irr_extracted, every corner).
+
+![Drawn I/Q pair](doc/layout_iq.png)
+
+Without mismatch the two paths are the same circuit, so the spread comes from mismatch, and mostly from the phase error. Over the 30 recorded mismatch samples at typ (`make iq-mismatch` on commit 7cee61c) the phase error has a sigma of 1.97 degrees, the gain imbalance stays within 0.07 dB and the IRR runs from 27.64 to 54.45 dB. Samples 1 to 8, those of row iq_irr_mismatch, give 33.06 dB at worst, but samples 14, 20 and 23 fall under 30 dB, so about 7 % of pairs would. That tail stands in `signoff/pending` (iq_mismatch_tail), with its cause in the failure note on the pair's mismatch tail. With both RF ports on one 100 ohm node the node's S11 is -8.93 dB and each path loses 13.97 dB at typ (`make iq-shared`), which is why each path needs its own drive. The document I/Q pair holds the records, the pins and the route figures.
+
+![Image rejection of the I/Q pair](doc/iq_irr.png)
 
 ## Trim procedure
 
