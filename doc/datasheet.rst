@@ -160,9 +160,13 @@ Performance
 -----------
 
 The figures below come from one CI run, ``.ci/run`` on a clean clone of
-commit 36226da, which runs ``signoff run`` at the four corners on every
-configuration: the whole mixer (``signoff/dayring.toml``), each drawn leaf
-alone and the macro extracted as one cell (``signoff/dayring_macro.toml``).
+commit 92772d3, which runs ``signoff run`` at the four corners on every
+configuration: the whole mixer and the I/Q pair's schematic rows
+(``signoff/dayring.toml``), each drawn leaf alone, the macro extracted as
+one cell (``signoff/dayring_macro.toml``) and the drawn I/Q pair extracted
+as one cell (``signoff/dayring_iq.toml``). Every figure of the single
+mixer and its leaves was the same, to the digits printed, as in the CI run
+of commit 36226da that the later sections name.
 In the whole-mixer rows the four leaves are the netlists that Magic
 extracted from their layouts, with their wiring capacitance, and the top
 level carries the route estimates taken from the drawn macro. The macro row
@@ -171,7 +175,7 @@ and greatest value over the corners. Conversion loss is the available RF
 power of the 100 ohm source against the IF power at 132 MHz delivered into
 the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
 
-.. list-table:: Results of the CI run of commit 36226da
+.. list-table:: Results of the CI run of commit 92772d3
    :header-rows: 1
    :widths: 28 10 12 14 12 24
 
@@ -280,6 +284,26 @@ the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
      - 18.94 to 20.50 dB
      - fast_cold
      - extracted IF network alone
+   * - Image rejection of the I/Q pair at nominal, both paths at TRIM = 3
+       (iq)
+     - at least 30 dB
+     - 75.09 dB
+     - 75.09 to 111.08 dB
+     - slow_hot
+     - two macros, four extracted leaves each
+   * - Image rejection of the I/Q pair, worst of 8 fixed-seed mismatch
+       samples (iq)
+     - at least 30 dB
+     - 33.06 dB
+     - 33.06 to 49.56 dB
+     - typ sample 7
+     - two macros, four extracted leaves each
+   * - Image rejection of the drawn I/Q pair at nominal (iq)
+     - at least 30 dB
+     - 73.94 dB
+     - 73.94 to 90.64 dB
+     - slow_hot
+     - whole pair, flat extraction
 
 Every figure of the table is from transistors except IIP3 and the model's
 agreement, which come from the real-number model. The model testbench takes
@@ -290,9 +314,9 @@ every corner. The recorded 242.4 ns transistor run at the specification's
 tones gives 16.84, 13.18 and 12.71 dBm at typ, slow_hot and slow_cold with
 -10 dBm a tone (document Long transistor records, section Two-tone IIP3).
 It was made with the LO buffers and the IF network as schematics and was not
-run again on the drawn leaves. All six sign-off configurations end SIGNOFF
-PASS, with zero DRC errors and an LVS match for every drawn cell and the
-macro.
+run again on the drawn leaves. All seven sign-off configurations end SIGNOFF
+PASS, with zero DRC errors and an LVS match for every drawn cell, the
+macro and the pair.
 
 S11 before and after trim
 -------------------------

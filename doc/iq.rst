@@ -326,6 +326,39 @@ agreed within 0.005 dB in loss and 0.1 dB in IRR. Because the
 ``make extracted`` first extracts with the configuration's
 ``merged_netlist`` set empty.
 
+In the CI run of commit 92772d3 (``.ci/run`` on a clean clone) the drawn
+pair passed DRC with no violation, LVS with 174 devices and 22 ports, and
+the LEF check (22 pins, 150.42 by 261 um), with 1383 fF of extracted
+wiring. Row iq_irr_extracted read, at nominal:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_imbalance_db
+     - phase_error_deg
+     - irr_db
+   * - typ
+     - -0.0004
+     - -0.0018
+     - 90.64
+   * - slow_hot
+     - -0.0034
+     - 0.0061
+     - 73.94
+   * - slow_cold
+     - -0.0021
+     - 0.0017
+     - 78.46
+   * - fast_cold
+     - -0.0005
+     - -0.0007
+     - 90.62
+
+Like the nominal schematic figures, these show that the drawn routes of the
+two paths are balanced; the extraction is run without mismatch, so the
+pair's spread over mismatch is the record ``iq_mismatch`` above.
+
 Planted fault
 -------------
 
@@ -334,4 +367,5 @@ Planted fault
 keeps the image in place of the wanted tone, and ``signoff run
 signoff/dayring.toml`` reruns row iq_irr on the patched copy at every
 corner. At typ it read a phase error of 180 degrees and an IRR of
--99.8 dB.
+-99.8 dB. In the CI run of commit 92772d3 the row caught it at every
+corner, from -110.90 dB at fast_cold to -75.11 dB.

@@ -28,7 +28,7 @@ The document Dayring datasheet describes the macro for a receiver designer.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 36226da on 2026-12-24, with an empty HOME, which runs `signoff run` on each configuration in `signoff/`: the whole mixer (`dayring.toml`), each drawn leaf alone (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`) and the macro extracted as one cell (`dayring_macro.toml`). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ. All six configurations end SIGNOFF PASS.
+Figures from `.ci/run` on a clean clone of commit 92772d3 on 2026-12-24, with an empty HOME, which runs `signoff run` on each configuration in `signoff/`: the whole mixer and the I/Q pair's schematic rows (`dayring.toml`), each drawn leaf alone (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`), the macro extracted as one cell (`dayring_macro.toml`) and the drawn I/Q pair extracted as one cell (`dayring_iq.toml`). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ. All seven configurations end SIGNOFF PASS. Every figure of the single mixer and its leaves was the same, to the digits printed, as in the CI run of commit 36226da, before the pair was added.
 
 In every whole-mixer row the four leaves are the netlists that Magic extracted from their layouts, with their wiring capacitance and each transistor's fingers merged into one device (`make extracted`), and the top level is `spice/dayring.spice` with the route estimates taken from the drawn macro. The macro row simulates the whole macro extracted flat from `build/layout/dayring.gds`, its top-level routes included. Each leaf row simulates that leaf extracted alone.
 
@@ -53,6 +53,9 @@ In every whole-mixer row the four leaves are the netlists that Magic extracted f
 | Phase margin of the extracted input stage alone, loop opened at OUT and FB, chain and core gate net as load (the project's own row) | at least 60 | 74.474 | deg | slow_hot | 74.474 | 79.124 | extracted input stage alone | met |
 | Duty of the extracted chain's OUT at VDD/2, driven with the input stage's measured edges (the project's own row) | 47 to 53 | 51.631 | % | fast_cold | 49.403 | 51.631 | extracted chain alone | met |
 | Sum product below the IF product at the IF pins of the extracted network, driven from 100 ohm (the project's own row) | at least 15 | 18.941 | dB | fast_cold | 18.941 | 20.498 | extracted IF network alone | met |
+| Image rejection of the I/Q pair at nominal, RF 3.564 GHz, both paths at TRIM = 3 (iq_irr, the project's own row) | at least 30 | 75.092 | dB | slow_hot | 75.092 | 111.08 | two macros, four extracted leaves each | met |
+| Image rejection of the I/Q pair, worst of 8 fixed-seed mismatch samples at typ (iq_irr_mismatch, the project's own row) | at least 30 | 33.056 | dB | typ sample 7 | 33.056 | 49.555 | two macros, four extracted leaves each | met |
+| Image rejection of the drawn I/Q pair extracted as one cell, at nominal (iq_irr_extracted, the project's own row) | at least 30 | 73.942 | dB | slow_hot | 73.942 | 90.635 | whole pair, flat extraction | met |
 
 The macro row is locked in `signoff/dayring_macro.limits.toml` and is the specification's main row on the whole drawn macro. The rows marked as the project's own are not in the specification's locked limits. The model rows come from the model testbench, which takes the model's parameters from transistor runs of the extracted leaves at the same corner and runs the real-number model in Icarus (see [Real-number model](#real-number-model)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis.
 
@@ -63,10 +66,13 @@ The macro row is locked in `signoff/dayring_macro.limits.toml` and is the specif
 | dayring_lochain | 0 | 15 devices, 5 ports | 142.4 | 1272 |
 | dayring_ifnet | 0 | 8 devices, 5 ports | 118.2 | 3548 |
 | dayring_macro (dayring, flat) | 0 | 87 devices, 12 ports | 672.4 | 18351 |
+| dayring_iq (pair, flat) | 0 | 174 devices, 22 ports | 1382.6 | 39260 |
 
-The macro's LEF abstract passed signoff's lef check. The macro row at each corner was 10.33 dB at typ, 10.79 dB at slow_hot, 10.53 dB at slow_cold and 10.15 dB at fast_cold, and the same runs printed a sum rejection of 19.08 dB at fast_cold on the whole extracted macro against 18.94 dB for the IF network alone driven from 100 ohm.
+The LEF abstracts of the macro (12 pins, 150.42 by 122 um) and of the pair (22 pins, 150.42 by 261 um) passed signoff's lef check. The macro row at each corner was 10.33 dB at typ, 10.79 dB at slow_hot, 10.53 dB at slow_cold and 10.15 dB at fast_cold, and the same runs printed a sum rejection of 19.08 dB at fast_cold on the whole extracted macro against 18.94 dB for the IF network alone driven from 100 ohm.
 
-`signoff/pending` holds the two parts that are not built yet: the Q-path twin (dayring_iq) and bands #2 and #3 of band group 1 (band_group). Every row of every configuration is met.
+Without mismatch the two paths of the pair are the same circuit, so the nominal image rejection (75 to 111 dB on the schematic rows, 74 to 91 dB on the extracted pair, phase errors under 0.01 degree) shows that the testbench and the drawn routes are balanced; the pair's spread comes from mismatch.
+
+`signoff/pending` holds one figure that is not met and the parts that are not built yet. The figure is the I/Q pair's mismatch tail (iq_mismatch_tail): in the 30-sample record at typ (`make iq-mismatch` on commit 7cee61c) 3 samples fall under 30 dB, worst 27.64 dB at sample 23, while the 8 samples of row iq_irr_mismatch are met; its cause and the fix direction are in the failure note on the pair's mismatch tail, and no per-device study of the dominant mismatch has been completed. The parts not built yet are bands #2 and #3 of band group 1 (band_group) and the on-chip quadrature: the polyphase filter (dayring_ppf), the LO amplifier (dayring_loamp) and the I/Q down-converter (dayring_iqrx). Every row of every configuration is met.
 
 The trim testbench gave these figures in the same run. The code is picked at 27 C and 1.2 V with the corner's process and passives, and S11 and the loss are judged at that code at the corner's own temperature and supply. s11_untrimmed_db is the band-worst S11 at TRIM = 4, the value before trim.
 
@@ -79,7 +85,7 @@ The trim testbench gave these figures in the same run. The code is picked at 27 
 
 slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 V, because they share the process and the passives. With every leaf drawn the picks moved one code lower at typ and at the slow corners than with the schematic buffers and IF network (4, 6, 6, 2 in the CI run of commit 19444d6).
 
-`.ci/run` took 13 min 46 s of wall time on 8 cores and 73 min of CPU time (user and system), the Debian installs, the layout, the extraction, pytest and the six sign-off runs included. The longest single part is the macro row, whose flat netlist keeps Magic's finger-by-finger devices (220 s for its four corners and its fault).
+`.ci/run` took 9 min 38 s of wall time on 8 cores and 49 min of CPU time (user and system), the Debian installs, the layout, the extraction, pytest and the seven sign-off runs included. The longest single part is the whole-mixer configuration (238 s for its rows and 58 s for its three faults), then the macro row (155 s), whose flat netlist keeps Magic's finger-by-finger devices.
 
 ### Planted faults
 
@@ -91,7 +97,7 @@ slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 
 | `tests/faults/ring_gate_phase.patch` | `signoff/dayring_core.toml` | ring switch M3 is wired to LON_G in the ring's schematic | LVS, because the extracted core is simulated in every row |
 | `tests/faults/lochain_long_last_stage.patch` | `signoff/dayring_lochain.toml` | the chain's last stage entered at l=1.3u instead of 0.13u in its schematic | LVS (L=1.3 in the schematic against 0.13 drawn), because the extracted chain is simulated in every row |
 | `tests/faults/macro_en_bus_short.patch` | `signoff/dayring_macro.toml` | the EN bus above the bias stages ends at the axis, so the N-phase buffer gets no enable | LVS of the macro (the EN net split) |
-| `tests/faults/iq_q_lo_swapped.patch` | `signoff/dayring.toml` | the Q macro's LO pins exchanged in the pair's netlist, so the Q IF comes out turned over | row iq_irr (IRR_CI_FAULT) |
+| `tests/faults/iq_q_lo_swapped.patch` | `signoff/dayring.toml` | the Q macro's LO pins exchanged in the pair's netlist, so the Q IF comes out turned over | row iq_irr (-110.90 dB at fast_cold, every corner under the limit, from -110.90 to -75.11 dB) |
 
 The chain fault was caught by model_iip3_check while the chain was a schematic. It stopped reaching that row once the chain was widened and drawn, and moved to the chain's own configuration (failure note on the chain fault).
 
@@ -308,4 +314,4 @@ The 8-period segments were checked at typ against the same reading run with `REA
 | slow_cold | -0.242 | -9.998 | -10.004 | 0.006 | 13.17 | 13.21 / 13.05 | 0.11 | 3.05 |
 | fast_cold | -0.073 | -9.548 | -9.552 | 0.004 | 20.01 | 20.63 / 20.39 | 0.62 | 3.08 |
 
-These come from the model testbench in the clean-clone CI run of commit 36226da, with all four leaves extracted. The model document gives the figures of the earlier run with the core alone drawn. IIP3 is a model figure. The 242.4 ns transistor record at the specification's tones (document Long transistor records, section Two-tone IIP3) gives 16.84, 13.18 and 12.71 dBm at typ, slow_hot and slow_cold with -10 dBm a tone. That record was made with the LO buffers and the IF network as schematics and was within 0.24 dB of the model of the same netlists. It was not run again on the drawn leaves.
+These come from the model testbench in the clean-clone CI run of commit 92772d3 (the same as in that of commit 36226da), with all four leaves extracted. The model document gives the figures of the earlier run with the core alone drawn. IIP3 is a model figure. The 242.4 ns transistor record at the specification's tones (document Long transistor records, section Two-tone IIP3) gives 16.84, 13.18 and 12.71 dBm at typ, slow_hot and slow_cold with -10 dBm a tone. That record was made with the LO buffers and the IF network as schematics and was within 0.24 dB of the model of the same netlists. It was not run again on the drawn leaves.
