@@ -128,6 +128,15 @@ def logged_figures(path):
     return figures
 
 
+def required_figures(path, names):
+    """{name: value} of the named figures of a log, each of which must be printed."""
+    figures = logged_figures(path)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return {name: figures[name] for name in names}
+
+
 def bench_folders(folder, bench, corners):
     """{corner: [run folders]} under FOLDER/spec/BENCH."""
     base = Path(folder) / "spec" / bench
@@ -208,10 +217,7 @@ def model_iip3_record(folder, corners, wanted):
     testbench's log at each corner."""
     figures = {}
     for corner, path in single_folders(folder, "model", corners, wanted).items():
-        logged = logged_figures(path / "command.log")
-        missing = [name for name in MODEL_FIGURES if name not in logged]
-        if missing:
-            raise MeasureError(f"{path / 'command.log'}: no {', '.join(missing)}")
+        logged = required_figures(path / "command.log", MODEL_FIGURES)
         figures[corner] = {
             "tone_dbm": logged["spec_tone_dbm"],
             "fundamental_out_dbm": logged["spec_fundamental_out_dbm"],
@@ -260,10 +266,7 @@ def noise_record(folder, corners, picks):
     results = {}
     for corner in corners:
         path = single_folders(Path(folder) / corner, "noise", corners, [corner])[corner]
-        figures = logged_figures(path / "run.log")
-        for name in ("nf_ssb_db", "nf_frozen_db", "trim_code"):
-            if name not in figures:
-                raise MeasureError(f"{path}/run.log: no {name}")
+        figures = required_figures(path / "run.log", ("nf_ssb_db", "nf_frozen_db", "trim_code"))
         code = round(figures["trim_code"])
         if abs(figures["trim_code"] - code) > 1e-6 or code not in TRIM_CODES:
             raise MeasureError(f"{path}/run.log: trim_code = {figures['trim_code']}")
@@ -288,11 +291,7 @@ SAMPLE_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
 
 def post_figures(path, names):
     """The named figures that a bench's post script printed into post.log."""
-    figures = logged_figures(Path(path) / "post.log")
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise MeasureError(f"{path}/post.log: no {', '.join(missing)}")
-    return {name: figures[name] for name in names}
+    return required_figures(Path(path) / "post.log", names)
 
 
 def iq_corners_record(folder, corners):
@@ -356,15 +355,13 @@ def iq_corners_text(record):
 
 
 def iq_mismatch_text(samples):
-    drawn = [figures for number, figures in samples if number > 0]
+    drawn = [(number, figures) for number, figures in samples if number > 0]
     rows = []
     for name, label in zip(IQ_FIGURES, IQ_HEADER):
-        low, high, mean, sigma = spread([figures[name] for figures in drawn])
+        low, high, mean, sigma = spread([figures[name] for _, figures in drawn])
         rows.append((label, f"{low:.3f}", f"{high:.3f}", f"{mean:.3f}", f"{sigma:.3f}"))
-    worst_number, worst_figures = min(((number, figures) for number, figures in samples
-                                       if number > 0), key=lambda item: item[1]["irr_db"])
-    under = [number for number, figures in samples
-             if number > 0 and figures["irr_db"] < IRR_LIMIT_DB]
+    worst_number, worst_figures = min(drawn, key=lambda item: item[1]["irr_db"])
+    under = [number for number, figures in drawn if figures["irr_db"] < IRR_LIMIT_DB]
     return [rst_table(("Figure", "Lowest", "Highest", "Mean", "Sigma"), rows),
             f"{len(drawn)} samples at typ, lowest IRR {worst_figures['irr_db']:.2f} dB "
             f"(sample {worst_number}), {len(under)} under {IRR_LIMIT_DB:.0f} dB"
