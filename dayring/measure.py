@@ -15,12 +15,15 @@ __all__ = [
     "coherent",
     "dbm",
     "duty_cycles",
+    "mean_duty",
     "edge_times",
     "four_phase_gamma",
     "gamma_from_phasors",
     "line",
     "lines",
     "longest_overlap",
+    "mean_frequency",
+    "overlap_share",
     "p1db",
     "reflection",
     "s11_db",
@@ -278,6 +281,17 @@ def duty_cycles(time, values, level, label="signal"):
     return starts, duties
 
 
+def mean_duty(time, values, level, start, stop, label="signal"):
+    """Mean duty of the whole periods (rising crossing to rising crossing) inside [start, stop]."""
+    time, values = _series(time, values, label)
+    _window(time, start, stop, label)
+    starts, ends, duties = _periods(time, values, level, label)
+    inside = (starts >= start) & (ends <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"{label}: no whole period between {start:.6g} and {stop:.6g} s")
+    return float(np.mean(duties[inside]))
+
+
 def edge_times(time, values, low, high, start, stop, label="signal"):
     """Rise and fall times from low to high of the edges that begin within [start, stop]."""
     time, values = _series(time, values, label)
@@ -290,6 +304,8 @@ def edge_times(time, values, low, high, start, stop, label="signal"):
     # An edge runs from the last crossing of its first level to its crossing of the second.
     # A pulse that turned back before reaching the second level has no edge.
     def pair(ends, begins, turns):
+        if len(ends) == 0 or len(begins) == 0:
+            return np.array([])
         index = np.searchsorted(begins, ends, side="right") - 1
         turn = np.searchsorted(turns, ends, side="right") - 1
         keep = index >= 0
@@ -317,6 +333,35 @@ def longest_overlap(time, first, second, level):
     if len(rises) == 0:
         return 0.0
     return float(np.max(falls - rises))
+
+
+def overlap_share(time, first, second, level, start, stop):
+    """Share of [start, stop] during which both signals are at or above level."""
+    time, first = _series(time, first, "first signal")
+    _, second = _series(time, second, "second signal")
+    if not math.isfinite(level):
+        raise MeasureError(f"level {level!r} is not finite")
+    _window(time, start, stop, "overlap")
+    lower = np.minimum(first, second)
+
+    # cut at every sample, crossing and window end, then judge each piece at its middle
+    rises, falls = _crossings(time, lower, level)
+    edges = np.unique(np.concatenate((time, rises, falls, [start, stop])))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    middles = (edges[:-1] + edges[1:]) / 2
+    inside = np.interp(middles, time, lower) >= level
+    return float(np.sum(np.diff(edges)[inside]) / (stop - start))
+
+
+def mean_frequency(time, values, level, start, stop, label="signal"):
+    """Frequency from the first and last rising crossings of level inside [start, stop]."""
+    time, values = _series(time, values, label)
+    _window(time, start, stop, label)
+    rises, _ = _crossings(time, values, level)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 2:
+        raise MeasureError(f"{label}: {len(rises)} rising crossings of {level} V in the window, need 2")
+    return float((len(rises) - 1) / (rises[-1] - rises[0]))
 
 
 def settle_time(

@@ -17,11 +17,25 @@ from .measure import (
     line,
     lines,
     longest_overlap,
+    mean_duty,
+    mean_frequency,
+    overlap_share,
     p1db,
     s11_db,
     settle_time,
 )
-from .bench import F_EDGE, F_IF, F_LO, F_RF, IF_PERIOD, LO_PERIOD, LOAD_OHMS, SOURCE_OHMS
+from .bench import (
+    BAND_LOS,
+    F_EDGE,
+    F_IF,
+    F_LO,
+    F_RF,
+    GATE_THRESHOLD,
+    IF_PERIOD,
+    LO_PERIOD,
+    LOAD_OHMS,
+    SOURCE_OHMS,
+)
 from .iq import balance, image_rejection_db
 from .waves import read_wrdata
 
@@ -182,6 +196,48 @@ def iq_shared(folder):
     emit("s11_node_db", s11_db(gamma_from_phasors(emf, node)))
 
 
+# bands
+
+BAND_TOLERANCE = 1e-3
+
+
+def band_of(frequency):
+    """Band whose LO is within 0.1 % of frequency."""
+    for band, lo in BAND_LOS.items():
+        if abs(frequency - lo) <= BAND_TOLERANCE * lo:
+            return band
+    raise MeasureError(f"LO at {frequency / 1e9:.6g} GHz is no LO of band group 1")
+
+
+def gate_figures(time, gates, vdd, start, stop):
+    """Mean duty of each gate at mid-supply over the whole periods in [start, stop], and the
+    share of that window with both gates above the switch threshold."""
+    duties = {name: 100 * mean_duty(time, values, vdd / 2, start, stop, label=name)
+              for name, values in gates.items()}
+    names = list(gates)
+    overlap = overlap_share(time, gates[names[0]], gates[names[1]], GATE_THRESHOLD, start, stop)
+    return duties, 100 * overlap
+
+
+def band(folder):
+    waves = read_wrdata(folder / "band.txt")
+    time = waves.time
+    stop = time[-1]
+    start = stop - 2 * IF_PERIOD
+    lo = BAND_LOS[band_of(mean_frequency(time, waves["v(slp)"], 0.0, start, stop, label="LO"))]
+    rf = lo + F_IF
+    emf, output = source_and_if(waves, [rf], [F_IF], start, stop)
+    emit("conversion_loss_db", conversion_loss_db(emf[0], output[0]))
+
+    vdd = float(np.mean(waves["v(vdd)"]))
+    gates = {name: np.asarray(waves[column]) for name, column in GATES.items()}
+    duties, overlap = gate_figures(time, gates, vdd, start, stop)
+    for name, duty in duties.items():
+        emit(f"{name}_duty_pct", duty)
+    emit("duty_worst_pct", max(duties.values(), key=lambda duty: abs(duty - 50)))
+    emit("overlap_pct", overlap)
+
+
 # start-up
 
 GATES = {"lop": "v(xdut.lop_g)", "lon": "v(xdut.lon_g)"}
@@ -270,6 +326,7 @@ BENCHES = {
     "leakage": leakage,
     "iq": iq,
     "iq_shared": iq_shared,
+    "band": band,
 }
 
 

@@ -17,6 +17,9 @@ from dayring.measure import (
     line,
     lines,
     longest_overlap,
+    mean_duty,
+    mean_frequency,
+    overlap_share,
     p1db,
     reflection,
     s11_db,
@@ -369,6 +372,75 @@ def test_edge_times_skip_a_pulse_that_falls_short():
     assert len(falls) == len(full_falls) - 1
     assert np.allclose(rises, 32e-12, atol=0.1e-12)
     assert np.allclose(falls, 16e-12, atol=0.1e-12)
+
+
+def test_edge_times_without_a_full_swing():
+    # a wave that never reaches the upper level has no edge, and is no error
+    time = dense(0, 1e-9)
+    values = 0.8 * trapezoids(time, 0.2e-9, 0.5, 40e-12, 20e-12)
+    rises, falls = edge_times(time, values, 0.12, 1.08, 0, 1e-9)
+    assert len(rises) == 0 and len(falls) == 0
+
+
+def test_mean_duty_inside_the_window():
+    time = dense(0, 3e-9)
+    values = np.where(time < 1.5e-9, trapezoids(time, 0.1e-9, 0.3, 20e-12, 20e-12),
+                      trapezoids(time, 0.1e-9, 0.6, 20e-12, 20e-12))
+    assert mean_duty(time, values, 0.6, 0, 1.45e-9) == pytest.approx(0.3, abs=1e-4)
+    assert mean_duty(time, values, 0.6, 1.6e-9, 3e-9) == pytest.approx(0.6, abs=1e-4)
+    assert mean_duty(time, 1.2 - values, 0.6, 1.6e-9, 3e-9) == pytest.approx(0.4, abs=1e-4)
+
+
+def test_mean_duty_bad_input():
+    time = dense(0, 1e-9)
+    values = trapezoids(time, 0.1e-9, 0.5, 20e-12, 20e-12)
+    with pytest.raises(MeasureError, match="no whole period"):
+        mean_duty(time, values, 0.6, 0.3e-9, 0.5e-9)
+    with pytest.raises(MeasureError, match="not covered"):
+        mean_duty(time, values, 0.6, 0, 2e-9)
+    with pytest.raises(MeasureError, match="0 rising crossings"):
+        mean_duty(time, 0 * time, 0.6, 0, 1e-9)
+
+
+def test_overlap_share():
+    time = dense(0, 3e-9)
+    first = trapezoids(time, 0.2e-9, 0.6, 20e-12, 20e-12)
+    second = trapezoids(time, 0.2e-9 + 0.5 * PERIOD, 0.6, 20e-12, 20e-12)
+    start, stop = 0.2e-9, 0.2e-9 + 8 * PERIOD
+    assert overlap_share(time, first, second, 0.6, start, stop) == pytest.approx(0.2, abs=1e-3)
+    assert overlap_share(time, second, first, 0.6, start, stop) == pytest.approx(0.2, abs=1e-3)
+
+    # shorter pulses never meet, longer ones meet for longer
+    shorter = trapezoids(time, 0.2e-9, 0.4, 20e-12, 20e-12)
+    assert overlap_share(time, shorter, 1.2 - shorter, 0.6, start, stop) == 0.0
+    longer = trapezoids(time, 0.2e-9 + 0.5 * PERIOD, 0.7, 20e-12, 20e-12)
+    assert overlap_share(time, trapezoids(time, 0.2e-9, 0.7, 20e-12, 20e-12), longer, 0.6,
+                         start, stop) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_overlap_share_bad_input():
+    time = dense(0, 1e-9)
+    with pytest.raises(MeasureError, match="second signal: .* values against"):
+        overlap_share(time, time, time[:-1], 0.6, 0, 1e-9)
+    with pytest.raises(MeasureError, match="not finite"):
+        overlap_share(time, time, time, math.nan, 0, 1e-9)
+    with pytest.raises(MeasureError, match="not covered"):
+        overlap_share(time, time, time, 0.6, 0, 2e-9)
+
+
+@pytest.mark.parametrize("freq", [3.432e9, 4.488e9])
+def test_mean_frequency(freq):
+    time = dense(0, 5e-9)
+    values = np.sin(2 * np.pi * freq * time + 0.3)
+    assert mean_frequency(time, values, 0.0, 1e-9, 5e-9) == pytest.approx(freq, rel=1e-6)
+
+
+def test_mean_frequency_bad_input():
+    time = dense(0, 1e-9)
+    with pytest.raises(MeasureError, match="0 rising crossings"):
+        mean_frequency(time, 0 * time, 0.0, 0, 1e-9)
+    with pytest.raises(MeasureError, match="not covered"):
+        mean_frequency(time, np.sin(2 * np.pi * 4e9 * time), 0.0, 0, 2e-9)
 
 
 def test_edge_times_bad_input():

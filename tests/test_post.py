@@ -257,3 +257,73 @@ def test_startup_without_gate_column_fails(tmp_path):
     write_waves(tmp_path / "startup.txt", time, {"v(en)": time, "v(xdut.lop_g)": time})
     with pytest.raises(MeasureError):
         post.startup(tmp_path, 1.2)
+
+
+# bands
+
+def band_waves(path, lo, loss_db, lop_duty, lon_duty, vdd=1.08):
+    time = np.arange(9.6e-9, 25e-9 + 0.5e-12, 0.5e-12)
+    rf = lo + F_IF
+    emf = math.sqrt(8 * 100 * 1e-3 * 10 ** (-30 / 10))
+    output = math.sqrt(2 * 100 * 10 ** ((-30 - loss_db) / 10) * 1e-3)
+    source = tone(time, emf, rf)
+    intermediate = tone(time, output, F_IF, 1.1) + tone(time, 0.3 * output, rf + lo)
+    period = 1 / lo
+
+    def pulses(duty, shift):
+        phase = (time - shift + 10e-12) % period - 10e-12
+        return vdd * np.clip(np.minimum((phase + 10e-12) / 20e-12,
+                                        (duty * period - phase) / 20e-12 + 0.5), 0, 1)
+
+    write_waves(path / "band.txt", time, {
+        "v(srp)": source / 2, "v(srn)": -source / 2,
+        "v(ifp)": intermediate / 2, "v(ifn)": -intermediate / 2,
+        "v(slp)": 0.447 * np.sin(2 * np.pi * lo * time),
+        "v(vdd)": np.full_like(time, vdd),
+        "v(xdut.lop_g)": pulses(lop_duty, 0.0),
+        "v(xdut.lon_g)": pulses(lon_duty, period / 2),
+    })
+
+
+@pytest.mark.parametrize("lo", [3.96e9, 4.488e9])
+def test_band_figures(tmp_path, capsys, lo):
+    band_waves(tmp_path, lo, 10.3, 0.57, 0.53)
+    post.band(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["conversion_loss_db"] == pytest.approx(10.3, abs=0.01)
+    assert found["lop_duty_pct"] == pytest.approx(57, abs=0.05)
+    assert found["lon_duty_pct"] == pytest.approx(53, abs=0.05)
+    assert found["duty_worst_pct"] == pytest.approx(57, abs=0.05)
+    # each gate high 7 % and 3 % of a period past the other's rise at mid-supply, and at
+    # 0.35 V each of the four edges of an overlap adds 0.176 of its 20 ps
+    widening = 4 * (0.5 - 0.35 / 1.08) * 20e-12 * lo
+    assert found["overlap_pct"] == pytest.approx(10 + 100 * widening, abs=0.1)
+
+
+@pytest.mark.parametrize("lop, lon, expected", [(0.47, 0.515, 47), (0.515, 0.47, 47),
+                                                (0.535, 0.48, 53.5), (0.48, 0.535, 53.5)])
+def test_band_worst_duty_either_gate_either_side(tmp_path, capsys, lop, lon, expected):
+    band_waves(tmp_path, 4.488e9, 10.0, lop, lon)
+    post.band(tmp_path)
+    assert figures(capsys.readouterr().out)["duty_worst_pct"] == pytest.approx(expected, abs=0.05)
+
+
+def test_band_short_pulses_do_not_overlap(tmp_path, capsys):
+    band_waves(tmp_path, 3.432e9, 10.0, 0.45, 0.45)
+    post.band(tmp_path)
+    assert figures(capsys.readouterr().out)["overlap_pct"] == 0.0
+
+
+def test_band_lo_off_the_band_group_fails(tmp_path):
+    band_waves(tmp_path, 4.224e9, 10.0, 0.5, 0.5)
+    with pytest.raises(MeasureError, match="no LO of band group 1"):
+        post.band(tmp_path)
+
+
+def test_band_without_gate_column_fails(tmp_path, monkeypatch, capsys):
+    band_waves(tmp_path, 4.488e9, 10.0, 0.5, 0.5)
+    text = (tmp_path / "band.txt").read_text().replace("v(xdut.lon_g)", "v(xdut.lon)")
+    (tmp_path / "band.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "band"]) == 1
+    assert "lon_g" in capsys.readouterr().err
