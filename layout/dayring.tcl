@@ -33,7 +33,7 @@ set quad_x 29.6
 set core_y 70.0
 set ifnet_y 28.0
 set chain_gap 2.0
-set chain_width 64.57
+set chain_width 68.14
 set chain_height 19.7
 set chain_top [expr {81.3 + $chain_height}]
 set bias_width 40.0

@@ -27,19 +27,19 @@ box values 0 0 0 0
 # Both keep the macro's axis at x = 0, so the RF, trim and supply pins stay on the west edge.
 set gap_half 8.5
 set macro_height 122.0
-set edge_x 75.21
+set edge_x 78.78
 place dayring 0 $gap_half
 place dayring 0 [expr {-$gap_half}] v
 
 # Pin places of the macro (layout/dayring.tcl), in the macro's own coordinates
-set lo_x 25.82
+set lo_x 29.39
 set if_x 27.2
 set if_half 1.5
 set rf_y {P 79.8 N 60.2}
 set trim_y {2 76.0 1 73.0 0 66.0}
-set vdd_inner 72.21
-set vss_inner 69.71
-set vss_outer 71.71
+set vdd_inner 75.78
+set vss_inner 73.28
+set vss_outer 75.28
 
 # IF routes
 # Each IF pin drops in Metal4 onto its own Metal3 track in the gap, P next to the axis and N next

@@ -56,15 +56,15 @@ box values 0 0 0 0
 # come within 0.06 um of its gate contacts (M1.b).
 set cell(enp) [mos sg13_lv_pmos 2 1]
 set cell(enn) [mos sg13_lv_nmos 0.3 1 1 0]
-set cell(h1) [mos sg13_lv_pmos 4 9 0.13 25 45]
-set cell(p1) [mos sg13_lv_pmos 2 3]
-set cell(n1) [mos sg13_lv_nmos 1.5 2]
+set cell(h1) [mos sg13_lv_pmos 4 13 0.13 25 45]
+set cell(p1) [mos sg13_lv_pmos 2 4]
+set cell(n1) [mos sg13_lv_nmos 2 2]
 set cell(o1) [mos sg13_lv_nmos 0.5 1]
 set cell(o5) [mos sg13_lv_nmos 1 1]
 
 # Stages 2 to 5: pMOS fingers of 2 um, nMOS fingers and their width. Their pads cover 20 %
 # of the finger, which keeps the output straps 0.8 um from the rail sheets.
-set sizes {2 {5 3 2} 3 {13 8 2} 4 {31 15 2} 5 {36 17 2}}
+set sizes {2 {7 4 2} 3 {17 10 2} 4 {27 13 2} 5 {36 17 2}}
 foreach {stage size} $sizes {
     lassign $size fingers_p fingers_n width_n
     set cell(p$stage) [mos sg13_lv_pmos 2 $fingers_p 0.13 20 20]
@@ -131,26 +131,26 @@ via via1 m1 m2 $x_drop [expr {$channel_low + 0.3}] 0.1
 # The header sits west of the IN pMOS, with its drain strips drawn long so that one strap
 # (VH1) reaches them and the sources of the IN pMOS. The ENB pull-down sits under the header.
 set west_h1 4.3
-set x_h1 [expr {$west_h1 + [half 9]}]
+set x_h1 [expr {$west_h1 + [half 13]}]
 set y_h1 [expr {$y_p + 0.5}]
 place $cell(h1) $x_h1 $y_h1
 set x_o1 [expr {$x_h1 + 1.2}]
 set y_o1 [expr {$channel_low - 0.49}]
 place $cell(o1) $x_o1 $y_o1
 rect m1 [expr {$x_o1 - 0.32}] [expr {$y_o1 - 0.55}] [expr {$x_o1 + 0.32}] [expr {$y_o1 - 0.39}]
-plate [expr {$x_drop - 0.2}] [expr {$x_h1 + [bar 9]}] [expr {$y_h1 - 2.14}]
-rect m2 $west_h1 [expr {$y_h1 + 0.815}] [expr {$west_h1 + 2 * [half 9]}] [expr {$height - 0.3}]
+plate [expr {$x_drop - 0.2}] [expr {$x_h1 + [bar 13]}] [expr {$y_h1 - 2.14}]
+rect m2 $west_h1 [expr {$y_h1 + 0.815}] [expr {$west_h1 + 2 * [half 13]}] [expr {$height - 0.3}]
 
-set west_p1 [expr {$west_h1 + 2 * [half 9] + 1.6}]
-set x_p1 [expr {$west_p1 + [half 3]}]
+set west_p1 [expr {$west_h1 + 2 * [half 13] + 1.6}]
+set x_p1 [expr {$west_p1 + [half 4]}]
 place $cell(p1) $x_p1 $y_p
-set y_n1 [expr {$y_n + 0.25}]
+set y_n1 $y_n
 place $cell(n1) $x_p1 $y_n1
-rect m2 $west_h1 [expr {$y_p + 0.225}] [expr {$x_p1 + [half 3]}] [expr {$y_p + 0.87}]
+rect m2 $west_h1 [expr {$y_p + 0.225}] [expr {$x_p1 + [half 4]}] [expr {$y_p + 0.87}]
 
 # IN arrives on Metal3 from the west edge
 set x_in [expr {$west_p1 - 0.8}]
-plate [expr {$x_in - 0.2}] [expr {$x_p1 + [bar 3]}]
+plate [expr {$x_in - 0.2}] [expr {$x_p1 + [bar 4]}]
 pin IN m3 0 [expr {$mid - 0.5}] 0.5 [expr {$mid + 0.5}]
 rect m3 0 [expr {$mid - 0.5}] [expr {$x_in + 0.2}] [expr {$mid + 0.5}]
 via via1 m1 m2 $x_in $mid 0.15
@@ -159,13 +159,13 @@ via via2 m2 m3 $x_in $mid 0.15
 # N1: pull-down drain, then the sheet over both drains
 rect m2 [expr {$x_o1 - 0.355}] 0.3 [expr {$x_o1 - 0.155}] [expr {$y_o1 + 0.12}]
 rect m2 [expr {$x_o1 + 0.155}] [expr {$y_o1 - 0.12}] $west_p1 [expr {$y_o1 + 0.17}]
-rect m2 [expr {$x_p1 - [half 2]}] 0.3 [expr {$x_p1 + [half 2]}] [expr {$y_n1 - 0.125}]
-set sheet_low [expr {$y_n1 + 0.15}]
+rect m2 [expr {$x_p1 - [half 2]}] 0.3 [expr {$x_p1 + [half 2]}] [expr {$y_n1 - [inner 2 30]}]
+set sheet_low [expr {$y_n1 + [inner 2 30] + 0.025}]
 
 # Stages 2 to 5, each a pMOS over an nMOS on one gate plate. Each row's drains have a strap
 # over their pads, and the two straps are joined only at the east end, where the output runs
 # over the gap to the next plate, so the output's Metal2 stays off the gate plate.
-set west [expr {$west_p1 + 2 * [half 3]}]
+set west [expr {$west_p1 + 2 * [half 4]}]
 set previous [list $west_p1 $sheet_low $out_high]
 foreach {stage size} $sizes {
     lassign $size fingers_p fingers_n width_n

@@ -14,27 +14,31 @@ XMENP ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
 
 * Stage 1, NOR of IN and ENB
-* The ENB pMOS is six times the IN pMOS and keeps 86 % of its pull-up current
-XMH1 VH1 ENB VDD VDD sg13_lv_pmos w=36u l=0.13u ng=9
-XMP1 N1 IN VH1 VDD sg13_lv_pmos w=6u l=0.13u ng=3
-XMN1 N1 IN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+* Stages 1 to 3 were widened for band #3, because at slow_cold and 4.488 GHz N1 and
+* N2 no longer reached the rails within a half period, and each stage then added
+* about 2.5 % to the duty at the ring gates. The ENB pMOS, 6.5 times the IN pMOS,
+* sets the pull-up of N1 and with it the duty at slow_cold in band #3 (47.4 % with
+* 48 um, 50.4 % with 52 um, drawn chain).
+XMH1 VH1 ENB VDD VDD sg13_lv_pmos w=52u l=0.13u ng=13
+XMP1 N1 IN VH1 VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XMN1 N1 IN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMO1 N1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Stages 2 and 3
-* Stage 2 has a taper of 2, because FO3 edges at slow_hot are near 100 ps. A pMOS 1.67
-* times the nMOS trips at 0.497 to 0.505 of VDD over the corners (DC sweep), next to the
-* 0.502 to 0.513 of stage 1, so the duty errors of successive stages cancel. Stage 3 keeps
-* about that ratio. Stages 3 to 5 were widened when the chain was drawn, because the
-* layout's own wiring slowed the rise at the ring gates past 35 ps.
-XMP2 N2 N1 VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5
-XMN2 N2 N1 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XMP3 N3 N2 VDD VDD sg13_lv_pmos w=26u l=0.13u ng=13
-XMN3 N3 N2 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
+* A pMOS 1.7 to 1.75 times the nMOS trips near half of VDD over the corners, next to
+* stage 1, so the duty errors of successive stages cancel. Stages 3 to 5 were widened
+* when the chain was drawn, because the layout's own wiring slowed the rise at the ring
+* gates past 35 ps.
+XMP2 N2 N1 VDD VDD sg13_lv_pmos w=14u l=0.13u ng=7
+XMN2 N2 N1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XMP3 N3 N2 VDD VDD sg13_lv_pmos w=34u l=0.13u ng=17
+XMN3 N3 N2 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=10
 
 * Stage 4
-* pMOS 2.07 times the nMOS, which centres the duty against the skew of stage 5
-XMP4 N4 N3 VDD VDD sg13_lv_pmos w=62u l=0.13u ng=31
-XMN4 N4 N3 VSS VSS sg13_lv_nmos w=30u l=0.13u ng=15
+* pMOS 2.08 times the nMOS, which centres the duty against the skew of stage 5. It is
+* narrower than before band #3, because its gate loaded stage 3 more than stage 5 needs.
+XMP4 N4 N3 VDD VDD sg13_lv_pmos w=54u l=0.13u ng=27
+XMN4 N4 N3 VSS VSS sg13_lv_nmos w=26u l=0.13u ng=13
 
 * Stage 5, ring gates
 * Two switch gates and wire (about 107 fF at 1.2 V) and the chain's own drawn wiring in
