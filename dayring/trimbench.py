@@ -13,7 +13,6 @@ from .bench import (
     HIGH_TONES,
     IF_PERIOD,
     LO_EMF_PEAK,
-    LO_PERIOD,
     LOSS_DBM,
     LOW_TONES,
     READING_DBM,
@@ -131,7 +130,7 @@ def trim_pwl(steps, vdd):
     return [" ".join(bit) for bit in points]
 
 
-def stepped_phase_sources(power, edges):
+def stepped_phase_sources(power, edges, f_lo=F_LO):
     """One tone at the LO frequency whose phase steps up by 90 degrees at each edge (s)."""
     amplitude = emf_peak(power) / 2
     points = ["0 0"]
@@ -141,8 +140,8 @@ def stepped_phase_sources(power, edges):
     return "\n".join([
         f"VPHASE PHASE 0 pwl({' '.join(points)})",
         "RPHASE PHASE 0 1meg",
-        f"BRP SRP 0 v={amplitude:.9g}*sin(2*pi*{F_LO:.9g}*time + v(phase))",
-        f"BRN SRN 0 v={-amplitude:.9g}*sin(2*pi*{F_LO:.9g}*time + v(phase))",
+        f"BRP SRP 0 v={amplitude:.9g}*sin(2*pi*{f_lo:.9g}*time + v(phase))",
+        f"BRN SRN 0 v={-amplitude:.9g}*sin(2*pi*{f_lo:.9g}*time + v(phase))",
     ])
 
 
@@ -191,7 +190,7 @@ class Runner:
         return self.folder / f"{name}.txt"
 
     def transient(self, name, conditions, title, sources, trim_steps, stop, start,
-                  saved=("v(srp)", "v(srn)", "v(rfp)", "v(rfn)"), enable=True):
+                  saved=("v(srp)", "v(srn)", "v(rfp)", "v(rfn)"), enable=True, f_lo=F_LO):
         trim2, trim1, trim0 = trim_pwl(trim_steps, conditions.vdd)
         deck = fill(self.template, {
             "TITLE": f"{title}, {conditions.label}",
@@ -200,7 +199,7 @@ class Runner:
             "ROOT": ROOT,
             "RF_SOURCES": sources,
             "LO_EMF": f"{LO_EMF_PEAK:g}",
-            "F_LO": f"{F_LO:.9g}",
+            "F_LO": f"{f_lo:.9g}",
             "TRIM2": trim2,
             "TRIM1": trim1,
             "TRIM0": trim0,
@@ -235,56 +234,60 @@ def check_conditions(name, text, conditions):
 
 # readings at the LO frequency
 
-def reading_plan(codes):
+def reading_plan(codes, f_lo=F_LO):
     """(code, phase, segment end in s) for every segment, and the run's stop time."""
     settle, segment = READING_SETTLE_PERIODS, READING_SEGMENT_PERIODS
+    period = 1 / f_lo
     plan = []
     index = 0
     for code in codes:
         for phase in TRIM_PHASES:
             index += 1
-            plan.append((code, phase, (settle + index * segment) * LO_PERIOD))
+            plan.append((code, phase, (settle + index * segment) * period))
     return plan, plan[-1][2]
 
 
-def reading_run(runner, name, conditions, codes):
+def reading_run(runner, name, conditions, codes, f_lo=F_LO):
     """{code: {phase: Gamma}} from one run that steps TRIM through codes, four phases each,
     and the largest change of a reading against the window read a little earlier."""
-    plan, stop = reading_plan(codes)
-    segment = READING_SEGMENT_PERIODS * LO_PERIOD
-    read = READING_READ_PERIODS * LO_PERIOD
-    early = READING_CHECK_OFFSET_PERIODS * LO_PERIOD
+    plan, stop = reading_plan(codes, f_lo)
+    period = 1 / f_lo
+    segment = READING_SEGMENT_PERIODS * period
+    read = READING_READ_PERIODS * period
+    early = READING_CHECK_OFFSET_PERIODS * period
     if early + read > segment:
         raise MeasureError("the earlier reading window reaches into the segment before")
     edges = [end for _, _, end in plan[:-1]]
     steps = [(0.0, codes[0])] + [(end, code) for (_, _, end), (code, phase, _)
                                  in zip(plan[:-1], plan[1:]) if phase == TRIM_PHASES[0]]
-    start = (READING_SETTLE_PERIODS - 1) * LO_PERIOD
+    start = (READING_SETTLE_PERIODS - 1) * period
     waves = runner.transient(name, conditions, f"reading at the LO, codes {codes}",
-                             stepped_phase_sources(READING_DBM, edges), steps, stop, start)
+                             stepped_phase_sources(READING_DBM, edges, f_lo), steps, stop, start,
+                             f_lo=f_lo)
 
     emf = waves["v(srp)"] - waves["v(srn)"]
     port = waves["v(rfp)"] - waves["v(rfn)"]
     readings = {}
     drift = 0.0
     for code, phase, end in plan:
-        gamma = reflection(waves.time, emf, port, F_LO, end - read, end)
-        before = reflection(waves.time, emf, port, F_LO, end - early - read, end - early)
+        gamma = reflection(waves.time, emf, port, f_lo, end - read, end)
+        before = reflection(waves.time, emf, port, f_lo, end - early - read, end - early)
         readings.setdefault(code, {})[phase] = gamma
         drift = max(drift, abs(gamma - before))
     return readings, drift
 
 
-def enable_low_gamma(runner, conditions, code):
+def enable_low_gamma(runner, conditions, code, f_lo=F_LO):
     """Gamma at the LO frequency with EN low, which holds both gate nets low."""
-    stop = OFF_PERIODS * LO_PERIOD
-    start = stop - OFF_READ_PERIODS * LO_PERIOD
-    sources = tone_sources([(F_LO, READING_DBM, 0.0)])
+    period = 1 / f_lo
+    stop = OFF_PERIODS * period
+    start = stop - OFF_READ_PERIODS * period
+    sources = tone_sources([(f_lo, READING_DBM, 0.0)])
     waves = runner.transient(f"en_low_{code}", conditions, f"EN low, code {code}", sources,
-                             [(0.0, code)], stop, 0.0, enable=False)
+                             [(0.0, code)], stop, 0.0, enable=False, f_lo=f_lo)
     emf = waves["v(srp)"] - waves["v(srn)"]
     port = waves["v(rfp)"] - waves["v(rfn)"]
-    return reflection(waves.time, emf, port, F_LO, start, stop)
+    return reflection(waves.time, emf, port, f_lo, start, stop)
 
 
 def admittance(gamma):
@@ -322,31 +325,34 @@ def band_windows(codes):
     return windows, steps
 
 
-def band_s11(runner, conditions, codes):
-    """{code: {frequency: S11 in dB}} at the eight band tones off the LO frequency."""
+def band_s11(runner, conditions, codes, f_lo=F_LO, tones=(LOW_TONES, HIGH_TONES)):
+    """{code: {frequency: S11 in dB}} at the eight band tones off the LO frequency, from one run
+    of the tones below the LO and one of those above."""
     windows, steps = band_windows(codes)
     results = {code: {} for code in codes}
-    for name, tones in (("s11_low", LOW_TONES), ("s11_high", HIGH_TONES)):
-        sources = [(freq, S11_DBM, 0.0) for freq in tones]
+    low, high = tones
+    for name, half in (("s11_low", low), ("s11_high", high)):
+        sources = [(freq, S11_DBM, 0.0) for freq in half]
         stop = windows[-1][2]
         waves = runner.transient(name, conditions, f"S11 {name[4:]} half, codes {codes}",
-                                 tone_sources(sources), steps, stop, BAND_FIRST_START - 0.2e-9)
+                                 tone_sources(sources), steps, stop, BAND_FIRST_START - 0.2e-9,
+                                 f_lo=f_lo)
         for code, start, end in windows:
             for freq, gamma in port_gammas(waves, sources, start, end).items():
                 results[code][freq] = s11_db(gamma)
     return results
 
 
-def loss_at(runner, conditions, code, rf=F_RF, name="loss"):
+def loss_at(runner, conditions, code, rf=F_RF, name="loss", f_lo=F_LO):
     """Conversion loss in dB of one tone at rf, read at its IF over the last 15.152 ns."""
-    if abs(rf - F_LO) < 1.0:
+    if abs(rf - f_lo) < 1.0:
         raise MeasureError(f"{rf:g} Hz mixes to DC, so its loss depends on its phase against the LO")
     start = LOSS_STOP - 2 * IF_PERIOD
     waves = runner.transient(name, conditions, f"conversion loss at {rf / 1e9:.6g} GHz, code {code}",
                              tone_sources([(rf, LOSS_DBM, 0.0)]), [(0.0, code)], LOSS_STOP,
                              start - 0.2e-9,
-                             saved=("v(srp)", "v(srn)", "v(ifp)", "v(ifn)"))
-    emf, output = source_and_if(waves, [rf], [abs(rf - F_LO)], start, LOSS_STOP)
+                             saved=("v(srp)", "v(srn)", "v(ifp)", "v(ifn)"), f_lo=f_lo)
+    emf, output = source_and_if(waves, [rf], [abs(rf - f_lo)], start, LOSS_STOP)
     return conversion_loss_db(emf[0], output[0])
 
 
@@ -377,17 +383,18 @@ def tester_pick(runner, folder, tester, source):
     return code, readings, drift
 
 
-def band_with_lo(runner, corner, tester, readings, codes):
+def band_with_lo(runner, corner, tester, readings, codes, f_lo=F_LO,
+                 tones=(LOW_TONES, HIGH_TONES)):
     """Band S11 of each code at the corner with the four-phase LO point added, and the drift
     of any reading run that the LO point needed."""
-    band = band_s11(runner, corner, codes)
+    band = band_s11(runner, corner, codes, f_lo, tones)
     drift = 0.0
     if same_conditions(corner, tester):
         at_lo = {held: readings[held] for held in codes}
     else:
-        at_lo, drift = reading_run(runner, "reading_corner", corner, codes)
+        at_lo, drift = reading_run(runner, "reading_corner", corner, codes, f_lo)
     for held in codes:
-        band[held][F_LO] = s11_db(four_phase_gamma(at_lo[held]))
+        band[held][f_lo] = s11_db(four_phase_gamma(at_lo[held]))
     return band, drift
 
 

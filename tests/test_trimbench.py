@@ -86,6 +86,20 @@ def test_reading_plan_of_eight_codes():
     assert 80e-9 < stop < 95e-9
 
 
+def test_reading_plan_at_another_lo():
+    f_lo = 4.488e9
+    plan, stop = trimbench.reading_plan([2, 5], f_lo)
+    assert len(plan) == 8
+    assert [end * f_lo for _, _, end in plan] == pytest.approx([43 + 8 * index for index in range(8)])
+    assert stop == pytest.approx(99 / f_lo)
+
+
+def test_stepped_phase_at_another_lo():
+    text = trimbench.stepped_phase_sources(-10.0, [1e-9], f_lo=3.96e9)
+    assert "sin(2*pi*3.96e+09*time + v(phase))" in text
+    assert str(F_LO) not in text and "3.432e+09" not in text
+
+
 def test_band_windows_step_after_the_first():
     windows, steps = trimbench.band_windows([3, 4])
     window = 2 / 132e6
@@ -194,8 +208,11 @@ class SteppedPort:
 
     def transient(self, name, conditions, title, sources, steps, stop, start, **options):
         self.calls.append((name, steps, stop, start))
-        plan, _ = trimbench.reading_plan(sorted({code for _, code in steps}))
-        time = np.append(np.arange(start, stop, 1e-12), stop)
+        f_lo = options.get("f_lo", F_LO)
+        period = 1 / f_lo
+        plan, _ = trimbench.reading_plan(sorted({code for _, code in steps}), f_lo)
+        # every segment end is a time point, as the phase source's PWL corners make it in ngspice
+        time = np.union1d(np.arange(start, stop, 1e-12), [end for _, _, end in plan])
         emf = np.zeros_like(time)
         port = np.zeros_like(time)
         segment_start = -1.0
@@ -204,8 +221,8 @@ class SteppedPort:
             turn = math.radians(90 * index)
             gamma = self.gammas[code][phase]
             # a decaying error after each edge, to show up in the drift
-            error = self.settle_error * np.exp(-(time[inside] - end + 8 * LO_PERIOD) / LO_PERIOD)
-            phasor = 0.1 * np.exp(1j * (2 * np.pi * F_LO * time[inside] + turn))
+            error = self.settle_error * np.exp(-(time[inside] - end + 8 * period) / period)
+            phasor = 0.1 * np.exp(1j * (2 * np.pi * f_lo * time[inside] + turn))
             emf[inside] = np.real(2 * phasor)
             port[inside] = np.real(phasor * (1 + gamma + error))
             segment_start = end
@@ -226,6 +243,21 @@ def test_reading_run_puts_each_segment_at_its_code_and_phase():
     assert [code for _, code in steps] == list(TRIM_CODES)
     assert steps[1][0] == pytest.approx((35 + 4 * 8) * LO_PERIOD)
     assert start == pytest.approx(34 * LO_PERIOD)
+
+
+def test_reading_run_at_another_lo():
+    f_lo = 4.488e9
+    gammas = {code: {phase: complex(-0.02 * code, 0.003 * phase / 90) for phase in TRIM_PHASES}
+              for code in (1, 6)}
+    fake = SteppedPort(gammas)
+    readings, drift = trimbench.reading_run(fake, "reading", conditions(), [1, 6], f_lo)
+    for code in (1, 6):
+        for phase in TRIM_PHASES:
+            assert readings[code][phase] == pytest.approx(gammas[code][phase], abs=1e-6)
+    assert drift < 1e-6
+    _, steps, stop, start = fake.calls[0]
+    assert steps[1][0] == pytest.approx(67 / f_lo)
+    assert (start, stop) == (pytest.approx(34 / f_lo), pytest.approx(99 / f_lo))
 
 
 def test_reading_run_reports_an_unsettled_segment():
