@@ -28,9 +28,29 @@ model-lint:
 
 # trim pick from a tester's readings file, or from the netlist at a corner
 # signoff runs the nominal case and samples 1 to N together, so SAMPLE=N runs N + 1 trims
+# BANDS=1,2,3 picks for band group 1 from the readings at each band's LO. The simulated readings
+# come from the band_group1 testbench, which reads all three bands.
+BAND_GROUP := 1$(comma)2$(comma)3
+
 .PHONY: trim
 trim:
+ifdef BANDS
 ifdef READINGS
+	$(PYTHON) -m dayring.trim --bands $(BANDS) $(READINGS)
+else
+	$(if $(filter-out $(BAND_GROUP),$(BANDS)),$(error the simulated band-group trim reads BANDS=$(BAND_GROUP)))
+ifdef SAMPLE
+	signoff sim signoff/dayring.toml band_group1 --corner $(CORNER) -j 2 \
+		--samples $(if $(filter 1,$(SAMPLE)),2,$(SAMPLE)) --out build/trim/bands_$(CORNER)_samples
+	$(PYTHON) -m dayring.trim --bands $(BANDS) --table \
+		build/trim/bands_$(CORNER)_samples/spec/band_group1/$(CORNER)_sample_$(SAMPLE)/readings.txt
+else
+	signoff sim signoff/dayring.toml band_group1 --corner $(CORNER) --out build/trim/bands_$(CORNER)
+	$(PYTHON) -m dayring.trim --bands $(BANDS) --table \
+		build/trim/bands_$(CORNER)/spec/band_group1/$(CORNER)/readings.txt
+endif
+endif
+else ifdef READINGS
 	$(PYTHON) -m dayring.trim $(READINGS)
 else ifdef SAMPLE
 	signoff sim signoff/dayring.toml trim --corner $(CORNER) -j 2 \

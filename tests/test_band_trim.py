@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from dayring import trim
-from dayring.bench import TRIM_CODES, TRIM_PHASES
+from dayring import bandtrim, trim
+from dayring.bench import BAND_LOS, HIGH_TONES, LOW_TONES, TRIM_CODES, TRIM_PHASES, band_tones
 from dayring.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -240,3 +240,83 @@ def test_command_line_exit_status():
                          cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode != 0 and bad.stdout == ""
     assert "band 2 has no readings" in bad.stderr
+
+
+# make target and band-group testbench
+
+def test_make_target_with_a_readings_file():
+    good = subprocess.run(["make", "--no-print-directory", "trim", "BANDS=1,2,3",
+                           f"READINGS={CASES / 'bandtrim_good.txt'}"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert good.returncode == 0
+    assert good.stdout.splitlines()[-1] == "code = 4"
+    bad = subprocess.run(["make", "--no-print-directory", "trim", "BANDS=1,2,3",
+                          f"READINGS={CASES / 'bandtrim_repeat.txt'}"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert bad.returncode != 0
+    assert "repeats" in bad.stderr
+
+
+
+def test_band_tones_are_band_one_shifted():
+    for band, lo in BAND_LOS.items():
+        shift = lo - BAND_LOS[1]
+        assert shift % 132e6 == 0
+        low, high = band_tones(band)
+        assert low == pytest.approx([tone + shift for tone in LOW_TONES], abs=1e-3)
+        assert high == pytest.approx([tone + shift for tone in HIGH_TONES], abs=1e-3)
+        assert min(low) == lo - 264e6 and max(high) == lo + 264e6
+        for half in (low, high):
+            offsets = {round(tone - lo) for tone in half}
+            assert not offsets & {-offset for offset in offsets}
+
+
+@pytest.mark.parametrize("argument", ["0", "4", "x", "2.0"])
+def test_unknown_band_is_refused(argument):
+    with pytest.raises(MeasureError, match="not one of 1, 2, 3"):
+        bandtrim.band_of(argument)
+
+
+def test_band_group_pick_reads_each_lo_and_picks_from_the_file(tmp_path, monkeypatch):
+    readings = band_readings(SPLIT)
+    band_at = {lo: band for band, lo in BAND_LOS.items()}
+    calls = []
+
+    def fake_run(runner, name, conditions, codes, f_lo):
+        calls.append((name, codes, f_lo))
+        return readings[band_at[f_lo]], 1e-3 * band_at[f_lo]
+
+    monkeypatch.setattr(bandtrim, "reading_run", fake_run)
+    code, found, drift = bandtrim.band_group_pick(None, tmp_path, None, "a test")
+    assert code == 4
+    assert found == readings
+    assert drift == pytest.approx(3e-3)
+    assert [f_lo for _, _, f_lo in calls] == [3.432e9, 3.960e9, 4.488e9]
+    assert all(codes == list(TRIM_CODES) for _, codes, _ in calls)
+    text = (tmp_path / "readings.txt").read_text()
+    assert text.startswith("# Dayring band-group trim readings at 3.432, 3.96, 4.488 GHz")
+    assert trim.main(["--bands", "1,2,3", str(tmp_path / "readings.txt")]) == 0
+
+
+def test_band_group_pick_refuses_a_bad_reading(tmp_path, monkeypatch):
+    readings = band_readings(SPLIT)
+    readings[2][3][180] = complex(math.nan, 0.0)
+    monkeypatch.setattr(bandtrim, "reading_run",
+                        lambda runner, name, conditions, codes, f_lo:
+                        (readings[{3.432e9: 1, 3.960e9: 2, 4.488e9: 3}[f_lo]], 0.0))
+    with pytest.raises(MeasureError, match="not finite"):
+        bandtrim.band_group_pick(None, tmp_path, None, "a test")
+
+
+@pytest.mark.parametrize("arguments", [[], ["4"], ["1", "2"]])
+def test_band_bench_refuses_a_bad_band(arguments, capsys):
+    assert bandtrim.main(arguments) == 1
+    assert "band" in capsys.readouterr().err
+
+
+def test_band_bench_without_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                 "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert bandtrim.main(["2"]) == 1
+    assert "environment incomplete" in capsys.readouterr().err
