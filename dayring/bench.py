@@ -38,6 +38,10 @@ TESTER_VDD = 1.2
 # ring gates
 GATE_THRESHOLD = 0.35
 
+# The LO changes band within the MB-OFDM guard interval (High Rate Ultra Wideband PHY and MAC
+# Standard, the sections on band groups and time-frequency codes).
+GUARD_INTERVAL = 9.47e-9
+
 
 def band_tones(band):
     """S11 tones of a band on the 66 MHz grid, below and above its LO, four each."""

@@ -14,7 +14,9 @@ __all__ = [
     "average",
     "coherent",
     "dbm",
+    "densest_share",
     "duty_cycles",
+    "frequency_steps",
     "mean_duty",
     "edge_times",
     "four_phase_gamma",
@@ -24,8 +26,10 @@ __all__ = [
     "longest_overlap",
     "mean_frequency",
     "overlap_share",
+    "overlap_spans",
     "p1db",
     "reflection",
+    "resettle_time",
     "s11_db",
     "settle_time",
     "worst",
@@ -34,6 +38,7 @@ __all__ = [
 COHERENCE_TOLERANCE = 1e-6
 COVER_TOLERANCE = 1e-6
 DUTY_SLACK = 1e-9
+PHASE_SLACK = 1e-3
 
 
 # input checks
@@ -353,6 +358,56 @@ def overlap_share(time, first, second, level, start, stop):
     return float(np.sum(np.diff(edges)[inside]) / (stop - start))
 
 
+def overlap_spans(time, first, second, level, start, stop):
+    """(starts, ends) of the stretches inside [start, stop] during which both signals are at or
+    above level."""
+    time, first = _series(time, first, "first signal")
+    _, second = _series(time, second, "second signal")
+    if not math.isfinite(level):
+        raise MeasureError(f"level {level!r} is not finite")
+    _window(time, start, stop, "overlap")
+    lower = np.minimum(first, second)
+    rises, falls = _crossings(time, lower, level)
+    if lower[0] >= level:
+        rises = np.concatenate(([time[0]], rises))
+    if lower[-1] >= level:
+        falls = np.concatenate((falls, [time[-1]]))
+    begins = np.maximum(rises, start)
+    ends = np.minimum(falls, stop)
+    keep = ends > begins
+    return begins[keep], ends[keep]
+
+
+def densest_share(starts, ends, width, start, stop):
+    """Largest share of any window of width seconds inside [start, stop] that the spans
+    (starts, ends) cover."""
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    ends = np.atleast_1d(np.asarray(ends, dtype=float))
+    if starts.shape != ends.shape or starts.ndim != 1:
+        raise MeasureError(f"{len(starts)} span starts against {len(ends)} ends")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(ends))):
+        raise MeasureError("span starts and ends must be finite")
+    if np.any(ends < starts):
+        raise MeasureError("a span ends before it starts")
+    if not (math.isfinite(width) and width > 0):
+        raise MeasureError(f"width {width!r} must be positive")
+    if not (math.isfinite(start) and math.isfinite(stop)) or stop - start < width:
+        raise MeasureError(f"window {start!r} to {stop!r} s is shorter than the width {width!r} s")
+    starts = np.clip(starts, start, stop)
+    ends = np.clip(ends, start, stop)
+    if len(starts) == 0:
+        return 0.0
+
+    # The covered time is piecewise linear in the window's position, so its largest value is
+    # where a window edge meets a span edge, or at either end.
+    last = stop - width
+    positions = np.concatenate(([start, last], starts, ends, starts - width, ends - width))
+    positions = positions[(positions >= start) & (positions <= last)]
+    lows = positions[:, None]
+    covered = np.clip(np.minimum(ends, lows + width) - np.maximum(starts, lows), 0, None)
+    return float(np.max(covered.sum(axis=1)) / width)
+
+
 def mean_frequency(time, values, level, start, stop, label="signal"):
     """Frequency from the first and last rising crossings of level inside [start, stop]."""
     time, values = _series(time, values, label)
@@ -362,6 +417,88 @@ def mean_frequency(time, values, level, start, stop, label="signal"):
     if len(rises) < 2:
         raise MeasureError(f"{label}: {len(rises)} rising crossings of {level} V in the window, need 2")
     return float((len(rises) - 1) / (rises[-1] - rises[0]))
+
+
+def frequency_steps(time, values, level, frequencies, tolerance=1e-3, least_periods=3,
+                    label="signal"):
+    """(time, before, after, phase) of every step of a phase-continuous wave from one of the
+    given frequencies to another, from its rising crossings of level. A step's time is where
+    the phase lines fitted to the dwells on either side meet, and its phase is the fraction of
+    a cycle there, 0 at a rising crossing."""
+    time, values = _series(time, values, label)
+    freqs = _frequencies(frequencies)
+    if not math.isfinite(level):
+        raise MeasureError(f"{label}: level {level!r} is not finite")
+    if least_periods < 3:
+        raise MeasureError(f"least_periods must be at least 3, not {least_periods}")
+    rises, _ = _crossings(time, values, level)
+    if len(rises) < least_periods + 1:
+        raise MeasureError(f"{label}: {len(rises)} rising crossings of {level} V, "
+                           f"need {least_periods + 1}")
+
+    # each period's frequency, -1 where none of the given ones is near
+    rates = 1 / np.diff(rises)
+    matched = np.full(len(rates), -1)
+    for index, freq in enumerate(freqs):
+        matched[np.abs(rates - freq) <= tolerance * freq] = index
+
+    # dwells as [first period, last period, frequency]
+    dwells = []
+    for period, index in enumerate(matched):
+        if index < 0:
+            continue
+        if dwells and dwells[-1][2] == index and dwells[-1][1] == period - 1:
+            dwells[-1][1] = period
+        else:
+            dwells.append([period, period, index])
+    if not dwells:
+        raise MeasureError(f"{label}: no period at any of {freqs.tolist()} Hz")
+    if dwells[0][0] != 0 or dwells[-1][1] != len(rates) - 1:
+        raise MeasureError(f"{label}: a period at the start or end of the record is off every "
+                           "given frequency")
+    for earlier, later in zip(dwells, dwells[1:]):
+        between = later[0] - earlier[1] - 1
+        if between > 1 or earlier[2] == later[2]:
+            moment = rises[earlier[1] + 1]
+            raise MeasureError(f"{label}: {between} periods off every given frequency at "
+                               f"{moment:.6g} s, not one step between two frequencies")
+    short = [dwell for dwell in dwells if dwell[1] - dwell[0] + 1 < least_periods]
+    if short:
+        raise MeasureError(f"{label}: a dwell of {short[0][1] - short[0][0] + 1} periods at "
+                           f"{rises[short[0][0]]:.6g} s, need {least_periods}")
+
+    # Crossing number j is cycle j of the wave throughout, so each dwell gives a phase line. Its
+    # end crossings are left out, because the period of a step can join either dwell.
+    lines = []
+    for first, last, _ in dwells:
+        numbers = np.arange(first + 1, last + 1)
+        rate, offset = np.polyfit(rises[numbers] - rises[first], numbers, 1)
+        lines.append((rate, offset - rate * rises[first]))
+    moments = [(later[1] - earlier[1]) / (earlier[0] - later[0])
+               for earlier, later in zip(lines, lines[1:])]
+    for moment, earlier, later in zip(moments, dwells, dwells[1:]):
+        if not rises[earlier[1]] <= moment <= rises[later[0] + 1]:
+            raise MeasureError(f"{label}: the phase lines meet at {moment:.6g} s, outside the "
+                               f"step from {rises[earlier[1]]:.6g} s, so the step is not "
+                               "phase-continuous")
+
+    # Every crossing must lie on the phase line of its own dwell. A phase jump that moves no
+    # crossing off its line reads as a continuous step at another moment.
+    dwell = np.searchsorted(moments, rises)
+    slopes = np.array([rate for rate, _ in lines])[dwell]
+    offsets = np.array([offset for _, offset in lines])[dwell]
+    slips = np.abs(offsets + slopes * rises - np.arange(len(rises)))
+    if np.max(slips) > PHASE_SLACK:
+        worst = int(np.argmax(slips))
+        raise MeasureError(f"{label}: the crossing at {rises[worst]:.6g} s is {slips[worst]:.3g} "
+                           "cycles off its dwell's phase line, so a step is not phase-continuous")
+
+    steps = []
+    for moment, (rate, offset), earlier, later in zip(moments, lines, dwells, dwells[1:]):
+        phase = (offset + rate * moment) % 1.0
+        steps.append((float(moment), float(freqs[earlier[2]]), float(freqs[later[2]]),
+                      float(phase)))
+    return steps
 
 
 def settle_time(
@@ -425,6 +562,43 @@ def settle_time(
         moments.extend(ends[bad])
         settled.append(max(moments))
     return float(max(settled) - t_enable)
+
+
+def resettle_time(time, values, level, event, stop, nominal=0.5, tolerance=0.03,
+                  end_margin_periods=5, label="signal"):
+    """Seconds from event until the duty of values is within nominal +- tolerance and stays
+    there up to stop. Periods run from one rising crossing of level to the next and count from
+    the one in which event falls. The figure is the end of the last period out of tolerance, or
+    the end of the first period where none is."""
+    time, values = _series(time, values, label)
+    if not math.isfinite(level):
+        raise MeasureError(f"{label}: level {level!r} is not finite")
+    if end_margin_periods < 1:
+        raise MeasureError(f"end_margin_periods must be at least 1, not {end_margin_periods}")
+    _window(time, event, stop, label)
+    starts, ends, duties = _periods(time, values, level, label)
+
+    # A period that ends within a thousandth of itself after event ends at event.
+    keep = (ends > event + 1e-3 * (ends - starts)) & (ends <= stop)
+    starts, ends, duties = starts[keep], ends[keep], duties[keep]
+    if len(ends) < end_margin_periods:
+        raise MeasureError(f"{label}: {len(ends)} periods between {event:.6g} and {stop:.6g} s, "
+                           f"need {end_margin_periods}")
+
+    # A period far from the final one means edges went missing.
+    lengths = ends - starts
+    final = np.median(lengths[-end_margin_periods:])
+    bad = (
+        (np.abs(duties - nominal) > tolerance + DUTY_SLACK)
+        | (lengths > 1.5 * final)
+        | (lengths < 0.5 * final)
+    )
+    if np.any(bad[-end_margin_periods:]) or stop - ends[-1] > 2 * final:
+        raise MeasureError(f"{label}: duty not within {100 * nominal:g} +- {100 * tolerance:g} % "
+                           f"over the last {end_margin_periods} periods before {stop:.6g} s")
+    if np.any(bad):
+        return float(ends[bad][-1] - event)
+    return float(ends[0] - event)
 
 
 # supply and summaries

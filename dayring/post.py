@@ -11,8 +11,10 @@ from .measure import (
     MeasureError,
     available_dbm,
     dbm,
+    densest_share,
     duty_cycles,
     edge_times,
+    frequency_steps,
     gamma_from_phasors,
     line,
     lines,
@@ -20,7 +22,9 @@ from .measure import (
     mean_duty,
     mean_frequency,
     overlap_share,
+    overlap_spans,
     p1db,
+    resettle_time,
     s11_db,
     settle_time,
 )
@@ -238,6 +242,74 @@ def band(folder):
     emit("overlap_pct", overlap)
 
 
+# band hop
+
+HOP_BANDS = ((1, 3), (3, 1))
+
+
+def hop_steps(waves):
+    """(time, band before, band after, phase in degrees) of each LO hop, which must be band #1
+    to band #3 and back."""
+    steps = frequency_steps(waves.time, waves["v(slp)"], 0.0, list(BAND_LOS.values()),
+                            tolerance=BAND_TOLERANCE, label="LO")
+    found = [(band_of(before), band_of(after), moment, round(360 * phase, 3) % 360)
+             for moment, before, after, phase in steps]
+    if tuple((before, after) for before, after, _, _ in found) != HOP_BANDS:
+        hops = ", ".join(f"#{before} to #{after}" for before, after, _, _ in found) or "none"
+        raise MeasureError(f"{waves.path.name}: LO hops {hops}, expected #1 to #3 and back")
+    return [(moment, before, after, phase) for before, after, moment, phase in found]
+
+
+def hop_figures(waves, number, moment, band, stop, vdd):
+    """Prints the figures of hop number into band, judged from the hop to stop (the next hop or
+    the end of the run). Each is printed once measured, so a run that fails further on still
+    shows the figures before."""
+    time = waves.time
+    gates = {name: np.asarray(waves[column]) for name, column in GATES.items()}
+    settles = []
+    for name, values in gates.items():
+        settle = resettle_time(time, values, vdd / 2, moment, stop, label=f"hop {number} {name}")
+        emit(f"hop{number}_{name}_settle_ns", 1e9 * settle)
+        settles.append(settle)
+
+    # overlap from the hop on, in the densest LO period of the new band
+    lo = BAND_LOS[band]
+    starts, ends = overlap_spans(time, gates["lop"], gates["lon"], GATE_THRESHOLD, moment, stop)
+    emit(f"hop{number}_overlap_any", float(len(starts) > 0))
+    emit(f"hop{number}_overlap_max_pct", 100 * densest_share(starts, ends, 1 / lo, moment, stop))
+
+    # one IF period once both gates have settled
+    start = moment + max(settles)
+    end = start + IF_PERIOD
+    if end > stop:
+        raise MeasureError(f"{waves.path.name}: the IF period after settling ends at "
+                           f"{end:.6g} s, after the dwell in band #{band} ({stop:.6g} s)")
+    emf, output = source_and_if(waves, [lo + F_IF], [F_IF], start, end)
+    emit(f"hop{number}_overlap_if_pct", 100 * overlap_share(time, gates["lop"], gates["lon"],
+                                                            GATE_THRESHOLD, start, end))
+    emit(f"hop{number}_if_dbm", dbm(output[0], LOAD_OHMS))
+    emit(f"hop{number}_loss_db", conversion_loss_db(emf[0], output[0]))
+
+
+def hop(folder):
+    waves = read_wrdata(folder / "hop.txt")
+    time = waves.time
+    vdd = float(np.mean(waves["v(vdd)"]))
+    steps = hop_steps(waves)
+    moments = [moment for moment, _, _, _ in steps]
+
+    # Each hop must start from settled gates, so the first dwell is judged as well.
+    for name, column in GATES.items():
+        resettle_time(time, waves[column], vdd / 2, time[0], moments[0],
+                      label=f"{name} before the first hop")
+
+    for number, (moment, _, band, phase) in enumerate(steps, 1):
+        stop = moments[number] if number < len(moments) else time[-1]
+        emit(f"hop{number}_ns", 1e9 * moment)
+        emit(f"hop{number}_phase_deg", phase)
+        hop_figures(waves, number, moment, band, stop, vdd)
+
+
 # start-up
 
 GATES = {"lop": "v(xdut.lop_g)", "lon": "v(xdut.lon_g)"}
@@ -327,6 +399,7 @@ BENCHES = {
     "iq": iq,
     "iq_shared": iq_shared,
     "band": band,
+    "hop": hop,
 }
 
 

@@ -10,9 +10,11 @@ from dayring.measure import (
     average,
     coherent,
     dbm,
+    densest_share,
     duty_cycles,
     edge_times,
     four_phase_gamma,
+    frequency_steps,
     gamma_from_phasors,
     line,
     lines,
@@ -20,8 +22,10 @@ from dayring.measure import (
     mean_duty,
     mean_frequency,
     overlap_share,
+    overlap_spans,
     p1db,
     reflection,
+    resettle_time,
     s11_db,
     settle_time,
     worst,
@@ -544,6 +548,198 @@ def test_settle_bad_input():
         settle_time(time, [], 0.6, ENABLE)
     with pytest.raises(MeasureError, match="signal 1: .* values against"):
         settle_time(time, [values, values[:-1]], 0.6, ENABLE)
+
+
+# band hops
+
+F_BAND_3 = 4.488e9
+BAND_FREQS = [3.432e9, 3.960e9, 4.488e9]
+
+
+def hopping_cycles(time, moments, freqs):
+    """Cycles of a phase-continuous wave that runs at freqs[k] from moments[k - 1] on."""
+    edges = np.concatenate(([0.0], moments))
+    counts = np.concatenate(([0.0], np.cumsum(np.diff(edges) * freqs[:-1])))
+    index = np.searchsorted(moments, time, side="right")
+    return counts[index] + np.asarray(freqs)[index] * (time - edges[index])
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.125, 0.6, 0.999])
+def test_frequency_steps_find_each_hop(phase):
+    time = dense(0, 30e-9, 1e-12)
+    first = (35 + phase) / F_LO
+    second = first + 45 / F_BAND_3
+    cycles = hopping_cycles(time, [first, second], [F_LO, F_BAND_3, F_LO])
+    steps = frequency_steps(time, 0.447 * np.sin(2 * np.pi * cycles), 0.0, BAND_FREQS)
+    assert len(steps) == 2
+    for (moment, before, after, found), expected, pair in zip(
+            steps, [first, second], [(F_LO, F_BAND_3), (F_BAND_3, F_LO)]):
+        assert moment == pytest.approx(expected, abs=0.01e-12)
+        assert (before, after) == pair
+        assert min(abs(found - phase), 1 - abs(found - phase)) < 1e-4
+
+
+def test_frequency_steps_bad_input():
+    time = dense(0, 20e-9, 1e-12)
+    moment = 10.1e-9
+
+    # a band that is not listed, two phase jumps, one frequency throughout
+    cycles = hopping_cycles(time, [moment], [F_LO, 4.224e9])
+    with pytest.raises(MeasureError, match="at the start or end of the record is off"):
+        frequency_steps(time, np.sin(2 * np.pi * cycles), 0.0, BAND_FREQS)
+    for shift, jump in [(0.1e-9, 0.2), (0.1e-9, -0.3)]:
+        cycles = hopping_cycles(time, [moment + shift], [F_LO, F_BAND_3])
+        cycles += jump * (time >= moment + shift)
+        with pytest.raises(MeasureError, match="not phase-continuous"):
+            frequency_steps(time, np.sin(2 * np.pi * cycles), 0.0, BAND_FREQS)
+    assert frequency_steps(time, np.sin(2 * np.pi * F_LO * time), 0.0, BAND_FREQS) == []
+
+    # a glitch of two odd periods and a dwell too short to fit
+    cycles = hopping_cycles(time, [moment, moment + 0.5e-9], [F_LO, 4.224e9, F_BAND_3])
+    with pytest.raises(MeasureError, match="periods off every given frequency"):
+        frequency_steps(time, np.sin(2 * np.pi * cycles), 0.0, BAND_FREQS)
+    cycles = hopping_cycles(time, [moment, moment + 2 / F_BAND_3], [F_LO, F_BAND_3, F_LO])
+    with pytest.raises(MeasureError, match="a dwell of 1 periods"):
+        frequency_steps(time, np.sin(2 * np.pi * cycles), 0.0, BAND_FREQS)
+    with pytest.raises(MeasureError, match="0 rising crossings"):
+        frequency_steps(time, 0 * time, 0.0, BAND_FREQS)
+
+
+def test_overlap_spans():
+    time = dense(0, 3e-9)
+    first = trapezoids(time, 0.2e-9, 0.6, 20e-12, 20e-12)
+    second = trapezoids(time, 0.2e-9 + 0.5 * PERIOD, 0.6, 20e-12, 20e-12)
+    start, stop = 0.2e-9, 0.2e-9 + 8 * PERIOD
+    starts, ends = overlap_spans(time, first, second, 0.6, start, stop)
+    assert len(starts) == 16
+    assert np.allclose(ends - starts, 0.1 * PERIOD, atol=0.1e-12)
+    assert np.sum(ends - starts) / (stop - start) == pytest.approx(
+        overlap_share(time, first, second, 0.6, start, stop), abs=1e-6)
+
+    # spans cut at the window, none for pulses that never meet
+    starts, ends = overlap_spans(time, first, second, 0.6, 0.2e-9 + 0.52 * PERIOD, stop)
+    assert starts[0] == pytest.approx(0.2e-9 + 0.52 * PERIOD, abs=1e-18)
+    assert ends[0] - starts[0] == pytest.approx(0.08 * PERIOD, abs=0.1e-12)
+    shorter = trapezoids(time, 0.2e-9, 0.4, 20e-12, 20e-12)
+    starts, ends = overlap_spans(time, shorter, 1.2 - shorter, 0.6, start, stop)
+    assert len(starts) == 0 and len(ends) == 0
+
+
+def test_overlap_spans_bad_input():
+    time = dense(0, 1e-9)
+    with pytest.raises(MeasureError, match="second signal: .* values against"):
+        overlap_spans(time, time, time[:-1], 0.6, 0, 1e-9)
+    with pytest.raises(MeasureError, match="not finite"):
+        overlap_spans(time, time, time, math.nan, 0, 1e-9)
+    with pytest.raises(MeasureError, match="not covered"):
+        overlap_spans(time, time, time, 0.6, 0, 2e-9)
+
+
+def test_densest_share():
+    starts, ends = np.array([1.0, 5.0, 8.5]), np.array([2.0, 7.0, 9.0])
+    assert densest_share(starts, ends, 3.0, 0.0, 10.0) == pytest.approx(2 / 3)
+    assert densest_share(starts[::-1], ends[::-1], 3.0, 0.0, 10.0) == pytest.approx(2 / 3)
+    assert densest_share(starts, ends, 4.0, 0.0, 10.0) == pytest.approx(2.5 / 4)
+    assert densest_share(starts, ends, 1.0, 0.0, 10.0) == pytest.approx(1.0)
+
+    # the window clips the spans, and no span is no overlap
+    assert densest_share(starts, ends, 3.0, 6.0, 10.0) == pytest.approx(1.5 / 3)
+    assert densest_share([], [], 3.0, 0.0, 10.0) == 0.0
+
+
+def test_densest_share_bad_input():
+    with pytest.raises(MeasureError, match="shorter than the width"):
+        densest_share([1.0], [2.0], 3.0, 0.0, 2.0)
+    with pytest.raises(MeasureError, match="ends before it starts"):
+        densest_share([2.0], [1.0], 1.0, 0.0, 10.0)
+    with pytest.raises(MeasureError, match="2 span starts against 1 ends"):
+        densest_share([1.0, 3.0], [2.0], 1.0, 0.0, 10.0)
+    with pytest.raises(MeasureError, match="finite"):
+        densest_share([math.nan], [2.0], 1.0, 0.0, 10.0)
+    with pytest.raises(MeasureError, match="positive"):
+        densest_share([1.0], [2.0], 0.0, 0.0, 10.0)
+
+
+EVENT = 10.1e-9
+
+
+def test_resettle_after_bad_periods():
+    edges = train(2e-9, 0.5)
+    after = int((EVENT - 2e-9) / PERIOD) + 1
+    for k in (after, after + 1, after + 2):
+        rise, _ = edges[k]
+        edges[k] = (rise, rise + 0.56 * PERIOD)
+    time, values = gate(edges, STOP)
+    expected = edges[after + 3][0] - EVENT
+    assert resettle_time(time, values, 0.6, EVENT, 30e-9) == pytest.approx(expected, abs=1e-15)
+
+    # a short pulse too, and a bad period before the event does not count
+    rise, _ = edges[after + 5]
+    edges[after + 5] = (rise, rise + 0.45 * PERIOD)
+    rise, _ = edges[after - 3]
+    edges[after - 3] = (rise, rise + 0.2 * PERIOD)
+    time, values = gate(edges, STOP)
+    expected = edges[after + 6][0] - EVENT
+    assert resettle_time(time, values, 0.6, EVENT, 30e-9) == pytest.approx(expected, abs=1e-15)
+
+
+def test_resettle_counts_the_period_of_the_event():
+    # the period in which the event falls is judged, and is the figure when it is good
+    edges = train(2e-9, 0.5)
+    time, values = gate(edges, STOP)
+    within = int((EVENT - 2e-9) / PERIOD)
+    expected = edges[within + 1][0] - EVENT
+    assert resettle_time(time, values, 0.6, EVENT, 30e-9) == pytest.approx(expected, abs=1e-15)
+    rise, _ = edges[within]
+    edges[within] = (rise, rise + 0.6 * PERIOD)
+    time, values = gate(edges, STOP)
+    assert resettle_time(time, values, 0.6, EVENT, 30e-9) == pytest.approx(expected, abs=1e-15)
+
+    # an event on a rising crossing starts a period
+    event = edges[within + 1][0]
+    expected = edges[within + 2][0] - event
+    assert resettle_time(time, values, 0.6, event, 30e-9) == pytest.approx(expected, abs=1e-15)
+
+
+def test_resettle_missing_pulse():
+    edges = train(2e-9, 0.5)
+    after = int((EVENT - 2e-9) / PERIOD) + 2
+    rise, _ = edges[after]
+    edges[after] = (rise, rise + PERIOD)
+    del edges[after + 1]
+    time, values = gate(edges, STOP)
+    expected = edges[after + 1][0] - EVENT
+    assert resettle_time(time, values, 0.6, EVENT, 30e-9) == pytest.approx(expected, abs=1e-15)
+
+
+def test_resettle_never():
+    edges = train(2e-9, 0.5)
+    before = int((29e-9 - 2e-9) / PERIOD)
+    rise, _ = edges[before]
+    edges[before] = (rise, rise + 0.6 * PERIOD)
+    time, values = gate(edges, STOP)
+    with pytest.raises(MeasureError, match="duty not within 50 \\+- 3 %"):
+        resettle_time(time, values, 0.6, EVENT, 30e-9)
+
+    # stops switching, or too few periods before stop
+    time, values = gate(pulses(2e-9, 40, 0.5), STOP)
+    with pytest.raises(MeasureError, match="duty not within"):
+        resettle_time(time, values, 0.6, EVENT, 30e-9)
+    time, values = gate(train(2e-9, 0.5), STOP)
+    with pytest.raises(MeasureError, match="3 periods between"):
+        resettle_time(time, values, 0.6, EVENT, EVENT + 2.5 * PERIOD)
+
+
+def test_resettle_bad_input():
+    time, values = gate(train(2e-9, 0.5), STOP)
+    with pytest.raises(MeasureError, match="not covered"):
+        resettle_time(time, values, 0.6, EVENT, 50e-9)
+    with pytest.raises(MeasureError, match="not finite"):
+        resettle_time(time, values, math.nan, EVENT, 30e-9)
+    with pytest.raises(MeasureError, match="values against"):
+        resettle_time(time, values[:-1], 0.6, EVENT, 30e-9)
+    with pytest.raises(MeasureError, match="0 rising crossings"):
+        resettle_time(time, 0 * values, 0.6, EVENT, 30e-9)
 
 
 # supply and summaries

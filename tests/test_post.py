@@ -327,3 +327,148 @@ def test_band_without_gate_column_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "band"]) == 1
     assert "lon_g" in capsys.readouterr().err
+
+
+# band hop
+
+F_BAND_1 = 3.432e9
+F_BAND_3 = 4.488e9
+RAMP_CYCLES = 0.08
+
+
+def hop_cycles(time, moments, freqs):
+    edges = np.concatenate(([0.0], moments))
+    counts = np.concatenate(([0.0], np.cumsum(np.diff(edges) * freqs[:-1])))
+    index = np.searchsorted(moments, time, side="right")
+    return counts[index] + np.asarray(freqs)[index] * (time - edges[index])
+
+
+def cycle_gate(cycles, duties, vdd):
+    """Trapezoid in cycles, mid-supply at each whole cycle (rising) and at its duty (falling)."""
+    number = np.floor(cycles + RAMP_CYCLES / 2)
+    phase = cycles - number
+    duty = np.array([duties.get(int(cycle), 0.5) for cycle in number])
+    up = (phase + RAMP_CYCLES / 2) / RAMP_CYCLES
+    down = (duty - phase) / RAMP_CYCLES + 0.5
+    return vdd * np.clip(np.minimum(up, down), 0, 1)
+
+
+def hop_waves(path, phase, losses=(11.0, 10.0), lop=None, lon=None, bands=(3, 1),
+              late_if=0.0, vdd=1.2, stop=30.8e-9):
+    """Band #1 for 35 cycles and phase, band #3 for 45 cycles, then band #1 again. lop and lon
+    map a cycle number to the duty of that cycle, 0.5 elsewhere. losses are those of band #1
+    and band #3, and the IF of band #3 is 6 dB low for late_if seconds after the first hop."""
+    time = np.arange(0, stop + 0.5e-12, 1e-12)
+    first = (35 + phase) / F_BAND_1
+    second = first + 45 / F_BAND_3
+    others = {1: F_BAND_1, 2: 3.96e9, 3: F_BAND_3}
+    cycles = hop_cycles(time, [first, second], [F_BAND_1, others[bands[0]], others[bands[1]]])
+
+    emf = math.sqrt(8 * 100 * 1e-3 * 10 ** (-30 / 10))
+    outputs = [math.sqrt(2 * 100 * 10 ** ((-30 - loss) / 10) * 1e-3) for loss in losses]
+    amplitude = np.where((time >= first) & (time < second), outputs[1], outputs[0])
+    amplitude = np.where((time >= first) & (time < first + late_if), outputs[1] / 2, amplitude)
+    source = emf * np.sin(2 * np.pi * (cycles + F_IF * time))
+    intermediate = amplitude * np.cos(2 * np.pi * F_IF * time + 0.7)
+    write_waves(path / "hop.txt", time, {
+        "v(srp)": source / 2, "v(srn)": -source / 2,
+        "v(ifp)": intermediate / 2, "v(ifn)": -intermediate / 2,
+        "v(slp)": 0.447 * np.sin(2 * np.pi * cycles),
+        "v(vdd)": np.full_like(time, vdd),
+        "v(xdut.lop_g)": cycle_gate(cycles, lop or {}, vdd),
+        "v(xdut.lon_g)": cycle_gate(cycles - 0.5, lon or {}, vdd),
+    })
+    return first, second
+
+
+# both handovers of a cycle overlap above 0.35 V for 2 (0.5 - 0.35 / 1.2) of a ramp
+HANDOVER = 2 * (0.5 - 0.35 / 1.2) * RAMP_CYCLES
+
+
+def test_hop_figures(tmp_path, capsys):
+    # hops at cycles 35.125 and 80.125, lop at 56 % for three cycles after the first
+    first, second = hop_waves(tmp_path, 0.125, lop={36: 0.56, 37: 0.56, 38: 0.56})
+    post.hop(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["hop1_ns"] == pytest.approx(first * 1e9, abs=1e-4)
+    assert found["hop2_ns"] == pytest.approx(second * 1e9, abs=1e-4)
+    assert found["hop1_phase_deg"] == pytest.approx(45, abs=0.01)
+    assert found["hop2_phase_deg"] == pytest.approx(45, abs=0.01)
+
+    # The first lon period holds 0.5 cycle of band #1 high and 0.375 of band #3 low, 54.8 %,
+    # and the last one of band #3 before the second hop reads 44.8 %.
+    assert found["hop1_lop_settle_ns"] == pytest.approx(3.875 / F_BAND_3 * 1e9, abs=1e-5)
+    assert found["hop1_lon_settle_ns"] == pytest.approx(0.375 / F_BAND_3 * 1e9, abs=1e-5)
+    assert found["hop2_lop_settle_ns"] == pytest.approx(0.875 / F_BAND_1 * 1e9, abs=1e-5)
+    assert found["hop2_lon_settle_ns"] == pytest.approx(0.375 / F_BAND_1 * 1e9, abs=1e-5)
+
+    assert found["hop1_overlap_any"] == 1
+    assert found["hop1_overlap_max_pct"] == pytest.approx(100 * (2 * HANDOVER + 0.06), abs=0.05)
+    assert found["hop1_overlap_if_pct"] == pytest.approx(100 * 2 * HANDOVER, abs=0.05)
+    assert found["hop2_overlap_max_pct"] == pytest.approx(100 * 2 * HANDOVER, abs=0.05)
+    assert found["hop1_loss_db"] == pytest.approx(10.0, abs=0.01)
+    assert found["hop1_if_dbm"] == pytest.approx(-40.0, abs=0.01)
+    assert found["hop2_loss_db"] == pytest.approx(11.0, abs=0.01)
+    assert found["hop2_if_dbm"] == pytest.approx(-41.0, abs=0.01)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.5, 0.875])
+def test_hop_at_each_phase(tmp_path, capsys, phase):
+    first, second = hop_waves(tmp_path, phase)
+    post.hop(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["hop1_ns"] == pytest.approx(first * 1e9, abs=1e-4)
+    assert found["hop2_ns"] == pytest.approx(second * 1e9, abs=1e-4)
+    assert found["hop2_phase_deg"] % 360 == pytest.approx(360 * phase, abs=0.01)
+    assert found["hop1_loss_db"] == pytest.approx(10.0, abs=0.01)
+    assert found["hop2_loss_db"] == pytest.approx(11.0, abs=0.01)
+    for number in (1, 2):
+        for name in ("lop", "lon"):
+            assert 0 < found[f"hop{number}_{name}_settle_ns"] <= 1e9 / F_BAND_1
+
+
+@pytest.mark.parametrize("late", ["lop", "lon"])
+def test_hop_if_waits_for_the_later_gate(tmp_path, capsys, late):
+    # the IF of band #3 is low until the later gate settles, which a read from the earlier
+    # gate's settling would catch
+    bad = {36 + cycle: 0.44 for cycle in range(6)}
+    hop_waves(tmp_path, 0.25, late_if=6.5 / F_BAND_3, **{late: bad})
+    post.hop(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found[f"hop1_{late}_settle_ns"] > 6.5 / F_BAND_3 * 1e9
+    assert found["hop1_loss_db"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_hop_that_never_settles_fails(tmp_path):
+    hop_waves(tmp_path, 0.125, lon={78: 0.6})
+    with pytest.raises(MeasureError, match="lon: duty not within 50 \\+- 3 %"):
+        post.hop(tmp_path)
+
+
+def test_hop_from_unsettled_gates_fails(tmp_path):
+    hop_waves(tmp_path, 0.125, lop={32: 0.4})
+    with pytest.raises(MeasureError, match="lop before the first hop: duty not within"):
+        post.hop(tmp_path)
+
+
+def test_hop_with_no_time_left_for_the_if_fails(tmp_path):
+    hop_waves(tmp_path, 0.125, lop={cycle: 0.56 for cycle in range(36, 72)})
+    with pytest.raises(MeasureError, match="IF period after settling ends"):
+        post.hop(tmp_path)
+
+
+@pytest.mark.parametrize("bands, message", [((2, 1), "#1 to #2, #2 to #1"),
+                                            ((3, 3), "#1 to #3, expected")])
+def test_hop_to_the_wrong_band_fails(tmp_path, bands, message):
+    hop_waves(tmp_path, 0.125, bands=bands)
+    with pytest.raises(MeasureError, match=message):
+        post.hop(tmp_path)
+
+
+def test_hop_without_gate_column_fails(tmp_path, monkeypatch, capsys):
+    hop_waves(tmp_path, 0.125)
+    text = (tmp_path / "hop.txt").read_text().replace("v(xdut.lop_g)", "v(xdut.lop)")
+    (tmp_path / "hop.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "hop"]) == 1
+    assert "lop_g" in capsys.readouterr().err
