@@ -158,6 +158,20 @@ iq-shared:
 	$(call timed_run,iq_shared,$(SIM) iq_shared --corner typ \
 		--out $(RECORDS_DIR)/iq_shared)
 
+# band hop record, outside CI: the LO hops from band #1 to band #3 and back at eight LO phases,
+# at typ and slow_hot
+HOP_PHASES := 0$(comma)45$(comma)90$(comma)135$(comma)180$(comma)225$(comma)270$(comma)315
+
+.PHONY: hop hop-run
+hop: extracted
+	-$(MAKE) --no-print-directory hop-run
+	$(PYTHON) -m dayring.recordtables tables $(RECORDS_DIR) doc/records --hop > $(RECORDS_DIR)/hop_tables.rst
+	cat $(RECORDS_DIR)/hop_tables.rst
+
+hop-run:
+	$(call timed_run,hop,$(SIM) hop --corner typ$(comma)slow_hot --at hop_phase=$(HOP_PHASES) \
+		-j 2 --out $(RECORDS_DIR)/hop)
+
 # drawn cells: Magic draws each from the kit's generators, KLayout adds the EXTBlock that Magic
 # leaves off rppd. Leaves come first, because the macro reads their GDS as instances, and the
 # macro comes before the I/Q pair, which reads its GDS.

@@ -12,9 +12,9 @@ from pathlib import Path
 import numpy as np
 
 from .bandloss import if_frequency, read_band_loss, sideband
-from .bench import TRIM_CODES, UNTRIMMED_CODE
+from .bench import GATE_THRESHOLD, GUARD_INTERVAL, TRIM_CODES, UNTRIMMED_CODE
 from .measure import MeasureError, p1db, worst
-from .post import compression_curve
+from .post import HOP_BANDS, compression_curve
 from .trim import read_readings, select
 from .trimrecord import read_band
 from .twotone import CODE as TWO_TONE_CODE
@@ -46,6 +46,8 @@ COLUMNS = {
                     "loss_i_db", "loss_q_db"),
     "iq_shared": ("corner", "s11_node_db", "gain_imbalance_db", "phase_error_deg", "irr_db",
                   "loss_i_db", "loss_q_db"),
+    "hop": ("corner", "hop_phase_deg", "from_band", "to_band", "lop_settle_ns", "lon_settle_ns",
+            "overlap", "overlap_max_pct", "overlap_if_pct", "if_dbm", "loss_db"),
 }
 
 
@@ -342,6 +344,79 @@ def iq_shared_rows(record):
             for corner, figures in record.items()]
 
 
+# band hop record
+
+HOP_CORNERS = ("typ", "slow_hot")
+HOP_PHASES = tuple(range(0, 360, 45))
+HOP_FIGURES = ("ns", "phase_deg", "lop_settle_ns", "lon_settle_ns", "overlap_any",
+               "overlap_max_pct", "overlap_if_pct", "if_dbm", "loss_db")
+HOP_FOLDER = re.compile(r"^(\w+?)_hop_phase_(-?\d+(?:\.\d*)?)$")
+PHASE_SLACK_DEG = 0.5
+
+
+def hop_record(folder, corners, wanted=HOP_CORNERS, phases=HOP_PHASES):
+    """{(corner, phase): [figures of each hop]} of every corner and LO phase, each run's own
+    phase checked against the phase that its LO hopped at."""
+    found = bench_folders(folder, "hop", corners)
+    record = {}
+    for corner, paths in found.items():
+        for path in paths:
+            match = HOP_FOLDER.match(path.name)
+            if not match or match.group(1) != corner:
+                raise MeasureError(f"{path}: not a hop_phase run of {corner}")
+            phase = float(match.group(2))
+            names = [f"hop{number}_{name}" for number in (1, 2) for name in HOP_FIGURES]
+            logged = post_figures(path, names)
+            hops = [{name: logged[f"hop{number}_{name}"] for name in HOP_FIGURES}
+                    for number in (1, 2)]
+            for number, figures in enumerate(hops, 1):
+                slip = (figures["phase_deg"] - phase + 180) % 360 - 180
+                if abs(slip) > PHASE_SLACK_DEG:
+                    raise MeasureError(f"{path}: hop {number} at {figures['phase_deg']:.2f} deg, "
+                                       f"the run asked for {phase:g}")
+            record[(corner, phase)] = hops
+    expected = {(corner, float(phase)) for corner in wanted for phase in phases}
+    missing = sorted(expected - set(record))
+    extra = sorted(set(record) - expected)
+    if missing or extra:
+        listed = ", ".join(f"{corner} at {phase:g} deg" for corner, phase in missing + extra)
+        raise MeasureError(f"{folder}: hop runs {'missing' if missing else 'not asked for'}: "
+                           f"{listed}")
+    return {key: record[key] for key in sorted(record, key=lambda key: (
+        list(wanted).index(key[0]), key[1]))}
+
+
+def hop_rows(record):
+    rows = []
+    for (corner, phase), hops in record.items():
+        for (before, after), figures in zip(HOP_BANDS, hops):
+            rows.append((corner, f"{phase:.0f}", before, after,
+                         f"{figures['lop_settle_ns']:.3f}", f"{figures['lon_settle_ns']:.3f}",
+                         "yes" if figures["overlap_any"] else "no",
+                         f"{figures['overlap_max_pct']:.2f}", f"{figures['overlap_if_pct']:.2f}",
+                         f"{figures['if_dbm']:.2f}", f"{figures['loss_db']:.3f}"))
+    return rows
+
+
+def hop_text(record):
+    header = ("Corner", "Phase (deg)", "Hop", "lop settle (ns)", "lon settle (ns)",
+              "Overlap max (%)", "Overlap in IF period (%)", "IF (dBm)", "Loss (dB)")
+    rows = [(corner, phase, f"#{before} to #{after}", lop, lon, largest, steady, power, loss)
+            for corner, phase, before, after, lop, lon, _, largest, steady, power, loss
+            in hop_rows(record)]
+    settles = [(max(figures["lop_settle_ns"], figures["lon_settle_ns"]), corner, phase, bands)
+               for (corner, phase), hops in record.items()
+               for bands, figures in zip(HOP_BANDS, hops)]
+    worst, corner, phase, (before, after) = max(settles, key=lambda item: item[0])
+    overlapping = sum(1 for hops in record.values() for figures in hops if figures["overlap_any"])
+    guard = GUARD_INTERVAL * 1e9
+    summary = (f"Slowest re-settling {worst:.3f} ns ({corner}, {phase:g} deg, band #{before} to "
+               f"#{after}), {'inside' if worst < guard else 'outside'} the guard interval of "
+               f"{guard:.2f} ns. Both gates are above {GATE_THRESHOLD} V together after "
+               f"{overlapping} of {len(settles)} hops.")
+    return [rst_table(header, rows), summary]
+
+
 def spread(values):
     values = np.asarray(values, dtype=float)
     return values.min(), values.max(), values.mean(), values.std(ddof=1)
@@ -518,9 +593,10 @@ def noise_text(results):
 
 # all tables
 
-def tables(records_dir, out_dir, command, pair=False):
+def tables(records_dir, out_dir, command, pair=False, hop=False):
     """Write the CSV tables of every record that ran, and return (text for the document, failures).
-    With pair, the I/Q pair's records (make iq-records) in place of the single macro's."""
+    With pair, the I/Q pair's records (make iq-records) in place of the single macro's, and with
+    hop, the band hop record (make hop) alone."""
     records_dir = Path(records_dir)
     out_dir = Path(out_dir)
     corners = corner_names()
@@ -548,6 +624,13 @@ def tables(records_dir, out_dir, command, pair=False):
         (out_dir / f"{name}.csv").write_text(csv_text(name, table_rows, comments))
         blocks.append("\n\n".join([title] + text(result)))
         return result
+
+    if hop:
+        record("hop", "Band hop", ["hop"], lambda: hop_record(records_dir / "hop", corners),
+               hop_rows, hop_text)
+        if runs:
+            blocks.insert(0, "Runs\n\n" + run_table(runs))
+        return "\n\n\n".join(blocks) + "\n", failures
 
     if pair:
         record("iq_corners", "I/Q pair at every corner", ["iq_corners"],
@@ -601,8 +684,10 @@ def main(argv=None):
     table_parser = commands.add_parser("tables", help="CSV tables and the text of the records")
     table_parser.add_argument("records_dir")
     table_parser.add_argument("out_dir")
-    table_parser.add_argument("--pair", action="store_true",
-                              help="the I/Q pair's records in place of the single macro's")
+    choice = table_parser.add_mutually_exclusive_group()
+    choice.add_argument("--pair", action="store_true",
+                        help="the I/Q pair's records in place of the single macro's")
+    choice.add_argument("--hop", action="store_true", help="the band hop record alone")
     arguments = parser.parse_args(argv)
     try:
         if arguments.action == "code":
@@ -614,7 +699,10 @@ def main(argv=None):
         command = f"{GENERATOR} tables {arguments.records_dir} {arguments.out_dir}"
         if arguments.pair:
             command += " --pair"
-        text, failures = tables(arguments.records_dir, arguments.out_dir, command, arguments.pair)
+        if arguments.hop:
+            command += " --hop"
+        text, failures = tables(arguments.records_dir, arguments.out_dir, command, arguments.pair,
+                                arguments.hop)
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

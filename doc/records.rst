@@ -284,3 +284,54 @@ fast_cold  2     8.65                  4.73
 At slow_hot the picked code 6 reads 9.96 dB, against 9.56 dB at TRIM = 4 in
 the nf_ssb_estimate row of the last CI run, because each set bit adds shunt
 conductance and so loss. Every corner stays below the 12 dB stretch goal.
+
+Band hop
+--------
+
+A receiver of band group 1 changes its LO from one band to the next within
+the MB-OFDM guard interval of 9.47 ns. ``make hop`` shows what the macro does
+when that happens. The hop testbench (``tb/hop.sp``) steps the LO of the two
+50 ohm sources from band #1 (3.432 GHz) to band #3 (4.488 GHz) and back
+without a phase jump, and the RF tone at -30 dBm stays 132 MHz above the LO
+in each band, so the IF stays at 132 MHz. Both hops land at the LO phase that
+the parameter hop_phase sets, and the target runs the eight phases 0 to 315
+degrees in steps of 45 at typ and slow_hot, because a synthesizer can switch
+anywhere in the LO period::
+
+    make hop                      # two runs at a time
+
+The target leaves ``build/records/hop.run`` and writes
+``doc/records/hop.csv`` (corner, hop_phase_deg, from_band, to_band,
+lop_settle_ns, lon_settle_ns, overlap, overlap_max_pct, overlap_if_pct,
+if_dbm, loss_db) through ``python3 -m dayring.recordtables tables
+build/records doc/records --hop``, which also prints the table and the
+slowest re-settling. It is a record and no row, so ``signoff run`` leaves the
+testbench out.
+
+The post script (``python3 -m dayring.post hop``) finds each hop in the LO
+source's zero crossings and checks that it went from band #1 to band #3 and
+back, and the tables step checks that each hop landed at the phase that its
+run asked for. For each hop the post script prints:
+
+* the re-settling of each ring gate (lop_settle_ns, lon_settle_ns): the time
+  from the hop to the end of the last LO period whose duty at half the supply
+  is outside 50 +- 3 %. The period in which the hop falls is judged too, and
+  it mixes the two LO periods, so it can read off on its own. When no period
+  is off, the figure is the end of that first period.
+* whether both gates are above 0.35 V together after the hop, and the largest
+  share of any one LO period of the new band in which they are
+  (overlap_max_pct), beside the share over the IF period below
+  (overlap_if_pct).
+* the IF power at 132 MHz into the 100 ohm load and the conversion loss, over
+  the one IF period (7.576 ns) that starts when the later gate has settled.
+
+The gates must have settled before the first hop, and the duty must stay
+within 50 +- 3 % to the end of each dwell. A run where either fails, or where
+the IF period does not fit in the dwell, fails the post and prints no figure
+for what it could not measure. The dwell in band #3 is 80 LO periods, because
+at slow_hot the duty took up to 6.5 ns to come back after the hop into band #3
+in a trial of the target (run file: commit 5f8abfb with local changes,
+2026-12-24T23:15:03Z, 6.7 min of wall time on two cores).
+
+``doc/records/hop.csv`` is not committed yet, because the LO chain is still
+being changed. The record is to be run again once the chain is final.

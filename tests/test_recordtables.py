@@ -319,3 +319,82 @@ def test_iq_mismatch_record_with_a_failed_sample_is_refused(tmp_path):
     run.write_text(run.read_text().replace("exit 0", "exit 1"))
     text, failures = recordtables.tables(base, tmp_path / "tables", "tables", pair=True)
     assert any("typ_sample_1/post.log: no gain_imbalance_db" in failure for failure in failures)
+
+
+# band hop record
+
+def hop_log(phase, lop=0.25, lon=0.30, overlap=1, loss=(9.80, 9.70)):
+    text = ""
+    for number, band_loss, share in zip((1, 2), loss, (1.0, 0.8)):
+        text += (f"hop{number}_ns = {10.2 + 10 * (number - 1) + phase / 3600:.4f}\n"
+                 f"hop{number}_phase_deg = {phase}\n"
+                 f"hop{number}_lop_settle_ns = {share * lop}\n"
+                 f"hop{number}_lon_settle_ns = {share * lon}\n"
+                 f"hop{number}_overlap_any = {overlap}\nhop{number}_overlap_max_pct = 7.9\n"
+                 f"hop{number}_overlap_if_pct = 7.35\nhop{number}_if_dbm = {-30 - band_loss}\n"
+                 f"hop{number}_loss_db = {band_loss}\n")
+    return text
+
+
+def hop_runs(base, logs=None):
+    logs = logs or {}
+    for corner in ("typ", "slow_hot"):
+        for phase in range(0, 360, 45):
+            folder = base / "hop" / "spec" / "hop" / f"{corner}_hop_phase_{phase}.0"
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(logs.get((corner, phase), hop_log(phase)))
+    (base / "hop.run").write_text(RUN.replace("trim_record", "hop"))
+
+
+@pytest.mark.parametrize("slow", ["lop", "lon"])
+@pytest.mark.parametrize("slowest, other", [(("slow_hot", 270), ("typ", 90)),
+                                            (("typ", 90), ("slow_hot", 270))])
+def test_hop_table_of_every_corner_and_phase(tmp_path, slow, slowest, other):
+    base = tmp_path / "records"
+    hop_runs(base, {slowest: hop_log(slowest[1], **{slow: 1.25}, overlap=int(slowest[1] != 90)),
+                    other: hop_log(other[1], **{slow: 0.75}, overlap=int(other[1] != 90))})
+
+    text, failures = recordtables.tables(base, tmp_path / "tables", "tables", hop=True)
+
+    assert failures == []
+    assert [path.name for path in (tmp_path / "tables").iterdir()] == ["hop.csv"]
+    rows = recordtables.read_csv(tmp_path / "tables" / "hop.csv", "hop")
+    assert len(rows) == 32
+    assert [row["corner"] for row in rows[::16]] == ["typ", "slow_hot"]
+    assert [row["hop_phase_deg"] for row in rows[:16:2]] == [
+        "0", "45", "90", "135", "180", "225", "270", "315"]
+    assert [(row["from_band"], row["to_band"]) for row in rows[:2]] == [("1", "3"), ("3", "1")]
+    assert rows[4]["overlap"] == "no" and rows[5]["overlap"] == "no"
+    assert rows[0]["loss_db"] == "9.800" and rows[1]["loss_db"] == "9.700"
+    assert f"Slowest re-settling 1.250 ns ({slowest[0]}, {slowest[1]} deg, band #1 to #3)" in text
+    assert "inside the guard interval of 9.47 ns" in text
+    assert "after 30 of 32 hops" in text
+
+
+def test_hop_record_needs_every_phase(tmp_path):
+    hop_runs(tmp_path)
+    shutil.rmtree(tmp_path / "hop" / "spec" / "hop" / "slow_hot_hop_phase_135.0")
+    with pytest.raises(MeasureError, match="missing: slow_hot at 135 deg"):
+        recordtables.hop_record(tmp_path / "hop", CORNERS)
+
+
+def test_hop_record_refuses_a_run_at_another_phase(tmp_path):
+    hop_runs(tmp_path, {("typ", 45): hop_log(0)})
+    with pytest.raises(MeasureError, match="hop 1 at 0.00 deg, the run asked for 45"):
+        recordtables.hop_record(tmp_path / "hop", CORNERS)
+
+
+def test_hop_record_without_a_figure_fails(tmp_path):
+    hop_runs(tmp_path, {("typ", 180): hop_log(180).replace("hop2_loss_db = 9.7\n", "")})
+    with pytest.raises(MeasureError, match="typ_hop_phase_180.0/post.log: no hop2_loss_db"):
+        recordtables.hop_record(tmp_path / "hop", CORNERS)
+
+
+def test_hop_record_of_a_failed_run_is_refused(tmp_path):
+    base = tmp_path / "records"
+    hop_runs(base)
+    run = base / "hop.run"
+    run.write_text(run.read_text().replace("exit 0", "exit 1"))
+    _, failures = recordtables.tables(base, tmp_path / "tables", "tables", hop=True)
+    assert len(failures) == 1 and "the run failed (exit 1)" in failures[0]
+    assert not (tmp_path / "tables" / "hop.csv").exists()

@@ -125,6 +125,8 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 
 `make iq-records` runs the I/Q pair's records outside `make check`: the pair at nominal at every corner (`make iq-corners`), 30 fixed-seed mismatch samples at typ (`make iq-mismatch`, `IQ_SAMPLES`) and both RF ports on one 100 ohm node (`make iq-shared`). It took 4.5 minutes on 6 cores (`RECORDS_JOBS=6`) and writes `doc/records/iq_corners.csv`, `iq_mismatch.csv` and `iq_shared.csv`, from which `make plot-iq` draws `doc/iq_irr.png`. `make iq-route-caps` prints the capacitance of the pair's own IF routes, the source of the estimates in `spice/dayring_iq.spice`.
 
+`make hop` runs the band hop record outside `make check`: the LO hops from band #1 to band #3 and back at eight LO phases at typ and slow_hot, and the table gives each ring gate's re-settling, their overlap and the IF product after each hop. It writes `doc/records/hop.csv`, and the document Long transistor records describes its figures.
+
 `make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (after `make extracted`) (see [Trim procedure](#trim-procedure)).
 
 `make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It runs three samples at a time unless `MISMATCH_JOBS` says otherwise, took 19.5 minutes with `MISMATCH_JOBS=8` on 8 cores, and is not part of `make check`.
@@ -186,6 +188,7 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | macro (`signoff/dayring_macro.toml`) | the whole macro extracted as one flat cell at TRIM = 7, otherwise as mixer | conversion_loss_db, sum_rejection_db, if_rolloff_db |
 | iq | the I/Q pair, one RF generator at 3.564 GHz and -30 dBm into both ports through 100 ohm each, four 50 ohm LO sources at 0, 90, 180 and 270 degrees, both paths at TRIM = 3, 17.2 ns, one coherent IF period read. In `signoff/dayring_iq.toml` the same testbench runs on the pair extracted as one cell | gain_imbalance_db, phase_error_deg, irr_db, loss_i_db, loss_q_db |
 | iq_shared | outside sign-off (`make iq-shared`): as iq with both RF ports on one node from one 100 ohm source | as iq, and s11_node_db |
+| hop | outside sign-off (`make hop`): the LO steps without a phase jump from 3.432 to 4.488 GHz and back at the phase that `--at hop_phase=D` sets, the RF tone at -30 dBm 132 MHz above it in each band, TRIM = 4, 46.4 ns | for each hop N: hopN_ns, hopN_phase_deg, hopN_lop_settle_ns, hopN_lon_settle_ns, hopN_overlap_any, hopN_overlap_max_pct, hopN_overlap_if_pct, hopN_if_dbm, hopN_loss_db |
 
 Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Every whole-mixer testbench simulates the four extracted leaves. The routes between them (RF from the pins to the core, LO from the chains to the core, bias stage to chain, ring to IF network) are estimated as capacitors in `spice/dayring.spice` and `spice/dayring_lobuf.spice`, from the macro's own top-level wiring, and the loop testbenches load the chain with the core and the same LO route estimate.
 
