@@ -599,7 +599,7 @@ Layout
 
 .. figure:: layout_macro.png
 
-   The drawn macro (dayring), 150.4 by 122 um, from ``make layout-png``. Only
+   The drawn macro (dayring), 157.6 by 122 um, from ``make layout-png``. Only
    the labels of the top cell are shown.
 
 The macro places its four drawn leaves as instances. The core sits in the
@@ -621,7 +621,7 @@ both sides in TopMetal1 and VSS in Metal4.
    * - LOP, EN, LON
      - north
      - Metal3, Metal2, Metal3
-     - x = 49.4, 75.2, 101.0
+     - x = 49.4, 78.8, 108.2
    * - VDD
      - west
      - TopMetal1
@@ -736,7 +736,7 @@ worst), and the tail stands in the pending list.
    ``doc/plots/iq.py``.
 
 The drawn pair (``layout/dayring_iq.tcl``) places the macro twice, Q
-mirrored under I with a 17 um gap, and measures 150.42 by 261 um
+mirrored under I with a 17 um gap, and measures 157.56 by 261 um
 (39260 um2). The LO pins and EN lie on the outer edges, RF, trim and
 supply on the west edge and the four IF pins on the east edge
 (``doc/layout_iq.png``).

@@ -13,7 +13,11 @@ A second round read the plan for the trim procedure, the drawn core and the
 model after the first landing, with the landed netlists and figures to hand,
 and gave R2.1 and R3.1 to R3.5. A third round read the plan beyond the
 specification (the drawn macro, the Q-path twin and band group 1) with the
-landed netlists, testbenches and configurations, and gave R4.1 to R4.5.
+landed netlists, testbenches and configurations, and gave R4.1 to R4.5. A
+fourth round read the plan for band group 1 and the quadrature from one LO
+with the landed figures, and gave R5.1 to R5.6. R5.6 belongs to band group 1
+and is entered here; R5.1 to R5.5 come with the I/Q down-converter, which is
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +247,9 @@ landed netlists, testbenches and configurations, and gave R4.1 to R4.5.
        unchanged, so a hop row at 9.47 ns could fail only on a gross slip.
      - medium
      - The hop is a recorded demonstration at several LO phases, not a row.
-     - not built yet: ``make hop`` and its record stand in
-       ``signoff/pending`` (band_group).
+     - ``make hop`` (``tb/hop.sp``, eight LO phases at typ and slow_hot),
+       its record ``doc/records/hop.csv`` and the hop section of the
+       datasheet.
    * - R4.5
      - The band-group trim folded into the trim testbench would triple its
        span past its time limit, and the pair's 30 samples and the bands
@@ -254,4 +259,17 @@ landed netlists, testbenches and configurations, and gave R4.1 to R4.5.
        target, and the CI time recorded at each landing.
      - the CI wall time and CPU time in the README, row iq_irr_mismatch
        (8 samples) and ``make iq-mismatch`` (30 samples, 17.4 CPU minutes).
-       The bands are not built yet and stand in ``signoff/pending``.
+       The band-group benches band_group1 to band_group3, each with its own
+       ``minutes`` and its own reading runs (document Band-group trim).
+   * - R5.6
+     - Bands #2 and #3 were to be judged by loss and S11 alone. At 4.488 GHz
+       the landed chain gave a ring-gate duty of 57.1 % at slow_cold on the
+       drawn leaves, with both gates above 0.35 V together for 22 % of the
+       period, which a loss row with margin still passes.
+     - high
+     - Duty rows in bands #2 and #3, and the chain's front stages widened and
+       redrawn so that N1 and N2 reach the rails at slow_cold in band #3.
+     - rows band2_duty and band3_duty of ``signoff/dayring.toml`` (band
+       testbench, every corner, drawn leaves), the startup row for band #1,
+       row lochain_duty of ``signoff/dayring_lochain.toml`` and the failure
+       note Ring-gate duty of the drawn chain at 4.488 GHz.

@@ -251,7 +251,7 @@ supply pins of both macros on the west edge. Each macro's IF pins face the
 gap, where they drop in Metal4 onto Metal3 tracks that run to the east edge,
 and the Q routes are the mirror images of the I routes. The VDD (TopMetal1)
 and VSS (Metal4) straps of the two macros are joined across the gap on both
-sides. The pair measures 150.42 by 261 um (39260 um2).
+sides. The pair measures 157.56 by 261 um (41123 um2).
 
 .. list-table:: Pins, with the origin at the pair's centre
    :header-rows: 1

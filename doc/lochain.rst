@@ -2,9 +2,9 @@ Drawn LO driver chain
 =====================
 
 The LO driver chain (dayring_lochain) is drawn by ``layout/dayring_lochain.tcl``
-from the kit's device generators and measures 64.57 by 19.7 um, with its
-bounding box from (0, 0) to (64.57, 19.7). The stages stand in one row from
-west to east: the enable inverter, stage 1 (the 36 um header and the IN pMOS
+from the kit's device generators and measures 68.14 by 19.7 um, with its
+bounding box from (0, 0) to (68.14, 19.7). The stages stand in one row from
+west to east: the enable inverter, stage 1 (the 52 um header and the IN pMOS
 side by side, over the ENB pull-down and the IN nMOS), then stages 2 to 5, and
 the 1 um ENB pull-down on OUT just east of the last nMOS. In each column the
 pMOS sits in the upper row and the nMOS in the lower one, and a Metal1 plate in
@@ -50,11 +50,11 @@ positions:
      - Shape
    * - VDD
      - Metal1
-     - (32.285, 16.95)
+     - (34.07, 16.95)
      - rail along the top edge, y from 14.2 to 19.7, full width
    * - VSS
      - Metal1
-     - (32.285, 2.75)
+     - (34.07, 2.75)
      - rail along the bottom edge, y from 0 to 5.5, full width
    * - IN
      - Metal3
@@ -62,7 +62,7 @@ positions:
      - at the west edge, y from 8.9 to 9.9
    * - OUT
      - Metal3
-     - (64.32, 9.4)
+     - (67.89, 9.4)
      - at the east edge, y from 7.4 to 11.4
    * - EN
      - Metal2
@@ -72,26 +72,28 @@ positions:
 Testbench and results
 ---------------------
 
-``tb/lochain.sp`` drives the extracted chain at 3.432 GHz with pulses of 50 %
-duty at mid-swing, fed through the input stage's output resistance, and loads
-OUT with one gate net of the core's schematic and the LO route estimate
-``cw_lo_route`` of ``spice/dayring.spice``, as ``tb/loop.sp`` does. It prints
-the duty of OUT at VDD/2 over 8 LO periods that start after 1.5 ns, and the
-mean 10 to 90 % rise and fall times over the same periods, then the supply
-current (average and peak) and the peak gate current over those periods. The
-row lochain_duty holds the duty within 50 +- 3 % at every corner.
+``tb/lochain.sp`` drives the extracted chain at 3.432 GHz from the schematic of
+the input stage dayring_lobias, with FB joined to OUT and the 0 dBm LO through
+50 ohm, as in dayring_lobuf, and loads OUT with one gate net of the core's
+schematic and the LO route estimate ``cw_lo_route`` of ``spice/dayring.spice``,
+as ``tb/loop.sp`` does. It prints the duty of OUT at VDD/2 over 8 LO periods
+that start after 6.5 ns, once the input stage's bias has settled, and the mean
+10 to 90 % rise and fall times over the same periods, then the supply current
+of the input stage and the chain (average and peak) and the peak gate current
+over those periods. The row lochain_duty holds the duty within 50 +- 3 % at
+every corner.
 
-The pulses take the input stage's own edges. The bench lobias_drive
-(``tb/lobias_drive.sp``, which no row uses) runs the schematic of
-dayring_lobias with FB joined to OUT, driven by the 0 dBm LO through 50 ohm
-and loaded by the extracted chain with one core gate net and the route
-estimate. At slow_hot (``signoff sim signoff/dayring_lochain.toml lobias_drive
---corner slow_hot``) its OUT rises from 10 to 90 % in 74.4 ps and falls in
-58.2 ps, averaged over the last 7 LO periods of a 10 ns run, between a
-highest level of 1.049 V and a lowest of 0.030 V. The output resistance is
-the slope of those two levels against a steady +-20 uA fed into OUT with the
-LO running: 1014 ohm at the high level and 664 ohm at the low level. The
-pulses go through the higher value.
+Until band group 1 the chain was driven with linear ramps that carried the
+input stage's edges at slow_hot through its output resistance. Those ramps
+hold their 50 % point at VDD/2 at every corner, while the input stage
+self-biases at its own trip point, which moves with the corner as that of
+stage 1 does. With the chain widened for band #3 the ramps gave 45.4 % at
+slow_cold while the chain behind its input stage gave 51.0 %, so the testbench
+now uses the input stage itself (failure note Ring-gate duty of the drawn chain
+at 4.488 GHz). The bench lobias_drive (``tb/lobias_drive.sp``, which no row
+uses) still prints the input stage's edges and output resistance with the
+extracted chain as load. At slow_hot they are 87.4 ps (rise, 10 to 90 %),
+68.1 ps (fall), 1013 ohm (high level) and 557 ohm (low level).
 
 In the clean-clone CI run of commit 36226da, ``signoff run
 signoff/dayring_lochain.toml`` ends SIGNOFF PASS. The kit's KLayout deck
@@ -131,3 +133,80 @@ so stages 3 to 5 were widened (see the failure note Drawn LO chain misses the
 (supply_ma), against 2.57 mA as first drawn. In the whole mixer, with the
 chain's own drive from the drawn input stage, the ring gates rise in 27.0 ps
 at slow_hot (document LO buffer start-up).
+
+Gate overlap
+------------
+
+Both ring gates are above the switch threshold (0.35 V) together for part of
+each period, because each gate crosses VDD/2 at 50 % duty and its edges take
+time. While both are above the threshold all four switches conduct and short
+RFP to RFN. The band testbench (``tb/band.sp``) measures this overlap and the
+loss with the LO at each band's centre. At slow_hot on the drawn leaves:
+
+.. list-table:: Overlap above 0.35 V and loss at slow_hot, band testbench, drawn leaves
+   :header-rows: 1
+
+   * - LO
+     - Overlap, landed chain
+     - Loss, landed chain
+     - Overlap, chain for band group 1
+     - Loss, chain for band group 1
+   * - 3.432 GHz
+     - 7.81 %
+     - 10.26 dB
+     - 7.98 %
+     - 10.263 dB
+   * - 3.960 GHz
+     - 9.63 %
+     - 10.28 dB
+     - 9.17 %
+     - 10.273 dB
+   * - 4.488 GHz
+     - 14.11 %
+     - 10.35 dB
+     - 9.82 %
+     - 10.280 dB
+
+We tried a non-overlapping drive, which lowers the duty at the threshold by
+making the falling edge at the ring gates lead. Each try below skews the last
+two stages of the chain sized for band group 1 (before its header went from
+48 to 52 um), with that chain's extracted wiring and the devices scaled, at
+slow_hot.
+
+.. list-table:: Duty at VDD/2, overlap above 0.35 V and loss at slow_hot
+   :header-rows: 1
+
+   * - Drive
+     - 3.432 GHz
+     - 3.960 GHz
+     - 4.488 GHz
+   * - as sized (stage 4 54/26 um, stage 5 72/34 um)
+     - 50.43 %, 7.53 %, 10.256 dB
+     - 50.37 %, 8.43 %, 10.263 dB
+     - 49.96 %, 8.65 %, 10.268 dB
+   * - stage 5 nMOS 40 um
+     - 49.48 %, 5.49 %, 10.237 dB
+     - 49.29 %, 6.10 %, 10.246 dB
+     - 48.75 %, 6.02 %, 10.257 dB
+   * - stage 5 62/40 um
+     - 48.65 %, 3.91 %, 10.230 dB
+     - 48.32 %, 4.27 %, 10.246 dB
+     - 47.65 %, 3.94 %, 10.268 dB
+   * - stage 4 62/22 um
+     - 47.10 %, 0.96 %, 10.210 dB
+     - 46.46 %, 0.44 %, 10.235 dB
+     - 45.23 %, 0 %, 10.283 dB
+   * - stage 4 62/22 um, stage 5 66/38 um
+     - 46.00 %, 0 %, 10.220 dB
+     - 45.20 %, 0 %, 10.258 dB
+     - 43.82 %, 0 %, 10.331 dB
+
+The overlap costs at most about 0.05 dB. The two drives that remove it raise
+the loss in band #3 and put the duty at VDD/2 outside 50 +- 3 %, which the
+startup row and the duty rows of bands #2 and #3 forbid. The milder skews
+keep some overlap. The stage 5 nMOS of 40 um lowers the loss at slow_hot by
+0.01 to 0.02 dB, but at slow_cold in band #3 it raises it (9.980 against
+9.977 dB) and moves the duty to 47.8 %, close to the row's limit. No drive
+lowered the loss in every band, so the chain keeps its overlap (failure note
+Non-overlapping ring-gate drive). S11, leakage and start-up were not run for
+these tries, because each failed on the loss first.

@@ -33,7 +33,7 @@ out in Metal2 so that their pins sit at least 3 um apart. VDD runs down both
 sides in TopMetal1 and VSS in Metal4, and via stacks just inside the straps
 pick up the leaves' Metal1 rails.
 
-The macro measures 150.4 by 122 um (18351 um2).
+The macro measures 157.6 by 122 um (19222 um2).
 
 Pins
 ----
@@ -54,11 +54,11 @@ Coordinates are those of the LEF, with the origin at the lower left corner.
    * - EN
      - north
      - Metal2
-     - x = 75.2
+     - x = 78.8
    * - LON
      - north
      - Metal3
-     - x = 101.0
+     - x = 108.2
    * - VDD
      - west
      - TopMetal1

@@ -333,5 +333,52 @@ at slow_hot the duty took up to 6.5 ns to come back after the hop into band #3
 in a trial of the target (run file: commit 5f8abfb with local changes,
 2026-12-24T23:15:03Z, 6.7 min of wall time on two cores).
 
-``doc/records/hop.csv`` is not committed yet, because the LO chain is still
-being changed. The record is to be run again once the chain is final.
+The record in ``doc/records/hop.csv`` ran on commit 7dd2e6e
+(2026-12-24T23:39:57Z, 7.8 min of wall time and 15.2 min of CPU time on two
+cores), with the chain widened for band group 1. Every one of the 32 hops
+settled inside the guard interval. The slowest gate came back within
+50 +- 3 % 2.46 ns after the hop into band #3 at slow_hot and 0 degrees (the
+trial with the landed chain took 6.5 ns there). At typ every gate settled
+within 0.36 ns.
+
+.. list-table:: Hop record, commit 7dd2e6e, ranges over the eight LO phases
+   :header-rows: 1
+
+   * - Corner
+     - Hop
+     - Re-settling, slower gate
+     - Largest overlap after the hop
+     - Overlap over the IF period
+     - Loss over the IF period
+   * - typ
+     - #1 to #3
+     - 0.25 to 0.33 ns
+     - 8.6 to 9.1 %
+     - 7.9 %
+     - 9.79 to 9.82 dB
+   * - typ
+     - #3 to #1
+     - 0.25 to 0.36 ns
+     - 8.3 to 8.6 %
+     - 5.7 %
+     - 9.67 to 9.71 dB
+   * - slow_hot
+     - #1 to #3
+     - 1.52 to 2.46 ns
+     - 17.1 to 33.5 %
+     - 10.2 to 10.6 %
+     - 10.28 to 10.29 dB
+   * - slow_hot
+     - #3 to #1
+     - 0.33 to 0.44 ns
+     - 11.0 to 11.2 %
+     - 7.7 %
+     - 10.35 to 10.42 dB
+
+Both gates are above 0.35 V together after every hop, as they are in the
+steady state (document Drawn LO driver chain, section Gate overlap). The
+largest overlap right after the hop into band #3 at slow_hot, up to a third
+of a period, belongs to the first periods after the hop, while the duty
+settles. Over the IF period that follows, the overlap (10.2 to 10.6 %) and
+the loss (10.28 to 10.29 dB) are close to those of the band testbench in the
+steady state of band #3 (9.8 %, 10.28 dB).

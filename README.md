@@ -214,7 +214,7 @@ Every block of Dayring is drawn. Each leaf has its own Magic script from the kit
 |---|---|---|---|---|
 | dayring_core | `layout/dayring_core.tcl` | 44.3 x 17.6 | conversion loss at most 13 dB, gates driven with the chain's edges | [Drawn core](#drawn-core) |
 | dayring_lobias | `layout/dayring_lobias.tcl` | 40 x 18 | loop phase margin at least 60 degrees, loop opened at OUT and FB | LO input stage layout |
-| dayring_lochain | `layout/dayring_lochain.tcl` | 64.6 x 19.7 | duty of OUT within 50 +- 3 %, driven with the input stage's measured edges | Drawn LO driver chain |
+| dayring_lochain | `layout/dayring_lochain.tcl` | 68.1 x 19.7 | duty of OUT within 50 +- 3 %, driven by the input stage | Drawn LO driver chain |
 | dayring_ifnet | `layout/dayring_ifnet.tcl` | 61.6 x 57.6 | sum product at least 15 dB below the IF product, driven through 100 ohm | IF network layout |
 
 The macro (`layout/dayring.tcl`) reads the leaves' GDS files and places them as instances: the two LO buffers mirrored about the core's axis, so that both gate routes have the same length and shape, the IF network under the core and two columns of decoupling cmim beside it. The top cell draws only the routes between the leaves, the pins on the macro edge, the VDD straps in TopMetal1 and the VSS straps in Metal4. The macro measures 150.4 by 122 um.
