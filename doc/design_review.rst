@@ -249,7 +249,9 @@ not built yet.
      - The hop is a recorded demonstration at several LO phases, not a row.
      - ``make hop`` (``tb/hop.sp``, eight LO phases at typ and slow_hot),
        its record ``doc/records/hop.csv`` and the hop section of the
-       datasheet.
+       datasheet. The record shows that the gate drive does move: at
+       slow_hot the duty needs up to 2.46 ns after the hop into band #3 to
+       come back within 50 +- 3 %, well inside the guard interval.
    * - R4.5
      - The band-group trim folded into the trim testbench would triple its
        span past its time limit, and the pair's 30 samples and the bands

@@ -300,19 +300,19 @@ sides. The pair measures 157.56 by 261 um (41123 um2).
      - To other nets (fF)
      - To the other IF nets (fF)
    * - IFIP, IFQP
-     - 7.49, 7.49
-     - 1.08, 1.18
-     - 1.99 to IFIN and 2.07 to each other, 1.99 to IFQN
+     - 7.67, 7.67
+     - 1.08, 1.20
+     - 2.13 to IFIN and 2.14 to each other, 2.13 to IFQN
    * - IFIN, IFQN
-     - 4.15, 4.15
-     - 1.89, 2.09
-     - 1.99 to IFIP, 1.99 to IFQP
+     - 4.40, 4.40
+     - 1.84, 2.04
+     - 2.13 to IFIP, 2.13 to IFQP
 
 The P track crosses the whole gap and the N track only its east half, so
-``spice/dayring_iq.spice`` keeps two estimates, cw_ifp_route = 12.7 fF and
-cw_ifn_route = 8.1 fF, with the coupling taken to ground. The I and Q totals
+``spice/dayring_iq.spice`` keeps two estimates, cw_ifp_route = 13.0 fF and
+cw_ifn_route = 8.4 fF, with the coupling taken to ground. The I and Q totals
 differ by at most 0.2 fF. IFIP and IFQP run 2 um apart on both sides of the
-axis and couple by 2.07 fF, which at 132 MHz into 100 ohm is about 80 dB
+axis and couple by 2.14 fF, which at 132 MHz into 100 ohm is about 80 dB
 down.
 
 ``signoff/dayring_iq.toml`` lists the pair with its layout and every child

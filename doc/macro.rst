@@ -135,8 +135,8 @@ wiring, never from the flat extraction of the macro, whose net totals hold
 the leaves' wiring too. ``make route-caps`` extracts the macro
 hierarchically with Magic, so that ``dayring.ext`` holds only the top
 cell's own shapes, and ``layout/routecaps.py`` adds up each named net's
-capacitance to ground and to other nets. On the layout of this document it
-printed:
+capacitance to ground and to other nets. On the layout with the chain widened
+for band group 1 it printed:
 
 .. list-table::
    :header-rows: 1
@@ -146,13 +146,13 @@ printed:
      - To other nets (fF)
      - Estimate in the netlists
    * - RFP
-     - 4.49
-     - 2.34
-     - cw_rfp_route = 6.8 fF
+     - 4.73
+     - 2.32
+     - cw_rfp_route = 7.1 fF
    * - RFN
-     - 4.64
-     - 0.86
-     - cw_rfn_route = 5.5 fF
+     - 4.88
+     - 0.84
+     - cw_rfn_route = 5.7 fF
    * - LOP_G, LON_G
      - 0.70 each
      - 0.24 each, and 0.97 between the two

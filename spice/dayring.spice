@@ -3,7 +3,7 @@
 * Wire loads of the top-level routes between the drawn leaves, from the macro's own
 * extracted wiring (make route-caps), with the coupling to other nets taken to ground
 * RF route from each pin to the core
-.param cw_rfp_route=6.8f cw_rfn_route=5.5f
+.param cw_rfp_route=7.1f cw_rfn_route=5.7f
 * LO gate route from each chain to the core, and the two routes' coupling to each other
 .param cw_lo_route=0.9f cw_lo_pair=1.0f
 * Ring output from the core to the IF network

@@ -3,7 +3,7 @@
 * IF routes from each macro's IF pins in the gap between the macros to the pair's east edge,
 * from the pair's own extracted wiring (make iq-route-caps), with the coupling to other nets taken
 * to ground. The P route runs across the whole gap and the N route only its east half.
-.param cw_ifp_route=12.7f cw_ifn_route=8.1f
+.param cw_ifp_route=13.0f cw_ifn_route=8.4f
 
 .subckt dayring_iq RFIP RFIN RFQP RFQN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN
 + TRIMI2 TRIMI1 TRIMI0 TRIMQ2 TRIMQ1 TRIMQ0 ENI ENQ VDD VSS
