@@ -127,7 +127,7 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 
 `make hop` runs the band hop record outside `make check`: the LO hops from band #1 to band #3 and back at eight LO phases at typ and slow_hot, and the table gives each ring gate's re-settling, their overlap and the IF product after each hop. It writes `doc/records/hop.csv`, and the document Long transistor records describes its figures.
 
-`make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (after `make extracted`) (see [Trim procedure](#trim-procedure)).
+`make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (after `make extracted`) (see [Trim procedure](#trim-procedure)). With `BANDS=1,2,3` the same target picks one code for band group 1 from the readings at the three LOs (document Band-group trim).
 
 `make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It runs three samples at a time unless `MISMATCH_JOBS` says otherwise, took 19.5 minutes with `MISMATCH_JOBS=8` on 8 cores, and is not part of `make check`.
 
@@ -182,12 +182,14 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | ripple | outside sign-off (`make ripple`): two macros fed through 1 nH and 0.5 ohm each, one with and one without the decoupling cmim, LO running, 30 ns | ripple_decap_mv, ripple_bare_mv |
 | core (`signoff/dayring_core.toml`) | the extracted core alone at TRIM = 4, RF from 100 ohm, gates driven by pulses with the chain's edges through its output resistance, IF network and load behind it | conversion_loss_db |
 | lobias (`signoff/dayring_lobias.toml`) | the extracted input stage alone, loop opened between OUT and FB as in loop, the chain and one core gate net as load | phase_margin_deg, unity_gain_mhz |
-| lochain (`signoff/dayring_lochain.toml`) | the extracted chain alone at 3.432 GHz, driven with the input stage's measured edges through its output resistance, one core gate net as load | duty_pct, rise_ps, fall_ps, supply_ma, supply_peak_ma, gate_peak_ma |
-| lobias_drive (`signoff/dayring_lochain.toml`) | outside sign-off: the input stage's edges and output resistance when it drives the chain, the source of the drive in lochain | rise_ps, fall_ps, top_v, bottom_v, r_high_ohm, r_low_ohm |
+| lochain (`signoff/dayring_lochain.toml`) | the extracted chain at 3.432 GHz, driven by the input stage's schematic from the 0 dBm LO through 50 ohm, one core gate net as load | duty_pct, rise_ps, fall_ps, supply_ma (input stage and chain), supply_peak_ma, gate_peak_ma |
+| lobias_drive (`signoff/dayring_lochain.toml`) | outside sign-off: the input stage's edges and output resistance when it drives the extracted chain | rise_ps, fall_ps, top_v, bottom_v, r_high_ohm, r_low_ohm |
 | ifnet (`signoff/dayring_ifnet.toml`) | the extracted IF network alone, `.ac`, driven through 100 ohm differential that stands for the ring, IF load behind it | sum_rejection_db, if_rolloff_db |
 | macro (`signoff/dayring_macro.toml`) | the whole macro extracted as one flat cell at TRIM = 7, otherwise as mixer | conversion_loss_db, sum_rejection_db, if_rolloff_db |
 | iq | the I/Q pair, one RF generator at 3.564 GHz and -30 dBm into both ports through 100 ohm each, four 50 ohm LO sources at 0, 90, 180 and 270 degrees, both paths at TRIM = 3, 17.2 ns, one coherent IF period read. In `signoff/dayring_iq.toml` the same testbench runs on the pair extracted as one cell | gain_imbalance_db, phase_error_deg, irr_db, loss_i_db, loss_q_db |
 | iq_shared | outside sign-off (`make iq-shared`): as iq with both RF ports on one node from one 100 ohm source | as iq, and s11_node_db |
+| band | the whole mixer at TRIM = 4 with the LO at the band centre that `--at flo=F` sets (4.488 GHz unless a row sets it), RF 132 MHz above it at -30 dBm, 25 ns | conversion_loss_db, lop_duty_pct, lon_duty_pct, duty_worst_pct, overlap_pct |
+| band_group1, band_group2, band_group3 | the trim readings at the three LOs of band group 1 at 27 C and 1.2 V and the band-group pick, then band N's S11 over its 528 MHz and the loss at its LO + 132 MHz at that code, at the corner's own temperature and supply | code, s11_worst_db, s11_lo_db, conversion_loss_db, reading_drift |
 | hop | outside sign-off (`make hop`): the LO steps without a phase jump from 3.432 to 4.488 GHz and back at the phase that `--at hop_phase=D` sets, the RF tone at -30 dBm 132 MHz above it in each band, TRIM = 4, 46.4 ns | for each hop N: hopN_ns, hopN_phase_deg, hopN_lop_settle_ns, hopN_lon_settle_ns, hopN_overlap_any, hopN_overlap_max_pct, hopN_overlap_if_pct, hopN_if_dbm, hopN_loss_db |
 
 Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Every whole-mixer testbench simulates the four extracted leaves. The routes between them (RF from the pins to the core, LO from the chains to the core, bias stage to chain, ring to IF network) are estimated as capacitors in `spice/dayring.spice` and `spice/dayring_lobuf.spice`, from the macro's own top-level wiring, and the loop testbenches load the chain with the core and the same LO route estimate.
