@@ -178,6 +178,19 @@ iq-shared:
 	$(call timed_run,iq_shared,$(SIM) iq_shared --corner typ \
 		--out $(RECORDS_DIR)/iq_shared)
 
+# conversion loss over band group 1 at the band-group code, outside CI: the readings and pick of
+# the band_group testbenches, then every band tone with its own band's LO, at typ and slow_hot
+.PHONY: records-band-group-loss band-group-loss-run
+records-band-group-loss: extracted
+	-$(MAKE) --no-print-directory band-group-loss-run
+	$(PYTHON) -m dayring.recordtables tables $(RECORDS_DIR) doc/records --band-group \
+		> $(RECORDS_DIR)/band_group_loss_tables.rst
+	cat $(RECORDS_DIR)/band_group_loss_tables.rst
+
+band-group-loss-run:
+	$(call timed_run,band_group_loss,$(SIM) band_group_loss --corner typ$(comma)slow_hot -j 2 \
+		--out $(RECORDS_DIR)/band_group_loss)
+
 # band hop record, outside CI: the LO hops from band #1 to band #3 and back at eight LO phases,
 # at typ and slow_hot
 HOP_PHASES := 0$(comma)45$(comma)90$(comma)135$(comma)180$(comma)225$(comma)270$(comma)315
@@ -270,6 +283,7 @@ plot-startup: extracted
 plot-records:
 	$(PYTHON) doc/plots/s11.py $(RECORDS)/s11_band.csv doc/s11_trim.png
 	$(PYTHON) doc/plots/loss.py $(RECORDS)/band_loss.csv doc/band_loss.png
+	$(PYTHON) doc/plots/band_group_loss.py $(RECORDS)/band_group_loss.csv doc/band_group_loss.png
 	$(PYTHON) doc/plots/compression.py $(RECORDS)/compression.csv doc/compression.png
 
 plot-iq:

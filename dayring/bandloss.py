@@ -26,15 +26,15 @@ LOSS_FIELDS = "code, RF in Hz, conversion loss in dB"
 FREQUENCY_TOLERANCE = 1.0
 
 
-def sideband(rf):
-    if abs(rf - F_LO) < FREQUENCY_TOLERANCE:
+def sideband(rf, f_lo=F_LO):
+    if abs(rf - f_lo) < FREQUENCY_TOLERANCE:
         raise MeasureError(f"{rf:g} Hz is the LO frequency and has no sideband")
-    return "lower" if rf < F_LO else "upper"
+    return "lower" if rf < f_lo else "upper"
 
 
-def if_frequency(rf):
-    sideband(rf)
-    return abs(rf - F_LO)
+def if_frequency(rf, f_lo=F_LO):
+    sideband(rf, f_lo)
+    return abs(rf - f_lo)
 
 
 # loss file
@@ -46,11 +46,11 @@ def write_band_loss(path, code, losses, comments=()):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def band_tone(value, where):
-    for tone in TONES:
+def band_tone(value, where, tones=TONES, label="the eight band tones off the LO"):
+    for tone in tones:
         if abs(value - tone) <= FREQUENCY_TOLERANCE:
             return tone
-    raise MeasureError(f"{where}: {value:g} Hz is not one of the eight band tones off the LO")
+    raise MeasureError(f"{where}: {value:g} Hz is not one of {label}")
 
 
 def parse_band_loss(text, name="band loss"):

@@ -11,11 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
+from .bandgrouploss import LOSS_FILE as BAND_GROUP_LOSS_FILE
+from .bandgrouploss import read_band_group_loss
 from .bandloss import if_frequency, read_band_loss, sideband
-from .bench import GATE_THRESHOLD, GUARD_INTERVAL, TRIM_CODES, UNTRIMMED_CODE
+from .bandtrim import BANDS
+from .bench import BAND_LOS, GATE_THRESHOLD, GUARD_INTERVAL, TRIM_CODES, UNTRIMMED_CODE
 from .measure import MeasureError, p1db, worst
 from .post import HOP_BANDS, compression_curve
-from .trim import read_readings, select
+from .trim import band_select, read_band_readings, read_readings, select
 from .trimrecord import read_band
 from .twotone import CODE as TWO_TONE_CODE
 from .twotone import WAVES_FILE as TWO_TONE_FILE
@@ -36,6 +39,8 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 COLUMNS = {
     "s11_band": ("corner", "code", "picked", "frequency_ghz", "s11_db"),
     "band_loss": ("corner", "code", "sideband", "rf_ghz", "if_mhz", "conversion_loss_db"),
+    "band_group_loss": ("corner", "code", "band", "lo_ghz", "sideband", "rf_ghz", "if_mhz",
+                        "conversion_loss_db"),
     "compression": ("corner", "code", "input_dbm", "gain_db", "output_dbm"),
     "iip3": ("corner", "code", "source", "tone_dbm", "fundamental_out_dbm", "im3_out_dbm",
              "iip3_dbm"),
@@ -195,6 +200,30 @@ def band_loss_rows(losses):
     return [(corner, code, sideband(rf), f"{rf / 1e9:.3f}", f"{if_frequency(rf) / 1e6:.0f}",
              f"{by_tone[rf]:.3f}")
             for corner, (code, by_tone) in losses.items() for rf in sorted(by_tone)]
+
+
+BAND_GROUP_CORNERS = ("typ", "slow_hot")
+
+
+def band_group_loss_record(folder, corners, wanted=BAND_GROUP_CORNERS):
+    """{corner: (code, {band: {RF: loss}})}; the code must be the pick of the run's own
+    band-group readings."""
+    losses = {}
+    for corner, path in single_folders(folder, "band_group_loss", corners, wanted).items():
+        code, by_band = read_band_group_loss(path / BAND_GROUP_LOSS_FILE)
+        picked, _ = band_select(read_band_readings(path / "readings.txt", BANDS))
+        if picked != code:
+            raise MeasureError(f"{path}: code {code}, its readings pick {picked}")
+        losses[corner] = (code, by_band)
+    return losses
+
+
+def band_group_loss_rows(losses):
+    return [(corner, code, band, f"{BAND_LOS[band] / 1e9:.3f}", sideband(rf, BAND_LOS[band]),
+             f"{rf / 1e9:.3f}", f"{if_frequency(rf, BAND_LOS[band]) / 1e6:.0f}",
+             f"{by_tone[rf]:.3f}")
+            for corner, (code, by_band) in losses.items()
+            for band, by_tone in sorted(by_band.items()) for rf in sorted(by_tone)]
 
 
 def iip3_record(folder, corners, wanted):
@@ -552,6 +581,28 @@ def band_loss_text(losses):
     return [rst_table(header, rows)]
 
 
+def band_group_loss_text(losses):
+    corners = list(losses)
+    summary = []
+    for corner, (code, by_band) in losses.items():
+        for band, by_tone in sorted(by_band.items()):
+            best = min(by_tone, key=by_tone.get)
+            worst_tone = max(by_tone, key=by_tone.get)
+            summary.append((corner, code, f"#{band}", f"{by_tone[best]:.2f}", f"{best / 1e9:.3f}",
+                            f"{by_tone[worst_tone]:.2f}", f"{worst_tone / 1e9:.3f}"))
+    header = ["Band", "RF (GHz)", "Sideband", "IF (MHz)"] + [
+        f"{corner} code {losses[corner][0]} (dB)" for corner in corners]
+    rows = []
+    for band, by_tone in sorted(losses[corners[0]][1].items()):
+        lo = BAND_LOS[band]
+        rows += [[f"#{band}", f"{rf / 1e9:.3f}", sideband(rf, lo), f"{if_frequency(rf, lo) / 1e6:.0f}"]
+                 + [f"{losses[corner][1][band][rf]:.2f}" for corner in corners]
+                 for rf in sorted(by_tone)]
+    return [rst_table(("Corner", "Code", "Band", "Best (dB)", "at (GHz)", "Worst (dB)", "at (GHz)"),
+                      summary),
+            rst_table(header, rows)]
+
+
 def iip3_text(record):
     runs, model = record
     rows = []
@@ -593,10 +644,11 @@ def noise_text(results):
 
 # all tables
 
-def tables(records_dir, out_dir, command, pair=False, hop=False):
+def tables(records_dir, out_dir, command, pair=False, hop=False, band_group=False):
     """Write the CSV tables of every record that ran, and return (text for the document, failures).
-    With pair, the I/Q pair's records (make iq-records) in place of the single macro's, and with
-    hop, the band hop record (make hop) alone."""
+    With pair, the I/Q pair's records (make iq-records) in place of the single macro's, with
+    hop, the band hop record (make hop) alone, and with band_group, the band-group loss record
+    (make records-band-group-loss) alone."""
     records_dir = Path(records_dir)
     out_dir = Path(out_dir)
     corners = corner_names()
@@ -628,6 +680,14 @@ def tables(records_dir, out_dir, command, pair=False, hop=False):
     if hop:
         record("hop", "Band hop", ["hop"], lambda: hop_record(records_dir / "hop", corners),
                hop_rows, hop_text)
+        if runs:
+            blocks.insert(0, "Runs\n\n" + run_table(runs))
+        return "\n\n\n".join(blocks) + "\n", failures
+
+    if band_group:
+        record("band_group_loss", "Conversion loss over band group 1", ["band_group_loss"],
+               lambda: band_group_loss_record(records_dir / "band_group_loss", corners),
+               band_group_loss_rows, band_group_loss_text)
         if runs:
             blocks.insert(0, "Runs\n\n" + run_table(runs))
         return "\n\n\n".join(blocks) + "\n", failures
@@ -688,6 +748,8 @@ def main(argv=None):
     choice.add_argument("--pair", action="store_true",
                         help="the I/Q pair's records in place of the single macro's")
     choice.add_argument("--hop", action="store_true", help="the band hop record alone")
+    choice.add_argument("--band-group", action="store_true",
+                        help="the band-group loss record alone")
     arguments = parser.parse_args(argv)
     try:
         if arguments.action == "code":
@@ -701,8 +763,10 @@ def main(argv=None):
             command += " --pair"
         if arguments.hop:
             command += " --hop"
+        if arguments.band_group:
+            command += " --band-group"
         text, failures = tables(arguments.records_dir, arguments.out_dir, command, arguments.pair,
-                                arguments.hop)
+                                arguments.hop, arguments.band_group)
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
