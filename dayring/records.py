@@ -3,7 +3,7 @@
 import csv
 import math
 
-from .bench import F_LO, LOSS_DBM, TRIM_CODES
+from .bench import BAND_LOS, F_LO, LOSS_DBM, TRIM_CODES
 from .measure import MeasureError, p1db
 from .trimrecord import BAND_TONES, band_gaps, band_worst
 from .waves import read_text
@@ -14,6 +14,8 @@ SIDEBANDS = ("lower", "upper")
 COLUMNS = {
     "s11_band": ("corner", "code", "picked", "frequency_ghz", "s11_db"),
     "band_loss": ("corner", "code", "sideband", "rf_ghz", "if_mhz", "conversion_loss_db"),
+    "band_group_loss": ("corner", "code", "band", "lo_ghz", "sideband", "rf_ghz", "if_mhz",
+                        "conversion_loss_db"),
     "compression": ("corner", "code", "input_dbm", "gain_db", "output_dbm"),
 }
 
@@ -54,6 +56,16 @@ def sideband_field(text, where):
     return text
 
 
+def band_field(text, where):
+    try:
+        band = int(text)
+    except ValueError:
+        raise MeasureError(f"{where}: band {text!r} is not an integer") from None
+    if band not in BAND_LOS:
+        raise MeasureError(f"{where}: band {band} is not one of {', '.join(map(str, BAND_LOS))}")
+    return band
+
+
 def number_field(text, where, name):
     try:
         value = float(text)
@@ -69,6 +81,7 @@ FIELDS = {
     "code": code_field,
     "picked": picked_field,
     "sideband": sideband_field,
+    "band": band_field,
 }
 
 
@@ -187,24 +200,27 @@ def trim_summary(record, before=4):
 
 # conversion loss over the band
 
+def check_sideband(row, lo_ghz, where):
+    """The row's sideband and IF are those of its RF against the LO."""
+    offset_mhz = 1e3 * (row["rf_ghz"] - lo_ghz)
+    side = "upper" if offset_mhz > 0 else "lower"
+    if row["sideband"] != side:
+        raise MeasureError(
+            f"{where}: RF {row['rf_ghz']:g} GHz lies in the {side} sideband, "
+            f"not the {row['sideband']}"
+        )
+    if abs(row["if_mhz"] - abs(offset_mhz)) > IF_TOLERANCE_MHZ:
+        raise MeasureError(
+            f"{where}: IF {row['if_mhz']:g} MHz does not match RF {row['rf_ghz']:g} GHz "
+            f"against the LO ({abs(offset_mhz):.3f} MHz)"
+        )
+
+
 def parse_band_loss(text, name="band_loss"):
     """{(corner, code): [(RF in GHz, IF in MHz, sideband, loss in dB), ...]} sorted by RF."""
     rows = parse_rows(text, "band_loss", name)
-    lo_ghz = F_LO / 1e9
     for number, row in rows:
-        where = f"{name}: line {number}"
-        offset_mhz = 1e3 * (row["rf_ghz"] - lo_ghz)
-        side = "upper" if offset_mhz > 0 else "lower"
-        if row["sideband"] != side:
-            raise MeasureError(
-                f"{where}: RF {row['rf_ghz']:g} GHz lies in the {side} sideband, "
-                f"not the {row['sideband']}"
-            )
-        if abs(row["if_mhz"] - abs(offset_mhz)) > IF_TOLERANCE_MHZ:
-            raise MeasureError(
-                f"{where}: IF {row['if_mhz']:g} MHz does not match RF {row['rf_ghz']:g} GHz "
-                f"against the LO ({abs(offset_mhz):.3f} MHz)"
-            )
+        check_sideband(row, F_LO / 1e9, f"{name}: line {number}")
     unique(rows, lambda row: (row["corner"], row["code"], round(row["rf_ghz"] / TONE_TOLERANCE_GHZ)),
            name, lambda key: f"{key[0]} code {key[1]} at {key[2] * TONE_TOLERANCE_GHZ:g} GHz")
 
@@ -222,6 +238,49 @@ def parse_band_loss(text, name="band_loss"):
 
 def read_band_loss(path):
     return parse_band_loss(read_text(path), str(path))
+
+
+# conversion loss over band group 1
+
+def parse_band_group_loss(text, name="band_group_loss"):
+    """{(corner, code): {band: [(RF in GHz, IF in MHz, sideband, loss in dB), ...]}} sorted by RF,
+    one code a corner and every band at every corner."""
+    rows = parse_rows(text, "band_group_loss", name)
+    for number, row in rows:
+        where = f"{name}: line {number}"
+        lo_ghz = BAND_LOS[row["band"]] / 1e9
+        if abs(row["lo_ghz"] - lo_ghz) > TONE_TOLERANCE_GHZ:
+            raise MeasureError(f"{where}: LO {row['lo_ghz']:g} GHz is not the LO of band "
+                               f"#{row['band']} ({lo_ghz:g} GHz)")
+        check_sideband(row, lo_ghz, where)
+    unique(rows, lambda row: (row["corner"], row["band"],
+                              round(row["rf_ghz"] / TONE_TOLERANCE_GHZ)),
+           name, lambda key: f"{key[0]} band #{key[1]} at {key[2] * TONE_TOLERANCE_GHZ:g} GHz")
+
+    codes = {}
+    curves = {}
+    for number, row in rows:
+        corner = row["corner"]
+        if codes.setdefault(corner, (row["code"], number))[0] != row["code"]:
+            raise MeasureError(f"{name}: line {number}: {corner} at code {row['code']}, "
+                               f"line {codes[corner][1]} at code {codes[corner][0]}")
+        curves.setdefault((corner, row["code"]), {}).setdefault(row["band"], []).append(
+            (row["rf_ghz"], row["if_mhz"], row["sideband"], row["conversion_loss_db"])
+        )
+    for (corner, code), bands in curves.items():
+        absent = [f"#{band}" for band in BAND_LOS if band not in bands]
+        if absent:
+            raise MeasureError(f"{name}: {corner} code {code} has no band {', '.join(absent)}")
+        for band, points in bands.items():
+            if len(points) < 2:
+                raise MeasureError(f"{name}: {corner} band #{band} has {len(points)} point, "
+                                   "need 2")
+            points.sort()
+    return {key: dict(sorted(bands.items())) for key, bands in curves.items()}
+
+
+def read_band_group_loss(path):
+    return parse_band_group_loss(read_text(path), str(path))
 
 
 # compression

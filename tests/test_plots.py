@@ -96,6 +96,16 @@ def test_loss_plot(tmp_path):
     assert "slow_hot code 6: 4 points, worst 11.00 dB at 3.6960 GHz" in result.stdout
 
 
+def test_band_group_loss_plot(tmp_path):
+    result = plot("band_group_loss.py", CASES / "records_band_group_loss_good.csv",
+                  tmp_path / "band_group_loss.png")
+    assert result.returncode == 0, result.stderr
+    assert_small_png(tmp_path / "band_group_loss.png")
+    assert ("typ code 4 band #3: 8 points, best 9.96 dB at 4.4220 GHz, "
+            "worst 12.50 dB at 4.7520 GHz") in result.stdout
+    assert "slow_hot code 6 band #1: 8 points" in result.stdout
+
+
 def test_compression_plot(tmp_path):
     result = plot("compression.py", CASES / "records_compression_good.csv",
                   tmp_path / "compression.png")
@@ -104,7 +114,8 @@ def test_compression_plot(tmp_path):
     assert "slow_cold code 0: input P1dB 4.50 dBm" in result.stdout
 
 
-@pytest.mark.parametrize("script", ["s11.py", "loss.py", "compression.py"])
+@pytest.mark.parametrize("script", ["s11.py", "loss.py", "band_group_loss.py",
+                                    "compression.py"])
 def test_missing_record_fails(tmp_path, script):
     result = plot(script, tmp_path / "absent.csv", tmp_path / "out.png")
     assert result.returncode == 1
@@ -112,7 +123,8 @@ def test_missing_record_fails(tmp_path, script):
     assert not (tmp_path / "out.png").exists()
 
 
-@pytest.mark.parametrize("script", ["s11.py", "loss.py", "compression.py"])
+@pytest.mark.parametrize("script", ["s11.py", "loss.py", "band_group_loss.py",
+                                    "compression.py"])
 def test_garbled_record_fails(tmp_path, script):
     result = plot(script, CASES / "records_s11_garbled.csv", tmp_path / "out.png")
     assert result.returncode == 1

@@ -151,6 +151,51 @@ def test_repeated_band_loss_point_fails(tmp_path):
         records.parse_band_loss(text)
 
 
+# band-group loss
+
+def test_band_group_loss_curves():
+    curves = records.read_band_group_loss(CASES / "records_band_group_loss_good.csv")
+    assert sorted(curves) == [("slow_hot", 6), ("typ", 4)]
+    typ = curves["typ", 4]
+    assert sorted(typ) == [1, 2, 3]
+    assert [point[0] for point in typ[2]] == [3.696, 3.762, 3.828, 3.894,
+                                               4.026, 4.092, 4.158, 4.224]
+    assert typ[2][0] == (3.696, 264.0, "lower", 10.36)
+    assert typ[1][-1] == (3.696, 264.0, "upper", 10.26)
+    assert max(point[3] for point in typ[3]) == 12.5
+
+
+@pytest.mark.parametrize("case, message", [
+    ("records_band_group_loss_lo.csv", "line 12: LO 3.432 GHz is not the LO of band #2"),
+    ("records_band_group_loss_sideband.csv",
+     "line 20: RF 4.224 GHz lies in the lower sideband, not the upper"),
+    ("records_band_group_loss_no_band.csv", "slow_hot code 6 has no band #2"),
+    ("records_band_group_loss_two_codes.csv",
+     "line 30: slow_hot at code 5, line 28 at code 6"),
+    ("records_band_group_loss_band.csv", "line 12: band 4 is not one of 1, 2, 3"),
+    ("records_band_group_loss_one_point.csv", "typ band #1 has 1 point"),
+    ("records_band_loss_good.csv", "expected corner,code,band,lo_ghz,sideband"),
+    ("records_empty.csv", "no header"),
+])
+def test_garbled_band_group_loss_fails(case, message):
+    with pytest.raises(MeasureError, match=message):
+        records.read_band_group_loss(CASES / case)
+
+
+def test_repeated_band_group_loss_point_fails():
+    text = ((CASES / "records_band_group_loss_good.csv").read_text()
+            + "typ,4,2,3.960,upper,4.0920,132,9.9\n")
+    with pytest.raises(MeasureError, match="typ band #2 at 4.092 GHz repeats line 17"):
+        records.parse_band_group_loss(text)
+
+
+def test_band_edge_tone_in_two_bands_is_no_repeat():
+    curves = records.read_band_group_loss(CASES / "records_band_group_loss_good.csv")
+    edge = [(band, point) for band, points in curves["slow_hot", 6].items()
+            for point in points if point[0] == 4.224]
+    assert [(band, point[2]) for band, point in edge] == [(2, "upper"), (3, "lower")]
+
+
 # compression
 
 def test_compression_point_known_answer():
