@@ -335,3 +335,88 @@ in a trial of the target (run file: commit 5f8abfb with local changes,
 
 ``doc/records/hop.csv`` is not committed yet, because the LO chain is still
 being changed. The record is to be run again once the chain is final.
+
+Conversion loss over band group 1
+---------------------------------
+
+A receiver of band group 1 keeps one trim code in all three bands, so the
+datasheet shows the loss at that code over the whole group, from 3.168 to
+4.752 GHz. The band_group_loss testbench (``dayring/bandgrouploss.py``) takes
+the readings at the three LOs and picks the band-group code as the
+band_group testbenches do (document Band-group trim). It then reads the
+conversion loss of every band tone at that code at the corner's own
+temperature and supply, each band with its own LO, at -30 dBm available into
+the 100 ohm load with 0.5 pF. A band's tones are those of the band loss
+record moved by the LO difference, eight on the 66 MHz grid from LO - 264 MHz
+to LO + 264 MHz with the LO itself left out. The band edges 3.696 and
+4.224 GHz are therefore read twice, once in each band. The LOs of bands #2
+and #3 are multiples of 66 MHz as well, so two tones in one run would again
+put products on each other's IF line, and we run one tone a run, 24 runs a
+corner after the three reading runs::
+
+    make records-band-group-loss  # typ and slow_hot, two runs at a time
+    make plot-records             # doc/band_group_loss.png among the others
+
+The target leaves ``build/records/band_group_loss.run`` and writes
+``doc/records/band_group_loss.csv`` (corner, code, band, lo_ghz, sideband,
+rf_ghz, if_mhz, conversion_loss_db) through ``python3 -m dayring.recordtables
+tables build/records doc/records --band-group``. That step checks that the
+code of each run is the pick of the readings file in its own run folder. The
+testbench has no row, so ``signoff run`` leaves it out.
+
+The record was made by ``signoff sim signoff/dayring.toml band_group_loss
+--corner typ,slow_hot -j 2 --out build/records/band_group_loss`` on commit
+f9cb5c8, started at 2026-12-24T23:42:49Z, in 16.2 min of wall time and
+32.0 min of CPU time with other work sharing the machine. Each corner took
+about 16 minutes on one core, about 4.3 of them in the three reading runs.
+``doc/band_group_loss.png`` is drawn from this record by
+``doc/plots/band_group_loss.py``.
+
+========  ====  ====  =========  ========  ==========  ========
+Corner    Code  Band  Best (dB)  at (GHz)  Worst (dB)  at (GHz)
+========  ====  ====  =========  ========  ==========  ========
+typ       4     #1    9.66       3.366     10.24       3.696
+typ       4     #2    9.67       3.894     10.25       4.224
+typ       4     #3    9.69       4.422     10.27       4.752
+slow_hot  6     #1    10.45      3.366     11.18       3.696
+slow_hot  6     #2    10.46      3.894     11.19       4.224
+slow_hot  6     #3    10.46      4.422     11.19       4.752
+========  ====  ====  =========  ========  ==========  ========
+
+====  ========  ========  ========  ===============  ====================
+Band  RF (GHz)  Sideband  IF (MHz)  typ code 4 (dB)  slow_hot code 6 (dB)
+====  ========  ========  ========  ===============  ====================
+#1    3.168     lower     264       10.23            11.18
+#1    3.234     lower     198       9.98             10.85
+#1    3.300     lower     132       9.78             10.61
+#1    3.366     lower     66        9.66             10.45
+#1    3.498     upper     66        9.66             10.45
+#1    3.564     upper     132       9.79             10.61
+#1    3.630     upper     198       9.98             10.86
+#1    3.696     upper     264       10.24            11.18
+#2    3.696     lower     264       10.25            11.18
+#2    3.762     lower     198       9.99             10.86
+#2    3.828     lower     132       9.79             10.61
+#2    3.894     lower     66        9.67             10.46
+#2    4.026     upper     66        9.68             10.46
+#2    4.092     upper     132       9.80             10.62
+#2    4.158     upper     198       9.99             10.86
+#2    4.224     upper     264       10.25            11.19
+#3    4.224     lower     264       10.26            11.19
+#3    4.290     lower     198       10.00            10.86
+#3    4.356     lower     132       9.81             10.62
+#3    4.422     lower     66        9.69             10.46
+#3    4.554     upper     66        9.69             10.46
+#3    4.620     upper     132       9.81             10.62
+#3    4.686     upper     198       10.01            10.87
+#3    4.752     upper     264       10.27            11.19
+====  ========  ========  ========  ===============  ====================
+
+The band-group pick is code 4 at typ and code 6 at slow_hot, the codes that
+the S11 record picks for band #1 alone. In every band the loss follows the IF
+as it does in band #1, lowest at 66 MHz and highest at 264 MHz, and the two
+sidebands agree within 0.01 dB. At the same IF the loss rises by at most
+0.03 dB from band #1 to band #3. The worst point, 11.19 dB at 4.752 GHz and
+slow_hot, keeps 1.81 dB to the 13 dB limit. At 3.564 GHz band #1 reads
+9.79 dB at typ and 10.61 dB at slow_hot, 0.01 and 0.03 dB more than the band
+loss record above, which ran on the earlier commit 2207676.
