@@ -297,11 +297,24 @@ rules: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The whole mixer's rows hold most of the CPU time, so the other configurations run beside it on
+# two cores and fill the cores that its last long testbenches leave idle. Each log is printed
+# whole once every run has ended, and any run that fails fails the target.
+SIGNOFF_LOGS := build/signoff_logs
+MAIN_CONFIG := signoff/dayring.toml
+
 signoff:
-	@set -e; for config in $(SIGNOFF_CONFIGS); do \
+	@mkdir -p $(SIGNOFF_LOGS); status=0; \
+	signoff run -j 8 $(MAIN_CONFIG) > $(SIGNOFF_LOGS)/dayring.log 2>&1 & main=$$!; \
+	for config in $(filter-out $(MAIN_CONFIG),$(SIGNOFF_CONFIGS)); do \
+		signoff run -j 2 $$config > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$main || status=1; \
+	for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config; \
-	done
+		cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
