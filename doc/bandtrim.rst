@@ -84,10 +84,11 @@ reading_drift          largest change of a reading against the window 2 LO
 Results
 -------
 
-The runs below used ``signoff sim signoff/dayring.toml band_groupN --corner
-CORNER`` on the sources of commit 36b4f0f, on the four extracted leaves with
-merged fingers, one ngspice process a testbench and other work sharing the
-machine (load 6 to 7.5 on 8 cores). The other corners have not been run.
+The first runs used ``signoff sim signoff/dayring.toml band_groupN --corner
+CORNER`` on the sources of commit 36b4f0f, before the LO chain was widened
+for band group 1, on the four extracted leaves with merged fingers, one
+ngspice process a testbench and other work sharing the machine (load 6 to
+7.5 on 8 cores).
 
 ===========  =========  ====  ============  ==========  ==================  =====================
 Testbench    Corner     code  s11_worst_db  s11_lo_db   conversion_loss_db  Wall time
@@ -98,15 +99,39 @@ band_group3  typ        4     -19.372       -22.637     9.8015              5 mi
 band_group3  slow_cold  6     -19.300       -21.954     10.629              5 min 30 s
 ===========  =========  ====  ============  ==========  ==================  =====================
 
+The CI run of commit ffc68cb ran all three testbenches at every corner with
+the widened chain:
+
+===========  =========  ====  ============  ==========  ==================
+Testbench    Corner     code  s11_worst_db  s11_lo_db   conversion_loss_db
+===========  =========  ====  ============  ==========  ==================
+band_group1  typ        4     -20.309       -24.075     9.785
+band_group1  slow_hot   6     -22.110       -25.391     10.610
+band_group1  slow_cold  6     -21.895       -25.906     10.352
+band_group1  fast_cold  2     -19.042       -22.447     9.134
+band_group2  typ        4     -19.800       -23.316     9.798
+band_group2  slow_hot   6     -21.430       -24.328     10.616
+band_group2  slow_cold  6     -21.283       -24.771     10.347
+band_group2  fast_cold  2     -18.535       -21.712     9.155
+band_group3  typ        4     -19.306       -22.549     9.812
+band_group3  slow_hot   6     -20.731       -23.182     10.618
+band_group3  slow_cold  6     -20.607       -23.437     10.329
+band_group3  fast_cold  2     -18.049       -20.997     9.176
+===========  =========  ====  ============  ==========  ==================
+
+Each testbench took 5.9 to 7.6 minutes of wall time there, with up to ten
+ngspice processes sharing the 8 cores.
+
 Every row is met in these runs. The band #1 trim alone picks code 3 at typ,
 where band #1 reads -24.34 dB against -24.19 dB at code 4, but code 3 reads
 -22.54 dB in band #3 against -22.64 dB at code 4. Band #3 is the worst band
 at every code at both corners. At slow_cold the band-group table gives
 -23.49 dB at code 6 against -23.42 dB at code 5.
 
-The reading_drift is 0.0038 at typ and 0.0063 at slow_cold, both from
-band #3, against 0.0018 at band #1, because 8 periods at 4.488 GHz are only
-1.78 ns. The band #3 reading run was repeated at typ and slow_cold on the same
+The reading_drift of the first runs is 0.0038 at typ and 0.0063 at
+slow_cold, both from band #3, against 0.0018 at band #1, because 8 periods at
+4.488 GHz are only 1.78 ns. In the CI run of commit ffc68cb it is 0.0041 at
+typ, 0.0065 at the slow corners and 0.0036 at fast_cold. The band #3 reading run was repeated at typ and slow_cold on the same
 headers, in a one-off run of the same reading function with
 ``READING_SEGMENT_PERIODS`` set to 16. The means agree within 7.0e-4 in Gamma
 (0.06 dB at most, almost the same offset at every code), and band #3 and the

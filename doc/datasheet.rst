@@ -160,13 +160,14 @@ Performance
 -----------
 
 The figures below come from one CI run, ``.ci/run`` on a clean clone of
-commit 92772d3, which runs ``signoff run`` at the four corners on every
+commit ffc68cb, which runs ``signoff run`` at the four corners on every
 configuration: the whole mixer and the I/Q pair's schematic rows
 (``signoff/dayring.toml``), each drawn leaf alone, the macro extracted as
 one cell (``signoff/dayring_macro.toml``) and the drawn I/Q pair extracted
-as one cell (``signoff/dayring_iq.toml``). Every figure of the single
-mixer and its leaves was the same, to the digits printed, as in the CI run
-of commit 36226da that the later sections name.
+as one cell (``signoff/dayring_iq.toml``). The LO chain was widened for
+band group 1 before this run, so the figures that involve the LO buffers
+differ a little from those of the CI run of commit 36226da that some later
+sections name.
 In the whole-mixer rows the four leaves are the netlists that Magic
 extracted from their layouts, with their wiring capacitance, and the top
 level carries the route estimates taken from the drawn macro. The macro row
@@ -175,7 +176,7 @@ and greatest value over the corners. Conversion loss is the available RF
 power of the 100 ohm source against the IF power at 132 MHz delivered into
 the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
 
-.. list-table:: Results of the CI run of commit 92772d3
+.. list-table:: Results of the CI run of commit ffc68cb
    :header-rows: 1
    :widths: 28 10 12 14 12 24
 
@@ -187,13 +188,13 @@ the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
      - Netlist
    * - Conversion loss of the whole macro at TRIM = 7 (macro)
      - at most 13 dB
-     - 10.79 dB
-     - 10.15 to 10.79 dB
+     - 10.77 dB
+     - 10.16 to 10.77 dB
      - slow_hot
      - whole macro extracted as one cell
    * - Conversion loss at TRIM = 4 (mixer)
      - at most 13 dB
-     - 9.78 dB
+     - 9.79 dB
      -
      - typ only
      - four extracted leaves
@@ -205,39 +206,39 @@ the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
      - four extracted leaves
    * - S11 from 3.168 to 3.696 GHz after trim, LO running (trim)
      - at most -10 dB
-     - -19.07 dB
-     - -21.38 to -19.07 dB
+     - -19.04 dB
+     - -21.35 to -19.04 dB
      - fast_cold
      - four extracted leaves
    * - Input P1dB at TRIM = 0 (compression)
      - at least -3 dBm
-     - 3.01 dBm
-     - 3.01 to 3.32 dBm
+     - 3.00 dBm
+     - 3.00 to 3.31 dBm
      - slow_cold, of the two slow corners
      - four extracted leaves
    * - LO power at the RF port, worst of 30 fixed-seed mismatch samples
        (leakage)
      - at most -30 dBm
-     - -41.08 dBm
-     - -60.07 to -41.08 dBm
+     - -43.61 dBm
+     - -66.67 to -43.61 dBm
      - typ, sample 26
      - four extracted leaves
    * - Supply power with the LO running (power)
      - at most 12 mW
-     - 6.52 mW
+     - 6.72 mW
      -
      - typ only
      - four extracted leaves
    * - Phase margin of the self-bias loop (loop)
      - at least 60 deg
-     - 74.46 deg
-     - 74.46 to 78.69 deg
-     - slow_hot
+     - 69.50 deg
+     - 69.50 to 77.37 deg
+     - fast_cold
      - extracted input stage, chain and core
    * - Start-up, EN rising to both gate duties within 50 +- 3 % (startup)
      - at most 1000 ns
-     - 7.90 ns
-     - 5.28 to 7.90 ns
+     - 7.60 ns
+     - 5.13 to 7.60 ns
      - slow_hot
      - four extracted leaves
    * - SSB noise figure, an estimate (noise)
@@ -248,8 +249,8 @@ the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
      - extracted core and IF network
    * - IIP3, tones at 3.564 and 3.568125 GHz (model)
      - at least 0 dBm (+5 dBm stretch)
-     - 13.17 dBm
-     - 13.17 to 20.01 dBm
+     - 13.15 dBm
+     - 13.15 to 20.73 dBm
      - slow_cold
      - model, parameters from the four extracted leaves
    * - Model conversion gain against the transistors, absolute difference
@@ -268,16 +269,16 @@ the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
      - extracted core and IF network alone
    * - Phase margin of the input stage alone (lobias)
      - at least 60 deg
-     - 74.47 deg
-     - 74.47 to 79.12 deg
-     - slow_hot
-     - extracted input stage alone
-   * - Duty of the chain's output alone (lochain)
-     - 47 to 53 %
-     - 51.63 %
-     - 49.40 to 51.63 %
+     - 70.85 deg
+     - 70.85 to 77.98 deg
      - fast_cold
-     - extracted chain alone
+     - extracted input stage alone
+   * - Duty of the chain's output, driven by the input stage (lochain)
+     - 47 to 53 %
+     - 51.17 %
+     - 49.89 to 51.17 %
+     - slow_hot
+     - extracted chain, input stage schematic
    * - Sum product below the IF product, IF network alone from 100 ohm (ifnet)
      - at least 15 dB
      - 18.94 dB
@@ -287,21 +288,21 @@ the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
    * - Image rejection of the I/Q pair at nominal, both paths at TRIM = 3
        (iq)
      - at least 30 dB
-     - 75.09 dB
-     - 75.09 to 111.08 dB
+     - 77.62 dB
+     - 77.62 to 111.72 dB
      - slow_hot
      - two macros, four extracted leaves each
    * - Image rejection of the I/Q pair, worst of 8 fixed-seed mismatch
        samples (iq)
      - at least 30 dB
-     - 33.06 dB
-     - 33.06 to 49.56 dB
-     - typ sample 7
+     - 33.84 dB
+     - 33.84 to 62.11 dB
+     - typ sample 2
      - two macros, four extracted leaves each
    * - Image rejection of the drawn I/Q pair at nominal (iq)
      - at least 30 dB
-     - 73.94 dB
-     - 73.94 to 90.64 dB
+     - 76.12 dB
+     - 76.12 to 90.44 dB
      - slow_hot
      - whole pair, flat extraction
 
@@ -309,7 +310,7 @@ Every figure of the table is from transistors except IIP3 and the model's
 agreement, which come from the real-number model. The model testbench takes
 the model's parameters from transistor runs of the extracted leaves at the
 same corner and TRIM = 4, and compares the model's IIP3 with a short
-two-tone run on transistors (tones at 3.630 and 3.696 GHz), within 0.62 dB at
+two-tone run on transistors (tones at 3.630 and 3.696 GHz), within 0.32 dB at
 every corner. The recorded 242.4 ns transistor run at the specification's
 tones gives 16.84, 13.18 and 12.71 dBm at typ, slow_hot and slow_cold with
 -10 dBm a tone (document Long transistor records, section Two-tone IIP3).
@@ -328,7 +329,7 @@ keeps the code that the tester picked. Before trim means TRIM = 4, the
 mid-scale code. S11 is the worst of nine tones from 3.168 to 3.696 GHz on a
 66 MHz grid, read from the transient with the LO running.
 
-.. list-table:: Band-worst S11, trim testbench in the CI run of commit 36226da
+.. list-table:: Band-worst S11, trim testbench in the CI run of commit ffc68cb
    :header-rows: 1
 
    * - Corner
@@ -339,26 +340,26 @@ mid-scale code. S11 is the worst of nine tones from 3.168 to 3.696 GHz on a
      - R(TRIM) at the picked code
    * - typ
      - 3
-     - -20.37 dB
-     - -20.44 dB
-     - 9.58 dB
+     - -20.31 dB
+     - -20.41 dB
+     - 9.59 dB
      - 320.9 ohm
    * - slow_hot
      - 5
      - -20.04 dB
-     - -21.22 dB
+     - -21.21 dB
      - 10.44 dB
      - 276.0 ohm
    * - slow_cold
      - 5
-     - -20.45 dB
-     - -21.38 dB
+     - -20.40 dB
+     - -21.35 dB
      - 10.18 dB
      - 276.0 ohm
    * - fast_cold
      - 2
-     - -17.95 dB
-     - -19.07 dB
+     - -17.92 dB
+     - -19.04 dB
      - 9.13 dB
      - 337.0 ohm
 
@@ -415,8 +416,8 @@ Compression
 The compression testbench steps one tone at 3.564 GHz from -30 to +9 dBm at
 TRIM = 0, which is the worst code for compression, and reads the gain over
 one coherent 7.576 ns window a step. Input P1dB is the input level at which
-the gain has dropped 1 dB from its value at -30 dBm. The CI run gave
-2.84 dBm at slow_cold and 3.15 dBm at slow_hot.
+the gain has dropped 1 dB from its value at -30 dBm. The CI run of commit
+ffc68cb gave 3.00 dBm at slow_cold and 3.31 dBm at slow_hot.
 
 .. figure:: compression.png
 
@@ -451,7 +452,7 @@ phase at a time, and settle at 0 V.
    rises at 5 ns and falls at 55 ns. The dashed line is where the duty of both
    gates stays within 50 +- 3 %.
 
-.. list-table:: Startup testbench in the CI run of commit 36226da (every leaf extracted), typ and the range over the four corners
+.. list-table:: Startup testbench in the CI run of commit ffc68cb (every leaf extracted), typ and the range over the four corners
    :header-rows: 1
 
    * - Figure
@@ -459,53 +460,50 @@ phase at a time, and settle at 0 V.
      - Range over the corners
      - Meaning
    * - settle_ns
-     - 6.21 ns
-     - 5.28 to 7.90 ns
+     - 6.06 ns
+     - 5.13 to 7.60 ns
      - EN rising to the last moment that either gate's duty is outside
        50 +- 3 %
    * - lop_duty_pct, lon_duty_pct
-     - 50.07 %
-     - 49.63 to 50.75 %
+     - 50.26 %
+     - 49.70 to 50.69 %
      - duty of each ring gate over the last five LO periods before EN falls
    * - rise_ps, fall_ps
-     - 18.4 ps, 16.7 ps
-     - 12.7 to 27.0 ps, 12.1 to 24.8 ps
+     - 18.4 ps, 16.9 ps
+     - 12.7 to 27.0 ps, 12.2 to 25.3 ps
      - 10 to 90 % edges at the ring gates, longest over both gates
    * - off_current_ua
-     - 0.322 uA
-     - 0.066 to 0.339 uA
+     - 0.324 uA
+     - 0.066 to 0.342 uA
      - supply current with EN low and the LO running, averaged over 10 LO
        periods
    * - gate_off_mv
-     - 0.015 mV
-     - 0.010 to 0.020 mV
+     - 0.012 mV
+     - 0.009 to 0.016 mV
      - highest level of either gate with EN low
    * - enable_glitch_mv
-     - 7.7 mV
-     - 2.2 to 11.2 mV
+     - 7.5 mV
+     - 2.7 to 7.5 mV
      - highest level that both gates reach together before either reaches
        VDD/2 after EN rises
    * - overlap_ps
-     - 0.17 ps
-     - 0 to 3.07 ps
+     - 0.75 ps
+     - 0 to 2.84 ps
      - longest time that both gates are above VDD/2 together
    * - disable_ns
-     - 0.51 ns
-     - 0.34 to 0.79 ns
+     - 0.68 ns
+     - 0.46 to 1.05 ns
      - EN falling until both gates stay below 10 % of VDD
 
-The typ column is the run of the figure above. The range column is the
-startup testbench at each corner on the extracted core, as recorded in the
-document LO buffer start-up (section EN rising and section EN falling). The
-startup row of the CI run of commit 36226da, with every leaf drawn, gave the
-same slowest corner (7.90 ns at slow_hot).
+The typ column is the run of the figure above, and the range column the
+startup row's runs at the four corners in the same CI run.
 The startup testbench writes EN and both gate nets to its waveform file but
 not the supply current, so the off current is given as the figure that the
 testbench prints.
 
-The supply power with the LO running is 6.52 mW at typ (power testbench, CI
-run of commit 36226da, with the chain widened when it was drawn), the average over 25 LO periods of a transient, so it
-is about 5.4 mA from 1.2 V. The ring itself draws no DC current.
+The supply power with the LO running is 6.72 mW at typ (power testbench, CI
+run of commit ffc68cb), the average over 25 LO periods of a transient, so it
+is about 5.6 mA from 1.2 V. The ring itself draws no DC current.
 
 Trim procedure
 --------------
@@ -591,7 +589,7 @@ The IF load resistor is noiseless in the testbench, so the figure is that of
 the mixer alone. The noise of the LO buffers and that of the switches during
 their edges are not in the estimate. The testbench
 also runs one array unit alone to show that the kit's rppd makes noise
-(rppd_noise_ratio). The CI run of commit 36226da gave 9.12 to 9.57 dB, worst at
+(rppd_noise_ratio). The CI run of commit ffc68cb gave 9.12 to 9.57 dB, worst at
 slow_hot, against the stretch goal of 12 dB, which gates nothing.
 
 Layout
@@ -712,19 +710,19 @@ describes the design, its testbenches and its records.
 
 Each path must have its own 100 ohm differential drive, as from an LNA with
 two output stages. With both RF ports on one node fed from one 100 ohm
-source, the node's S11 is -8.93 dB and each path loses 13.97 dB at typ,
-against 9.58 dB on its own drive (``make iq-shared`` on commit 7cee61c).
+source, the node's S11 is -8.89 dB and each path loses 14.00 dB at typ,
+against 9.59 dB on its own drive (``make iq-shared`` on commit ffc68cb).
 
 The gain imbalance g and the phase error phi are read from the two IF tones
 at 132 MHz with RF at 3.564 GHz, both paths at TRIM = 3, and the image
 rejection is IRR = (1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2). On
-the records of ``make iq-records`` (commit 7cee61c), without mismatch the
-IRR is 75 to 111 dB at the four corners, with each path's loss within
+the records of ``make iq-records`` (commit ffc68cb), without mismatch the
+IRR is 78 to 112 dB at the four corners, with each path's loss within
 0.003 dB of the other's. Over 30 fixed-seed mismatch samples at typ the gain
-imbalance stays within plus or minus 0.07 dB (sigma 0.032 dB), the phase
-error has a sigma of 1.97 degrees, and the IRR runs from 27.64 to
-54.45 dB. Three of the 30 samples fall under 30 dB, so about 7 % of pairs
-would. The CI row holds the 8 samples that the sign-off runs (33.06 dB at
+imbalance stays within plus or minus 0.08 dB (sigma 0.027 dB), the phase
+error has a sigma of 1.67 degrees, and the IRR runs from 29.46 to
+62.11 dB. One of the 30 samples falls under 30 dB, and about 3 % of pairs
+would. The CI row holds the 8 samples that the sign-off runs (33.84 dB at
 worst), and the tail stands in the pending list.
 
 .. figure:: iq_irr.png
@@ -732,22 +730,171 @@ worst), and the tail stands in the pending list.
    Image rejection at nominal at each corner, and the 30 mismatch samples
    at typ against the 30 and 40 dB contours of IRR. From the records
    ``iq_corners`` and ``iq_mismatch`` (``signoff sim signoff/dayring.toml iq
-   --corner typ --samples 30 -j 6`` on commit 7cee61c), drawn by
+   --corner typ --samples 30 -j 6`` on commit ffc68cb), drawn by
    ``doc/plots/iq.py``.
 
 The drawn pair (``layout/dayring_iq.tcl``) places the macro twice, Q
 mirrored under I with a 17 um gap, and measures 157.56 by 261 um
-(39260 um2). The LO pins and EN lie on the outer edges, RF, trim and
+(41123 um2). The LO pins and EN lie on the outer edges, RF, trim and
 supply on the west edge and the four IF pins on the east edge
 (``doc/layout_iq.png``).
+
+Band group 1
+------------
+
+The same macro serves bands #2 and #3 of band group 1 when its LO moves to
+their centres, 3.960 and 4.488 GHz, with the same 0 dBm from two 50 ohm
+sources. The RF port's match is resistive, so one static trim code serves all
+three bands. The tester takes the four-phase readings of the band #1 trim at
+each band's LO and picks the code whose worst band is lowest
+(``make trim BANDS=1,2,3 READINGS=file``, document Band-group trim). Each band
+is then read with its own LO at that code.
+
+.. list-table:: Band group 1 in the CI run of commit ffc68cb (rows band_group1_s11 to band_group3_s11, band_group2_loss, band_group3_loss, band2_duty and band3_duty)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - S11, band #1
+     - S11, band #2
+     - S11, band #3
+     - Loss, band #2
+     - Loss, band #3
+     - Duty, band #2
+     - Duty, band #3
+   * - typ
+     - 4
+     - -20.31 dB
+     - -19.80 dB
+     - -19.31 dB
+     - 9.80 dB
+     - 9.81 dB
+     - 50.33 %
+     - 50.40 %
+   * - slow_hot
+     - 6
+     - -22.11 dB
+     - -21.43 dB
+     - -20.73 dB
+     - 10.62 dB
+     - 10.62 dB
+     - 50.76 %
+     - 50.56 %
+   * - slow_cold
+     - 6
+     - -21.90 dB
+     - -21.28 dB
+     - -20.61 dB
+     - 10.35 dB
+     - 10.33 dB
+     - 50.75 %
+     - 49.97 %
+   * - fast_cold
+     - 2
+     - -19.04 dB
+     - -18.53 dB
+     - -18.05 dB
+     - 9.15 dB
+     - 9.18 dB
+     - 49.77 %
+     - 49.82 %
+
+S11 is the worst tone of each band's 528 MHz, read with that band's LO
+running, against at most -10 dB. Loss is at LO + 132 MHz with -30 dBm,
+against at most 13 dB. The duty is that of the ring gate further from 50 %,
+at VDD/2, from the band testbench at TRIM = 4, against 50 +- 3 %, and band #1
+keeps the startup row's 49.70 to 50.69 %. The limits are those of band #1.
+Band #3 is the worst band for S11 at every corner, and the band-group code
+equals the band #1 code at fast_cold and is one step higher at the other
+corners (3 and 5 for band #1 alone), which costs about 0.2 dB of loss in
+band #1 at those corners (10.61 against 10.44 dB at slow_hot).
+
+The duty holds in band #3 because the front stages of the LO chain were
+widened. Over mismatch it does not hold at slow_cold in band #3: eight
+fixed-seed samples of the band testbench (``signoff sim signoff/dayring.toml
+band --corner slow_cold --at flo=4.488e9 --samples 8`` on commit 7dd2e6e)
+gave duties from 26.8 to 68.9 %, and in two of them one gate stopped
+switching. That spread stands in the pending list, and a receiver that must
+work in band #3 at -40 C needs a faster LO input stage first.
+
+.. figure:: band_group_loss.png
+
+   Conversion loss against RF frequency over band group 1 at the band-group
+   code, typ (code 4) and slow_hot (code 6), each band with its own LO, one
+   tone at -30 dBm a run. From the band-group loss record (``signoff sim
+   signoff/dayring.toml band_group_loss --corner typ,slow_hot -j 2 --out
+   build/records/band_group_loss`` on commit f9cb5c8), drawn by
+   ``doc/plots/band_group_loss.py``.
+
+Over the whole group the record runs from 9.66 to 10.27 dB at typ and from
+10.45 to 11.19 dB at slow_hot, worst at 4.752 GHz, so band #3 loses at most
+0.03 dB more than band #1 at the same IF. The loss follows the IF in every
+band, as in band #1.
+
+Band hop
+~~~~~~~~
+
+A device of band group 1 moves its LO to the next band within the 9.47 ns
+guard interval. ``make hop`` steps the LO from 3.432 to 4.488 GHz and back
+without a phase jump, at eight LO phases, with the RF tone 132 MHz above the
+LO in each band, at typ and slow_hot (TRIM = 4). On the record of commit
+7dd2e6e (``signoff sim signoff/dayring.toml hop --corner typ,slow_hot --at
+hop_phase=0,45,90,135,180,225,270,315 -j 2 --out build/records/hop``):
+
+.. list-table:: Band hop, ranges over the eight LO phases
+   :header-rows: 1
+
+   * - Corner
+     - Hop
+     - Duty back within 50 +- 3 % (slower gate)
+     - Largest overlap after the hop
+     - Loss over the next IF period
+   * - typ
+     - #1 to #3
+     - 0.25 to 0.33 ns
+     - 8.6 to 9.1 %
+     - 9.79 to 9.82 dB
+   * - typ
+     - #3 to #1
+     - 0.25 to 0.36 ns
+     - 8.3 to 8.6 %
+     - 9.67 to 9.71 dB
+   * - slow_hot
+     - #1 to #3
+     - 1.52 to 2.46 ns
+     - 17.1 to 33.5 %
+     - 10.28 to 10.29 dB
+   * - slow_hot
+     - #3 to #1
+     - 0.33 to 0.44 ns
+     - 11.0 to 11.2 %
+     - 10.35 to 10.42 dB
+
+Every gate is back within 50 +- 3 % well inside the guard interval. Both
+gates are above 0.35 V together after every hop, as they are in the steady
+state, and the largest share, right after the hop into band #3 at slow_hot,
+lasts only while the duty settles. The hop is a record, not a row, because a
+phase-continuous hop moves only the IF RC.
+
+Gate overlap
+~~~~~~~~~~~~
+
+Both ring gates are above the switch threshold (0.35 V) together for 4.6 to
+9.8 % of the period in bands #2 and #3 over the corners (band testbench, CI
+run of commit ffc68cb). The
+overlap costs at most about 0.05 dB of loss. A drive without overlap moved
+the duty at VDD/2 outside 50 +- 3 % and raised the loss in band #3, so the
+chain keeps its overlap (document Drawn LO driver chain, section Gate
+overlap).
 
 Open items
 ----------
 
 The pending list of the sign-off holds the tail of the I/Q pair's image
-rejection over mismatch and the parts that are not built yet: bands #2 and
-#3 of band group 1, and the polyphase filter, the LO amplifiers and the
-I/Q down-converter that make the quadrature on chip. Every row of the
+rejection over mismatch, the spread of the LO buffer's duty over mismatch at
+slow_cold in band #3, and the parts that are not built yet: the polyphase
+filter, the LO amplifiers and the I/Q down-converter that make the
+quadrature on chip. Every row of the
 specification is met. No periodic noise analysis backs the noise estimate.
 
 The figures of the Performance section are those of the CI run named there,

@@ -104,11 +104,11 @@ Image rejection over corners and mismatch
 -----------------------------------------
 
 Without mismatch the two macros are the same circuit, so the nominal IRR
-only shows that the testbench and its reading are balanced (75 to 111 dB).
+only shows that the testbench and its reading are balanced (78 to 112 dB).
 The spread comes from mismatch. ``make iq-records`` ran the pair at nominal
 at every corner, on 30 fixed-seed mismatch samples at typ (samples 1 to 8
 are those of row iq_irr_mismatch) and on the shared node. The runs, on
-commit 7cee61c:
+commit ffc68cb, with the LO chain widened for band group 1:
 
 .. list-table::
    :header-rows: 1
@@ -119,16 +119,16 @@ commit 7cee61c:
      - CPU time
    * - iq_corners
      - ``signoff sim signoff/dayring.toml iq --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 6``
-     - 38.3 s
-     - 2.3 min
+     - 57.8 s
+     - 3.3 min
    * - iq_mismatch
      - ``signoff sim signoff/dayring.toml iq --corner typ --samples 30 -j 6``
-     - 3.3 min
-     - 17.4 min
+     - 3.9 min
+     - 20.9 min
    * - iq_shared
      - ``signoff sim signoff/dayring.toml iq_shared --corner typ``
-     - 35.9 s
-     - 36.3 s
+     - 60.1 s
+     - 60.7 s
 
 The tables are in ``doc/records/iq_corners.csv``, ``iq_mismatch.csv`` and
 ``iq_shared.csv``, written by ``python3 -m dayring.recordtables tables
@@ -146,27 +146,27 @@ build/records doc/records --pair``.
    * - typ
      - 0.000
      - -0.001
-     - 99.84
-     - 9.583
-     - 9.583
+     - 98.42
+     - 9.591
+     - 9.591
    * - slow_hot
-     - -0.003
-     - 0.007
-     - 75.09
-     - 10.081
-     - 10.084
-   * - slow_cold
      - -0.002
+     - 0.006
+     - 77.62
+     - 10.082
+     - 10.085
+   * - slow_cold
+     - -0.001
      - 0.002
-     - 80.59
-     - 9.821
-     - 9.822
+     - 83.73
+     - 9.818
+     - 9.819
    * - fast_cold
      - 0.000
      - 0.000
-     - 111.08
-     - 9.342
-     - 9.342
+     - 111.72
+     - 9.345
+     - 9.345
 
 .. list-table:: 30 mismatch samples at typ
    :header-rows: 1
@@ -177,27 +177,29 @@ build/records doc/records --pair``.
      - Mean
      - Sigma
    * - Gain imbalance (dB)
-     - -0.062
-     - 0.056
-     - -0.006
-     - 0.032
+     - -0.080
+     - 0.044
+     - -0.005
+     - 0.027
    * - Phase error (deg)
-     - -4.009
-     - 4.749
-     - 0.066
-     - 1.965
+     - -2.884
+     - 3.853
+     - -0.175
+     - 1.671
    * - IRR (dB)
-     - 27.64
-     - 54.45
-     - 39.57
-     - 6.72
+     - 29.46
+     - 62.11
+     - 40.96
+     - 8.03
 
-The gain imbalance stays within 0.07 dB, so the phase error sets the IRR.
-A sigma of 1.97 degrees is a skew of 1.6 ps between the two paths' gate
-edges. Samples 1 to 8 give 33.06 dB at worst (sample 7), so row
-iq_irr_mismatch is met, but 3 of the 30 samples fall under 30 dB: samples
-14, 20 and 23, with 29.10, 29.81 and 27.64 dB. With phi Gaussian at that
-sigma, about 7 % of pairs would fall under 30 dB (|phi| above 3.6 degrees).
+The gain imbalance stays within 0.08 dB, so the phase error sets the IRR.
+A sigma of 1.67 degrees is a skew of 1.35 ps between the two paths' gate
+edges. Samples 1 to 8 give 33.84 dB at worst (sample 2), so row
+iq_irr_mismatch is met, but 1 of the 30 samples falls under 30 dB: sample
+23, with 29.46 dB. With phi Gaussian at that sigma and mean, about 3 % of
+pairs would fall under 30 dB (|phi| above 3.6 degrees). Before the LO chain
+was widened for band group 1 the same seeds gave a sigma of 1.97 degrees and
+3 samples under 30 dB (commit 7cee61c).
 This tail is listed in ``signoff/pending`` and in the failure note
 ``doc/failures/iq_mismatch_tail.rst``.
 
@@ -207,7 +209,7 @@ This tail is listed in ``signoff/pending`` and in the failure note
    typ (filled, the 8 samples of the CI row). Right, the samples in the
    plane of phase error and gain imbalance against the 30 and 40 dB
    contours of IRR. From the records ``iq_corners`` and ``iq_mismatch``
-   (``make iq-records`` on commit 7cee61c), drawn by ``doc/plots/iq.py``
+   (``make iq-records`` on commit ffc68cb), drawn by ``doc/plots/iq.py``
    (``make plot-iq``).
 
 Shared RF node
@@ -225,13 +227,13 @@ nominal):
      - Both ports on one node
    * - S11 at the RF node, 3.564 GHz
      - that of one macro (datasheet)
-     - -8.93 dB
+     - -8.89 dB
    * - I loss, Q loss
-     - 9.58 dB, 9.58 dB
-     - 13.97 dB, 13.97 dB
+     - 9.59 dB, 9.59 dB
+     - 14.00 dB, 14.00 dB
    * - IRR (nominal)
-     - 99.8 dB
-     - 89.8 dB
+     - 98.4 dB
+     - 89.6 dB
 
 One 100 ohm source on two 100 ohm ports loses 3 dB to the split alone, and
 the node sees about 50 ohm (S11 of -9.5 dB for an ideal 50 ohm). The

@@ -25,8 +25,10 @@ on average), nearly all of it in the last stage. At the kit's limits of
 105 C) that needs 5.4 um of both together. OUT leaves on 4 um of Metal3, which
 carries the 7.9 mA peak gate current at the same limit. These are the
 figures supply_peak_ma, supply_ma and gate_peak_ma of ``tb/lochain.sp`` at
-fast_cold, the corner with the highest current (``signoff sim
-signoff/dayring_lochain.toml lochain --corner fast_cold``).
+fast_cold, the corner with the highest current, as the chain was first
+drawn. With the chain for band group 1 and the input stage in the testbench
+the same figures are 15.8 mA, 3.9 mA (input stage and chain) and 7.6 mA (CI
+run of commit ffc68cb), so the rails and OUT keep their widths.
 
 An n-well tie row lies under the VDD rail and a substrate tie row under the
 VSS rail, each a contact row along the whole cell. Every nMOS is within
@@ -95,14 +97,14 @@ uses) still prints the input stage's edges and output resistance with the
 extracted chain as load. At slow_hot they are 87.4 ps (rise, 10 to 90 %),
 68.1 ps (fall), 1013 ohm (high level) and 557 ohm (low level).
 
-In the clean-clone CI run of commit 36226da, ``signoff run
+In the clean-clone CI run of commit ffc68cb, ``signoff run
 signoff/dayring_lochain.toml`` ends SIGNOFF PASS. The kit's KLayout deck
-finds no DRC error, LVS matches 15 devices and 5 ports, and Magic extracts
-142.4 fF of wiring. The row's figures from that run, with the route
-estimates of the drawn macro (0.9 fF on the gate route and 1.0 fF to the
-other gate route, counted twice), are:
+finds no DRC error, LVS matches, and Magic extracts 151.8 fF of wiring. The
+row's figures from that run, with the route estimates of the drawn macro
+(0.9 fF on the gate route and 1.0 fF to the other gate route, counted
+twice), are:
 
-.. list-table:: tb/lochain.sp on the extracted chain, CI run of commit 36226da
+.. list-table:: tb/lochain.sp on the extracted chain, CI run of commit ffc68cb
    :header-rows: 1
 
    * - Corner
@@ -110,29 +112,30 @@ other gate route, counted twice), are:
      - rise_ps
      - fall_ps
    * - typ
-     - 50.95
-     - 22.83
-     - 19.92
+     - 50.53
+     - 22.73
+     - 20.26
    * - slow_hot
-     - 49.40
-     - 33.20
-     - 29.89
+     - 51.17
+     - 32.93
+     - 30.28
    * - slow_cold
-     - 50.10
-     - 30.18
-     - 27.81
+     - 51.02
+     - 29.91
+     - 28.15
    * - fast_cold
-     - 51.63
-     - 15.97
-     - 14.24
+     - 49.89
+     - 15.95
+     - 14.41
 
-The rise at slow_hot is 33.2 ps against the 35 ps budget of the chain. The
+The rise at slow_hot is 32.9 ps against the 35 ps budget of the chain. The
 chain as first drawn with the schematic's earlier sizes rose in 37.7 ps there,
-so stages 3 to 5 were widened (see the failure note Drawn LO chain misses the
-35 ps rise at slow_hot). One chain now draws 3.18 mA at typ in this testbench
-(supply_ma), against 2.57 mA as first drawn. In the whole mixer, with the
-chain's own drive from the drawn input stage, the ring gates rise in 27.0 ps
-at slow_hot (document LO buffer start-up).
+so stages 3 to 5 were widened (see the failure note Drawn LO driver chain
+misses the 35 ps rise at slow_hot). For band group 1 stages 1 to 3 were
+widened and stage 4 narrowed (failure note Ring-gate duty of the drawn chain
+at 4.488 GHz). The input stage and one chain now draw 3.44 mA at typ in this
+testbench (supply_ma). In the whole mixer the ring gates rise in 27.0 ps at
+slow_hot (startup row, same CI run).
 
 Gate overlap
 ------------

@@ -48,7 +48,10 @@ of wall time and about 98 min of CPU time, with other work sharing the
 machine. No run failed. The model's IIP3 beside the two-tone record was added
 later by ``make records-model`` on commit 3775ca0, once the model was built,
 and ``make records-tables`` then wrote the tables again from the same run
-folders.
+folders. These records were made before the LO chain was widened for band
+group 1 (commit 7b29189) and have not been run again since. The CI run of
+commit ffc68cb moved the rows that they extend by at most 0.03 dB in loss and
+S11 and 0.02 dB in P1dB.
 
 ===============  =======  ====================  =========  ========
 Record           Commit   Date (UTC)            Wall time  CPU time

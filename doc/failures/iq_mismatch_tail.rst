@@ -38,3 +38,15 @@ the gate area in the devices that dominate, at a cost in LO-buffer power
 that the supply budget has to carry. That work goes with the on-chip
 quadrature, whose LO amplifiers drive the same buffers. Until then the tail
 stands in ``signoff/pending`` as iq_mismatch_tail, with its worst figure.
+
+After band group 1
+------------------
+
+For band group 1 the chain's stages 1 to 3 were widened (stage 1 nMOS 3 to
+4 um and pMOS 6 to 8 um, stage 2 6/10 to 8/14 um, stage 3 16/26 to 20/34 um)
+to hold the duty at 4.488 GHz. The same 30 seeds (``make iq-mismatch`` on
+commit ffc68cb) then gave a phase sigma of 1.67 degrees (1.35 ps), IRR from
+29.46 to 62.11 dB, and one sample under 30 dB (sample 23, 29.46 dB), which
+puts about 3 % of pairs under 30 dB. That fits the early stages being a
+large part of the skew, but it is still not a per-block study, and the tail
+stays in ``signoff/pending``.

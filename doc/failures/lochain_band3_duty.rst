@@ -102,9 +102,22 @@ After the fix, on the drawn leaves:
      - 49.97 %
      - 49.82 %
 
-The loss at slow_cold in band #3 fell from 10.29 to 9.99 dB. The supply
-power at typ rose from 6.518 to 6.721 mW (power testbench), about 0.2 mW,
-most of it the wider front stages.
+The loss at slow_cold in band #3 fell from 10.29 to 9.99 dB. The tables
+above are band testbench runs on the drawn leaves (``signoff sim
+signoff/dayring.toml band --corner typ,slow_hot,slow_cold,fast_cold --at
+flo=F``), before the fix on commit 5f8abfb and after it on the circuits
+of commit 7b29189, which the CI run of commit ffc68cb repeats for bands #2 and
+#3 to the digits shown.
+
+The fix costs 0.2 mW. The supply power at typ rose from 6.518 mW (CI run of
+commit 92772d3) to 6.721 mW (CI run of commit ffc68cb), most of it in the
+wider front stages. Band #1 lost nothing that its rows hold: in the CI run
+of commit ffc68cb the start-up took at most 7.60 ns (7.90 ns before), the
+ring-gate duty in band #1 stayed within 49.70 to 50.69 %, and the trimmed
+loss and S11 moved by at most 0.03 dB. The larger input of stage 1 lowered
+the phase margin of the input stage's self-bias loop at fast_cold, the worst
+corner now, to 69.5 deg (74.5 deg at slow_hot before), against at least
+60 deg. The LO leakage over 30 samples improved from -41.08 to -43.61 dBm.
 
 The chain's leaf testbench drove the chain with linear ramps that carry
 the input stage's edges at slow_hot at every corner. With the new chain's
@@ -122,8 +135,9 @@ Open
 The duty is still steep in the front stages' sizes at slow_cold in band #3
 (4 um of header moves it by about 3 %), and mismatch moves it much more.
 Eight fixed-seed mismatch samples of the band testbench at slow_cold and
-4.488 GHz gave duties from 26.8 to 68.9 %, and in two samples one gate
-stopped switching. The landed chain did the same (two of eight samples
+4.488 GHz (``signoff sim signoff/dayring.toml band --corner slow_cold --at
+flo=4.488e9 --samples 8`` on commit 7dd2e6e) gave duties from 26.8 to
+68.9 %, and in two samples one gate stopped switching. The landed chain did the same (two of eight samples
 stopped), so this is the input stage and chain together running out of
 speed at slow_cold in band #3, not a result of the fix. It stands in
 ``signoff/pending`` (lobuf_band3_mismatch). The fix direction is a faster

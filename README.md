@@ -28,34 +28,41 @@ The document Dayring datasheet describes the macro for a receiver designer.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 92772d3 on 2026-12-24, with an empty HOME, which runs `signoff run` on each configuration in `signoff/`: the whole mixer and the I/Q pair's schematic rows (`dayring.toml`), each drawn leaf alone (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`), the macro extracted as one cell (`dayring_macro.toml`) and the drawn I/Q pair extracted as one cell (`dayring_iq.toml`). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ. All seven configurations end SIGNOFF PASS. Every figure of the single mixer and its leaves was the same, to the digits printed, as in the CI run of commit 36226da, before the pair was added.
+Figures from `.ci/run` on a clean clone of commit ffc68cb on 2026-12-25, with an empty HOME, which runs `signoff run` on each configuration in `signoff/`: the whole mixer and the I/Q pair's schematic rows (`dayring.toml`), each drawn leaf alone (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`), the macro extracted as one cell (`dayring_macro.toml`) and the drawn I/Q pair extracted as one cell (`dayring_iq.toml`). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ. All seven configurations end SIGNOFF PASS. The LO chain was widened for band group 1 before this run, so the figures that involve the LO buffers moved against the earlier runs (failure note on the band #3 duty).
 
 In every whole-mixer row the four leaves are the netlists that Magic extracted from their layouts, with their wiring capacitance and each transistor's fingers merged into one device (`make extracted`), and the top level is `spice/dayring.spice` with the route estimates taken from the drawn macro. The macro row simulates the whole macro extracted flat from `build/layout/dayring.gds`, its top-level routes included. Each leaf row simulates that leaf extracted alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion loss of the whole macro extracted as one cell, TRIM = 7 (macro_conversion_loss) | at most 13 | 10.789 | dB | slow_hot | 10.154 | 10.789 | whole macro, flat extraction | met |
-| Whole mixer down-converts at typical (conversion loss, TRIM = 4) | at most 13 | 9.7778 | dB | typ | 9.7778 | 9.7778 | four extracted leaves | met |
-| Conversion loss at the trimmed code, RF 3.564 GHz at -30 dBm, LO 0 dBm, IF into 100 ohm with 0.5 pF | at most 13 | 10.436 | dB | slow_hot | 9.1306 | 10.436 | four extracted leaves | met |
-| S11 from 3.168 to 3.696 GHz after trim, from the transient with the LO running | at most -10 | -19.074 | dB | fast_cold | -21.383 | -19.074 | four extracted leaves | met |
-| Input 1 dB compression point at the slow corners (TRIM = 0) | at least -3 | 3.0132 | dBm | slow_cold | 3.0132 | 3.3178 | four extracted leaves | met |
-| LO power at the RF port, worst of a fixed-seed mismatch run at typical | at most -30 | -41.078 | dBm | typ sample 26 | -60.069 | -41.078 | four extracted leaves | met |
-| Supply power with the LO running, typical, 1.2 V | at most 12 | 6.5178 | mW | typ | 6.5178 | 6.5178 | four extracted leaves | met |
-| IIP3 with tones at 3.564 and 3.568125 GHz (model) | at least 0 | 13.165 | dBm | slow_cold | 13.165 | 20.010 | model, parameters from the four extracted leaves | met |
+| Conversion loss of the whole macro extracted as one cell, TRIM = 7 (macro_conversion_loss) | at most 13 | 10.769 | dB | slow_hot | 10.158 | 10.769 | whole macro, flat extraction | met |
+| Whole mixer down-converts at typical (conversion loss, TRIM = 4) | at most 13 | 9.7856 | dB | typ | 9.7856 | 9.7856 | four extracted leaves | met |
+| Conversion loss at the trimmed code, RF 3.564 GHz at -30 dBm, LO 0 dBm, IF into 100 ohm with 0.5 pF | at most 13 | 10.437 | dB | slow_hot | 9.1342 | 10.437 | four extracted leaves | met |
+| S11 from 3.168 to 3.696 GHz after trim, from the transient with the LO running | at most -10 | -19.042 | dB | fast_cold | -21.347 | -19.042 | four extracted leaves | met |
+| Input 1 dB compression point at the slow corners (TRIM = 0) | at least -3 | 2.997 | dBm | slow_cold | 2.997 | 3.3052 | four extracted leaves | met |
+| LO power at the RF port, worst of a fixed-seed mismatch run at typical | at most -30 | -43.611 | dBm | typ sample 26 | -66.672 | -43.611 | four extracted leaves | met |
+| Supply power with the LO running, typical, 1.2 V | at most 12 | 6.7214 | mW | typ | 6.7214 | 6.7214 | four extracted leaves | met |
+| IIP3 with tones at 3.564 and 3.568125 GHz (model) | at least 0 | 13.146 | dBm | slow_cold | 13.146 | 20.734 | model, parameters from the four extracted leaves | met |
 | Model conversion gain against the transistors, absolute difference | at most 0.5 | 0.0045 | dB | typ | 0.0045 | 0.0045 | model against the four extracted leaves | met |
-| Phase margin of the self-bias feedback loop of the LO input stage | at least 60 | 74.461 | deg | slow_hot | 74.461 | 78.685 | extracted input stage, chain and core | met |
-| Time from EN rising until the duty of both ring gates stays within 50 +- 3 % | at most 1000 | 7.8971 | ns | slow_hot | 5.2810 | 7.8971 | four extracted leaves | met |
-| IIP3 stretch goal (model) | at least 5 | 13.165 | dBm | slow_cold | 13.165 | 20.010 | model, parameters from the four extracted leaves | met (stretch) |
+| Phase margin of the self-bias feedback loop of the LO input stage | at least 60 | 69.501 | deg | fast_cold | 69.501 | 77.371 | extracted input stage, chain and core | met |
+| Time from EN rising until the duty of both ring gates stays within 50 +- 3 % | at most 1000 | 7.5988 | ns | slow_hot | 5.1333 | 7.5988 | four extracted leaves | met |
+| IIP3 stretch goal (model) | at least 5 | 13.146 | dBm | slow_cold | 13.146 | 20.734 | model, parameters from the four extracted leaves | met (stretch) |
 | SSB noise figure, an estimate from .noise with the switches frozen in each LO phase | at most 12 | 9.5653 | dB | slow_hot | 9.1219 | 9.5653 | four extracted leaves | met (stretch) |
-| Model IIP3 against the short two-tone transistor run at 3.630 and 3.696 GHz (the project's own row) | at most 1.5 | 0.618 | dB | fast_cold | 0.114 | 0.618 | model against the four extracted leaves | met |
-| IM3 slope between the two levels of that run (the project's own row) | 2.7 to 3.3 | 3.11 |  | typ | 3.05 | 3.11 | four extracted leaves | met |
+| Model IIP3 against the short two-tone transistor run at 3.630 and 3.696 GHz (the project's own row) | at most 1.5 | 0.324 | dB | fast_cold | 0.114 | 0.324 | model against the four extracted leaves | met |
+| IM3 slope between the two levels of that run (the project's own row) | 2.7 to 3.3 | 3.12 |  | typ | 3.05 | 3.12 | four extracted leaves | met |
 | Conversion loss of the extracted core alone, gates driven with the LO chain's edges and output resistance (the project's own row) | at most 13 | 10.285 | dB | slow_hot | 9.6559 | 10.285 | extracted core alone | met |
-| Phase margin of the extracted input stage alone, loop opened at OUT and FB, chain and core gate net as load (the project's own row) | at least 60 | 74.474 | deg | slow_hot | 74.474 | 79.124 | extracted input stage alone | met |
-| Duty of the extracted chain's OUT at VDD/2, driven with the input stage's measured edges (the project's own row) | 47 to 53 | 51.631 | % | fast_cold | 49.403 | 51.631 | extracted chain alone | met |
+| Phase margin of the extracted input stage alone, loop opened at OUT and FB, chain and core gate net as load (the project's own row) | at least 60 | 70.847 | deg | fast_cold | 70.847 | 77.978 | extracted input stage alone | met |
+| Duty of the extracted chain's OUT at VDD/2, driven by the input stage's schematic from the 0 dBm LO (the project's own row) | 47 to 53 | 51.167 | % | slow_hot | 49.894 | 51.167 | extracted chain, input stage schematic | met |
 | Sum product below the IF product at the IF pins of the extracted network, driven from 100 ohm (the project's own row) | at least 15 | 18.941 | dB | fast_cold | 18.941 | 20.498 | extracted IF network alone | met |
-| Image rejection of the I/Q pair at nominal, RF 3.564 GHz, both paths at TRIM = 3 (iq_irr, the project's own row) | at least 30 | 75.092 | dB | slow_hot | 75.092 | 111.08 | two macros, four extracted leaves each | met |
-| Image rejection of the I/Q pair, worst of 8 fixed-seed mismatch samples at typ (iq_irr_mismatch, the project's own row) | at least 30 | 33.056 | dB | typ sample 7 | 33.056 | 49.555 | two macros, four extracted leaves each | met |
-| Image rejection of the drawn I/Q pair extracted as one cell, at nominal (iq_irr_extracted, the project's own row) | at least 30 | 73.942 | dB | slow_hot | 73.942 | 90.635 | whole pair, flat extraction | met |
+| Image rejection of the I/Q pair at nominal, RF 3.564 GHz, both paths at TRIM = 3 (iq_irr, the project's own row) | at least 30 | 77.622 | dB | slow_hot | 77.622 | 111.72 | two macros, four extracted leaves each | met |
+| Image rejection of the I/Q pair, worst of 8 fixed-seed mismatch samples at typ (iq_irr_mismatch, the project's own row) | at least 30 | 33.842 | dB | typ sample 2 | 33.842 | 62.105 | two macros, four extracted leaves each | met |
+| Image rejection of the drawn I/Q pair extracted as one cell, at nominal (iq_irr_extracted, the project's own row) | at least 30 | 76.117 | dB | slow_hot | 76.117 | 90.439 | whole pair, flat extraction | met |
+| S11 from 3.168 to 3.696 GHz (band #1) at the band-group code (band_group1_s11, the project's own row) | at most -10 | -19.042 | dB | fast_cold | -22.110 | -19.042 | four extracted leaves | met |
+| S11 from 3.696 to 4.224 GHz (band #2) at the band-group code (band_group2_s11, the project's own row) | at most -10 | -18.535 | dB | fast_cold | -21.430 | -18.535 | four extracted leaves | met |
+| S11 from 4.224 to 4.752 GHz (band #3) at the band-group code (band_group3_s11, the project's own row) | at most -10 | -18.049 | dB | fast_cold | -20.731 | -18.049 | four extracted leaves | met |
+| Conversion loss in band #2, LO 3.960 GHz, RF 4.092 GHz, at the band-group code (band_group2_loss, the project's own row) | at most 13 | 10.616 | dB | slow_hot | 9.1546 | 10.616 | four extracted leaves | met |
+| Conversion loss in band #3, LO 4.488 GHz, RF 4.620 GHz, at the band-group code (band_group3_loss, the project's own row) | at most 13 | 10.618 | dB | slow_hot | 9.1759 | 10.618 | four extracted leaves | met |
+| Duty at VDD/2 of the ring gate further from 50 %, LO 3.960 GHz (band2_duty, the project's own row) | 47 to 53 | 50.760 | % | slow_hot | 49.770 | 50.760 | four extracted leaves | met |
+| Duty at VDD/2 of the ring gate further from 50 %, LO 4.488 GHz (band3_duty, the project's own row) | 47 to 53 | 50.562 | % | slow_hot | 49.824 | 50.562 | four extracted leaves | met |
 
 The macro row is locked in `signoff/dayring_macro.limits.toml` and is the specification's main row on the whole drawn macro. The rows marked as the project's own are not in the specification's locked limits. The model rows come from the model testbench, which takes the model's parameters from transistor runs of the extracted leaves at the same corner and runs the real-number model in Icarus (see [Real-number model](#real-number-model)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis.
 
@@ -63,29 +70,38 @@ The macro row is locked in `signoff/dayring_macro.limits.toml` and is the specif
 |---|---|---|---|---|
 | dayring_core | 0 | 29 devices, 10 ports | 91.1 | 691.5 |
 | dayring_lobias | 0 | 8 devices, 6 ports | 35.9 | 720 |
-| dayring_lochain | 0 | 15 devices, 5 ports | 142.4 | 1272 |
+| dayring_lochain | 0 | 15 devices, 5 ports | 151.8 | 1342 |
 | dayring_ifnet | 0 | 8 devices, 5 ports | 118.2 | 3548 |
-| dayring_macro (dayring, flat) | 0 | 87 devices, 12 ports | 672.4 | 18351 |
-| dayring_iq (pair, flat) | 0 | 174 devices, 22 ports | 1382.6 | 39260 |
+| dayring_macro (dayring, flat) | 0 | 87 devices, 12 ports | 698.0 | 19222 |
+| dayring_iq (pair, flat) | 0 | 174 devices, 22 ports | 1435.3 | 41123 |
 
-The LEF abstracts of the macro (12 pins, 150.42 by 122 um) and of the pair (22 pins, 150.42 by 261 um) passed signoff's lef check. The macro row at each corner was 10.33 dB at typ, 10.79 dB at slow_hot, 10.53 dB at slow_cold and 10.15 dB at fast_cold, and the same runs printed a sum rejection of 19.08 dB at fast_cold on the whole extracted macro against 18.94 dB for the IF network alone driven from 100 ohm.
+The LEF abstracts of the macro (12 pins, 157.56 by 122 um) and of the pair (22 pins, 157.56 by 261 um) passed signoff's lef check. The macro row at each corner was 10.34 dB at typ, 10.77 dB at slow_hot, 10.49 dB at slow_cold and 10.16 dB at fast_cold.
 
-Without mismatch the two paths of the pair are the same circuit, so the nominal image rejection (75 to 111 dB on the schematic rows, 74 to 91 dB on the extracted pair, phase errors under 0.01 degree) shows that the testbench and the drawn routes are balanced; the pair's spread comes from mismatch.
+Without mismatch the two paths of the pair are the same circuit, so the nominal image rejection (78 to 112 dB on the schematic rows, 76 to 90 dB on the extracted pair, phase errors under 0.01 degree) shows that the testbench and the drawn routes are balanced; the pair's spread comes from mismatch.
 
-`signoff/pending` holds one figure that is not met and the parts that are not built yet. The figure is the I/Q pair's mismatch tail (iq_mismatch_tail): in the 30-sample record at typ (`make iq-mismatch` on commit 7cee61c) 3 samples fall under 30 dB, worst 27.64 dB at sample 23, while the 8 samples of row iq_irr_mismatch are met; its cause and the fix direction are in the failure note on the pair's mismatch tail, and no per-device study of the dominant mismatch has been completed. The parts not built yet are bands #2 and #3 of band group 1 (band_group) and the on-chip quadrature: the polyphase filter (dayring_ppf), the LO amplifier (dayring_loamp) and the I/Q down-converter (dayring_iqrx). Every row of every configuration is met.
+`signoff/pending` holds two findings that no row of the specification covers, and the parts that are not built yet. The first is the I/Q pair's mismatch tail (iq_mismatch_tail): in the 30-sample record at typ (`make iq-mismatch` on commit ffc68cb) sample 23 falls under 30 dB with 29.46 dB, while the 8 samples of row iq_irr_mismatch are met (33.84 dB at worst); its cause and the fix direction are in the failure note on the pair's mismatch tail, and no per-device study of the dominant mismatch has been completed. The second is the LO buffer's spread over mismatch at slow_cold in band #3 (lobuf_band3_mismatch): eight fixed-seed samples of the band testbench at 4.488 GHz give a ring-gate duty from 26.8 to 68.9 %, and in two of them one gate stops switching, while the corner rows band3_duty are met (failure note on the band #3 duty). The parts not built yet are the on-chip quadrature: the polyphase filter (dayring_ppf), the LO amplifier (dayring_loamp) and the I/Q down-converter (dayring_iqrx). Every row of every configuration is met.
 
 The trim testbench gave these figures in the same run. The code is picked at 27 C and 1.2 V with the corner's process and passives, and S11 and the loss are judged at that code at the corner's own temperature and supply. s11_untrimmed_db is the band-worst S11 at TRIM = 4, the value before trim.
 
 | Corner | code | s11_worst_db | s11_untrimmed_db | conversion_loss_db | s11_lo_db | r_trim_ohm | re_zring_ohm |
 |---|---|---|---|---|---|---|---|
-| typ | 3 | -20.44 | -20.37 | 9.58 | -24.34 | 320.9 | 144.0 |
-| slow_hot | 5 | -21.22 | -20.04 | 10.44 | -23.56 | 276.0 | 152.8 |
-| slow_cold | 5 | -21.38 | -20.45 | 10.18 | -24.63 | 276.0 | 152.8 |
-| fast_cold | 2 | -19.07 | -17.95 | 9.13 | -22.50 | 337.0 | 137.3 |
+| typ | 3 | -20.41 | -20.31 | 9.59 | -24.32 | 320.9 | 143.2 |
+| slow_hot | 5 | -21.21 | -20.04 | 10.44 | -23.54 | 276.0 | 152.1 |
+| slow_cold | 5 | -21.35 | -20.40 | 10.18 | -24.52 | 276.0 | 152.1 |
+| fast_cold | 2 | -19.04 | -17.92 | 9.13 | -22.45 | 337.0 | 137.0 |
 
 slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 V, because they share the process and the passives. With every leaf drawn the picks moved one code lower at typ and at the slow corners than with the schematic buffers and IF network (4, 6, 6, 2 in the CI run of commit 19444d6).
 
-`.ci/run` took 9 min 38 s of wall time on 8 cores and 49 min of CPU time (user and system), the Debian installs, the layout, the extraction, pytest and the seven sign-off runs included. The longest single part is the whole-mixer configuration (238 s for its rows and 58 s for its three faults), then the macro row (155 s), whose flat netlist keeps Magic's finger-by-finger devices.
+The band-group testbenches gave these figures in the same run. Each band is read with its own LO at the band-group code, picked from the readings at the three LOs at 27 C and 1.2 V with the corner's process and passives. The duty and the overlap of both ring gates above 0.35 V are those of the band testbench at TRIM = 4.
+
+| Corner | Band-group code | S11 band #1 (dB) | S11 band #2 (dB) | S11 band #3 (dB) | Loss band #2 (dB) | Loss band #3 (dB) | Duty band #2 (%) | Duty band #3 (%) | Overlap band #3 (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 4 | -20.31 | -19.80 | -19.31 | 9.80 | 9.81 | 50.33 | 50.40 | 7.76 |
+| slow_hot | 6 | -22.11 | -21.43 | -20.73 | 10.62 | 10.62 | 50.76 | 50.56 | 9.82 |
+| slow_cold | 6 | -21.90 | -21.28 | -20.61 | 10.35 | 10.33 | 50.75 | 49.97 | 8.02 |
+| fast_cold | 2 | -19.04 | -18.53 | -18.05 | 9.15 | 9.18 | 49.77 | 49.82 | 5.32 |
+
+`.ci/run` took 22 min 8 s of wall time on 8 cores and 150 min of CPU time (user and system), the Debian installs, the layout, the extraction, pytest and the seven sign-off runs included. That is above the 20 minutes we aim for. The whole-mixer configuration sets it (1174 s for its rows and 82 s for its three faults), and the other six run beside it on two cores. Its 12 band-group runs take 5.9 to 7.6 minutes each under that load, most of it in the three reading runs that each band's testbench must take for itself, and they start only after the testbenches of the specification's rows, so 4 of them run in a second wave.
 
 ### Planted faults
 
@@ -123,7 +139,9 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 
 `make layout` draws every leaf with Magic from its script in `layout/` (core, LO input stage, LO chain, IF network), then the macro from `layout/dayring.tcl`, which places the leaves as instances, then the I/Q pair from `layout/dayring_iq.tcl`, which places the macro twice, and writes `build/layout/CELL.gds`, the LEF abstracts of the macro and the pair and the LVS references of the three upper levels (see [Drawn macro](#drawn-macro)). `make extracted` extracts the core, the input stage and the chain with Magic and merges each transistor's fingers into one device (`layout/fingers.py`), the netlists that the whole-mixer configuration simulates, and does the same for the pair extracted flat, which its own configuration simulates. `make rules` measures LU.b and the wide-metal spacing rules on the whole macro and on the pair. `make layout-png` redraws `doc/layout_core.png`, `doc/layout_macro.png` and `doc/layout_iq.png`. `make route-caps` prints the capacitance of the macro's top-level routes, the source of the route estimates in `spice/dayring.spice` and `spice/dayring_lobuf.spice`. `make ripple` runs the supply-ripple testbench at slow_hot.
 
-`make iq-records` runs the I/Q pair's records outside `make check`: the pair at nominal at every corner (`make iq-corners`), 30 fixed-seed mismatch samples at typ (`make iq-mismatch`, `IQ_SAMPLES`) and both RF ports on one 100 ohm node (`make iq-shared`). It took 4.5 minutes on 6 cores (`RECORDS_JOBS=6`) and writes `doc/records/iq_corners.csv`, `iq_mismatch.csv` and `iq_shared.csv`, from which `make plot-iq` draws `doc/iq_irr.png`. `make iq-route-caps` prints the capacitance of the pair's own IF routes, the source of the estimates in `spice/dayring_iq.spice`.
+`make iq-records` runs the I/Q pair's records outside `make check`: the pair at nominal at every corner (`make iq-corners`), 30 fixed-seed mismatch samples at typ (`make iq-mismatch`, `IQ_SAMPLES`) and both RF ports on one 100 ohm node (`make iq-shared`). It took 5.9 minutes on 6 cores (`RECORDS_JOBS=6`, commit ffc68cb) and writes `doc/records/iq_corners.csv`, `iq_mismatch.csv` and `iq_shared.csv`, from which `make plot-iq` draws `doc/iq_irr.png`. `make iq-route-caps` prints the capacitance of the pair's own IF routes, the source of the estimates in `spice/dayring_iq.spice`.
+
+`make records-band-group-loss` runs the band-group loss record outside `make check`: the band-group trim pick, then the conversion loss of every band tone of band group 1 at that code with its own band's LO, at typ and slow_hot (32 CPU minutes). It writes `doc/records/band_group_loss.csv`, from which `make plot-records` draws `doc/band_group_loss.png`.
 
 `make hop` runs the band hop record outside `make check`: the LO hops from band #1 to band #3 and back at eight LO phases at typ and slow_hot, and the table gives each ring gate's re-settling, their overlap and the IF product after each hop. It writes `doc/records/hop.csv`, and the document Long transistor records describes its figures.
 
@@ -190,6 +208,7 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | iq_shared | outside sign-off (`make iq-shared`): as iq with both RF ports on one node from one 100 ohm source | as iq, and s11_node_db |
 | band | the whole mixer at TRIM = 4 with the LO at the band centre that `--at flo=F` sets (4.488 GHz unless a row sets it), RF 132 MHz above it at -30 dBm, 25 ns | conversion_loss_db, lop_duty_pct, lon_duty_pct, duty_worst_pct, overlap_pct |
 | band_group1, band_group2, band_group3 | the trim readings at the three LOs of band group 1 at 27 C and 1.2 V and the band-group pick, then band N's S11 over its 528 MHz and the loss at its LO + 132 MHz at that code, at the corner's own temperature and supply | code, s11_worst_db, s11_lo_db, conversion_loss_db, reading_drift |
+| band_group_loss | outside sign-off (`make records-band-group-loss`): the readings at the three LOs and the band-group pick as in band_group1, then the loss of each band's eight tones at that code with its own LO, one tone a run | code, bandN_loss_lower_264_db to bandN_loss_upper_264_db, bandN_loss_worst_db, loss_worst_db, reading_drift |
 | hop | outside sign-off (`make hop`): the LO steps without a phase jump from 3.432 to 4.488 GHz and back at the phase that `--at hop_phase=D` sets, the RF tone at -30 dBm 132 MHz above it in each band, TRIM = 4, 46.4 ns | for each hop N: hopN_ns, hopN_phase_deg, hopN_lop_settle_ns, hopN_lon_settle_ns, hopN_overlap_any, hopN_overlap_max_pct, hopN_overlap_if_pct, hopN_if_dbm, hopN_loss_db |
 
 Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Every whole-mixer testbench simulates the four extracted leaves. The routes between them (RF from the pins to the core, LO from the chains to the core, bias stage to chain, ring to IF network) are estimated as capacitors in `spice/dayring.spice` and `spice/dayring_lobuf.spice`, from the macro's own top-level wiring, and the loop testbenches load the chain with the core and the same LO route estimate.
@@ -233,11 +252,11 @@ The decoupling cmim (4.8 pF) holds the supply ripple down when the macro is fed 
 
 The pair `dayring_iq` (`spice/dayring_iq.spice`) is two macros, XI with its LO at 0 and 180 degrees and XQ at 90 and 270 degrees, sharing VDD, VSS and the substrate and nothing else. Each path expects its own 100 ohm differential RF drive, as from an LNA with two output stages. The testbench iq drives both RF ports from one generator in phase and reads the gain imbalance g and the phase error phi of the two IF tones at 132 MHz, and the image rejection IRR = (1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2) (`dayring/iq.py`).
 
-`layout/dayring_iq.tcl` places the drawn macro twice, Q mirrored under I with a 17 um gap, the LO pins and EN on the outer edges, RF, trim and supply on the west edge and the IF routes through the gap to the east edge, the Q routes the mirror images of the I routes. The pair measures 150.42 by 261 um. `signoff/dayring_iq.toml` extracts it as one flat cell with its children as schematics, judges DRC, LVS and the LEF, and runs the testbench iq on the flat extraction with merged fingers (row iq_irr_extracted, every corner).
+`layout/dayring_iq.tcl` places the drawn macro twice, Q mirrored under I with a 17 um gap, the LO pins and EN on the outer edges, RF, trim and supply on the west edge and the IF routes through the gap to the east edge, the Q routes the mirror images of the I routes. The pair measures 157.56 by 261 um. `signoff/dayring_iq.toml` extracts it as one flat cell with its children as schematics, judges DRC, LVS and the LEF, and runs the testbench iq on the flat extraction with merged fingers (row iq_irr_extracted, every corner).
 
 ![Drawn I/Q pair](doc/layout_iq.png)
 
-Without mismatch the two paths are the same circuit, so the spread comes from mismatch, and mostly from the phase error. Over the 30 recorded mismatch samples at typ (`make iq-mismatch` on commit 7cee61c) the phase error has a sigma of 1.97 degrees, the gain imbalance stays within 0.07 dB and the IRR runs from 27.64 to 54.45 dB. Samples 1 to 8, those of row iq_irr_mismatch, give 33.06 dB at worst, but samples 14, 20 and 23 fall under 30 dB, so about 7 % of pairs would. That tail stands in `signoff/pending` (iq_mismatch_tail), with its cause in the failure note on the pair's mismatch tail. With both RF ports on one 100 ohm node the node's S11 is -8.93 dB and each path loses 13.97 dB at typ (`make iq-shared`), which is why each path needs its own drive. The document I/Q pair holds the records, the pins and the route figures.
+Without mismatch the two paths are the same circuit, so the spread comes from mismatch, and mostly from the phase error. Over the 30 recorded mismatch samples at typ (`make iq-mismatch` on commit ffc68cb) the phase error has a sigma of 1.67 degrees, the gain imbalance stays within 0.08 dB and the IRR runs from 29.46 to 62.11 dB. Samples 1 to 8, those of row iq_irr_mismatch, give 33.84 dB at worst, but sample 23 falls under 30 dB, and about 3 % of pairs would. That tail stands in `signoff/pending` (iq_mismatch_tail), with its cause in the failure note on the pair's mismatch tail. With both RF ports on one 100 ohm node the node's S11 is -8.89 dB and each path loses 14.00 dB at typ (`make iq-shared`), which is why each path needs its own drive. The document I/Q pair holds the records, the pins and the route figures.
 
 ![Image rejection of the I/Q pair](doc/iq_irr.png)
 
