@@ -340,14 +340,19 @@ def longest_overlap(time, first, second, level):
     return float(np.max(falls - rises))
 
 
-def overlap_share(time, first, second, level, start, stop):
-    """Share of [start, stop] during which both signals are at or above level."""
+def _lower_of_two(time, first, second, level, start, stop):
+    """The time axis and the lower of two signals, once both and the window are checked."""
     time, first = _series(time, first, "first signal")
     _, second = _series(time, second, "second signal")
     if not math.isfinite(level):
         raise MeasureError(f"level {level!r} is not finite")
     _window(time, start, stop, "overlap")
-    lower = np.minimum(first, second)
+    return time, np.minimum(first, second)
+
+
+def overlap_share(time, first, second, level, start, stop):
+    """Share of [start, stop] during which both signals are at or above level."""
+    time, lower = _lower_of_two(time, first, second, level, start, stop)
 
     # cut at every sample, crossing and window end, then judge each piece at its middle
     rises, falls = _crossings(time, lower, level)
@@ -361,12 +366,7 @@ def overlap_share(time, first, second, level, start, stop):
 def overlap_spans(time, first, second, level, start, stop):
     """(starts, ends) of the stretches inside [start, stop] during which both signals are at or
     above level."""
-    time, first = _series(time, first, "first signal")
-    _, second = _series(time, second, "second signal")
-    if not math.isfinite(level):
-        raise MeasureError(f"level {level!r} is not finite")
-    _window(time, start, stop, "overlap")
-    lower = np.minimum(first, second)
+    time, lower = _lower_of_two(time, first, second, level, start, stop)
     rises, falls = _crossings(time, lower, level)
     if lower[0] >= level:
         rises = np.concatenate(([time[0]], rises))

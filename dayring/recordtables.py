@@ -677,20 +677,21 @@ def tables(records_dir, out_dir, command, pair=False, hop=False, band_group=Fals
         blocks.append("\n\n".join([title] + text(result)))
         return result
 
-    if hop:
-        record("hop", "Band hop", ["hop"], lambda: hop_record(records_dir / "hop", corners),
-               hop_rows, hop_text)
+    def finish():
         if runs:
             blocks.insert(0, "Runs\n\n" + run_table(runs))
         return "\n\n\n".join(blocks) + "\n", failures
+
+    if hop:
+        record("hop", "Band hop", ["hop"], lambda: hop_record(records_dir / "hop", corners),
+               hop_rows, hop_text)
+        return finish()
 
     if band_group:
         record("band_group_loss", "Conversion loss over band group 1", ["band_group_loss"],
                lambda: band_group_loss_record(records_dir / "band_group_loss", corners),
                band_group_loss_rows, band_group_loss_text)
-        if runs:
-            blocks.insert(0, "Runs\n\n" + run_table(runs))
-        return "\n\n\n".join(blocks) + "\n", failures
+        return finish()
 
     if pair:
         record("iq_corners", "I/Q pair at every corner", ["iq_corners"],
@@ -704,9 +705,7 @@ def tables(records_dir, out_dir, command, pair=False, hop=False, band_group=Fals
         record("iq_shared", "I/Q pair on one shared RF node", ["iq_shared"],
                lambda: iq_shared_record(records_dir / "iq_shared", corners),
                iq_shared_rows, iq_shared_text)
-        if runs:
-            blocks.insert(0, "Runs\n\n" + run_table(runs))
-        return "\n\n\n".join(blocks) + "\n", failures
+        return finish()
 
     picks = record("s11_band", "S11 over the band", ["s11"],
                    lambda: s11_record(records_dir / "s11", corners), s11_rows, s11_text)
@@ -729,9 +728,7 @@ def tables(records_dir, out_dir, command, pair=False, hop=False, band_group=Fals
     record("noise", "Noise estimate", [f"noise_{corner}" for corner in corners], noise,
            noise_rows, noise_text)
 
-    if runs:
-        blocks.insert(0, "Runs\n\n" + run_table(runs))
-    return "\n\n\n".join(blocks) + "\n", failures
+    return finish()
 
 
 def main(argv=None):
