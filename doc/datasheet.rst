@@ -750,7 +750,7 @@ each band's LO and picks the code whose worst band is lowest
 (``make trim BANDS=1,2,3 READINGS=file``, document Band-group trim). Each band
 is then read with its own LO at that code.
 
-.. list-table:: Band group 1 in the CI run of commit ffc68cb (rows band_group1_s11 to band_group3_s11, band_group2_loss, band_group3_loss, band2_duty and band3_duty)
+.. list-table:: Band group 1 in the CI run of commit ffc68cb (rows band_group1_s11 to band_group3_s11, band_group2_loss, band_group3_loss, band2_duty and band3_duty, and the loss that band_group1 prints)
    :header-rows: 1
 
    * - Corner
@@ -758,6 +758,7 @@ is then read with its own LO at that code.
      - S11, band #1
      - S11, band #2
      - S11, band #3
+     - Loss, band #1
      - Loss, band #2
      - Loss, band #3
      - Duty, band #2
@@ -767,6 +768,7 @@ is then read with its own LO at that code.
      - -20.31 dB
      - -19.80 dB
      - -19.31 dB
+     - 9.79 dB
      - 9.80 dB
      - 9.81 dB
      - 50.33 %
@@ -776,6 +778,7 @@ is then read with its own LO at that code.
      - -22.11 dB
      - -21.43 dB
      - -20.73 dB
+     - 10.61 dB
      - 10.62 dB
      - 10.62 dB
      - 50.76 %
@@ -786,6 +789,7 @@ is then read with its own LO at that code.
      - -21.28 dB
      - -20.61 dB
      - 10.35 dB
+     - 10.35 dB
      - 10.33 dB
      - 50.75 %
      - 49.97 %
@@ -794,6 +798,7 @@ is then read with its own LO at that code.
      - -19.04 dB
      - -18.53 dB
      - -18.05 dB
+     - 9.13 dB
      - 9.15 dB
      - 9.18 dB
      - 49.77 %

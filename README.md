@@ -94,12 +94,12 @@ slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 
 
 The band-group testbenches gave these figures in the same run. Each band is read with its own LO at the band-group code, picked from the readings at the three LOs at 27 C and 1.2 V with the corner's process and passives. The duty and the overlap of both ring gates above 0.35 V are those of the band testbench at TRIM = 4.
 
-| Corner | Band-group code | S11 band #1 (dB) | S11 band #2 (dB) | S11 band #3 (dB) | Loss band #2 (dB) | Loss band #3 (dB) | Duty band #2 (%) | Duty band #3 (%) | Overlap band #3 (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 4 | -20.31 | -19.80 | -19.31 | 9.80 | 9.81 | 50.33 | 50.40 | 7.76 |
-| slow_hot | 6 | -22.11 | -21.43 | -20.73 | 10.62 | 10.62 | 50.76 | 50.56 | 9.82 |
-| slow_cold | 6 | -21.90 | -21.28 | -20.61 | 10.35 | 10.33 | 50.75 | 49.97 | 8.02 |
-| fast_cold | 2 | -19.04 | -18.53 | -18.05 | 9.15 | 9.18 | 49.77 | 49.82 | 5.32 |
+| Corner | Band-group code | S11 band #1 (dB) | S11 band #2 (dB) | S11 band #3 (dB) | Loss band #1 (dB) | Loss band #2 (dB) | Loss band #3 (dB) | Duty band #2 (%) | Duty band #3 (%) | Overlap band #3 (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 4 | -20.31 | -19.80 | -19.31 | 9.79 | 9.80 | 9.81 | 50.33 | 50.40 | 7.76 |
+| slow_hot | 6 | -22.11 | -21.43 | -20.73 | 10.61 | 10.62 | 10.62 | 50.76 | 50.56 | 9.82 |
+| slow_cold | 6 | -21.90 | -21.28 | -20.61 | 10.35 | 10.35 | 10.33 | 50.75 | 49.97 | 8.02 |
+| fast_cold | 2 | -19.04 | -18.53 | -18.05 | 9.13 | 9.15 | 9.18 | 49.77 | 49.82 | 5.32 |
 
 `.ci/run` took 22 min 8 s of wall time on 8 cores and 150 min of CPU time (user and system), the Debian installs, the layout, the extraction, pytest and the seven sign-off runs included. That is above the 20 minutes we aim for. The whole-mixer configuration sets it (1174 s for its rows and 82 s for its three faults), and the other six run beside it on two cores. Its 12 band-group runs take 5.9 to 7.6 minutes each under that load, most of it in the three reading runs that each band's testbench must take for itself, and they start only after the testbenches of the specification's rows, so 4 of them run in a second wave.
 
