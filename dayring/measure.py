@@ -501,6 +501,20 @@ def frequency_steps(time, values, level, frequencies, tolerance=1e-3, least_peri
     return steps
 
 
+def _off_periods(starts, ends, duties, nominal, tolerance, end_margin_periods):
+    """The final period length (median of the last end_margin_periods) and a mask of the periods
+    whose duty is out of tolerance or whose length is far from the final one, which means edges
+    went missing."""
+    lengths = ends - starts
+    final = np.median(lengths[-end_margin_periods:])
+    bad = (
+        (np.abs(duties - nominal) > tolerance + DUTY_SLACK)
+        | (lengths > 1.5 * final)
+        | (lengths < 0.5 * final)
+    )
+    return final, bad
+
+
 def settle_time(
     time,
     signals,
@@ -543,14 +557,7 @@ def settle_time(
         if len(starts) < end_margin_periods:
             return None
 
-        # A period far from the final one means edges went missing.
-        lengths = ends - starts
-        final = np.median(lengths[-end_margin_periods:])
-        bad = (
-            (np.abs(duties - nominal) > tolerance + DUTY_SLACK)
-            | (lengths > 1.5 * final)
-            | (lengths < 0.5 * final)
-        )
+        final, bad = _off_periods(starts, ends, duties, nominal, tolerance, end_margin_periods)
         if np.any(bad[-end_margin_periods:]):
             return None
         if time_axis[-1] - rises[-1] > 2 * final:
@@ -585,14 +592,7 @@ def resettle_time(time, values, level, event, stop, nominal=0.5, tolerance=0.03,
         raise MeasureError(f"{label}: {len(ends)} periods between {event:.6g} and {stop:.6g} s, "
                            f"need {end_margin_periods}")
 
-    # A period far from the final one means edges went missing.
-    lengths = ends - starts
-    final = np.median(lengths[-end_margin_periods:])
-    bad = (
-        (np.abs(duties - nominal) > tolerance + DUTY_SLACK)
-        | (lengths > 1.5 * final)
-        | (lengths < 0.5 * final)
-    )
+    final, bad = _off_periods(starts, ends, duties, nominal, tolerance, end_margin_periods)
     if np.any(bad[-end_margin_periods:]) or stop - ends[-1] > 2 * final:
         raise MeasureError(f"{label}: duty not within {100 * nominal:g} +- {100 * tolerance:g} % "
                            f"over the last {end_margin_periods} periods before {stop:.6g} s")
