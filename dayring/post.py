@@ -1,5 +1,6 @@
 """Figures of the Dayring testbenches, read from the wrdata files that the decks write."""
 
+import cmath
 import math
 import os
 import sys
@@ -10,6 +11,7 @@ import numpy as np
 from .measure import (
     MeasureError,
     available_dbm,
+    average,
     dbm,
     densest_share,
     duty_cycles,
@@ -40,7 +42,7 @@ from .bench import (
     LOAD_OHMS,
     SOURCE_OHMS,
 )
-from .iq import balance, image_rejection_db
+from .iq import QUADRATURE_DEG, balance, image_rejection_db, wrap_deg
 from .waves import read_wrdata
 
 
@@ -198,6 +200,68 @@ def iq_shared(folder):
     node = line(waves.time, differential(waves, "v(rfip)", "v(rfin)"), F_RF, start, stop,
                 label="RF node")
     emit("s11_node_db", s11_db(gamma_from_phasors(emf, node)))
+
+
+# I/Q down-converter
+
+IQRX_PHASES = ("ip", "qp", "in", "qn")
+
+
+def quadrature_error_deg(i_phasor, q_phasor):
+    """By how much the Q phasor leads the I phasor by more than 90 degrees, in [-180, 180)."""
+    return wrap_deg(math.degrees(cmath.phase(q_phasor / i_phasor)) - QUADRATURE_DEG)
+
+
+def iqrx(folder):
+    waves = read_wrdata(folder / "iqrx.txt")
+    time = waves.time
+    stop = time[-1]
+    start = stop - IF_PERIOD
+    lo = BAND_LOS[band_of(mean_frequency(time, waves["v(slp)"], 0.0, start, stop, label="LO"))]
+    rf = lo + F_IF
+
+    # IF tones of both paths against the one RF generator
+    emf = line(time, differential(waves, "v(srp)", "v(srn)"), rf, start, stop, label="RF EMF")
+    i_tone = line(time, differential(waves, "v(ifip)", "v(ifin)"), F_IF, start, stop,
+                  label="I IF")
+    q_tone = line(time, differential(waves, "v(ifqp)", "v(ifqn)"), F_IF, start, stop,
+                  label="Q IF")
+    gain, phase_error = balance(i_tone, q_tone)
+    emit("gain_imbalance_db", 20 * math.log10(gain))
+    emit("phase_error_deg", phase_error)
+    emit("irr_db", image_rejection_db(gain, phase_error))
+    losses = [conversion_loss_db(emf, i_tone), conversion_loss_db(emf, q_tone)]
+    emit("loss_i_db", losses[0])
+    emit("loss_q_db", losses[1])
+    emit("loss_worst_db", max(losses))
+
+    # Ring gates, each net driving two of the pair's eight ring switches
+    vdd = float(np.mean(waves["v(vdd)"]))
+    gates = {}
+    for path in ("i", "q"):
+        for phase in ("p", "n"):
+            gates[path + phase] = np.asarray(waves[f"v(xdut.xiq.x{path}.lo{phase}_g)"])
+    duties = {name: 100 * mean_duty(time, values, vdd / 2, start, stop, label=f"gate {name}")
+              for name, values in gates.items()}
+    for name in IQRX_PHASES:
+        emit(f"duty_{name}_pct", duties[name])
+    emit("duty_worst_pct", max(duties.values(), key=lambda duty: abs(duty - 50)))
+    i_gate = line(time, gates["ip"] - gates["in"], lo, start, stop, label="I gates")
+    q_gate = line(time, gates["qp"] - gates["qn"], lo, start, stop, label="Q gates")
+    emit("gate_quad_error_deg", quadrature_error_deg(i_gate, q_gate))
+
+    # LO swing at the pair's four LO pins
+    swings = {}
+    for name in IQRX_PHASES:
+        values = np.asarray(waves[f"v(xdut.amp_{name})"])
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise MeasureError(f"LO pin {name}: no point in the window")
+        swings[name] = (values[inside].max() - values[inside].min()) / 2
+        emit(f"lo_pin_{name}_peak_v", swings[name])
+    emit("lo_pin_min_peak_v", min(swings.values()))
+
+    emit("power_mw", -1e3 * vdd * average(time, waves["i(vdd)"], start, stop, label="i(vdd)"))
 
 
 # bands
@@ -398,6 +462,7 @@ BENCHES = {
     "leakage": leakage,
     "iq": iq,
     "iq_shared": iq_shared,
+    "iqrx": iqrx,
     "band": band,
     "hop": hop,
 }
