@@ -178,8 +178,11 @@ not built yet.
        3.11 at typ. a3 comes from two-tone IM3, because the compression's a3
        is about 1.6 times larger in this ring (failure note on the model's
        a3). The planted fault ``tests/faults/lochain_long_last_stage.patch``
-       moves a3 and the model's IIP3 and fails model_iip3_check at
-       slow_hot.
+       once moved a3 and failed model_iip3_check at slow_hot. Since the
+       chain is drawn, every configuration simulates the drawn chain, and
+       that fault now fails LVS in ``signoff/dayring_lochain.toml``.
+       ``tests/faults/ifnet_series_narrow.patch`` is the fault that moves
+       the model, with the whole mixer's loss (row function_typ).
    * - R3.4
      - One trim reading of 75 LO periods a code and phase made the trim
        testbench about 272 k points a corner and the longest serial job 5

@@ -225,7 +225,7 @@ Magic writes its rppd resistors without the EXTBlock layer (111/0) that the kit'
 
 `signoff/dayring_core.toml` (kind analog) judges the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match (29 devices and 10 ports), the extracted wiring capacitance (91 fF) and the core testbench's conversion loss at every corner. Its planted fault (`tests/faults/quad_missing_gate_via.patch`) leaves out the gate strap and via stack of one ring switch, and LVS must catch it. `signoff/dayring.toml` gives dayring_core its `layout` key, so every whole-mixer row simulates the extracted core.
 
-`dayring/rules.py` measures two rule groups of our own on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. The kit's deck flags an N+ region for LU.b only when no part of it comes within 20 um of a tie, so a long region with a tie at one end passes there, and our script measures every part. `make rules` runs it on the core, and `tests/test_rules.py` writes small layouts that break each rule.
+`dayring/rules.py` measures two rule groups of our own on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. The kit's deck flags an N+ region for LU.b only when no part of it comes within 20 um of a tie, so a long region with a tie at one end passes there, and our script measures every part. `make rules` runs it on the whole macro and on the I/Q pair, and `tests/test_rules.py` writes small layouts that break each rule.
 
 ## Drawn macro
 
