@@ -266,37 +266,17 @@ instances was added, and they come from the transistor testbench of the pair
 Planted fault
 -------------
 
-``tests/faults/lochain_long_last_stage.patch`` draws the LO chain's last stage
-at l=1.3u instead of 0.13u. The ring gates are then driven far more slowly, a3
-changes with the corner and at both slow corners even turns expanding, and the model's
-IIP3 falls by 5 to 10 dB. ``signoff run signoff/dayring.toml`` reruns row
-model_iip3_check on a patched copy at every corner and reads:
+``tests/faults/ifnet_series_narrow.patch`` enters the IF network's series arms
+at w=0.642u instead of 6.42u, in the schematic and in the layout script drawn
+from it, so each arm is about 300 ohm instead of 30 ohm. The IF product is
+divided down before it reaches the load, and because a1 comes from the core
+with this IF network, the model's gain moves with the whole mixer's loss.
+``signoff run signoff/dayring.toml`` reruns row function_typ on a patched copy,
+which reads 19.37 dB at typ against the limit of 13 dB.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - model IIP3 (dBm)
-     - IIP3 difference (dB)
-     - IM3 slope
-   * - typ
-     - 10.23
-     - 0.35
-     - 2.86
-   * - slow_hot
-     - 5.25
-     - 11.61
-     - 7.16
-   * - slow_cold
-     - 3.26
-     - 3.40
-     - 4.36
-   * - fast_cold
-     - 14.07
-     - 0.12
-     - 2.93
-
-The row fails at both slow corners, where the weak stage no longer drives the
-gates near the rails and the ring stops behaving as a cubic. The model's IIP3
-stays above the specification's 0 dBm at every corner under this fault, so row
-iip3 alone would not catch it.
+The model's first planted fault drew the LO chain's last stage at l=1.3u in
+its schematic and moved a3 far enough to fail model_iip3_check at both slow
+corners. Once the chain was drawn, every configuration simulated the drawn
+chain and that patch changed no simulated figure, so it now fails LVS in the
+chain's own configuration. The failure note on the chain fault that no longer
+reached the simulated netlist tells how it moved, with its figures.
