@@ -209,8 +209,8 @@ hop-run:
 # leaves off rppd. Leaves come first, because the macro reads their GDS as instances, and the
 # macro comes before the I/Q pair, which reads its GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES := dayring_core dayring_lobias dayring_lochain dayring_ifnet
-RPPD_CELLS := dayring_core dayring_lobias dayring_ifnet
+LEAVES := dayring_core dayring_lobias dayring_lochain dayring_ifnet dayring_ppf
+RPPD_CELLS := dayring_core dayring_lobias dayring_ifnet dayring_ppf
 DRAWN := $(LEAVES) dayring dayring_iq
 
 layout:
