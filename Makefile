@@ -7,7 +7,7 @@ BENCH ?= mixer
 CORNER ?= typ
 comma := ,
 
-.PHONY: mixer sim model model-lint test layout extracted layout-png route-caps iq-route-caps ripple rules check signoff pending plots plot-startup plot-records plot-iq clean
+.PHONY: mixer sim model model-lint test layout extracted layout-png route-caps iq-route-caps ripple rules check signoff pending plots plot-startup plot-records plot-iq plot-iqrx clean
 
 # whole mixer at typ
 mixer: extracted
@@ -178,6 +178,32 @@ iq-shared:
 	$(call timed_run,iq_shared,$(SIM) iq_shared --corner typ \
 		--out $(RECORDS_DIR)/iq_shared)
 
+# I/Q down-converter records, outside CI: nominal at every corner in each band, 30 fixed-seed
+# mismatch samples at typ in band #3 (the first 8 are the samples of the iqrx_irr_mismatch row)
+# and EN low at every corner
+IQRX_SAMPLES ?= 30
+IQRX_LOS := 3.432e9$(comma)3.96e9$(comma)4.488e9
+
+.PHONY: iqrx-records iqrx-corners iqrx-mismatch iqrx-off
+iqrx-records: extracted
+	-$(MAKE) --no-print-directory iqrx-corners
+	-$(MAKE) --no-print-directory iqrx-mismatch
+	-$(MAKE) --no-print-directory iqrx-off
+	$(PYTHON) -m dayring.recordtables tables $(RECORDS_DIR) doc/records --iqrx > $(RECORDS_DIR)/iqrx_tables.rst
+	@echo "tables in $(RECORDS_DIR)/iqrx_tables.rst, CSV files in doc/records"
+
+iqrx-corners:
+	$(call timed_run,iqrx_corners,$(SIM) iqrx --corner $(ALL_CORNERS) --samples 0 --at flo=$(IQRX_LOS) \
+		-j $(RECORDS_JOBS) --out $(RECORDS_DIR)/iqrx_corners)
+
+iqrx-mismatch:
+	$(call timed_run,iqrx_mismatch,$(SIM) iqrx --corner typ --at flo=4.488e9 --samples $(IQRX_SAMPLES) \
+		-j $(RECORDS_JOBS) --out $(RECORDS_DIR)/iqrx_mismatch)
+
+iqrx-off:
+	$(call timed_run,iqrx_off,$(SIM) iqrx_off --corner $(ALL_CORNERS) \
+		-j $(RECORDS_JOBS) --out $(RECORDS_DIR)/iqrx_off)
+
 # conversion loss over band group 1 at the band-group code, outside CI: the readings and pick of
 # the band_group testbenches, then every band tone with its own band's LO, at typ and slow_hot
 .PHONY: records-band-group-loss band-group-loss-run
@@ -274,7 +300,7 @@ layout-png: layout
 DATASHEET_DIR := build/datasheet
 RECORDS := doc/records
 
-plots: plot-startup plot-records plot-iq
+plots: plot-startup plot-records plot-iq plot-iqrx
 
 plot-startup: extracted
 	signoff sim signoff/dayring.toml startup --corner typ --out $(DATASHEET_DIR)/startup
@@ -288,6 +314,9 @@ plot-records:
 
 plot-iq:
 	$(PYTHON) doc/plots/iq.py $(RECORDS)/iq_corners.csv $(RECORDS)/iq_mismatch.csv doc/iq_irr.png
+
+plot-iqrx:
+	$(PYTHON) doc/plots/iqrx.py $(RECORDS)/iqrx_corners.csv $(RECORDS)/iqrx_mismatch.csv doc/iqrx_irr.png
 
 # own measurement of LU.b and the wide-metal spacing rules, on the whole macro and the I/Q pair
 rules: layout

@@ -17,7 +17,7 @@ from .bandloss import if_frequency, read_band_loss, sideband
 from .bandtrim import BANDS
 from .bench import BAND_LOS, GATE_THRESHOLD, GUARD_INTERVAL, TRIM_CODES, UNTRIMMED_CODE
 from .measure import MeasureError, p1db, worst
-from .post import HOP_BANDS, compression_curve
+from .post import HOP_BANDS, band_of, compression_curve
 from .trim import band_select, read_band_readings, read_readings, select
 from .trimrecord import read_band
 from .twotone import CODE as TWO_TONE_CODE
@@ -51,6 +51,15 @@ COLUMNS = {
                     "loss_i_db", "loss_q_db"),
     "iq_shared": ("corner", "s11_node_db", "gain_imbalance_db", "phase_error_deg", "irr_db",
                   "loss_i_db", "loss_q_db"),
+    "iqrx_corners": ("corner", "band", "lo_ghz", "gain_imbalance_db", "phase_error_deg", "irr_db",
+                     "loss_i_db", "loss_q_db", "loss_worst_db", "duty_ip_pct", "duty_qp_pct",
+                     "duty_in_pct", "duty_qn_pct", "duty_worst_pct", "gate_quad_error_deg",
+                     "lo_pin_ip_peak_v", "lo_pin_qp_peak_v", "lo_pin_in_peak_v", "lo_pin_qn_peak_v",
+                     "lo_pin_min_peak_v", "power_mw"),
+    "iqrx_mismatch": ("corner", "sample", "band", "irr_db", "phase_error_deg", "gain_imbalance_db",
+                      "loss_worst_db", "duty_worst_pct", "gate_quad_error_deg",
+                      "lo_pin_min_peak_v"),
+    "iqrx_off": ("corner", "gate_max_mv", "if_max_mv", "supply_ua"),
     "hop": ("corner", "hop_phase_deg", "from_band", "to_band", "lop_settle_ns", "lon_settle_ns",
             "overlap", "overlap_max_pct", "overlap_if_pct", "if_dbm", "loss_db"),
 }
@@ -373,6 +382,93 @@ def iq_shared_rows(record):
             for corner, figures in record.items()]
 
 
+# I/Q down-converter records
+
+IQRX_FIGURES = COLUMNS["iqrx_corners"][3:]
+IQRX_MISMATCH_FIGURES = COLUMNS["iqrx_mismatch"][3:]
+IQRX_OFF_FIGURES = COLUMNS["iqrx_off"][1:]
+IQRX_MISMATCH_BAND = 3
+IQRX_FOLDER = re.compile(r"^(\w+?)_flo_(\d+(?:\.\d*)?(?:[eE][+-]?\d+)?)(?:_sample_(\d+))?$")
+
+
+def iqrx_run(path, corner):
+    """(band, sample) of a down-converter run folder, which names its corner, the LO that --at
+    set and any mismatch sample, the nominal case as sample 0."""
+    match = IQRX_FOLDER.match(path.name)
+    if not match or match.group(1) != corner:
+        raise MeasureError(f"{path}: not an flo run of {corner}")
+    try:
+        band = band_of(float(match.group(2)))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return band, int(match.group(3) or 0)
+
+
+def iqrx_corners_record(folder, corners, bands=BANDS):
+    """{(corner, band): figures} of the down-converter at nominal, one run at every corner and
+    band."""
+    record = {}
+    for corner, paths in bench_folders(folder, "iqrx", corners).items():
+        for path in paths:
+            band, sample = iqrx_run(path, corner)
+            if sample:
+                raise MeasureError(f"{path}: a mismatch sample, the corner record runs nominal")
+            if (corner, band) in record:
+                raise MeasureError(f"{folder}: two iqrx runs at {corner} in band #{band}")
+            record[(corner, band)] = post_figures(path, IQRX_FIGURES)
+
+    def order(key):
+        return list(corners).index(key[0]), key[1]
+
+    expected = {(corner, band) for corner in corners for band in bands}
+    missing = sorted(expected - set(record), key=order)
+    extra = sorted(set(record) - expected, key=order)
+    if missing or extra:
+        listed = ", ".join(f"{corner} in band #{band}" for corner, band in missing + extra)
+        raise MeasureError(f"{folder}: iqrx runs {'missing' if missing else 'not asked for'}: "
+                           f"{listed}")
+    return {key: record[key] for key in sorted(record, key=order)}
+
+
+def iqrx_mismatch_record(folder, corners, corner="typ", band=IQRX_MISMATCH_BAND):
+    """[(sample, figures)] of the mismatch run in one band, the nominal case as sample 0."""
+    found = bench_folders(folder, "iqrx", corners)
+    samples = []
+    for path in found.get(corner, []):
+        run_band, number = iqrx_run(path, corner)
+        if run_band != band:
+            raise MeasureError(f"{path}: a run in band #{run_band}, the record is of band #{band}")
+        samples.append((number, post_figures(path, IQRX_FIGURES)))
+    samples.sort(key=lambda item: item[0])
+    numbers = [number for number, _ in samples]
+    if len(numbers) < 2 or numbers != list(range(len(numbers))):
+        raise MeasureError(f"{folder}: samples {numbers} at {corner}, expected 0 to N")
+    return samples
+
+
+def iqrx_off_record(folder, corners):
+    """{corner: figures} of the down-converter with EN low, which the deck itself prints."""
+    return {corner: required_figures(path / "run.log", IQRX_OFF_FIGURES)
+            for corner, path in single_folders(folder, "iqrx_off", corners, corners).items()}
+
+
+def iqrx_corners_rows(record):
+    return [(corner, band, f"{BAND_LOS[band] / 1e9:.3f}") + iq_values(figures, IQRX_FIGURES)
+            for (corner, band), figures in record.items()]
+
+
+def iqrx_mismatch_rows(samples, corner="typ", band=IQRX_MISMATCH_BAND):
+    return [(corner, number, band) + iq_values(figures, IQRX_MISMATCH_FIGURES)
+            for number, figures in samples]
+
+
+# With EN low every figure is far below a unit, so they keep four significant digits in place of
+# three decimals.
+def iqrx_off_rows(record):
+    return [(corner,) + tuple(f"{figures[name]:.4g}" for name in IQRX_OFF_FIGURES)
+            for corner, figures in record.items()]
+
+
 # band hop record
 
 HOP_CORNERS = ("typ", "slow_hot")
@@ -474,6 +570,74 @@ def iq_mismatch_text(samples):
 
 def iq_shared_text(record):
     return [rst_table(("Corner", "S11 at the node (dB)") + IQ_HEADER, iq_shared_rows(record))]
+
+
+IQRX_ROW_SAMPLES = 8
+IQRX_LABELS = {
+    "irr_db": "IRR (dB)",
+    "phase_error_deg": "Phase error (deg)",
+    "gain_imbalance_db": "Gain imbalance (dB)",
+    "loss_i_db": "I loss (dB)",
+    "loss_q_db": "Q loss (dB)",
+    "loss_worst_db": "Worse loss (dB)",
+    "duty_ip_pct": "Duty ip (%)",
+    "duty_qp_pct": "Duty qp (%)",
+    "duty_in_pct": "Duty in (%)",
+    "duty_qn_pct": "Duty qn (%)",
+    "duty_worst_pct": "Duty furthest from 50 % (%)",
+    "gate_quad_error_deg": "Gate quadrature error (deg)",
+    "lo_pin_min_peak_v": "Smallest LO pin peak (V)",
+    "power_mw": "Power (mW)",
+}
+IQRX_TABLES = (
+    ("irr_db", "gain_imbalance_db", "phase_error_deg", "loss_i_db", "loss_q_db", "power_mw"),
+    ("duty_ip_pct", "duty_qp_pct", "duty_in_pct", "duty_qn_pct", "gate_quad_error_deg",
+     "lo_pin_min_peak_v"),
+)
+
+
+def under_limit(items):
+    """Text naming the items whose IRR is under the limit."""
+    under = [name for name, figures in items if figures["irr_db"] < IRR_LIMIT_DB]
+    return f"{len(under)} under {IRR_LIMIT_DB:.0f} dB" + (f" ({', '.join(under)})" if under else "")
+
+
+def iqrx_corners_text(record):
+    blocks = [rst_table(("Corner", "Band", "LO (GHz)") + tuple(IQRX_LABELS[name] for name in names),
+                        [(corner, f"#{band}", f"{BAND_LOS[band] / 1e9:.3f}")
+                         + iq_values(figures, names)
+                         for (corner, band), figures in record.items()])
+              for names in IQRX_TABLES]
+    runs = [(f"{corner} in band #{band}", figures) for (corner, band), figures in record.items()]
+    lowest, lowest_figures = min(runs, key=lambda item: item[1]["irr_db"])
+    lossiest, lossiest_figures = max(runs, key=lambda item: item[1]["loss_worst_db"])
+    skewed, skewed_figures = max(runs, key=lambda item: abs(item[1]["duty_worst_pct"] - 50))
+    blocks.append(f"Lowest IRR {lowest_figures['irr_db']:.2f} dB ({lowest}), {under_limit(runs)}. "
+                  f"Worst loss {lossiest_figures['loss_worst_db']:.2f} dB ({lossiest}), duty "
+                  f"furthest from 50 % {skewed_figures['duty_worst_pct']:.2f} % ({skewed}).")
+    return blocks
+
+
+def iqrx_mismatch_text(samples, band=IQRX_MISMATCH_BAND):
+    drawn = [(number, figures) for number, figures in samples if number > 0]
+    rows = []
+    for name in IQRX_MISMATCH_FIGURES:
+        low, high, mean, sigma = spread([figures[name] for _, figures in drawn])
+        rows.append((IQRX_LABELS[name], f"{low:.3f}", f"{high:.3f}", f"{mean:.3f}", f"{sigma:.3f}"))
+    named = [(f"sample {number}", figures) for number, figures in drawn]
+    worst_number, worst_figures = min(drawn, key=lambda item: item[1]["irr_db"])
+    summary = (f"{len(drawn)} samples at typ in band #{band}, lowest IRR "
+               f"{worst_figures['irr_db']:.2f} dB (sample {worst_number}), {under_limit(named)}.")
+    row_samples = [figures for number, figures in drawn if number <= IQRX_ROW_SAMPLES]
+    if len(row_samples) == IQRX_ROW_SAMPLES:
+        summary += (f" Samples 1 to {IQRX_ROW_SAMPLES}, which the CI row runs, reach down to "
+                    f"{min(figures['irr_db'] for figures in row_samples):.2f} dB.")
+    return [rst_table(("Figure", "Lowest", "Highest", "Mean", "Sigma"), rows), summary]
+
+
+def iqrx_off_text(record):
+    return [rst_table(("Corner", "Largest ring-gate excursion (mV)", "Largest IF excursion (mV)",
+                       "Supply current (uA)"), iqrx_off_rows(record))]
 
 
 # writers
@@ -644,11 +808,12 @@ def noise_text(results):
 
 # all tables
 
-def tables(records_dir, out_dir, command, pair=False, hop=False, band_group=False):
+def tables(records_dir, out_dir, command, pair=False, hop=False, band_group=False, iqrx=False):
     """Write the CSV tables of every record that ran, and return (text for the document, failures).
     With pair, the I/Q pair's records (make iq-records) in place of the single macro's, with
-    hop, the band hop record (make hop) alone, and with band_group, the band-group loss record
-    (make records-band-group-loss) alone."""
+    iqrx, the I/Q down-converter's (make iqrx-records), with hop, the band hop record (make hop)
+    alone, and with band_group, the band-group loss record (make records-band-group-loss)
+    alone."""
     records_dir = Path(records_dir)
     out_dir = Path(out_dir)
     corners = corner_names()
@@ -707,6 +872,23 @@ def tables(records_dir, out_dir, command, pair=False, hop=False, band_group=Fals
                iq_shared_rows, iq_shared_text)
         return finish()
 
+    if iqrx:
+        # signoff sim judges every value that a run prints against every row of the figure, the
+        # rows of another band or corner included, and exits 1 on any miss or on a value that it
+        # takes to lack its unit's prefix (if_max_mv with EN low). A record lists such values
+        # rather than refusing them, but every run must still have printed each figure, so a run
+        # that failed to simulate is refused all the same.
+        record("iqrx_corners", "I/Q down-converter at every corner and band", ["iqrx_corners"],
+               lambda: iqrx_corners_record(records_dir / "iqrx_corners", corners),
+               iqrx_corners_rows, iqrx_corners_text, exits=(0, 1))
+        record("iqrx_mismatch", "I/Q down-converter over mismatch", ["iqrx_mismatch"],
+               lambda: iqrx_mismatch_record(records_dir / "iqrx_mismatch", corners),
+               iqrx_mismatch_rows, iqrx_mismatch_text, exits=(0, 1))
+        record("iqrx_off", "I/Q down-converter with EN low", ["iqrx_off"],
+               lambda: iqrx_off_record(records_dir / "iqrx_off", corners),
+               iqrx_off_rows, iqrx_off_text, exits=(0, 1))
+        return finish()
+
     picks = record("s11_band", "S11 over the band", ["s11"],
                    lambda: s11_record(records_dir / "s11", corners), s11_rows, s11_text)
     record("band_loss", "Conversion loss over the band", ["band_loss"],
@@ -744,6 +926,8 @@ def main(argv=None):
     choice = table_parser.add_mutually_exclusive_group()
     choice.add_argument("--pair", action="store_true",
                         help="the I/Q pair's records in place of the single macro's")
+    choice.add_argument("--iqrx", action="store_true",
+                        help="the I/Q down-converter's records in place of the single macro's")
     choice.add_argument("--hop", action="store_true", help="the band hop record alone")
     choice.add_argument("--band-group", action="store_true",
                         help="the band-group loss record alone")
@@ -758,12 +942,14 @@ def main(argv=None):
         command = f"{GENERATOR} tables {arguments.records_dir} {arguments.out_dir}"
         if arguments.pair:
             command += " --pair"
+        if arguments.iqrx:
+            command += " --iqrx"
         if arguments.hop:
             command += " --hop"
         if arguments.band_group:
             command += " --band-group"
         text, failures = tables(arguments.records_dir, arguments.out_dir, command, arguments.pair,
-                                arguments.hop, arguments.band_group)
+                                arguments.hop, arguments.band_group, arguments.iqrx)
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

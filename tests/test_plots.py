@@ -176,3 +176,76 @@ def test_iq_plot_without_a_corner_fails(tmp_path):
     result = plot("iq.py", corners, mismatch, tmp_path / "iq.png")
     assert result.returncode == 1
     assert "no row at slow_cold" in result.stderr
+
+
+# I/Q down-converter
+
+def iqrx_records(tmp_path, samples=30):
+    from dayring import recordtables
+    from test_recordtables import iqrx_runs
+
+    base = tmp_path / "records"
+    corner_irr = {("typ", 1): "54.61", ("slow_hot", 3): "31.20", ("fast_cold", 2): "60.00"}
+    phases = [f"{3.0 * math.sin(number):.3f}" for number in range(samples + 1)]
+    sample_irr = [f"{max(25.0, 31.63 + 20 * math.log10(3 / max(abs(float(phase)), 0.01))):.2f}"
+                  for phase in phases]
+    iqrx_runs(base, samples, corner_irr, sample_irr, phases)
+    recordtables.tables(base, tmp_path, "python3 -m dayring.recordtables tables", iqrx=True)
+    return tmp_path / "iqrx_corners.csv", tmp_path / "iqrx_mismatch.csv"
+
+
+def test_iqrx_plot(tmp_path):
+    corners, mismatch = iqrx_records(tmp_path)
+    result = plot("iqrx.py", corners, mismatch, tmp_path / "iqrx.png")
+    assert result.returncode == 0, result.stderr
+    assert_small_png(tmp_path / "iqrx.png")
+    assert "band #1: typ 54.61 dB, slow_hot 78.02 dB" in result.stdout
+    assert "band #3: typ 78.02 dB, slow_hot 31.20 dB" in result.stdout
+    assert "30 samples in band #3: lowest" in result.stdout
+
+
+def test_iqrx_plot_with_too_few_samples_fails(tmp_path):
+    corners, mismatch = iqrx_records(tmp_path, samples=5)
+    result = plot("iqrx.py", corners, mismatch, tmp_path / "iqrx.png")
+    assert result.returncode == 1
+    assert "5 samples, at least 8 expected" in result.stderr
+    assert not (tmp_path / "iqrx.png").exists()
+
+
+def test_iqrx_plot_without_a_band_fails(tmp_path):
+    corners, mismatch = iqrx_records(tmp_path)
+    text = "\n".join(line for line in corners.read_text().splitlines()
+                     if not line.startswith("slow_cold,2,"))
+    corners.write_text(text + "\n")
+    result = plot("iqrx.py", corners, mismatch, tmp_path / "iqrx.png")
+    assert result.returncode == 1
+    assert "no row at slow_cold in band #2" in result.stderr
+
+
+def test_iqrx_plot_of_samples_in_another_band_fails(tmp_path):
+    corners, mismatch = iqrx_records(tmp_path)
+    mismatch.write_text(mismatch.read_text().replace("typ,7,3,", "typ,7,1,"))
+    result = plot("iqrx.py", corners, mismatch, tmp_path / "iqrx.png")
+    assert result.returncode == 1
+    assert "samples in band #1, the record is of band #3" in result.stderr
+
+
+def test_iqrx_plot_with_a_garbled_value_fails(tmp_path):
+    corners, mismatch = iqrx_records(tmp_path)
+    lines = mismatch.read_text().splitlines()
+    fields = lines[-1].split(",")
+    fields[3] = "n/a"
+    lines[-1] = ",".join(fields)
+    mismatch.write_text("\n".join(lines) + "\n")
+    result = plot("iqrx.py", corners, mismatch, tmp_path / "iqrx.png")
+    assert result.returncode == 1
+    assert "irr_db 'n/a' is not a number" in result.stderr
+
+
+@pytest.mark.parametrize("absent", ["corners", "mismatch"])
+def test_iqrx_plot_without_a_record_fails(tmp_path, absent):
+    corners, mismatch = iqrx_records(tmp_path)
+    {"corners": corners, "mismatch": mismatch}[absent].unlink()
+    result = plot("iqrx.py", corners, mismatch, tmp_path / "iqrx.png")
+    assert result.returncode == 1
+    assert "cannot read" in result.stderr

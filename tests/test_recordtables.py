@@ -465,3 +465,206 @@ def test_hop_record_of_a_failed_run_is_refused(tmp_path):
     _, failures = recordtables.tables(base, tmp_path / "tables", "tables", hop=True)
     assert len(failures) == 1 and "the run failed (exit 1)" in failures[0]
     assert not (tmp_path / "tables" / "hop.csv").exists()
+
+
+# I/Q down-converter records
+
+IQRX_LOG = """\
+gain_imbalance_db = -1.72448e-06
+phase_error_deg = -0.0143922
+irr_db = 78.0205
+loss_i_db = 9.74355
+loss_q_db = 9.74355
+loss_worst_db = 9.74355
+duty_ip_pct = 48.9393
+duty_qp_pct = 48.9394
+duty_in_pct = 48.9394
+duty_qn_pct = 48.9394
+duty_worst_pct = 48.9393
+gate_quad_error_deg = -0.014375
+lo_pin_ip_peak_v = 0.249893
+lo_pin_qp_peak_v = 0.249918
+lo_pin_in_peak_v = 0.249893
+lo_pin_qn_peak_v = 0.249918
+lo_pin_min_peak_v = 0.249893
+power_mw = 16.2435
+"""
+IQRX_OFF_LOG = """\
+Circuit: * dayring i/q down-converter with en low and the lo running
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 5012
+gate_max_mv = 0.000475756
+if_max_mv = 0.0122675
+supply_ua = 0.0549491
+"""
+IQRX_LOS = {1: "3432000000.0", 2: "3960000000.0", 3: "4488000000.0"}
+
+
+def iqrx_run(base, record, folder_name, text=IQRX_LOG, bench="iqrx", log="post.log"):
+    folder = base / record / "spec" / bench / folder_name
+    folder.mkdir(parents=True)
+    (folder / log).write_text(text)
+    (base / f"{record}.run").write_text(RUN.replace("trim_record", bench))
+
+
+def iqrx_runs(base, samples=4, corner_irr=None, sample_irr=None, phases=None):
+    corner_irr = corner_irr or {}
+    for corner in CORNERS:
+        for band, lo in IQRX_LOS.items():
+            text = IQRX_LOG.replace("78.0205", corner_irr.get((corner, band), "78.0205"))
+            iqrx_run(base, "iqrx_corners", f"{corner}_flo_{lo}", text)
+    for number in range(samples + 1):
+        name = f"typ_flo_{IQRX_LOS[3]}" + (f"_sample_{number}" if number else "")
+        text = IQRX_LOG
+        if sample_irr:
+            text = text.replace("78.0205", sample_irr[number])
+        if phases:
+            text = text.replace("-0.0143922", phases[number])
+        iqrx_run(base, "iqrx_mismatch", name, text)
+    for corner in CORNERS:
+        iqrx_run(base, "iqrx_off", corner, IQRX_OFF_LOG, "iqrx_off", "run.log")
+
+
+def test_iqrx_tables_write_the_three_records(tmp_path):
+    base = tmp_path / "records"
+    out = tmp_path / "tables"
+    iqrx_runs(base, corner_irr={("slow_hot", 3): "28.5"})
+
+    text, failures = recordtables.tables(base, out, "python3 -m dayring.recordtables tables",
+                                         iqrx=True)
+
+    assert failures == []
+    assert sorted(path.name for path in out.iterdir()) == [
+        "iqrx_corners.csv", "iqrx_mismatch.csv", "iqrx_off.csv"]
+    corners = recordtables.read_csv(out / "iqrx_corners.csv", "iqrx_corners")
+    assert [(row["corner"], row["band"]) for row in corners[:4]] == [
+        ("typ", "1"), ("typ", "2"), ("typ", "3"), ("slow_hot", "1")]
+    assert [row["lo_ghz"] for row in corners[:3]] == ["3.432", "3.960", "4.488"]
+    assert corners[5]["irr_db"] == "28.500" and corners[5]["power_mw"] == "16.244"
+    samples = recordtables.read_csv(out / "iqrx_mismatch.csv", "iqrx_mismatch")
+    assert [(row["sample"], row["band"]) for row in samples] == [
+        ("0", "3"), ("1", "3"), ("2", "3"), ("3", "3"), ("4", "3")]
+    off = recordtables.read_csv(out / "iqrx_off.csv", "iqrx_off")
+    assert off[0] == {"corner": "typ", "gate_max_mv": "0.0004758", "if_max_mv": "0.01227",
+                      "supply_ua": "0.05495"}
+    assert "Lowest IRR 28.50 dB (slow_hot in band #3), 1 under 30 dB (slow_hot in band #3)" in text
+    assert "4 samples at typ in band #3" in text
+
+
+def test_iqrx_mismatch_text_names_the_samples_under_the_limit(tmp_path):
+    irr = ["55.5", "41.0", "29.0", "33.0", "36.0", "38.0", "31.0", "40.0", "35.0", "27.5"]
+    phases = ["0.5", "1.5", "-3.3", "2.6", "-1.8", "1.3", "-2.9", "1.1", "2.0", "-4.0"]
+    iqrx_runs(tmp_path, samples=9, sample_irr=irr, phases=phases)
+    samples = recordtables.iqrx_mismatch_record(tmp_path / "iqrx_mismatch", CORNERS)
+    text = "\n".join(recordtables.iqrx_mismatch_text(samples))
+    assert ("9 samples at typ in band #3, lowest IRR 27.50 dB (sample 9), 2 under 30 dB "
+            "(sample 2, sample 9).") in text
+    assert "Samples 1 to 8, which the CI row runs, reach down to 29.00 dB." in text
+
+
+def test_iqrx_corners_record_needs_every_band(tmp_path):
+    iqrx_runs(tmp_path)
+    shutil.rmtree(tmp_path / "iqrx_corners" / "spec" / "iqrx" / f"slow_hot_flo_{IQRX_LOS[2]}")
+    with pytest.raises(MeasureError, match="missing: slow_hot in band #2"):
+        recordtables.iqrx_corners_record(tmp_path / "iqrx_corners", CORNERS)
+
+
+def test_iqrx_run_at_no_lo_of_the_band_group_is_refused(tmp_path):
+    iqrx_runs(tmp_path)
+    iqrx_run(tmp_path, "iqrx_corners", "typ_flo_3500000000.0")
+    with pytest.raises(MeasureError, match="typ_flo_3500000000.0: LO at 3.5 GHz is no LO"):
+        recordtables.iqrx_corners_record(tmp_path / "iqrx_corners", CORNERS)
+
+
+def test_iqrx_run_without_its_lo_is_refused(tmp_path):
+    iqrx_run(tmp_path, "iqrx_corners", "typ")
+    with pytest.raises(MeasureError, match="not an flo run of typ"):
+        recordtables.iqrx_corners_record(tmp_path / "iqrx_corners", CORNERS)
+
+
+def test_iqrx_mismatch_sample_in_the_corner_record_is_refused(tmp_path):
+    iqrx_runs(tmp_path)
+    iqrx_run(tmp_path, "iqrx_corners", f"typ_flo_{IQRX_LOS[1]}_sample_1")
+    with pytest.raises(MeasureError, match="a mismatch sample"):
+        recordtables.iqrx_corners_record(tmp_path / "iqrx_corners", CORNERS)
+
+
+def test_iqrx_mismatch_record_in_another_band_is_refused(tmp_path):
+    iqrx_run(tmp_path, "iqrx_mismatch", f"typ_flo_{IQRX_LOS[1]}")
+    iqrx_run(tmp_path, "iqrx_mismatch", f"typ_flo_{IQRX_LOS[1]}_sample_1")
+    with pytest.raises(MeasureError, match="a run in band #1, the record is of band #3"):
+        recordtables.iqrx_mismatch_record(tmp_path / "iqrx_mismatch", CORNERS)
+
+
+def test_iqrx_mismatch_record_needs_every_sample(tmp_path):
+    for name in ("", "_sample_1", "_sample_3"):
+        iqrx_run(tmp_path, "iqrx_mismatch", f"typ_flo_{IQRX_LOS[3]}{name}")
+    with pytest.raises(MeasureError, match=r"samples \[0, 1, 3\]"):
+        recordtables.iqrx_mismatch_record(tmp_path / "iqrx_mismatch", CORNERS)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("", "no irr_db"),
+    ("irr_db = 3O.5\n", "no irr_db"),
+    ("irr_db = nan\n", "irr_db = nan"),
+    ("irr_db = 78.0205\nirr_db = 78.0205\n", "irr_db is printed twice"),
+])
+def test_iqrx_record_with_a_missing_or_garbled_figure_fails(tmp_path, line, message):
+    iqrx_runs(tmp_path)
+    log = tmp_path / "iqrx_corners" / "spec" / "iqrx" / f"fast_cold_flo_{IQRX_LOS[3]}" / "post.log"
+    log.write_text(IQRX_LOG.replace("irr_db = 78.0205\n", line))
+    with pytest.raises(MeasureError, match=f"fast_cold_flo_{IQRX_LOS[3]}/post.log: {message}"):
+        recordtables.iqrx_corners_record(tmp_path / "iqrx_corners", CORNERS)
+
+
+def test_iqrx_off_record_needs_each_figure_in_the_deck_log(tmp_path):
+    iqrx_runs(tmp_path)
+    (tmp_path / "iqrx_off" / "spec" / "iqrx_off" / "slow_cold" / "run.log").write_text(
+        IQRX_OFF_LOG.replace("supply_ua = 0.0549491\n", ""))
+    with pytest.raises(MeasureError, match="slow_cold/run.log: no supply_ua"):
+        recordtables.iqrx_off_record(tmp_path / "iqrx_off", CORNERS)
+
+
+def test_iqrx_off_record_needs_every_corner(tmp_path):
+    iqrx_runs(tmp_path)
+    shutil.rmtree(tmp_path / "iqrx_off" / "spec" / "iqrx_off" / "fast_cold")
+    with pytest.raises(MeasureError, match="no iqrx_off run at fast_cold"):
+        recordtables.iqrx_off_record(tmp_path / "iqrx_off", CORNERS)
+
+
+def test_iqrx_record_with_a_row_missed_is_listed(tmp_path):
+    base = tmp_path / "records"
+    iqrx_runs(base)
+    for name in ("iqrx_corners", "iqrx_mismatch", "iqrx_off"):
+        run = base / f"{name}.run"
+        run.write_text(run.read_text().replace("exit 0", "exit 1"))
+    _, failures = recordtables.tables(base, tmp_path / "tables", "tables", iqrx=True)
+    assert failures == []
+
+
+def test_iqrx_record_of_a_run_that_failed_to_simulate_is_refused(tmp_path):
+    base = tmp_path / "records"
+    iqrx_runs(base)
+    (base / "iqrx_corners" / "spec" / "iqrx" / f"typ_flo_{IQRX_LOS[2]}" / "post.log").unlink()
+    run = base / "iqrx_corners.run"
+    run.write_text(run.read_text().replace("exit 0", "exit 1"))
+    run = base / "iqrx_off.run"
+    run.write_text(run.read_text().replace("exit 0", "exit 2"))
+    _, failures = recordtables.tables(base, tmp_path / "tables", "tables", iqrx=True)
+    assert len(failures) == 2
+    assert f"typ_flo_{IQRX_LOS[2]}/post.log: cannot read" in failures[0]
+    assert "the run failed (exit 2)" in failures[1]
+    assert sorted(path.name for path in (tmp_path / "tables").iterdir()) == ["iqrx_mismatch.csv"]
+
+
+def test_iqrx_tables_command_line(tmp_path, capsys):
+    base = tmp_path / "records"
+    out = tmp_path / "tables"
+    iqrx_runs(base)
+    assert recordtables.main(["tables", str(base), str(out), "--iqrx"]) == 0
+    first = (out / "iqrx_off.csv").read_text().splitlines()[0]
+    assert first == (f"# Generated by python3 -m dayring.recordtables tables {base} {out} --iqrx, "
+                     "do not edit")
+    assert "I/Q down-converter with EN low" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        recordtables.main(["tables", str(base), str(out), "--iqrx", "--pair"])
