@@ -209,8 +209,8 @@ hop-run:
 # leaves off rppd. Leaves come first, because the macro reads their GDS as instances, and the
 # macro comes before the I/Q pair, which reads its GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES := dayring_core dayring_lobias dayring_lochain dayring_ifnet
-RPPD_CELLS := dayring_core dayring_lobias dayring_ifnet
+LEAVES := dayring_core dayring_lobias dayring_lochain dayring_ifnet dayring_loamp
+RPPD_CELLS := dayring_core dayring_lobias dayring_ifnet dayring_loamp
 DRAWN := $(LEAVES) dayring dayring_iq
 
 layout:
@@ -238,7 +238,7 @@ ripple: extracted
 # extraction (through each cell's own configuration) with the fingers of each transistor merged
 # into one device with ng, which the kit's model evaluates several times faster than one device
 # a finger
-FINGER_CELLS := dayring_core dayring_lobias dayring_lochain
+FINGER_CELLS := dayring_core dayring_lobias dayring_lochain dayring_loamp
 
 # The pair's configuration names its merged netlist in the extracted key, and signoff extract would
 # hand that file back, so the empty merged_netlist takes the key away for this step.
