@@ -73,8 +73,8 @@ CROUTEQN GATEQN 0 {cw_lo_route + 2*cw_lo_pair}
 set num_threads=1
 save v(loip) v(aip) v(gateip) v(vdd) v(flo) i(vddip)
 
-* Long enough for 8 periods of the lowest LO of band group 1
-tran 1p 8.84n 6.2n
+* Long enough for the last falling edge of 8 periods at the lowest LO of band group 1
+tran 1p 9.2n 6.2n
 
 let tlo = 1/v(flo)[0]
 let stop = 6.5n + 8*tlo
