@@ -51,7 +51,7 @@ Sizes
      - keep about 0.8 of IN's swing on G1 and GP1 while loading the filter with about 50 fF
    * - XMN1, XMN2
      - sg13_lv_nmos 24 um, 12 fingers of 2 um
-     - near 20 uA/um at slow_cold, where fT is about 6 times the LO
+     - near 25 uA/um at slow_cold, well above threshold
    * - XMP1, XMP2
      - sg13_lv_pmos 7.5 um, 3 fingers of 2.5 um
      - sets each stage's current, about 0.6 mA at slow_cold and 1 mA at typ
@@ -72,8 +72,10 @@ Sizes
      - holds OUT low while EN is low
 
 Stage 1 is as wide as stage 2, because N1 carries stage 2's nMOS gate with
-its Miller capacitance. A stage 1 of two thirds the width gave 0.44 V at
-slow_hot, and a wider stage 2 lowered the swing. Stage 1's input capacitance
+its Miller capacitance. The first drawn cut had a stage 1 of 16 um and 5 um,
+which gave 0.470 V at slow_hot as a schematic and 0.426 V drawn, mostly
+because of N1's wiring. With estimates of that wiring on the schematic, a
+wider stage 1 raised the swing and a wider stage 2 lowered it. Stage 1's input capacitance
 is 50 fF at slow_cold and 53 fF at typ at 4.488 GHz, with about 1.3 kohm in
 parallel (a small-signal run of the schematic in the testbench's load, not
 kept as a testbench), and the drawn IN adds 2.5 fF to VSS. That is inside the
@@ -188,9 +190,7 @@ swing at the macro's pin to at least 0.44 V at 4.488 GHz at every corner.
      - 3.48
 
 The worst swing is 0.461 V at slow_hot in band #3, 4.9 % over the row's
-limit. The same amplifier as a schematic gave 0.497 V at slow_cold and
-0.470 V at slow_hot in a first cut with a narrower stage 1, and the drawn N1
-(about 12 fF of wiring) costs about 0.03 V at slow_hot.
+limit.
 
 The ring-gate duty of 45.2 to 45.3 % at the slow corners in band #3 is
 outside the 50 plus or minus 3 % that the down-converter's duty rows ask for.
@@ -203,7 +203,7 @@ testbench does not use, so they must be read there.
 The supply current is about 2 mA at typ (2.5 mW) and 3.5 mA at fast_cold
 (4.6 mW), against the 1 mW an amplifier of the power estimate. The slow
 corners set it. The pMOS loads must carry about 0.6 mA a stage at slow_cold
-to hold the nMOS near 20 uA/um, and their full VGS at fast_cold, where the
+to hold the nMOS near 25 uA/um, and their full VGS at fast_cold, where the
 load is a 1.32 V gate drive, gives about three times that. Four amplifiers
 take about 10 mW at typ.
 

@@ -17,7 +17,7 @@ XMENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * About 216 fF and 96 fF, so that G1 and GP1 keep about 0.8 of the swing at IN
 XC1 IN G1 cap_cmim w=12u l=12u
 XC1P IN GP1 cap_cmim w=8u l=8u
-* About 0.5 mA at slow_cold, with the nMOS near 20 uA/um, where its fT is about 6 times the LO.
+* About 0.6 mA at slow_cold, with the nMOS near 25 uA/um, well above threshold.
 * N1 carries stage 2's gate with its Miller capacitance, so stage 1 is as wide as stage 2.
 XMN1 N1 G1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XMP1 N1 GP1 VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=3
