@@ -3,7 +3,7 @@
 .subckt dayring_loamp IN OUT EN VDD VSS
 
 * A self-biased inverter sits at mid-supply, which at slow_cold (1.08 V, -40 C) leaves both
-* devices under threshold with a gain of about 0.9 at 4.488 GHz, whatever their size. Each
+* devices under threshold with a gain under 1 at 4.488 GHz, whatever their size. Each
 * stage here is therefore an nMOS with a pMOS load whose gate rests at VSS while enabled, so
 * both conduct well above threshold at every corner, and the pMOS gate takes the LO through
 * its own cmim as well.
