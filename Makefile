@@ -7,7 +7,7 @@ BENCH ?= mixer
 CORNER ?= typ
 comma := ,
 
-.PHONY: mixer sim model model-lint test layout extracted layout-png route-caps iq-route-caps ripple rules check signoff pending plots plot-startup plot-records plot-iq plot-iqrx clean
+.PHONY: mixer sim model model-lint test layout extracted layout-png route-caps iq-route-caps iqrx-route-caps ripple rules check signoff pending plots plot-startup plot-records plot-iq plot-iqrx clean
 
 # whole mixer at typ
 mixer: extracted
@@ -237,7 +237,7 @@ hop-run:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := dayring_core dayring_lobias dayring_lochain dayring_ifnet dayring_ppf dayring_loamp
 RPPD_CELLS := dayring_core dayring_lobias dayring_ifnet dayring_ppf dayring_loamp
-DRAWN := $(LEAVES) dayring dayring_iq
+DRAWN := $(LEAVES) dayring dayring_iq dayring_iqrx
 
 layout:
 	mkdir -p build/layout
@@ -255,6 +255,7 @@ layout:
 	$(PYTHON) layout/lvsref.py spice/dayring.spice build/layout/dayring_lvs.spice
 	$(PYTHON) layout/lvsref.py spice/dayring_lobuf.spice build/layout/dayring_lobuf_lvs.spice
 	$(PYTHON) layout/lvsref.py spice/dayring_iq.spice build/layout/dayring_iq_lvs.spice
+	$(PYTHON) layout/lvsref.py spice/dayring_iqrx.spice build/layout/dayring_iqrx_lvs.spice
 
 # supply ripple through 1 nH and 0.5 ohm, with and without the decoupling cmim
 ripple: extracted
@@ -275,6 +276,8 @@ extracted: layout
 	done
 	signoff extract signoff/dayring_iq.toml dayring_iq -D merged_netlist=
 	$(PYTHON) -m layout.fingers build/extracted/dayring_iq.spice build/extracted/dayring_iq.fingers.spice
+	signoff extract signoff/dayring_iqrx.toml dayring_iqrx -D merged_netlist=
+	$(PYTHON) -m layout.fingers build/extracted/dayring_iqrx.spice build/extracted/dayring_iqrx.fingers.spice
 
 # capacitance of the macro's top-level routes, for the estimates in spice/dayring.spice
 route-caps: layout
@@ -290,11 +293,21 @@ iq-route-caps: layout
 	cd build/routecaps_iq && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/routecaps_iq.tcl </dev/null >magic.log 2>&1
 	$(PYTHON) layout/routecaps.py build/routecaps_iq/dayring_iq.ext IFIP IFIN IFQP IFQN
 
-# pictures of the drawn core, the macro and the I/Q pair for the documents
+# capacitance of the down-converter's four LO routes from its own wiring, for the estimate in
+# spice/dayring_iqrx.spice, then the coupling between them in the flat extraction
+iqrx-route-caps: extracted
+	rm -rf build/routecaps_iqrx
+	mkdir -p build/routecaps_iqrx
+	cd build/routecaps_iqrx && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/routecaps_iqrx.tcl </dev/null >magic.log 2>&1
+	$(PYTHON) layout/routecaps.py build/routecaps_iqrx/dayring_iqrx.ext AMP_IP AMP_QP AMP_IN AMP_QN
+	$(PYTHON) layout/coupling.py build/extracted/dayring_iqrx.spice amp_ip amp_qp amp_in amp_qn
+
+# pictures of the drawn core, the macro, the I/Q pair and the down-converter for the documents
 layout-png: layout
 	$(PYTHON) layout/picture.py build/layout/dayring_core.gds doc/layout_core.png
 	$(PYTHON) layout/picture.py build/layout/dayring.gds doc/layout_macro.png --width 1200 --top-labels --text-um 2.5
 	$(PYTHON) layout/picture.py build/layout/dayring_iq.gds doc/layout_iq.png --width 700 --top-labels --text-um 4
+	$(PYTHON) layout/picture.py build/layout/dayring_iqrx.gds doc/layout_iqrx.png --width 800 --top-labels --text-um 5
 
 # datasheet plots, outside make check: the start-up from its own run, the rest from the records
 DATASHEET_DIR := build/datasheet
@@ -318,10 +331,12 @@ plot-iq:
 plot-iqrx:
 	$(PYTHON) doc/plots/iqrx.py $(RECORDS)/iqrx_corners.csv $(RECORDS)/iqrx_mismatch.csv doc/iqrx_irr.png
 
-# own measurement of LU.b and the wide-metal spacing rules, on the whole macro and the I/Q pair
+# own measurement of LU.b and the wide-metal spacing rules, on the whole macro, the I/Q pair and
+# the down-converter
 rules: layout
 	$(PYTHON) -m dayring.rules build/layout/dayring.gds
 	$(PYTHON) -m dayring.rules build/layout/dayring_iq.gds
+	$(PYTHON) -m dayring.rules build/layout/dayring_iqrx.gds
 
 test:
 	$(PYTHON) -m pytest -q tests

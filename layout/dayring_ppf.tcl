@@ -44,7 +44,7 @@ set top_half {6.8 5.6 4.7}
 set res_head 1.64
 
 # Columns: dummy, A, B, C, D, dummy, with a wall between every two
-set pitch 18.6
+set pitch 32.0
 set column_x {}
 for {set index 0} {$index < 6} {incr index} {
     lappend column_x [expr {($index - 2.5) * $pitch}]

@@ -1,8 +1,9 @@
 * Dayring I/Q down-converter: polyphase filter, four LO amplifiers and the I/Q pair
 
-* LO routes from each amplifier to its LO pin of the pair, all four drawn to one length and
-* shape. Estimate until the top cell is drawn.
-.param cw_amp_route=20f
+* LO routes from each amplifier to its LO pin of the pair, all four drawn to one length, from the
+* down-converter's own extracted wiring (make iqrx-route-caps, 17.6 to 17.8 fF), with the coupling
+* to other nets taken to ground
+.param cw_amp_route=17.7f
 
 .subckt dayring_iqrx LOP LON RFIP RFIN RFQP RFQN IFIP IFIN IFQP IFQN
 + TRIMI2 TRIMI1 TRIMI0 TRIMQ2 TRIMQ1 TRIMQ0 EN VDD VSS

@@ -13,8 +13,9 @@ Dayring LO amplifier behind the polyphase filter, swing at the macro's LO pin
 * Carries flo into the control block
 VFLO FLO 0 {flo}
 
-* Route from an amplifier to its macro's LO pin, estimate
-.param cw_amp_route=10f
+* Route from an amplifier to its macro's LO pin, from the drawn down-converter's own wiring
+* (make iqrx-route-caps), as in spice/dayring_iqrx.spice
+.param cw_amp_route=17.7f
 
 * Supplies and enable
 * Each amplifier has its own supply source, so that one amplifier's current can be read
