@@ -7,7 +7,7 @@ BENCH ?= mixer
 CORNER ?= typ
 comma := ,
 
-.PHONY: mixer sim model model-lint test layout extracted layout-png route-caps iq-route-caps iqrx-route-caps ripple rules check signoff pending plots plot-startup plot-records plot-iq plot-iqrx clean
+.PHONY: mixer sim model model-lint test run-minutes layout extracted layout-png route-caps iq-route-caps iqrx-route-caps ripple rules check signoff pending plots plot-startup plot-records plot-iq plot-iqrx clean
 
 # whole mixer at typ
 mixer: extracted
@@ -364,7 +364,11 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: rules extracted test pending signoff
+# Minutes of each row's runs from the run folders that signoff run left, for the README
+run-minutes:
+	$(PYTHON) -m dayring.runtimes build/signoff $(SIGNOFF_CONFIGS)
+
+check: rules extracted test pending signoff run-minutes
 
 clean:
 	rm -rf build .pytest_cache

@@ -212,6 +212,16 @@ def quadrature_error_deg(i_phasor, q_phasor):
     return wrap_deg(math.degrees(cmath.phase(q_phasor / i_phasor)) - QUADRATURE_DEG)
 
 
+def inner(waves, net):
+    """An inner net's voltage, by its hierarchical name or by the name that a flat extraction
+    gives it (xdut.xiq_xi_lop_g for xdut.xiq.xi.lop_g)."""
+    top, _, rest = net.partition(".")
+    for name in (f"v({net})", f"v({top}.{rest.replace('.', '_')})"):
+        if name in waves:
+            return waves[name]
+    raise MeasureError(f"{waves.path.name}: no column v({net}) or its flat name")
+
+
 def iqrx(folder):
     waves = read_wrdata(folder / "iqrx.txt")
     time = waves.time
@@ -240,7 +250,7 @@ def iqrx(folder):
     gates = {}
     for path in ("i", "q"):
         for phase in ("p", "n"):
-            gates[path + phase] = np.asarray(waves[f"v(xdut.xiq.x{path}.lo{phase}_g)"])
+            gates[path + phase] = np.asarray(inner(waves, f"xdut.xiq.x{path}.lo{phase}_g"))
     duties = {name: 100 * mean_duty(time, values, vdd / 2, start, stop, label=f"gate {name}")
               for name, values in gates.items()}
     for name in IQRX_PHASES:

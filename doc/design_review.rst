@@ -15,9 +15,8 @@ and gave R2.1 and R3.1 to R3.5. A third round read the plan beyond the
 specification (the drawn macro, the Q-path twin and band group 1) with the
 landed netlists, testbenches and configurations, and gave R4.1 to R4.5. A
 fourth round read the plan for band group 1 and the quadrature from one LO
-with the landed figures, and gave R5.1 to R5.6. R5.6 belongs to band group 1
-and is entered here; R5.1 to R5.5 come with the I/Q down-converter, which is
-not built yet.
+with the landed figures, and gave R5.1 to R5.6. R5.6 came with band group 1,
+and R5.1 to R5.5 with the I/Q down-converter.
 
 .. list-table::
    :header-rows: 1
@@ -266,6 +265,67 @@ not built yet.
        (8 samples) and ``make iq-mismatch`` (30 samples, 17.4 CPU minutes).
        The band-group benches band_group1 to band_group3, each with its own
        ``minutes`` and its own reading runs (document Band-group trim).
+   * - R5.1
+     - Behind a three-stage filter the LO pin sees 0.13 to 0.15 V peak, and
+       the landed input stage, with a gain of about 1.0 at slow_cold at
+       4.488 GHz, leaves the chain stalled with the ring gate at 0 V at both
+       slow corners.
+     - high
+     - One LO amplifier a phase (dayring_loamp) between the filter and each
+       macro's LO pin, its power counted and EN powering it down. A
+       self-biased inverter as planned gave a gain of only 0.73 at slow_cold,
+       because both devices sit below threshold at half of 1.08 V and -40 C
+       whatever their size, so each of its two stages is an nMOS with a pMOS
+       load whose gate rests at VSS, both gates taking the LO through their
+       own cmim (failure note on the inverter amplifier at slow_cold). It
+       costs about 2.1 mA a phase at typ against the plan's 1 mW.
+     - row loamp_swing of ``signoff/dayring_loamp.toml`` (at least 0.44 V at
+       the macro's LO pin at 4.488 GHz at every corner, on the extracted
+       amplifier), and the duty and loss rows of the down-converter in bands
+       #1 and #3 at every corner (iqrx_duty_band1, iqrx_duty_band3,
+       iqrx_loss_band1, iqrx_loss_band3).
+   * - R5.2
+     - Image rejection alone is a ratio of the I and Q outputs, so two LO
+       buffers that fail alike, or two near-zero IF tones, can still read
+       above 30 dB.
+     - high
+     - The down-converter's testbench prints each path's conversion loss and
+       the duty of every ring-gate net from the same transient, with rows in
+       the bands that the image-rejection rows run.
+     - rows iqrx_loss_band1, iqrx_loss_band3 (at most 13 dB) and
+       iqrx_duty_band1, iqrx_duty_band3 (50 +- 3 %) of
+       ``signoff/dayring.toml``, and ``tests/test_iqrx.py``, which reads a
+       stopped gate as a failed run.
+   * - R5.3
+     - The buffers' skew has about the sigma of the I/Q phase error (1.31 ps
+       at typ), which at band #3 is 2.1 degrees one sigma, while the plan ran
+       its mismatch samples only at band #1.
+     - medium
+     - The mismatch samples run at band #3, 8 in CI and 30 as a make target.
+     - row iqrx_irr_mismatch (8 fixed-seed samples at typ, 4.488 GHz) and
+       ``make iqrx-mismatch`` (30 samples, document I/Q down-converter).
+   * - R5.4
+     - A flat extraction keeps Magic's fingers, so image-rejection rows at
+       12 corner-band runs and 8 samples on it, with a fault aimed at them,
+       would push CI far past 25 minutes.
+     - medium
+     - The down-converter's rows run on the models configuration with the
+       leaves' merged-finger netlists, the fault aims at a typ-only row, the
+       flat configuration keeps one row on its own merged-finger netlist,
+       and the filter's row is an .ac bench.
+     - the CI wall and CPU time in the README, with the minutes of each row's
+       runs (``make run-minutes``, ``dayring/runtimes.py``).
+   * - R5.5
+     - The route rule bounded only the difference of the four LO routes'
+       capacitances, which count coupling as capacitance to ground, so a
+       parallel bus of the four would pass.
+     - low
+     - The four routes are drawn to one length (255 um), no two share a
+       track, the two north runs have a VSS line between them and each south
+       run one beside it, and the coupling is read from the flat extraction.
+     - ``make iqrx-route-caps``: 17.57 to 17.76 fF a route from the top cell's
+       own wiring and at most 0.82 fF between any two routes in the flat
+       extraction (commit b67f68f), in the document I/Q down-converter.
    * - R5.6
      - Bands #2 and #3 were to be judged by loss and S11 alone. At 4.488 GHz
        the landed chain gave a ring-gate duty of 57.1 % at slow_cold on the

@@ -130,3 +130,13 @@ def test_lo_off_the_band_group_fails(tmp_path):
     iqrx_waves(tmp_path, lo=4.224e9)
     with pytest.raises(MeasureError, match="no LO of band group 1"):
         post.iqrx(tmp_path)
+
+
+def test_flat_extraction_names(tmp_path, capsys):
+    iqrx_waves(tmp_path, duties={"ip": 0.5, "in": 0.52, "qp": 0.5, "qn": 0.5})
+    text = (tmp_path / "iqrx.txt").read_text()
+    for path in ("i", "q"):
+        for phase in ("p", "n"):
+            text = text.replace(f"v(xdut.xiq.x{path}.lo{phase}_g)", f"v(xdut.xiq_x{path}_lo{phase}_g)")
+    (tmp_path / "iqrx.txt").write_text(text)
+    assert run(tmp_path, capsys)["duty_in_pct"] == pytest.approx(52.0, abs=0.1)
