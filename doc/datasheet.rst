@@ -51,8 +51,8 @@ LON those of M2 and M4.
 
 Every block is drawn, and the macro is a hard macro with its GDS, LEF and
 LVS netlist (see Layout). Every figure below says which netlist it comes
-from. The long records were made before the LO buffers and the IF network
-were drawn, and say so.
+from. The long records were run again on the drawn leaves (commit ddf3e77),
+and each names its run.
 
 Ports
 -----
@@ -312,12 +312,12 @@ the model's parameters from transistor runs of the extracted leaves at the
 same corner and TRIM = 4, and compares the model's IIP3 with a short
 two-tone run on transistors (tones at 3.630 and 3.696 GHz), within 0.32 dB at
 every corner. The recorded 242.4 ns transistor run at the specification's
-tones gives 16.84, 13.18 and 12.71 dBm at typ, slow_hot and slow_cold with
+tones gives 17.24, 13.55 and 12.99 dBm at typ, slow_hot and slow_cold with
 -10 dBm a tone (document Long transistor records, section Two-tone IIP3).
-It was made with the LO buffers and the IF network as schematics and was not
-run again on the drawn leaves. All seven sign-off configurations end SIGNOFF
-PASS, with zero DRC errors and an LVS match for every drawn cell, the
-macro and the pair.
+It was made with every leaf extracted (``make records`` on commit ddf3e77,
+2026-12-25) and lies within 0.18 dB of the model of the same run. All seven
+sign-off configurations end SIGNOFF PASS, with zero DRC errors and an LVS
+match for every drawn cell, the macro and the pair.
 
 S11 before and after trim
 -------------------------
@@ -366,12 +366,12 @@ mid-scale code. S11 is the worst of nine tones from 3.168 to 3.696 GHz on a
 At every sign-off corner the port meets the S11 row at code 4 as well. The
 trim gains 0.9 to 1.2 dB at the band edge at the slow and fast corners, where
 the passive corner moves the rppd resistance and the transistor corner moves
-Zring, and 0.07 dB at typ, where it picks code 3. slow_hot and slow_cold pick the same code, because the pick is made at
+Zring, and 0.10 dB at typ, where it picks code 3. slow_hot and slow_cold pick the same code, because the pick is made at
 27 C and 1.2 V and both corners share the process and the passives. R(TRIM)
 is the port resistance with EN low at 27 C and 1.2 V. On 12 fixed-seed
-mismatch samples at typ the pick lands on the code with the best band S11 10
-times and one code below it twice, at most 0.04 dB worse (document Trim on
-mismatch samples, section Results).
+mismatch samples at typ the pick lands on the code with the best band S11
+every time, code 3 on ten samples and code 4 on two (``make trim-mismatch``
+on commit ddf3e77, document Trim on mismatch samples, section Results).
 
 .. figure:: s11_trim.png
 
@@ -379,16 +379,17 @@ mismatch samples, section Results).
    The dashed curve is code 4 (before trim), the solid one the picked code
    (after trim) and the grey ones the other codes. From the band S11 record
    (``signoff sim signoff/dayring.toml trim_record --corner
-   typ,slow_hot,slow_cold,fast_cold -j 4 --out build/records/s11`` on commit
-   df3d449, document Long transistor records), drawn by ``doc/plots/s11.py``
-   (``make plot-records``).
+   typ,slow_hot,slow_cold,fast_cold -j 3 --out build/records/s11`` on commit
+   ddf3e77, 2026-12-25, every leaf extracted, document Long transistor
+   records), drawn by ``doc/plots/s11.py`` (``make plot-records``).
 
-The record repeats the pick of the trim testbench at every corner (codes 4,
-6, 6 and 2) and gives the same band-worst figures before and after trim as
-the table above. The pick is the code with the best reflection at 3.432 GHz,
-and that is not always the code with the best band-worst S11. At slow_hot and
-slow_cold code 7 would be 0.81 and 0.54 dB better at the band edge, and at
-fast_cold code 1 would be 0.09 dB better. Every code meets the S11 row at
+The record repeats the pick of the trim testbench at every corner (codes 3,
+5, 5 and 2) and gives the same band-worst figures before and after trim as
+the table above, within 0.01 dB. The pick is the code with the best
+reflection at 3.432 GHz, and that is not always the code with the best
+band-worst S11. At typ it is, but at slow_hot and slow_cold code 7 would be
+1.45 and 0.69 dB better at the band edge, and at fast_cold code 1 would be
+0.22 dB better. Every code meets the S11 row at
 every corner, so the choice only moves the margin, and a lower code burns
 less of the RF power in the array.
 
@@ -397,18 +398,20 @@ Conversion loss over the band
 
 The table above gives conversion loss at 3.564 GHz (IF 132 MHz). Across the
 band the loss rises towards both band edges, mostly from the roll-off of the
-IF network at 264 MHz. At typ (code 4) it runs from 9.65 to 10.21 dB and at
-slow_hot (code 6) from 10.43 to 11.14 dB, and the two sidebands agree within
-0.01 dB. The tone at 3.432 GHz is left out, because it mixes to DC and its
-output depends on its phase against the LO.
+IF network at 264 MHz. On the band loss record of commit ddf3e77 it runs
+from 9.47 to 10.05 dB at typ (code 3) and from 10.28 to 11.01 dB at slow_hot
+(code 5), and the two sidebands agree within 0.01 dB. The tone at 3.432 GHz
+is left out, because it mixes to DC and its output depends on its phase
+against the LO.
 
 .. figure:: band_loss.png
 
-   Conversion loss against RF frequency at typ (code 4) and slow_hot (code 6),
+   Conversion loss against RF frequency at typ (code 3) and slow_hot (code 5),
    one tone at -30 dBm a run, the lower sideband left of the LO and the upper
    right. From the band loss record (``signoff sim signoff/dayring.toml
    band_loss --corner typ,slow_hot -j 2 --out build/records/band_loss`` on
-   commit 2207676), drawn by ``doc/plots/loss.py``.
+   commit ddf3e77, 2026-12-25, every leaf extracted), drawn by
+   ``doc/plots/loss.py``.
 
 Compression
 -----------
@@ -422,10 +425,11 @@ ffc68cb gave 3.00 dBm at slow_cold and 3.31 dBm at slow_hot.
 .. figure:: compression.png
 
    Conversion gain against available RF input at slow_cold, TRIM = 0. The gain
-   is -9.23 dB at -30 dBm, and input P1dB is 2.84 dBm. From the compression
-   record (``signoff sim signoff/dayring.toml compression --corner slow_cold
-   --out build/records/compression`` on commit 2207676), drawn by
-   ``doc/plots/compression.py``.
+   is -9.26 dB at -30 dBm, and input P1dB is 3.00 dBm (2.99 dBm in the legend,
+   which the plot finds from the table's gains rounded to 0.001 dB). From the
+   compression record (``signoff sim signoff/dayring.toml compression
+   --corner slow_cold --out build/records/compression`` on commit ddf3e77,
+   2026-12-25, every leaf extracted), drawn by ``doc/plots/compression.py``.
 
 EN and start-up
 ---------------
@@ -590,7 +594,11 @@ the mixer alone. The noise of the LO buffers and that of the switches during
 their edges are not in the estimate. The testbench
 also runs one array unit alone to show that the kit's rppd makes noise
 (rppd_noise_ratio). The CI run of commit ffc68cb gave 9.12 to 9.57 dB, worst at
-slow_hot, against the stretch goal of 12 dB, which gates nothing.
+slow_hot, against the stretch goal of 12 dB, which gates nothing. At each
+corner's trimmed code the noise record (``make records`` on commit ddf3e77,
+2026-12-25, document Long transistor records) gives 8.64 dB at fast_cold
+(code 2), 9.02 dB at typ (code 3), 9.60 dB at slow_cold (code 5) and 9.77 dB
+at slow_hot (code 5).
 
 Layout
 ------

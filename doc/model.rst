@@ -156,9 +156,16 @@ room for the model's single, frequency-independent a3.
 Results
 -------
 
-Each column comes from ``signoff sim signoff/dayring.toml model --corner C
---out build/model/C`` (``make model CORNER=C``) on the extracted core. CPU
-time is user plus system time of that command on one core.
+The typ, slow_hot and slow_cold columns come from the model record of
+``make records`` (``signoff sim signoff/dayring.toml model --corner
+typ,slow_cold,slow_hot -j 3 --out build/records/model`` on commit ddf3e77,
+2026-12-25T02:38:01Z). The fast_cold column comes from a run of the model
+testbench into ``build/model/fast_cold`` on the same commit, as ``make model
+CORNER=fast_cold`` makes it, started at about 02:11 UTC the same day. Every
+leaf is extracted in both runs. CPU time is
+user plus system time of the command. The record ran its three corners in
+one command on three cores, in 448 s of CPU time together, so its columns
+give the mean of 149 s a corner.
 
 .. list-table::
    :header-rows: 1
@@ -169,87 +176,87 @@ time is user plus system time of that command on one core.
      - slow_cold
      - fast_cold
    * - a1
-     - 0.8553
-     - 0.7584
-     - 0.8000
-     - 0.9153
+     - 0.8595
+     - 0.7661
+     - 0.8091
+     - 0.9166
    * - a3 (two-tone IM3)
-     - -0.1173
-     - -0.2070
-     - -0.2517
-     - -0.0677
+     - -0.1120
+     - -0.1951
+     - -0.2427
+     - -0.0616
    * - a3 from compression (not used)
-     - -0.1874
-     - -0.2952
-     - -0.3511
-     - -0.1159
+     - -0.1761
+     - -0.2824
+     - -0.3479
+     - -0.1102
    * - R(TRIM = 4), real part (ohm)
-     - 263.3
-     - 287.0
-     - 283.2
-     - 240.3
+     - 268.5
+     - 294.0
+     - 289.8
+     - 244.2
    * - Zring (ohm)
-     - 143.5 - j15.9
-     - 178.7 - j19.0
-     - 174.1 - j19.8
-     - 126.4 - j14.5
+     - 140.6 - j14.9
+     - 171.7 - j17.4
+     - 165.5 - j17.8
+     - 125.6 - j13.9
    * - IF gain at 132 MHz (dB)
      - -4.28
-     - -4.45
-     - -4.55
-     - -4.12
+     - -4.47
+     - -4.56
+     - -4.10
    * - model gain (dB)
-     - -9.767
-     - -10.232
-     - -9.962
-     - -9.564
+     - -9.781
+     - -10.258
+     - -9.995
+     - -9.552
    * - transistor gain (dB)
-     - -9.772
-     - -10.238
-     - -9.967
-     - -9.568
+     - -9.785
+     - -10.263
+     - -10.001
+     - -9.556
    * - gain error (dB)
-     - 0.0046
+     - 0.0045
      - 0.0054
-     - 0.0056
-     - 0.0042
+     - 0.0057
+     - 0.0041
    * - model IIP3, specification's tones (dBm)
-     - 17.08
-     - 13.34
-     - 12.81
-     - 20.31
+     - 17.36
+     - 13.73
+     - 13.15
+     - 20.73
    * - transistor two-tone IIP3, -16 / -10 dBm (dBm)
-     - 17.24 / 16.91
-     - 13.37 / 13.26
-     - 12.81 / 12.77
-     - 20.62 / 20.19
+     - 17.63 / 17.26
+     - 13.83 / 13.61
+     - 13.19 / 13.03
+     - 20.71 / 20.41
    * - model on the same tones (dBm)
-     - 17.08
-     - 13.34
-     - 12.81
-     - 20.31
+     - 17.36
+     - 13.74
+     - 13.15
+     - 20.74
    * - IIP3 difference (dB)
-     - 0.17
-     - 0.07
-     - 0.04
-     - 0.31
+     - 0.27
+     - 0.13
+     - 0.11
+     - 0.32
    * - IM3 slope (dB/dB)
-     - 3.11
-     - 3.04
-     - 3.01
-     - 3.14
+     - 3.12
+     - 3.07
+     - 3.05
+     - 3.10
    * - CPU time (s)
-     - 160
-     - 187
-     - 174
-     - 174
+     - 149
+     - 149
+     - 149
+     - 154
 
-IIP3 is lowest at slow_cold, 12.8 dBm against the specification's 0 dBm and
+IIP3 is lowest at slow_cold, 13.1 dBm against the specification's 0 dBm and
 the stretch goal of +5 dBm. These figures come from the model. The recorded
 242.4 ns transistor run at the specification's tones (document Long transistor
-records, section Two-tone IIP3) gives 16.84, 13.18 and 12.71 dBm at typ,
-slow_hot and slow_cold with -10 dBm a tone, within 0.25 dB of the model at each
-of the three corners.
+records, section Two-tone IIP3, commit ddf3e77) gives 17.24, 13.55 and
+12.99 dBm at typ, slow_hot and slow_cold with -10 dBm a tone, within 0.18 dB
+of the model at each of the three corners.
 
 What the model does not cover
 -----------------------------

@@ -7,13 +7,14 @@ IIP3 over a 242.4 ns window, the whole compression curve and the noise
 estimate at each corner's trimmed code. ``make records`` runs them outside
 ``make check``, in the way ``make trim-mismatch`` runs the trim on mismatch
 samples. Every run goes through ``signoff sim signoff/dayring.toml``, so the
-corner, the kit's models and the cells are set up exactly as in sign-off, and
-dayring_core is the netlist that Magic extracted from
-``build/layout/dayring_core.gds``. The LO buffers and the IF network are their
-schematics with the route estimates of ``spice/dayring.spice``.
+corner, the kit's models and the cells are set up exactly as in sign-off.
+Every leaf of the macro (dayring_core, dayring_lobias, dayring_lochain and
+dayring_ifnet) is the netlist that Magic extracted from its layout, with its
+wiring capacitance, and the routes between the leaves are the estimates of
+``spice/dayring.spice`` and ``spice/dayring_lobuf.spice``.
 
-The target draws the layout, runs the five records one after another and then
-writes the tables::
+The target draws the layout, runs the five records and the model record one
+after another and then writes the tables::
 
     make records                  # RECORDS_JOBS=4 cores by default
 
@@ -41,38 +42,36 @@ doc/records/noise.csv        corner, code, nf_ssb_db, nf_frozen_db
 The runs
 --------
 
-The records below come from one ``make records`` on 2026-12-24 with the
-default of 4 cores. The S11 record ran on commit df3d449, and the other four
-on commit 2207676, which only adds tests to it. The whole target took 34 min
-of wall time and about 98 min of CPU time, with other work sharing the
-machine. No run failed. The model's IIP3 beside the two-tone record was added
-later by ``make records-model`` on commit 3775ca0, once the model was built,
-and ``make records-tables`` then wrote the tables again from the same run
-folders. These records were made before the LO chain was widened for band
-group 1 (commit 7b29189) and have not been run again since. The CI run of
-commit ffc68cb moved the rows that they extend by at most 0.03 dB in loss and
-S11 and 0.02 dB in P1dB.
+The records below come from one ``make records RECORDS_JOBS=3`` on commit
+ddf3e77, started on 2026-12-25 at 02:05 UTC, with every leaf drawn and
+extracted and the LO chain widened for band group 1. The whole target took
+about 38 min of wall time, the layout and extraction included, and its runs
+86 min of CPU time. A model run at fast_cold shared the machine for part of
+the S11 record. No run failed. These records replace those of 2026-12-24 (commits
+df3d449, 2207676 and 3775ca0), which were made on the extracted core alone,
+with the LO buffers and the IF network as schematics and before the chain was
+widened.
 
 ===============  =======  ====================  =========  ========
 Record           Commit   Date (UTC)            Wall time  CPU time
 ===============  =======  ====================  =========  ========
-s11              df3d449  2026-12-24T08:30:39Z  11.7 min   44.0 min
-band_loss        2207676  2026-12-24T08:42:19Z  6.8 min    13.4 min
-iip3             2207676  2026-12-24T08:49:08Z  12.6 min   38.0 min
-compression      2207676  2026-12-24T09:01:45Z  2.5 min    2.5 min
-noise_typ        2207676  2026-12-24T09:04:12Z  1.1 s      1.5 s
-noise_slow_hot   2207676  2026-12-24T09:04:13Z  1.1 s      1.4 s
-noise_slow_cold  2207676  2026-12-24T09:04:15Z  1.0 s      1.4 s
-noise_fast_cold  2207676  2026-12-24T09:04:16Z  1.1 s      1.5 s
-model            3775ca0  2026-12-24T10:06:37Z  2.8 min    8.4 min
+s11              ddf3e77  2026-12-25T02:05:24Z  16.9 min   34.7 min
+band_loss        ddf3e77  2026-12-25T02:22:19Z  5.6 min    11.1 min
+iip3             ddf3e77  2026-12-25T02:27:55Z  10.1 min   30.0 min
+model            ddf3e77  2026-12-25T02:38:01Z  2.6 min    7.5 min
+compression      ddf3e77  2026-12-25T02:40:39Z  2.3 min    2.3 min
+noise_typ        ddf3e77  2026-12-25T02:42:56Z  3.2 s      3.4 s
+noise_slow_hot   ddf3e77  2026-12-25T02:42:59Z  2.8 s      3.2 s
+noise_slow_cold  ddf3e77  2026-12-25T02:43:02Z  2.7 s      3.2 s
+noise_fast_cold  ddf3e77  2026-12-25T02:43:05Z  2.5 s      2.9 s
 ===============  =======  ====================  =========  ========
 
 ==============  ==========================================================================================================
 Record          Command
 ==============  ==========================================================================================================
-s11             ``signoff sim signoff/dayring.toml trim_record --corner typ,slow_hot,slow_cold,fast_cold -j 4 --out build/records/s11``
+s11             ``signoff sim signoff/dayring.toml trim_record --corner typ,slow_hot,slow_cold,fast_cold -j 3 --out build/records/s11``
 band_loss       ``signoff sim signoff/dayring.toml band_loss --corner typ,slow_hot -j 2 --out build/records/band_loss``
-iip3            ``signoff sim signoff/dayring.toml two_tone --corner typ,slow_cold,slow_hot --at tone_dbm=-20,-10 -j 4 --out build/records/iip3``
+iip3            ``signoff sim signoff/dayring.toml two_tone --corner typ,slow_cold,slow_hot --at tone_dbm=-20,-10 -j 3 --out build/records/iip3``
 compression     ``signoff sim signoff/dayring.toml compression --corner slow_cold --out build/records/compression``
 noise_CORNER    ``signoff sim signoff/dayring.toml noise --corner CORNER --at trim_code=CODE --out build/records/noise/CORNER``
 model           ``signoff sim signoff/dayring.toml model --corner typ,slow_cold,slow_hot -j 3 --out build/records/model``
@@ -80,7 +79,7 @@ model           ``signoff sim signoff/dayring.toml model --corner typ,slow_cold,
 
 The noise runs take each corner's code from the S11 record
 (``python3 -m dayring.recordtables code build/records/s11 CORNER``), which gave
-codes 4, 6, 6 and 2 at typ, slow_hot, slow_cold and fast_cold.
+codes 3, 5, 5 and 2 at typ, slow_hot, slow_cold and fast_cold.
 
 S11 over the band
 -----------------
@@ -92,44 +91,44 @@ code from them as the tester does, and then reads S11 at the nine band tones
 (3.168 to 3.696 GHz on the 66 MHz grid, LO running) at all eight codes at the
 corner's own temperature and supply. The tone at 3.432 GHz is the four-phase
 mean of a reading run. Before trim means TRIM = 4, and after trim means the
-picked code. The picks agree with those of the trim testbench in the last CI
-run, and so do the band-worst values of the picked code and of code 4.
+picked code. The picks agree with those of the trim testbench in the CI run
+of commit ffc68cb, and so do the band-worst values of the picked code and of
+code 4, within 0.01 dB.
 
 =========  ===========  =======================  ========  ======================  ========
 Corner     Picked code  Before trim, worst (dB)  at (GHz)  After trim, worst (dB)  at (GHz)
 =========  ===========  =======================  ========  ======================  ========
-typ        4            -19.82                   3.696     -19.82                  3.696
-slow_hot   6            -18.89                   3.696     -21.10                  3.696
-slow_cold  6            -19.16                   3.696     -21.06                  3.696
-fast_cold  2            -17.64                   3.696     -18.50                  3.696
+typ        3            -20.31                   3.696     -20.41                  3.696
+slow_hot   5            -20.04                   3.696     -21.21                  3.696
+slow_cold  5            -20.40                   3.696     -21.35                  3.696
+fast_cold  2            -17.91                   3.696     -19.04                  3.696
 =========  ===========  =======================  ========  ======================  ========
 
 The band-worst S11 of every code, with the picked code marked by ``*``:
 
-=========  ======  ======  =======  ======  =======  ======  =======  ======
-Corner     code 0  code 1  code 2   code 3  code 4   code 5  code 6   code 7
-=========  ======  ======  =======  ======  =======  ======  =======  ======
-typ        -17.47  -18.42  -19.18   -19.70  -19.82*  -19.64  -19.18   -18.59
-slow_hot   -14.29  -15.38  -16.52   -17.70  -18.89   -20.06  -21.10*  -21.90
-slow_cold  -14.60  -15.72  -16.84   -18.02  -19.16   -20.22  -21.06*  -21.60
-fast_cold  -18.32  -18.59  -18.50*  -18.18  -17.64   -17.01  -16.34   -15.68
-=========  ======  ======  =======  ======  =======  ======  =======  ======
+=========  ======  ======  =======  =======  ======  =======  ======  ======
+Corner     code 0  code 1  code 2   code 3   code 4  code 5   code 6  code 7
+=========  ======  ======  =======  =======  ======  =======  ======  ======
+typ        -18.34  -19.32  -20.01   -20.41*  -20.31  -19.93   -19.29  -18.58
+slow_hot   -15.15  -16.33  -17.54   -18.82   -20.04  -21.21*  -22.11  -22.66
+slow_cold  -15.67  -16.87  -18.06   -19.30   -20.40  -21.35*  -21.90  -22.04
+fast_cold  -19.05  -19.26  -19.04*  -18.60   -17.91  -17.20   -16.45  -15.75
+=========  ======  ======  =======  =======  ======  =======  ======  ======
 
-S11 at each tone before and after trim. At typ the pick is code 4, so the two
-columns are the same:
+S11 at each tone before and after trim:
 
 ===============  ==========  ==========  ===============  ===============  ================  ================  ================  ================
-Frequency (GHz)  typ code 4  typ code 4  slow_hot code 4  slow_hot code 6  slow_cold code 4  slow_cold code 6  fast_cold code 4  fast_cold code 2
+Frequency (GHz)  typ code 4  typ code 3  slow_hot code 4  slow_hot code 5  slow_cold code 4  slow_cold code 5  fast_cold code 4  fast_cold code 2
 ===============  ==========  ==========  ===============  ===============  ================  ================  ================  ================
-3.168            -27.37      -27.37      -22.97           -28.90           -24.38            -30.67            -20.64            -24.48
-3.234            -26.75      -26.75      -22.10           -27.27           -23.29            -28.70            -20.71            -24.13
-3.300            -25.74      -25.74      -21.35           -25.87           -22.35            -26.97            -20.58            -23.46
-3.366            -24.56      -24.56      -20.72           -24.68           -21.56            -25.49            -20.27            -22.59
-3.432            -23.36      -23.36      -20.16           -23.66           -20.83            -24.21            -19.84            -21.68
-3.498            -22.30      -22.30      -19.68           -22.77           -20.25            -23.15            -19.30            -20.75
-3.564            -21.34      -21.34      -19.30           -22.06           -19.76            -22.29            -18.74            -19.92
-3.630            -20.51      -20.51      -19.05           -21.52           -19.40            -21.60            -18.18            -19.17
-3.696            -19.82      -19.82      -18.89           -21.10           -19.16            -21.06            -17.64            -18.50
+3.168            -27.36      -30.36      -25.10           -28.56           -27.52            -31.57            -20.65            -24.95
+3.234            -27.16      -29.09      -24.01           -26.96           -25.96            -29.26            -20.80            -24.80
+3.300            -26.40      -27.45      -23.07           -25.62           -24.67            -27.37            -20.76            -24.24
+3.366            -25.30      -25.83      -22.29           -24.50           -23.60            -25.82            -20.51            -23.39
+3.432            -24.07      -24.32      -21.61           -23.54           -22.66            -24.52            -20.11            -22.45
+3.498            -22.97      -23.09      -21.02           -22.71           -21.86            -23.42            -19.60            -21.47
+3.564            -21.94      -22.02      -20.57           -22.07           -21.23            -22.55            -19.04            -20.57
+3.630            -21.06      -21.13      -20.25           -21.58           -20.75            -21.88            -18.47            -19.76
+3.696            -20.31      -20.41      -20.04           -21.21           -20.40            -21.35            -17.91            -19.04
 ===============  ==========  ==========  ===============  ===============  ================  ================  ================  ================
 
 The worst tone is the band edge at 3.696 GHz at every corner and code except
@@ -137,10 +136,11 @@ the lowest codes at the slow corners (codes 0 and 1 at slow_hot, code 0 at
 slow_cold), where it is 3.630 GHz. The
 pick is made at 27 C and 1.2 V, while the band is judged at the corner's own
 temperature and supply, so the picked code is not always the band-best one.
-At both slow corners the band-best code is 7, and the pick (code 6) gives
-away 0.81 dB at slow_hot and 0.54 dB at slow_cold. At fast_cold the band-best
-code is 1, 0.09 dB better than the pick. Every corner keeps at least 8.5 dB
-of margin to the s11_trimmed limit of -10 dB after trim, and 7.6 dB before.
+At typ the pick (code 3) is the band-best code. At both slow corners the
+band-best code is 7, and the pick (code 5) gives away 1.45 dB at slow_hot and
+0.69 dB at slow_cold. At fast_cold the band-best code is 1, 0.22 dB better
+than the pick. Every corner keeps at least 9.0 dB of margin to the
+s11_trimmed limit of -10 dB after trim, and 7.9 dB before.
 
 Conversion loss over the band
 -----------------------------
@@ -150,7 +150,7 @@ readings at 27 C and 1.2 V, as the trim testbench does, and then reads the
 conversion loss of each band tone at that code at the corner's own
 temperature and supply, at -30 dBm available into the 100 ohm load with
 0.5 pF. It runs at typ and at slow_hot, the corner with the worst loss. The
-tables step checks that both picks equal those of the S11 record (4 and 6).
+tables step checks that both picks equal those of the S11 record (3 and 5).
 
 The LO and every band tone sit on the 66 MHz grid (the LO is 52 times
 66 MHz), so every mixing product of two tones lands on the grid as well, and
@@ -164,23 +164,24 @@ testbench's loss run (25 ns, read over the last 15.152 ns). The tone at
 LO, so it is left out.
 
 ========  ========  ========  ===============  ====================
-RF (GHz)  Sideband  IF (MHz)  typ code 4 (dB)  slow_hot code 6 (dB)
+RF (GHz)  Sideband  IF (MHz)  typ code 3 (dB)  slow_hot code 5 (dB)
 ========  ========  ========  ===============  ====================
-3.168     lower     264       10.21            11.14
-3.234     lower     198       9.96             10.82
-3.300     lower     132       9.77             10.58
-3.366     lower     66        9.65             10.43
-3.498     upper     66        9.65             10.43
-3.564     upper     132       9.77             10.58
-3.630     upper     198       9.96             10.82
-3.696     upper     264       10.21            11.14
+3.168     lower     264       10.04            11.01
+3.234     lower     198       9.78             10.68
+3.300     lower     132       9.59             10.43
+3.366     lower     66        9.47             10.28
+3.498     upper     66        9.47             10.28
+3.564     upper     132       9.59             10.44
+3.630     upper     198       9.79             10.69
+3.696     upper     264       10.05            11.01
 ========  ========  ========  ===============  ====================
 
-At 3.564 GHz the record reads exactly the conversion_loss row of the last CI
-run (9.77 dB at typ and 10.58 dB at slow_hot). The two sidebands agree within
-0.01 dB at every IF. The loss follows the IF and rises from 66 to 264 MHz by
-0.56 dB at typ and 0.71 dB at slow_hot, as the IF network rolls off. The worst
-point, 11.14 dB at 3.696 GHz and slow_hot, keeps 1.86 dB to the 13 dB limit.
+At 3.564 GHz the record reads exactly the loss at the trimmed code that the
+trim testbench gave in the CI run of commit ffc68cb (9.59 dB at typ and
+10.44 dB at slow_hot). The two sidebands agree within 0.01 dB at every IF.
+The loss follows the IF and rises from 66 to 264 MHz by 0.58 dB at typ and
+0.73 dB at slow_hot, as the IF network rolls off. The worst point, 11.01 dB
+at 3.696 GHz and slow_hot, keeps 1.99 dB to the 13 dB limit.
 
 Two-tone IIP3
 -------------
@@ -203,35 +204,37 @@ P1dB) and at slow_hot (worst loss), at -20 and -10 dBm per tone.
 =========  ====  ==========  =====================  ========================  =======================  =========  ==========  ================
 Corner     Code  Tone (dBm)  Fundamental out (dBm)  IM3 at 127.875 MHz (dBm)  IM3 at 140.25 MHz (dBm)  Gain (dB)  IIP3 (dBm)  Model IIP3 (dBm)
 =========  ====  ==========  =====================  ========================  =======================  =========  ==========  ================
-typ        4     -20.0       -29.78                 -104.43                   -104.52                  -9.78      17.32       17.08
-typ        4     -10.0       -19.82                 -73.49                    -73.64                   -9.82      16.84       17.08
-slow_cold  4     -20.0       -29.98                 -95.64                    -95.70                   -9.98      12.83       12.81
-slow_cold  4     -10.0       -20.10                 -65.52                    -65.57                   -10.10     12.71       12.81
-slow_hot   4     -20.0       -30.25                 -97.05                    -97.16                   -10.25     13.40       13.34
-slow_hot   4     -10.0       -20.36                 -66.72                    -66.82                   -10.36     13.18       13.34
+typ        4     -20.0       -29.79                 -105.28                   -105.29                  -9.79      17.75       17.36
+typ        4     -10.0       -19.83                 -74.32                    -74.32                   -9.83      17.24       17.36
+slow_cold  4     -20.0       -30.01                 -96.61                    -96.56                   -10.01     13.27       13.15
+slow_cold  4     -10.0       -20.13                 -66.12                    -66.11                   -10.13     12.99       13.15
+slow_hot   4     -20.0       -30.27                 -98.07                    -98.16                   -10.27     13.90       13.73
+slow_hot   4     -10.0       -20.37                 -67.46                    -67.53                   -10.37     13.55       13.73
 =========  ====  ==========  =====================  ========================  =======================  =========  ==========  ================
 
 =========  ==============  =========================  =====================  ======================
 Corner     Levels (dBm)    Fundamental slope (dB/dB)  IM3 low slope (dB/dB)  IM3 high slope (dB/dB)
 =========  ==============  =========================  =====================  ======================
-typ        -20.0 to -10.0  0.995                      3.093                  3.088
-slow_cold  -20.0 to -10.0  0.988                      3.012                  3.013
-slow_hot   -20.0 to -10.0  0.989                      3.033                  3.034
+typ        -20.0 to -10.0  0.996                      3.096                  3.097
+slow_cold  -20.0 to -10.0  0.989                      3.049                  3.045
+slow_hot   -20.0 to -10.0  0.990                      3.061                  3.063
 =========  ==============  =========================  =====================  ======================
 
-The IM3 lines rise by 3.01 to 3.09 dB for each dB of input and the
-fundamental by 0.99, so both levels sit in the small-signal region.
-The lowest IIP3 is 12.71 dBm at slow_cold, at -10 dBm per tone, which is above
+The IM3 lines rise by 3.05 to 3.10 dB for each dB of input and the
+fundamental by 0.99 to 1.00, so both levels sit in the small-signal region.
+The lowest IIP3 is 12.99 dBm at slow_cold, at -10 dBm per tone, which is above
 the iip3 limit of 0 dBm and the 5 dBm stretch goal. Note that those two rows
 take their figure from the model on the same tones, not from this record.
 
 The model column comes from the model testbench at the same corners, at
 TRIM = 4 and on the same tones at -20 dBm a tone
 (``signoff sim signoff/dayring.toml model --corner typ,slow_cold,slow_hot -j 3
---out build/records/model`` on commit 3775ca0, run by ``make records-model``
-on 2026-12-24 in 2.8 min of wall time and 8.4 min of CPU time). The model's
-polynomial is cubic alone, so its IIP3 does not depend on the level. It lies
-within 0.24 dB of the transistors at both levels at all three corners. The model takes its a3 from a two-tone pair at
+--out build/records/model``, the model record of the same ``make records`` on
+commit ddf3e77, 2026-12-25T02:38:01Z). The model's polynomial is cubic alone,
+so its IIP3 does not depend on the level. It lies within 0.39 dB of the
+transistors at both levels at all three corners, and within 0.18 dB at
+-10 dBm a tone. The largest difference is at typ and -20 dBm, where the IM3
+lines lie 75 dB below the fundamental. The model takes its a3 from a two-tone pair at
 3.597 and 3.630 GHz (document Real-number model), so none of these tones was
 used to set it.
 
@@ -241,28 +244,30 @@ Compression
 The compression testbench (``tb/compression.sp``) holds TRIM = 0, its worst
 code, and steps one tone at 3.564 GHz from -30 to +9 dBm, reading one coherent
 7.576 ns window a step. The record runs it at slow_cold, the corner with the
-lowest P1dB in the last CI run, and reads the gain of every step back from the
+lowest P1dB in the CI run of commit ffc68cb, and reads the gain of every step back from the
 waveform through the same code as the testbench's post-processing.
 
 ===========  =========  ========================  ============
 Input (dBm)  Gain (dB)  Change from -30 dBm (dB)  Output (dBm)
 ===========  =========  ========================  ============
--30.00       -9.234     +0.000                    -39.23
--20.00       -9.235     -0.001                    -29.24
--12.00       -9.262     -0.028                    -21.26
--8.00        -9.310     -0.076                    -17.31
--5.00        -9.395     -0.161                    -14.40
--3.00        -9.494     -0.260                    -12.49
--1.00        -9.655     -0.421                    -10.66
-1.00         -9.906     -0.672                    -8.91
-3.00         -10.262    -1.028                    -7.26
-5.00         -10.729    -1.495                    -5.73
-7.00         -11.422    -2.188                    -4.42
-9.00         -12.510    -3.276                    -3.51
+-30.00       -9.259     +0.000                    -39.26
+-20.00       -9.258     +0.002                    -29.26
+-12.00       -9.284     -0.024                    -21.28
+-8.00        -9.328     -0.069                    -17.33
+-5.00        -9.408     -0.148                    -14.41
+-3.00        -9.503     -0.244                    -12.50
+-1.00        -9.659     -0.400                    -10.66
+1.00         -9.906     -0.647                    -8.91
+3.00         -10.260    -1.000                    -7.26
+5.00         -10.721    -1.462                    -5.72
+7.00         -11.411    -2.151                    -4.41
+9.00         -12.502    -3.242                    -3.50
 ===========  =========  ========================  ============
 
-P1dB = 2.84 dBm, the same as the input_p1db row of the last CI run, 5.84 dB above
-the limit of -3 dBm.
+P1dB = 3.00 dBm, the same as the input_p1db row of the CI run of commit
+ffc68cb, 6.00 dB above the limit of -3 dBm. The datasheet's plot finds
+2.99 dBm, because it works from the gains of ``compression.csv``, which are
+rounded to 0.001 dB.
 
 Noise estimate
 --------------
@@ -278,15 +283,16 @@ which the tables step checks against the S11 record's pick.
 =========  ====  ====================  =====================
 Corner     Code  SSB NF estimate (dB)  Frozen-switch NF (dB)
 =========  ====  ====================  =====================
-typ        4     9.24                  5.32
-slow_hot   6     9.96                  6.04
-slow_cold  6     9.80                  5.88
-fast_cold  2     8.65                  4.73
+typ        3     9.02                  5.10
+slow_hot   5     9.77                  5.84
+slow_cold  5     9.60                  5.68
+fast_cold  2     8.64                  4.72
 =========  ====  ====================  =====================
 
-At slow_hot the picked code 6 reads 9.96 dB, against 9.56 dB at TRIM = 4 in
-the nf_ssb_estimate row of the last CI run, because each set bit adds shunt
-conductance and so loss. Every corner stays below the 12 dB stretch goal.
+At slow_hot the picked code 5 reads 9.77 dB, against 9.57 dB at TRIM = 4 in
+the nf_ssb_estimate row of the CI run of commit ffc68cb, because each set bit
+adds shunt conductance and so loss. Every corner stays below the 12 dB
+stretch goal.
 
 Band hop
 --------
@@ -462,11 +468,11 @@ Band  RF (GHz)  Sideband  IF (MHz)  typ code 4 (dB)  slow_hot code 6 (dB)
 #3    4.752     upper     264       10.27            11.19
 ====  ========  ========  ========  ===============  ====================
 
-The band-group pick is code 4 at typ and code 6 at slow_hot, the codes that
-the S11 record picks for band #1 alone. In every band the loss follows the IF
+The band-group pick is code 4 at typ and code 6 at slow_hot, one step above
+the codes that the S11 record picks for band #1 alone (3 and 5). In every band the loss follows the IF
 as it does in band #1, lowest at 66 MHz and highest at 264 MHz, and the two
 sidebands agree within 0.01 dB. At the same IF the loss rises by at most
 0.03 dB from band #1 to band #3. The worst point, 11.19 dB at 4.752 GHz and
 slow_hot, keeps 1.81 dB to the 13 dB limit. At 3.564 GHz band #1 reads
-9.79 dB at typ and 10.61 dB at slow_hot, 0.01 and 0.03 dB more than the band
-loss record above, which ran on the earlier commit 2207676.
+9.79 dB at typ and 10.61 dB at slow_hot, 0.20 and 0.17 dB more than the band
+loss record above at the band #1 codes.

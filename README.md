@@ -147,9 +147,9 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 
 `make trim READINGS=file` picks the trim code from a tester's readings file, and `make trim CORNER=slow_hot` picks it from the transistor netlist at a corner (after `make extracted`) (see [Trim procedure](#trim-procedure)). With `BANDS=1,2,3` the same target picks one code for band group 1 from the readings at the three LOs (document Band-group trim).
 
-`make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It runs three samples at a time unless `MISMATCH_JOBS` says otherwise, took 19.5 minutes with `MISMATCH_JOBS=8` on 8 cores, and is not part of `make check`.
+`make trim-mismatch` runs the trim on 12 fixed-seed mismatch samples at typ and prints, for each sample, the picked code, the code with the best band S11 and the LO leakage (see [Trim on mismatch samples](#trim-on-mismatch-samples)). It runs three samples at a time unless `MISMATCH_JOBS` says otherwise, took about 31 minutes with `MISMATCH_JOBS=3` on 3 cores (commit ddf3e77), and is not part of `make check`.
 
-`make records` runs the long transistor records on the extracted core, outside `make check`: S11 over the band at every code and corner before and after trim, conversion loss of both sidebands over the band at typ and slow_hot, two-tone IIP3 at typ, slow_cold and slow_hot, the compression curve at slow_cold and the noise estimate at each corner's trimmed code. It took 34 minutes on 4 cores (`RECORDS_JOBS`), writes the tables in `doc/records/*.csv` for the datasheet's plots, and its figures, commands and run times are in the document Long transistor records.
+`make records` runs the long transistor records on the extracted core, outside `make check`: S11 over the band at every code and corner before and after trim, conversion loss of both sidebands over the band at typ and slow_hot, two-tone IIP3 at typ, slow_cold and slow_hot, the compression curve at slow_cold and the noise estimate at each corner's trimmed code. It took about 38 minutes on 3 cores (`RECORDS_JOBS=3`, commit ddf3e77), writes the tables in `doc/records/*.csv` for the datasheet's plots, and its figures, commands and run times are in the document Long transistor records.
 
 `make plots` draws the datasheet's plots and is not part of `make check`. `make plot-startup` runs the startup testbench at typ into `build/datasheet/startup` and draws `doc/startup_en.png` from its waveform file. `make plot-records` draws `doc/s11_trim.png`, `doc/band_loss.png` and `doc/compression.png` from the long transistor records in `doc/records/` (`s11_band.csv`, `band_loss.csv` and `compression.csv`), and stops with an error while a record is missing or garbled.
 
