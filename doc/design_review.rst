@@ -57,9 +57,8 @@ and R5.1 to R5.5 with the I/Q down-converter.
        ``test_four_phase_time_domain`` in ``tests/test_measure.py``. The trim testbench
        uses the four-phase reading for its pick and for the LO point of
        S11. The trim on 12 mismatch samples at typ (``make trim-mismatch``,
-       ``doc/trim_mismatch.rst``) picks the band-best code on 10 samples and
-       the next code on two, at most 0.04 dB worse, with LO leakage up to
-       -43.0 dBm.
+       ``doc/trim_mismatch.rst``, run on commit ddf3e77) picks the band-best
+       code on all 12 samples, with LO leakage up to -44.4 dBm.
    * - DR4
      - Opening the bias loop between FB and IN with a large inductor
        removes the Rf pole, so the bench reads about 90 degrees for a loop

@@ -300,7 +300,7 @@ Every code must have exactly the four phases. The procedure stops with a message
 
 ### Trim on mismatch samples
 
-`make trim-mismatch` runs the trim on fixed-seed mismatch samples at typ on the extracted core (12 samples of signoff seed 0 by default, set by `MISMATCH_SAMPLES` and `MISMATCH_SEED`). The testbench trim_record (`dayring/trimrecord.py`) picks the code as the trim testbench does, reads the band S11 at all eight codes and the LO leakage on the same header, and the leakage testbench runs on the same seeds. The table then checks that both runs simulated the same part and lists, for each sample, the picked code, the code with the best band S11, S11 after trim and the LO leakage. On the 12 samples the pick is the band-best code 10 times and one code off twice, at most 0.04 dB worse, with S11 after trim of -19.69 dB at worst and LO leakage of -43.0 dBm at worst. The record and its reading are in the document Trim on mismatch samples.
+`make trim-mismatch` runs the trim on fixed-seed mismatch samples at typ on the extracted core (12 samples of signoff seed 0 by default, set by `MISMATCH_SAMPLES` and `MISMATCH_SEED`). The testbench trim_record (`dayring/trimrecord.py`) picks the code as the trim testbench does, reads the band S11 at all eight codes and the LO leakage on the same header, and the leakage testbench runs on the same seeds. The table then checks that both runs simulated the same part and lists, for each sample, the picked code, the code with the best band S11, S11 after trim and the LO leakage. On the 12 samples of the run on commit ddf3e77, with every leaf drawn, the pick is the band-best code every time, with S11 after trim of -20.34 dB at worst and LO leakage of -44.4 dBm at worst. The record and its reading are in the document Trim on mismatch samples.
 
 ### Trim testbench
 
@@ -338,4 +338,4 @@ The 8-period segments were checked at typ against the same reading run with `REA
 | slow_cold | -0.242 | -9.998 | -10.004 | 0.006 | 13.17 | 13.21 / 13.05 | 0.11 | 3.05 |
 | fast_cold | -0.073 | -9.548 | -9.552 | 0.004 | 20.01 | 20.63 / 20.39 | 0.62 | 3.08 |
 
-These come from the model testbench in the clean-clone CI run of commit 92772d3 (the same as in that of commit 36226da), with all four leaves extracted. The model document gives the figures of the earlier run with the core alone drawn. IIP3 is a model figure. The 242.4 ns transistor record at the specification's tones (document Long transistor records, section Two-tone IIP3) gives 16.84, 13.18 and 12.71 dBm at typ, slow_hot and slow_cold with -10 dBm a tone. That record was made with the LO buffers and the IF network as schematics and was within 0.24 dB of the model of the same netlists. It was not run again on the drawn leaves.
+These come from the model testbench in the clean-clone CI run of commit 92772d3 (the same as in that of commit 36226da), with all four leaves extracted. The model document gives the figures of the model testbench run on commit ddf3e77. IIP3 is a model figure. The 242.4 ns transistor record at the specification's tones (document Long transistor records, section Two-tone IIP3, run on commit ddf3e77 with every leaf drawn) gives 17.24, 13.55 and 12.99 dBm at typ, slow_hot and slow_cold with -10 dBm a tone, within 0.18 dB of the model at each corner.
