@@ -212,6 +212,13 @@ def quadrature_error_deg(i_phasor, q_phasor):
     return wrap_deg(math.degrees(cmath.phase(q_phasor / i_phasor)) - QUADRATURE_DEG)
 
 
+def delay_ps(before, after, freq, inverting=False):
+    """Delay in ps of the after phasor behind the before phasor at freq, in [0, one period),
+    with a half period taken off first for an inverting stage."""
+    lag = (cmath.phase(before / after) / (2 * math.pi) - (0.5 if inverting else 0.0)) % 1.0
+    return lag / freq * 1e12
+
+
 def inner(waves, net):
     """An inner net's voltage, by its hierarchical name or by the name that a flat extraction
     gives it (xdut.xiq_xi_lop_g for xdut.xiq.xi.lop_g)."""
@@ -259,6 +266,23 @@ def iqrx(folder):
     i_gate = line(time, gates["ip"] - gates["in"], lo, start, stop, label="I gates")
     q_gate = line(time, gates["qp"] - gates["qn"], lo, start, stop, label="Q gates")
     emit("gate_quad_error_deg", quadrature_error_deg(i_gate, q_gate))
+
+    # The same error at the filter's outputs and at the pair's LO pins, and each phase's delay
+    # through its amplifier (inverting) and through its macro's LO buffer (input stage and five
+    # chain stages, so not inverting), which mismatch spreads
+    filter_out = {name: line(time, np.asarray(waves[f"v(xdut.ppf_{name})"]), lo, start, stop,
+                             label=f"filter {name}") for name in IQRX_PHASES}
+    pins = {name: line(time, np.asarray(waves[f"v(xdut.amp_{name})"]), lo, start, stop,
+                       label=f"LO pin {name}") for name in IQRX_PHASES}
+    gate_lines = {name: line(time, gates[name], lo, start, stop, label=f"gate {name}")
+                  for name in IQRX_PHASES}
+    emit("ppf_quad_error_deg", quadrature_error_deg(filter_out["ip"] - filter_out["in"],
+                                                    filter_out["qp"] - filter_out["qn"]))
+    emit("pin_quad_error_deg", quadrature_error_deg(pins["ip"] - pins["in"],
+                                                    pins["qp"] - pins["qn"]))
+    for name in IQRX_PHASES:
+        emit(f"amp_delay_{name}_ps", delay_ps(filter_out[name], pins[name], lo, inverting=True))
+        emit(f"buffer_delay_{name}_ps", delay_ps(pins[name], gate_lines[name], lo))
 
     # LO swing at the pair's four LO pins
     swings = {}

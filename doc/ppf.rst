@@ -53,11 +53,15 @@ Layout
 
 ``layout/dayring_ppf.tcl`` draws the filter from the kit's generators, and
 ``make layout`` writes ``build/layout/dayring_ppf.gds`` (KLayout adds the
-EXTBlock that Magic leaves off the rppd). The cell is 113.24 um wide and
-100.3 um tall (11358 um2).
+EXTBlock that Magic leaves off the rppd). The cell is 193.64 um wide and
+100.3 um tall (19422 um2).
 
 The four branches stand in four columns (A, B, C, D from west to east) at a
-pitch of 18.6 um, all in the same orientation. Each column holds the three
+pitch of 32 um, all in the same orientation. The first layout used 18.6 um,
+but the LO amplifiers that take the four outputs are 30 um wide when turned
+to face the filter, and at their own pitch each output reaches its amplifier
+on the same short straight stub, so the columns were spread to 32 um. That
+left the error within 0.002 degree of the 18.6 um layout. Each column holds the three
 stages from south to north, every stage as a resistor with its plate above
 it. A dummy column with the same resistors and plates, all tied to VSS,
 stands on each side, so that every plate has a plate of its own size on
@@ -91,7 +95,7 @@ the north edge above the last stage's output tabs. The first shield of each
 track area carries a p+ substrate tie on Metal1, and the first shield of the
 lowest area is the VSS rail along the south edge.
 
-.. list-table:: Ports, in um from the cell's origin (bounding box -56.62 to 56.62, 0 to 100.3)
+.. list-table:: Ports, in um from the cell's origin (bounding box -96.82 to 96.82, 0 to 100.3)
    :header-rows: 1
 
    * - Port
@@ -101,39 +105,40 @@ lowest area is the VSS rail along the south edge.
    * - LOP
      - south
      - Metal4
-     - (-39.0, 0) to (-38.0, 1.0)
+     - (-72.5, 0) to (-71.5, 1.0)
    * - LON
      - south
      - Metal4
-     - (38.0, 0) to (39.0, 1.0)
+     - (71.5, 0) to (72.5, 1.0)
    * - LOIP
      - north
      - Metal4
-     - (-36.4, 99.3) to (-35.4, 100.3)
+     - (-56.5, 99.3) to (-55.5, 100.3)
    * - LOQP
      - north
      - Metal4
-     - (-17.8, 99.3) to (-16.8, 100.3)
+     - (-24.5, 99.3) to (-23.5, 100.3)
    * - LOIN
      - north
      - Metal4
-     - (0.8, 99.3) to (1.8, 100.3)
+     - (7.5, 99.3) to (8.5, 100.3)
    * - LOQN
      - north
      - Metal4
-     - (19.4, 99.3) to (20.4, 100.3)
+     - (39.5, 99.3) to (40.5, 100.3)
    * - VSS
      - south
      - Metal3
-     - (-55.8, 0) to (55.8, 1.3)
+     - (-96.0, 0) to (96.0, 1.3)
 
 The extracted wiring capacitance of the four branches agrees within
-0.6 fF. Summed over all coupling capacitors of a node in the netlist of the
-run below, the stage-1 outputs carry 32.54, 32.06, 31.96 and 32.09 fF (A to
-D), the stage-2 outputs 30.08, 29.62, 29.53 and 29.65 fF, and each output
-6.00 fF. A is highest because its track is next to the first shield, whose
-tie rail lies under it. The coupling between any two stage-1 outputs is
-0.73 to 0.79 fF for all six pairs.
+0.83 fF. Summed over all coupling capacitors of a node in the netlist that
+``signoff run signoff/dayring_ppf.toml`` extracted on commit b67f68f
+(``layout/coupling.py``), the stage-1 outputs carry 30.39, 29.71, 29.56 and
+29.69 fF (A to D), the stage-2 outputs 29.34, 28.69, 28.54 and 28.67 fF, and
+each output 5.10 fF. A is highest because its track is next to the first
+shield, whose tie rail lies under it. The coupling between any two stage-1
+outputs is 0.78 to 0.88 fF for all six pairs.
 
 Testbench and sign-off
 ----------------------

@@ -54,12 +54,14 @@ CLDQ IFQP IFQN 0.5p
 .control
 set num_threads=1
 save v(slp) v(srp) v(srn) v(ifip) v(ifin) v(ifqp) v(ifqn) v(vdd) i(vdd)
++ v(xdut.ppf_ip) v(xdut.ppf_qp) v(xdut.ppf_in) v(xdut.ppf_qn)
 + v(xdut.amp_ip) v(xdut.amp_qp) v(xdut.amp_in) v(xdut.amp_qn)
 + v(xdut.xiq.xi.lop_g) v(xdut.xiq.xi.lon_g) v(xdut.xiq.xq.lop_g) v(xdut.xiq.xq.lon_g)
 tran 1p 17.2n 9.6n 1p
 set wr_singlescale
 set wr_vecnames
 wrdata iqrx.txt v(slp) v(srp) v(srn) v(ifip) v(ifin) v(ifqp) v(ifqn) v(vdd) i(vdd)
++ v(xdut.ppf_ip) v(xdut.ppf_qp) v(xdut.ppf_in) v(xdut.ppf_qn)
 + v(xdut.amp_ip) v(xdut.amp_qp) v(xdut.amp_in) v(xdut.amp_qn)
 + v(xdut.xiq.xi.lop_g) v(xdut.xiq.xi.lon_g) v(xdut.xiq.xq.lop_g) v(xdut.xiq.xq.lon_g)
 .endc

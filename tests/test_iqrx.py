@@ -26,7 +26,8 @@ def gate(time, lo, duty, delay, vdd):
 
 
 def iqrx_waves(path, lo=3.432e9, loss_i=10.0, loss_q=10.2, q_lag_deg=90.0, duties=None,
-               gate_lead_deg=90.0, swings=None, supply_ma=-14.0, vdd=1.2):
+               gate_lead_deg=90.0, swings=None, supply_ma=-14.0, vdd=1.2, amp_delay=30e-12,
+               buffer_delay=150e-12):
     time = np.arange(9.6e-9, 17.2e-9 + 0.5e-12, 0.5e-12)
     duties = duties or {"ip": 0.5, "in": 0.5, "qp": 0.5, "qn": 0.5}
     swings = swings or {"ip": 0.6, "qp": 0.6, "in": 0.6, "qn": 0.6}
@@ -47,7 +48,11 @@ def iqrx_waves(path, lo=3.432e9, loss_i=10.0, loss_q=10.2, q_lag_deg=90.0, dutie
     for name, shift in (("ip", 0.0), ("qp", -0.25), ("in", -0.5), ("qn", -0.75)):
         columns[f"v(xdut.amp_{name})"] = 0.6 + swings[name] * np.sin(
             2 * np.pi * lo * time + 2 * np.pi * -shift)
-    starts = {"ip": 0.0, "in": period / 2, "qp": -lead, "qn": period / 2 - lead}
+        columns[f"v(xdut.ppf_{name})"] = -0.12 * np.sin(
+            2 * np.pi * lo * (time + amp_delay) + 2 * np.pi * -shift)
+    # each gate's fundamental lies a quarter period after its rise, as the LO pin's sine does
+    starts = {name: start + buffer_delay for name, start in
+              {"ip": 0.0, "in": period / 2, "qp": -lead, "qn": period / 2 - lead}.items()}
     for path_name in ("i", "q"):
         for phase in ("p", "n"):
             name = path_name + phase
@@ -140,3 +145,13 @@ def test_flat_extraction_names(tmp_path, capsys):
             text = text.replace(f"v(xdut.xiq.x{path}.lo{phase}_g)", f"v(xdut.xiq_x{path}_lo{phase}_g)")
     (tmp_path / "iqrx.txt").write_text(text)
     assert run(tmp_path, capsys)["duty_in_pct"] == pytest.approx(52.0, abs=0.1)
+
+
+def test_delays_through_amplifier_and_buffer(tmp_path, capsys):
+    iqrx_waves(tmp_path, lo=4.488e9, amp_delay=35e-12, buffer_delay=140e-12)
+    found = run(tmp_path, capsys)
+    for name in ("ip", "qp", "in", "qn"):
+        assert found[f"amp_delay_{name}_ps"] == pytest.approx(35.0, abs=0.5)
+        assert found[f"buffer_delay_{name}_ps"] == pytest.approx(140.0, abs=1.0)
+    assert found["ppf_quad_error_deg"] == pytest.approx(0.0, abs=0.05)
+    assert found["pin_quad_error_deg"] == pytest.approx(0.0, abs=0.05)

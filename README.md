@@ -137,7 +137,9 @@ make mixer    # the whole mixer at typ, prints conversion loss, sum rejection an
 make check    # layout and rule measurement, pytest, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws every leaf with Magic from its script in `layout/` (core, LO input stage, LO chain, IF network), then the macro from `layout/dayring.tcl`, which places the leaves as instances, then the I/Q pair from `layout/dayring_iq.tcl`, which places the macro twice, and writes `build/layout/CELL.gds`, the LEF abstracts of the macro and the pair and the LVS references of the three upper levels (see [Drawn macro](#drawn-macro)). `make extracted` extracts the core, the input stage and the chain with Magic and merges each transistor's fingers into one device (`layout/fingers.py`), the netlists that the whole-mixer configuration simulates, and does the same for the pair extracted flat, which its own configuration simulates. `make rules` measures LU.b and the wide-metal spacing rules on the whole macro and on the pair. `make layout-png` redraws `doc/layout_core.png`, `doc/layout_macro.png` and `doc/layout_iq.png`. `make route-caps` prints the capacitance of the macro's top-level routes, the source of the route estimates in `spice/dayring.spice` and `spice/dayring_lobuf.spice`. `make ripple` runs the supply-ripple testbench at slow_hot.
+`make layout` draws every leaf with Magic from its script in `layout/` (core, LO input stage, LO chain, IF network, polyphase filter, LO amplifier), then the macro from `layout/dayring.tcl`, which places the macro's leaves as instances, then the I/Q pair from `layout/dayring_iq.tcl`, which places the macro twice, then the I/Q down-converter from `layout/dayring_iqrx.tcl`, which places the pair, the filter and four amplifiers, and writes `build/layout/CELL.gds`, the LEF abstracts of the macro, the pair and the down-converter and the LVS references of the four upper levels (see [Drawn macro](#drawn-macro)). `make extracted` extracts the core, the input stage and the chain with Magic and merges each transistor's fingers into one device (`layout/fingers.py`), the netlists that the whole-mixer configuration simulates, and does the same for the pair extracted flat, which its own configuration simulates. `make rules` measures LU.b and the wide-metal spacing rules on the whole macro and on the pair. `make layout-png` redraws `doc/layout_core.png`, `doc/layout_macro.png` and `doc/layout_iq.png`. `make route-caps` prints the capacitance of the macro's top-level routes, the source of the route estimates in `spice/dayring.spice` and `spice/dayring_lobuf.spice`. `make ripple` runs the supply-ripple testbench at slow_hot.
+
+`make iqrx-records` records the I/Q down-converter outside `make check`. It runs `make iqrx-corners`, the nominal down-converter at every corner with the LO of each band, `make iqrx-mismatch`, 30 fixed-seed mismatch samples at typ in band #3 (`IQRX_SAMPLES=30`, samples 1 to 8 are those of row iqrx_irr_mismatch), and `make iqrx-off`, EN low at every corner. Each run leaves its command, commit, times and exit status in `build/records/NAME.run`. The tables step writes `doc/records/iqrx_corners.csv`, `iqrx_mismatch.csv` and `iqrx_off.csv` and prints the text tables to `build/records/iqrx_tables.rst`, and a run that did not print every figure is named there and fails the target. `make plot-iqrx` (part of `make plots`) draws `doc/iqrx_irr.png`. `make iqrx-route-caps` prints the capacitance of the down-converter's four LO routes from its own wiring, the source of the estimate in `spice/dayring_iqrx.spice`, and the coupling between them in the flat extraction.
 
 `make iq-records` runs the I/Q pair's records outside `make check`: the pair at nominal at every corner (`make iq-corners`), 30 fixed-seed mismatch samples at typ (`make iq-mismatch`, `IQ_SAMPLES`) and both RF ports on one 100 ohm node (`make iq-shared`). It took 5.9 minutes on 6 cores (`RECORDS_JOBS=6`, commit ffc68cb) and writes `doc/records/iq_corners.csv`, `iq_mismatch.csv` and `iq_shared.csv`, from which `make plot-iq` draws `doc/iq_irr.png`. `make iq-route-caps` prints the capacitance of the pair's own IF routes, the source of the estimates in `spice/dayring_iq.spice`.
 
@@ -172,11 +174,11 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf`, `dayring` and the I/Q pair `dayring_iq` |
-| `layout/` | the Magic script of each drawn leaf, of the macro and of the I/Q pair, the EXTBlock repair, the LVS-reference writer, the finger merge, the route-capacitance reader and the picture script |
+| `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf`, `dayring`, the I/Q pair `dayring_iq` and the I/Q down-converter `dayring_iqrx` |
+| `layout/` | the Magic script of each drawn leaf, of the macro, of the I/Q pair and of the I/Q down-converter, the EXTBlock repair, the LVS-reference writer, the finger merge, the route-capacitance and coupling readers and the picture script |
 | `tb/` | the plain ngspice testbenches, and the deck that the trim testbench fills in (`tb/trim.sp`) |
-| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples, the band loss and two-tone testbenches, the record tables, the reader of the records for the plots, the model testbench command, the I/Q balance measurement and the rule measurement |
-| `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models), of each drawn leaf (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`) of the macro extracted as one cell (`dayring_macro.toml`) and of the I/Q pair extracted as one cell (`dayring_iq.toml`), all kind analog, their locked limits and the pending list |
+| `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples, the band loss and two-tone testbenches, the record tables, the reader of the records for the plots, the model testbench command, the I/Q balance measurement, the rule measurement and the minutes of each sign-off row's runs |
+| `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models), of each drawn leaf (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`) of the macro extracted as one cell (`dayring_macro.toml`) of the I/Q pair extracted as one cell (`dayring_iq.toml`), of the down-converter's leaves (`dayring_ppf.toml`, `dayring_loamp.toml`) and of the I/Q down-converter extracted as one cell (`dayring_iqrx.toml`), all kind analog, their locked limits and the pending list |
 | `model/` | the real-number SystemVerilog model and its testbench |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plot scripts (`doc/plots/`), the long transistor records and their CSV tables (`doc/records/`), the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the I/Q pair and its records, the layout pictures and one note for each design failure met |
@@ -206,6 +208,11 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | macro (`signoff/dayring_macro.toml`) | the whole macro extracted as one flat cell at TRIM = 7, otherwise as mixer | conversion_loss_db, sum_rejection_db, if_rolloff_db |
 | iq | the I/Q pair, one RF generator at 3.564 GHz and -30 dBm into both ports through 100 ohm each, four 50 ohm LO sources at 0, 90, 180 and 270 degrees, both paths at TRIM = 3, 17.2 ns, one coherent IF period read. In `signoff/dayring_iq.toml` the same testbench runs on the pair extracted as one cell | gain_imbalance_db, phase_error_deg, irr_db, loss_i_db, loss_q_db |
 | iq_shared | outside sign-off (`make iq-shared`): as iq with both RF ports on one node from one 100 ohm source | as iq, and s11_node_db |
+| iqrx | the I/Q down-converter: the LO from two 50 ohm sources at 0 dBm in antiphase into the filter, one RF generator at -30 dBm 132 MHz above the LO that `--at flo=F` sets (3.432 GHz unless a row sets it) into both ports through 100 ohm each, both paths at code 4, 17.2 ns, one coherent IF period read. In `signoff/dayring_iqrx.toml` the same testbench runs on the down-converter extracted as one cell | gain_imbalance_db, phase_error_deg, irr_db, loss_i_db, loss_q_db, loss_worst_db, duty_ip_pct to duty_qn_pct, duty_worst_pct, gate_quad_error_deg, lo_pin_ip_peak_v to lo_pin_qn_peak_v, lo_pin_min_peak_v, power_mw |
+| iqrx_off | the I/Q down-converter with EN low, LO and RF running at 4.488 GHz, 5 ns | gate_max_mv, if_max_mv, supply_ua |
+| ppf (`signoff/dayring_ppf.toml`) | the extracted filter alone, `.ac` at the three LOs from two 50 ohm sources in antiphase, each output loaded by one LO amplifier with 200 fF behind it | quad_error_b1_deg to quad_error_b3_deg, quad_error_worst_deg, amplitudes of the four outputs in each band, spacing_error_worst_deg |
+| loamp (`signoff/dayring_loamp.toml`) | the extracted amplifier driven by the filter's schematic from the 0 dBm LO, all four phases each into one macro LO input (input stage, chain and one core gate net, schematics) and the route estimate, at the LO that `--at flo=F` sets (4.488 GHz unless a row sets it) | loamp_in_peak_v, lo_pin_peak_v, gain, duty_pct, amp_supply_ma |
+| loamp_loop (`signoff/dayring_loamp.toml`) | outside sign-off: the amplifier's first-stage self-bias loop opened in a copy of the schematic inside the deck | phase_margin_deg, unity_gain_mhz, loop_gain_db |
 | band | the whole mixer at TRIM = 4 with the LO at the band centre that `--at flo=F` sets (4.488 GHz unless a row sets it), RF 132 MHz above it at -30 dBm, 25 ns | conversion_loss_db, lop_duty_pct, lon_duty_pct, duty_worst_pct, overlap_pct |
 | band_group1, band_group2, band_group3 | the trim readings at the three LOs of band group 1 at 27 C and 1.2 V and the band-group pick, then band N's S11 over its 528 MHz and the loss at its LO + 132 MHz at that code, at the corner's own temperature and supply | code, s11_worst_db, s11_lo_db, conversion_loss_db, reading_drift |
 | band_group_loss | outside sign-off (`make records-band-group-loss`): the readings at the three LOs and the band-group pick as in band_group1, then the loss of each band's eight tones at that code with its own LO, one tone a run | code, bandN_loss_lower_264_db to bandN_loss_upper_264_db, bandN_loss_worst_db, loss_worst_db, reading_drift |
