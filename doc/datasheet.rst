@@ -900,6 +900,98 @@ the duty at VDD/2 outside 50 +- 3 % and raised the loss in band #3, so the
 chain keeps its overlap (document Drawn LO driver chain, section Gate
 overlap).
 
+I/Q down-converter
+------------------
+
+The I/Q down-converter (dayring_iqrx) makes the quadrature on chip from one
+differential LO. A three-stage RC polyphase filter drives four LO amplifiers,
+one a phase, which drive the LO pins of the drawn I/Q pair, so the
+down-converter takes the same LO as one macro does, 0 dBm available from two
+50 ohm sources in antiphase, at 3.432, 3.960 or 4.488 GHz. It is drawn as one
+cell of 330.58 by 336.7 um (111,310 um2), with the RF, IF, trim and supply
+pins on the west edge, LOP and LON on the east edge and EN on the north edge.
+
+.. list-table:: Ports of dayring_iqrx
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - LOP, LON
+     - input
+     - LO of band group 1, 0 dBm available from two 50 ohm sources in
+       antiphase, into the filter (55 to 67 ohm a side)
+   * - RFIP, RFIN, RFQP, RFQN
+     - input
+     - RF of the I and Q paths, each from its own 100 ohm differential
+       source, in phase
+   * - IFIP, IFIN, IFQP, IFQN
+     - output
+     - IF of the I and Q paths, each into 100 ohm with 0.5 pF across. For RF
+       above the LO the Q tone lags the I tone by 90 degrees.
+   * - TRIMI2 to TRIMI0, TRIMQ2 to TRIMQ0
+     - input
+     - static trim codes of the two macros
+   * - EN
+     - input
+     - high runs both macros' LO buffers and the four amplifiers
+   * - VDD, VSS
+     - supply
+     - as for one macro
+
+The filter's quadrature error at the amplifiers' inputs and the amplifiers'
+swing at the pair's LO pins follow, per band and corner. The error comes
+from ``signoff run signoff/dayring_ppf.toml`` on the extracted filter loaded
+with four amplifiers (commit b67f68f), and the swing and the image rejection
+from the nominal down-converter of ``make iqrx-records`` (commit b67f68f,
+both macros at code 4).
+
+.. list-table:: Filter error, LO pin swing and image rejection
+   :header-rows: 1
+
+   * - Corner
+     - Filter error #1 / #2 / #3 (deg)
+     - LO pin swing #1 / #2 / #3 (V peak)
+     - IRR #1 / #2 / #3 (dB)
+   * - typ
+     - 0.208 / -0.021 / -0.193
+     - 0.580 / 0.572 / 0.559
+     - 54.3 / 77.4 / 56.0
+   * - slow_hot
+     - -0.095 / -0.214 / -0.028
+     - 0.513 / 0.496 / 0.478
+     - 63.6 / 53.6 / 67.4
+   * - slow_cold
+     - -0.079 / -0.215 / -0.056
+     - 0.526 / 0.516 / 0.504
+     - 69.5 / 53.4 / 62.2
+   * - fast_cold
+     - 0.129 / 0.257 / 0.112
+     - 0.636 / 0.631 / 0.625
+     - 56.8 / 51.9 / 58.5
+
+Without mismatch the two paths are the same circuit, and the image rejection
+of 51.9 dB or more shows the filter, the four routes and the testbench
+balanced. The loss of each path is 9.49 to 10.28 dB and the ring gates' duty
+48.3 to 52.3 % over the bands and corners. With mismatch the skew between
+the four LO buffers of the two macros sets the image rejection. Over 30
+fixed-seed samples at typ in band #3 (``make iqrx-mismatch``, commit
+b67f68f) the phase error has a sigma of 2.02 degrees, and 3 of the 30
+samples fall under 30 dB, the lowest at 27.97 dB. The first 8 samples are
+those of the sign-off row iqrx_irr_mismatch, and they reach down to
+29.27 dB, so that row is on the pending list (failure note on the
+down-converter's image rejection over mismatch).
+
+.. image:: iqrx_irr.png
+   :width: 90%
+
+The down-converter takes 22.4, 24.9 and 27.2 mW at typ, 1.2 V, in bands #1 to
+#3, of which the four amplifiers take about 9.6 mW (2.0 mA each at typ, against
+about 1 mW each in the plan, because each amplifier's loads must carry about
+0.6 mA at slow_cold). With EN low and the LO running, every ring-gate net
+stays within 0.001 mV of 0 V, the IF pins within 0.013 mV and the supply
+current under 0.1 uA at every corner (``make iqrx-off``, commit b67f68f).
+
 Open items
 ----------
 

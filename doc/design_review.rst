@@ -302,7 +302,12 @@ and R5.1 to R5.5 with the I/Q down-converter.
      - medium
      - The mismatch samples run at band #3, 8 in CI and 30 as a make target.
      - row iqrx_irr_mismatch (8 fixed-seed samples at typ, 4.488 GHz) and
-       ``make iqrx-mismatch`` (30 samples, document I/Q down-converter).
+       ``make iqrx-mismatch`` (30 samples, document I/Q down-converter). The
+       row is missed (29.27 dB) and stands in ``signoff/pending``: the
+       testbench splits each phase's delay into the amplifier's (0.47 ps
+       rms) and the LO buffer's (1.15 ps rms), and the failure note on the
+       down-converter's image rejection over mismatch records three
+       attempts and the cause.
    * - R5.4
      - A flat extraction keeps Magic's fingers, so image-rejection rows at
        12 corner-band runs and 8 samples on it, with a fault aimed at them,

@@ -50,3 +50,15 @@ commit ffc68cb) then gave a phase sigma of 1.67 degrees (1.35 ps), IRR from
 puts about 3 % of pairs under 30 dB. That fits the early stages being a
 large part of the skew, but it is still not a per-block study, and the tail
 stays in ``signoff/pending``.
+
+With the on-chip quadrature
+---------------------------
+
+The down-converter's testbench splits each LO phase's delay into its parts,
+and over 8 samples in band #3 the LO buffers skew by 1.15 ps rms. Widening the
+input stage and the chain's early stages, or every stage, left that skew as it
+was, while splitting every buffer transistor into two instances that draw
+their own length error brought it to 0.79 ps. The skew is therefore set by
+the kit's per-instance length error of the buffers' minimum-length devices
+and not by their gate area, which is what the earlier direction of this note
+assumed (failure note on the down-converter's image rejection over mismatch).

@@ -1,6 +1,7 @@
 """Image rejection of the I/Q down-converter in each band and corner, and over mismatch."""
 
 import argparse
+import textwrap
 
 import numpy as np
 
@@ -80,7 +81,9 @@ def draw(corners_path, mismatch_path, target):
     right.set_ylabel("gain imbalance (dB)")
     right.grid(alpha=0.3)
 
-    fig.suptitle(f"{run_line(corners_path)}\n{run_line(mismatch_path)}", fontsize=6, color="0.35")
+    # the two run lines are longer than the figure is wide, so each is wrapped
+    lines = [textwrap.fill(run_line(path), 150) for path in (corners_path, mismatch_path)]
+    fig.suptitle("\n".join(lines), fontsize=5.5, color="0.35")
     save(fig, target)
 
     worst = int(np.argmin(irr))
