@@ -160,14 +160,16 @@ Performance
 -----------
 
 The figures below come from one CI run, ``.ci/run`` on a clean clone of
-commit ffc68cb, which runs ``signoff run`` at the four corners on every
-configuration: the whole mixer and the I/Q pair's schematic rows
-(``signoff/dayring.toml``), each drawn leaf alone, the macro extracted as
-one cell (``signoff/dayring_macro.toml``) and the drawn I/Q pair extracted
-as one cell (``signoff/dayring_iq.toml``). The LO chain was widened for
-band group 1 before this run, so the figures that involve the LO buffers
-differ a little from those of the CI run of commit 36226da that some later
-sections name.
+commit 7b1e154, which runs ``signoff run`` at the four corners on every
+configuration: the whole mixer, the I/Q pair's and the I/Q down-converter's
+rows (``signoff/dayring.toml``), each drawn leaf alone, the macro extracted
+as one cell (``signoff/dayring_macro.toml``), the drawn I/Q pair extracted
+as one cell (``signoff/dayring_iq.toml``) and the drawn down-converter
+extracted as one cell (``signoff/dayring_iqrx.toml``). The macro is the same
+as in the CI run of commit ffc68cb, and its rows read the same figures. The
+LO chain was widened for band group 1 before that run, so the figures that
+involve the LO buffers differ a little from those of the CI run of commit
+36226da that some later sections name.
 In the whole-mixer rows the four leaves are the netlists that Magic
 extracted from their layouts, with their wiring capacitance, and the top
 level carries the route estimates taken from the drawn macro. The macro row
@@ -176,7 +178,7 @@ and greatest value over the corners. Conversion loss is the available RF
 power of the 100 ohm source against the IF power at 132 MHz delivered into
 the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
 
-.. list-table:: Results of the CI run of commit ffc68cb
+.. list-table:: Results of the CI run of commit 7b1e154
    :header-rows: 1
    :widths: 28 10 12 14 12 24
 
@@ -305,6 +307,70 @@ the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
      - 76.12 to 90.44 dB
      - slow_hot
      - whole pair, flat extraction
+   * - Image rejection of the I/Q down-converter, bands #1 and #3 (iqrx)
+     - at least 30 dB
+     - 54.35 dB
+     - 54.35 to 69.50 dB
+     - typ, band #1
+     - six extracted leaves
+   * - Conversion loss of the down-converter's worse path, bands #1 and #3
+       (iqrx)
+     - at most 13 dB
+     - 10.28 dB
+     - 9.49 to 10.28 dB
+     - slow_hot, band #3
+     - six extracted leaves
+   * - Duty of the down-converter's ring-gate net furthest from 50 %, bands
+       #1 and #3 (iqrx)
+     - 47 to 53 %
+     - 52.31 %
+     - 48.28 to 52.31 %
+     - slow_cold, band #3
+     - six extracted leaves
+   * - Image rejection of the down-converter in band #3, worst of 8
+       fixed-seed mismatch samples (iqrx)
+     - at least 30 dB
+     - 29.27 dB, missed
+     - 29.27 to 51.05 dB
+     - typ sample 1
+     - six extracted leaves
+   * - Image rejection of the down-converter in band #2 (iqrx)
+     - at least 30 dB
+     - 77.45 dB
+     -
+     - typ only
+     - six extracted leaves
+   * - Supply power of the down-converter, band #3 (iqrx)
+     - at most 28 mW
+     - 27.23 mW
+     -
+     - typ only
+     - six extracted leaves
+   * - Ring-gate and IF excursion with EN low, LO running (iqrx_off)
+     - at most 50 mV and 1 mV
+     - 0.0007 mV and 0.013 mV
+     -
+     - slow_hot
+     - six extracted leaves
+   * - Quadrature error of the filter alone, worst of the three LOs (ppf)
+     - at most 1 deg
+     - 0.257 deg
+     - 0.208 to 0.257 deg
+     - fast_cold
+     - extracted filter, four extracted amplifiers
+   * - Swing at a macro's LO pin from one LO amplifier at 4.488 GHz (loamp)
+     - at least 0.44 V
+     - 0.452 V
+     - 0.452 to 0.615 V
+     - slow_hot
+     - extracted amplifier, filter and LO inputs schematic
+   * - Image rejection of the drawn down-converter at nominal, band #1
+       (iqrx)
+     - at least 30 dB
+     - 50.70 dB
+     - 50.70 to 64.27 dB
+     - typ
+     - whole down-converter, flat extraction
 
 Every figure of the table is from transistors except IIP3 and the model's
 agreement, which come from the real-number model. The model testbench takes
@@ -315,9 +381,11 @@ every corner. The recorded 242.4 ns transistor run at the specification's
 tones gives 17.24, 13.55 and 12.99 dBm at typ, slow_hot and slow_cold with
 -10 dBm a tone (document Long transistor records, section Two-tone IIP3).
 It was made with every leaf extracted (``make records`` on commit ddf3e77,
-2026-12-25) and lies within 0.18 dB of the model of the same run. All seven
-sign-off configurations end SIGNOFF PASS, with zero DRC errors and an LVS
-match for every drawn cell, the macro and the pair.
+2026-12-25) and lies within 0.18 dB of the model of the same run. Nine of
+the ten sign-off configurations end SIGNOFF PASS, and the whole mixer's ends
+SIGNOFF OPEN with its one missed row, the down-converter's image rejection
+over mismatch, on the pending list. Every drawn cell, the macro, the pair and
+the down-converter have zero DRC errors and an LVS match.
 
 S11 before and after trim
 -------------------------
@@ -995,12 +1063,12 @@ current under 0.1 uA at every corner (``make iqrx-off``, commit b67f68f).
 Open items
 ----------
 
-The pending list of the sign-off holds the tail of the I/Q pair's image
-rejection over mismatch, the spread of the LO buffer's duty over mismatch at
-slow_cold in band #3, and the parts that are not built yet: the polyphase
-filter, the LO amplifiers and the I/Q down-converter that make the
-quadrature on chip. Every row of the
-specification is met. No periodic noise analysis backs the noise estimate.
+The pending list of the sign-off holds the down-converter's image rejection
+over mismatch in band #3 (29.27 dB at worst over the 8 samples of its row,
+against 30 dB), the tail of the I/Q pair's image rejection over mismatch and
+the spread of the LO buffer's duty over mismatch at slow_cold in band #3. All
+three come most likely from the skew of the macro's LO buffer under the kit's
+per-instance length error. Every row of the specification is met. No periodic noise analysis backs the noise estimate.
 
 The figures of the Performance section are those of the CI run named there,
 the long records and the start-up plot are those named under each of them,

@@ -165,3 +165,85 @@ to each amplifier through the gap above it, and along the north and south
 edges to the EN pins of the two macros. The pair's IF lines go on west along
 their own tracks in the gap between the macros to the IF pins on the west
 edge.
+
+Records
+-------
+
+``make iqrx-records`` on commit b67f68f ran the nominal down-converter in all
+three bands at every corner, 30 fixed-seed mismatch samples at typ in band #3
+and EN low at every corner (``doc/records/iqrx_corners.csv``,
+``iqrx_mismatch.csv`` and ``iqrx_off.csv``, 70 CPU minutes in all).
+
+.. list-table:: Nominal down-converter, both paths at code 4
+   :header-rows: 1
+
+   * - Corner
+     - IRR #1 / #2 / #3 (dB)
+     - Worse loss #1 / #2 / #3 (dB)
+     - Duty furthest from 50 % #1 / #2 / #3 (%)
+     - Gate quadrature error #1 / #2 / #3 (deg)
+     - Power #1 / #2 / #3 (mW)
+   * - typ
+     - 54.3 / 77.4 / 56.0
+     - 9.73 / 9.75 / 9.77
+     - 48.78 / 49.07 / 49.35
+     - 0.228 / -0.010 / -0.190
+     - 22.4 / 24.9 / 27.2
+   * - slow_hot
+     - 63.6 / 53.6 / 67.4
+     - 10.24 / 10.26 / 10.28
+     - 49.72 / 50.21 / 50.37
+     - -0.094 / -0.217 / -0.027
+     - 15.3 / 16.9 / 18.3
+   * - slow_cold
+     - 69.5 / 53.4 / 62.2
+     - 10.00 / 10.01 / 10.04
+     - 50.60 / 51.21 / 52.31
+     - -0.071 / -0.216 / -0.057
+     - 15.3 / 17.0 / 18.4
+   * - fast_cold
+     - 56.8 / 51.9 / 58.5
+     - 9.49 / 9.51 / 9.54
+     - 48.28 / 48.48 / 48.67
+     - 0.162 / 0.291 / 0.139
+     - 33.7 / 36.9 / 39.9
+
+The ring gates' quadrature error follows the filter's own error at its
+outputs (0.21, -0.02 and -0.19 degree at typ in the three bands), since the
+amplifiers and the buffers of the four phases are alike without mismatch.
+
+Over the 30 mismatch samples the phase error has a sigma of 2.02 degrees
+and the gain imbalance stays within 0.084 dB, the loss of the worse path
+within 9.77 to 9.84 dB and the duty within 48.0 to 50.7 %. The image
+rejection runs from 27.97 to 64.16 dB, with samples 1, 14 and 22 under
+30 dB. The row iqrx_irr_mismatch runs samples 1 to 8, which reach down to
+29.27 dB, and stands in ``signoff/pending``. The failure note on the
+down-converter's image rejection over mismatch splits the skew into its
+parts and records the attempts.
+
+With EN low and the LO and RF running, every ring-gate net stays within
+0.0007 mV of 0 V and every IF pin within 0.013 mV at every corner. The
+supply current reads 0.06 uA at most, at the simulator's resolution (it
+reads -0.016 uA at slow_cold).
+
+The planted fault ``tests/faults/iqrx_q_amps_swapped.patch`` exchanges the
+outputs of the two Q amplifiers in the down-converter's netlist, so Q lags I
+and the down-converter keeps the image. ``signoff run`` reruns row
+iqrx_irr_band2_typ on a patched copy, one run at typ in band #2, and a trial
+run on commit b67f68f read -77.37 dB.
+
+Sign-off
+--------
+
+In the CI run of commit 7b1e154 the down-converter's rows of
+``signoff/dayring.toml`` read, over the four corners: image rejection
+54.35 to 69.50 dB in band #1 and 56.03 to 67.37 dB in band #3, the worse
+path's loss 9.49 to 10.24 dB in band #1 and 9.54 to 10.28 dB in band #3,
+the ring-gate duty 48.28 to 50.60 % in band #1 and 48.67 to 52.31 % in band
+#3, 77.45 dB in band #2 at typ, 27.23 mW at typ in band #3, and with EN low
+0.0007 mV on the ring gates and 0.013 mV on the IF pins. Row
+iqrx_irr_mismatch read 29.27 dB (sample 1) and is on the pending list. The
+planted fault read -77.37 dB in row iqrx_irr_band2_typ. The drawn
+down-converter extracted as one cell (``signoff/dayring_iqrx.toml``) passed
+DRC with zero errors, LVS with 250 devices and 19 ports and the LEF check,
+and its row iqrx_irr_extracted read 50.70 to 64.27 dB in band #1.

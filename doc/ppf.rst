@@ -60,8 +60,7 @@ The four branches stand in four columns (A, B, C, D from west to east) at a
 pitch of 32 um, all in the same orientation. The first layout used 18.6 um,
 but the LO amplifiers that take the four outputs are 30 um wide when turned
 to face the filter, and at their own pitch each output reaches its amplifier
-on the same short straight stub, so the columns were spread to 32 um. That
-left the error within 0.002 degree of the 18.6 um layout. Each column holds the three
+on the same short straight stub, so the columns were spread to 32 um. Each column holds the three
 stages from south to north, every stage as a resistor with its plate above
 it. A dummy column with the same resistors and plates, all tied to VSS,
 stands on each side, so that every plate has a plate of its own size on
@@ -155,17 +154,11 @@ the largest error of the single-ended steps from each output to the next
 (spacing_error_worst_deg). ``signoff/dayring_ppf.toml`` holds the row
 ppf_quadrature_error (at most 1 degree at every corner).
 
-Note that dayring_loamp is not yet in the project. The run below used a
-stand-in amplifier that is not committed: a 216 fF cmim into the gate of a
-16 um nMOS and 32 um pMOS inverter, biased from its output through a 36 um
-rppd, with an input capacitance of 42 to 55 fF. The row must be run again
-once the amplifier lands, because the swing depends on its input.
+In the CI run of commit 7b1e154 ``signoff run signoff/dayring_ppf.toml``
+ended SIGNOFF PASS with zero DRC violations and an LVS match, with the four
+drawn LO amplifiers as the load. The extracted filter gave:
 
-On commit 84621cd (with the stand-in amplifier),
-``signoff run signoff/dayring_ppf.toml -j 2`` ended SIGNOFF PASS with zero
-DRC violations and an LVS match. The extracted filter gave:
-
-.. list-table:: Quadrature error (deg) and LOIP amplitude (V peak) of the extracted filter
+.. list-table:: Quadrature error (deg) and LOIP amplitude (V peak) of the extracted filter, CI run of commit 7b1e154
    :header-rows: 1
 
    * - Corner
@@ -177,41 +170,41 @@ DRC violations and an LVS match. The extracted filter gave:
      - Amplitude #3
      - Step error
    * - typ
-     - 0.207
-     - -0.022
-     - -0.194
-     - 0.123
-     - 0.118
-     - 0.113
-     - 0.258
-   * - slow_hot
-     - -0.096
-     - -0.214
-     - -0.028
-     - 0.127
-     - 0.121
-     - 0.117
-     - 0.260
-   * - slow_cold
-     - -0.080
-     - -0.215
-     - -0.057
-     - 0.128
-     - 0.123
-     - 0.118
-     - 0.262
-   * - fast_cold
-     - 0.127
-     - 0.255
-     - 0.111
-     - 0.119
+     - 0.208
+     - -0.021
+     - -0.193
      - 0.114
      - 0.109
-     - 0.311
+     - 0.104
+     - 0.277
+   * - slow_hot
+     - -0.095
+     - -0.214
+     - -0.028
+     - 0.116
+     - 0.112
+     - 0.108
+     - 0.274
+   * - slow_cold
+     - -0.079
+     - -0.215
+     - -0.056
+     - 0.115
+     - 0.110
+     - 0.106
+     - 0.274
+   * - fast_cold
+     - 0.129
+     - 0.257
+     - 0.112
+     - 0.113
+     - 0.107
+     - 0.102
+     - 0.333
 
-The four outputs' amplitudes agree within 0.2 mV at every corner and band.
-The row's figure is 0.255 degree at worst (fast_cold), against 0.258 degree
-on the schematic. The wiring costs swing: the schematic with the same
-stand-in gave 0.121 to 0.140 V, the extracted filter 0.109 to 0.128 V. With
-30 fF loads in place of the amplifiers the extracted filter gives 0.123 to
-0.135 V, and with 80 fF 0.106 to 0.119 V, over the same bands and corners.
+The four outputs' amplitudes agree within 0.1 mV at every corner and band.
+The row's figure is 0.257 degree at worst (fast_cold). The amplitude of
+0.102 to 0.116 V is below the plan's 0.13 to 0.15 V, because the
+wiring and the amplifiers' input load the last stage. The first layout, at a
+column pitch of 18.6 um and loaded with an uncommitted stand-in amplifier,
+gave 0.255 degree at worst (commit 84621cd).

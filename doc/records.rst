@@ -29,6 +29,10 @@ below for the datasheet's plots, prints the text tables of this document to
 exits 1 if there is one. Each CSV file begins with comment lines that name
 the generator and the run.
 
+The I/Q pair and the I/Q down-converter keep records of their own
+(``make iq-records`` and ``make iqrx-records``), which the documents I/Q
+pair and I/Q down-converter describe.
+
 ===========================  ===============================================================================
 File                         Columns
 ===========================  ===============================================================================

@@ -28,9 +28,9 @@ The document Dayring datasheet describes the macro for a receiver designer.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit ffc68cb on 2026-12-25, with an empty HOME, which runs `signoff run` on each configuration in `signoff/`: the whole mixer and the I/Q pair's schematic rows (`dayring.toml`), each drawn leaf alone (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`), the macro extracted as one cell (`dayring_macro.toml`) and the drawn I/Q pair extracted as one cell (`dayring_iq.toml`). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ. All seven configurations end SIGNOFF PASS. The LO chain was widened for band group 1 before this run, so the figures that involve the LO buffers moved against the earlier runs (failure note on the band #3 duty).
+Figures from `.ci/run` on a clean clone of commit 7b1e154 on 2026-12-25, with an empty HOME, which runs `signoff run` on each configuration in `signoff/`: the whole mixer, the I/Q pair's and the I/Q down-converter's rows (`dayring.toml`), each drawn leaf alone (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`, `dayring_ppf.toml`, `dayring_loamp.toml`), the macro extracted as one cell (`dayring_macro.toml`), the drawn I/Q pair extracted as one cell (`dayring_iq.toml`) and the drawn I/Q down-converter extracted as one cell (`dayring_iqrx.toml`). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ. Nine configurations end SIGNOFF PASS, and the whole mixer's ends SIGNOFF OPEN, with its one missed row, iqrx_irr_mismatch, on the pending list. The macro was not changed since the CI run of commit ffc68cb, and every row of that run read the same figure in this one.
 
-In every whole-mixer row the four leaves are the netlists that Magic extracted from their layouts, with their wiring capacitance and each transistor's fingers merged into one device (`make extracted`), and the top level is `spice/dayring.spice` with the route estimates taken from the drawn macro. The macro row simulates the whole macro extracted flat from `build/layout/dayring.gds`, its top-level routes included. Each leaf row simulates that leaf extracted alone.
+In every whole-mixer row the four leaves of the macro, and in the down-converter's rows also the filter and the LO amplifier, are the netlists that Magic extracted from their layouts, with their wiring capacitance and each transistor's fingers merged into one device (`make extracted`), and the top level is `spice/dayring.spice` with the route estimates taken from the drawn macro. The macro row simulates the whole macro extracted flat from `build/layout/dayring.gds`, its top-level routes included. Each leaf row simulates that leaf extracted alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -63,6 +63,20 @@ In every whole-mixer row the four leaves are the netlists that Magic extracted f
 | Conversion loss in band #3, LO 4.488 GHz, RF 4.620 GHz, at the band-group code (band_group3_loss, the project's own row) | at most 13 | 10.618 | dB | slow_hot | 9.1759 | 10.618 | four extracted leaves | met |
 | Duty at VDD/2 of the ring gate further from 50 %, LO 3.960 GHz (band2_duty, the project's own row) | 47 to 53 | 50.760 | % | slow_hot | 49.770 | 50.760 | four extracted leaves | met |
 | Duty at VDD/2 of the ring gate further from 50 %, LO 4.488 GHz (band3_duty, the project's own row) | 47 to 53 | 50.562 | % | slow_hot | 49.824 | 50.562 | four extracted leaves | met |
+| Image rejection of the I/Q down-converter, band #1, from one differential LO at 0 dBm, RF into both ports from one generator, code 4 (iqrx_irr_band1, the project's own row) | at least 30 | 54.347 | dB | typ | 54.347 | 69.495 | six extracted leaves | met |
+| Image rejection of the I/Q down-converter, band #3 (iqrx_irr_band3, the project's own row) | at least 30 | 56.030 | dB | typ | 56.030 | 67.370 | six extracted leaves | met |
+| Conversion loss of the worse path of the down-converter, band #1 (iqrx_loss_band1, the project's own row) | at most 13 | 10.239 | dB | slow_hot | 9.4928 | 10.239 | six extracted leaves | met |
+| Conversion loss of the worse path of the down-converter, band #3 (iqrx_loss_band3, the project's own row) | at most 13 | 10.276 | dB | slow_hot | 9.5371 | 10.276 | six extracted leaves | met |
+| Duty at VDD/2 of the down-converter's ring-gate net furthest from 50 %, band #1 (iqrx_duty_band1, the project's own row) | 47 to 53 | 48.276 | % | fast_cold | 48.276 | 50.603 | six extracted leaves | met |
+| Duty at VDD/2 of the down-converter's ring-gate net furthest from 50 %, band #3 (iqrx_duty_band3, the project's own row) | 47 to 53 | 52.310 | % | slow_cold | 48.672 | 52.310 | six extracted leaves | met |
+| Image rejection of the down-converter in band #3, worst of 8 fixed-seed mismatch samples at typ (iqrx_irr_mismatch, the project's own row) | at least 30 | 29.270 | dB | typ sample 1 | 29.270 | 51.053 | six extracted leaves | missed, pending |
+| Image rejection of the down-converter, band #2, typ (iqrx_irr_band2_typ, the project's own row) | at least 30 | 77.448 | dB | typ | 77.448 | 77.448 | six extracted leaves | met |
+| Supply power of the down-converter with the LO running, band #3, typ, 1.2 V (iqrx_power, the project's own row) | at most 28 | 27.231 | mW | typ | 27.231 | 27.231 | six extracted leaves | met |
+| Largest excursion of any ring-gate net with EN low, LO and RF running (iqrx_disabled_gates, the project's own row) | at most 50 | 0.00066 | mV | slow_hot | 0.00035 | 0.00066 | six extracted leaves | met |
+| Largest excursion of any IF pin with EN low, LO and RF running (iqrx_disabled_if, the project's own row) | at most 1 | 0.0126 | mV | slow_hot | 0.0119 | 0.0126 | six extracted leaves | met |
+| Quadrature error of the extracted filter alone, worst of the three LOs, loaded by four amplifiers (ppf_quadrature_error, the project's own row) | at most 1 | 0.257 | deg | fast_cold | 0.208 | 0.257 | extracted filter, four extracted amplifiers | met |
+| Swing at a macro's LO pin from the extracted LO amplifier at 4.488 GHz, behind the filter's schematic (loamp_swing, the project's own row) | at least 0.44 | 0.452 | V | slow_hot | 0.452 | 0.615 | extracted amplifier, filter and LO inputs schematic | met |
+| Image rejection of the drawn down-converter extracted as one cell, band #1 (iqrx_irr_extracted, the project's own row) | at least 30 | 50.700 | dB | typ | 50.700 | 64.269 | whole down-converter, flat extraction | met |
 
 The macro row is locked in `signoff/dayring_macro.limits.toml` and is the specification's main row on the whole drawn macro. The rows marked as the project's own are not in the specification's locked limits. The model rows come from the model testbench, which takes the model's parameters from transistor runs of the extracted leaves at the same corner and runs the real-number model in Icarus (see [Real-number model](#real-number-model)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis.
 
@@ -74,12 +88,15 @@ The macro row is locked in `signoff/dayring_macro.limits.toml` and is the specif
 | dayring_ifnet | 0 | 8 devices, 5 ports | 118.2 | 3548 |
 | dayring_macro (dayring, flat) | 0 | 87 devices, 12 ports | 698.0 | 19222 |
 | dayring_iq (pair, flat) | 0 | 174 devices, 22 ports | 1435.3 | 41123 |
+| dayring_ppf | 0 | 24 devices, 7 ports | 324.0 | 19422 |
+| dayring_loamp | 0 | 13 devices, 5 ports | 60.2 | 1380 |
+| dayring_iqrx (down-converter, flat) | 0 | 250 devices, 19 ports | 2179.7 | 111306 |
 
-The LEF abstracts of the macro (12 pins, 157.56 by 122 um) and of the pair (22 pins, 157.56 by 261 um) passed signoff's lef check. The macro row at each corner was 10.34 dB at typ, 10.77 dB at slow_hot, 10.49 dB at slow_cold and 10.16 dB at fast_cold.
+The LEF abstracts of the macro (12 pins, 157.56 by 122 um), of the pair (22 pins, 157.56 by 261 um) and of the down-converter (19 pins, 330.58 by 336.7 um) passed signoff's lef check. The macro row at each corner was 10.34 dB at typ, 10.77 dB at slow_hot, 10.49 dB at slow_cold and 10.16 dB at fast_cold.
 
 Without mismatch the two paths of the pair are the same circuit, so the nominal image rejection (78 to 112 dB on the schematic rows, 76 to 90 dB on the extracted pair, phase errors under 0.01 degree) shows that the testbench and the drawn routes are balanced; the pair's spread comes from mismatch.
 
-`signoff/pending` holds two findings that no row of the specification covers, and the parts that are not built yet. The first is the I/Q pair's mismatch tail (iq_mismatch_tail): in the 30-sample record at typ (`make iq-mismatch` on commit ffc68cb) sample 23 falls under 30 dB with 29.46 dB, while the 8 samples of row iq_irr_mismatch are met (33.84 dB at worst); its cause and the fix direction are in the failure note on the pair's mismatch tail, and no per-device study of the dominant mismatch has been completed. The second is the LO buffer's spread over mismatch at slow_cold in band #3 (lobuf_band3_mismatch): eight fixed-seed samples of the band testbench at 4.488 GHz give a ring-gate duty from 26.8 to 68.9 %, and in two of them one gate stops switching, while the corner rows band3_duty are met (failure note on the band #3 duty). The parts not built yet are the on-chip quadrature: the polyphase filter (dayring_ppf), the LO amplifier (dayring_loamp) and the I/Q down-converter (dayring_iqrx). Every row of every configuration is met.
+`signoff/pending` holds one row of the project's own that is missed and two findings that no row of the specification covers. The missed row is the down-converter's image rejection over mismatch (dayring:spec:iqrx_irr_mismatch): 29.27 dB at worst over its 8 fixed-seed samples at typ in band #3, against 30 dB. The skew of the macros' LO buffers sets it (1.15 ps rms against an allowance of 0.9 ps), three attempts are recorded in the failure note on the down-converter's image rejection over mismatch, and the fix direction is longer channels in the macro's LO buffer. The first finding is the I/Q pair's mismatch tail (iq_mismatch_tail): in the 30-sample record at typ (`make iq-mismatch` on commit ffc68cb) sample 23 falls under 30 dB with 29.46 dB, while the 8 samples of row iq_irr_mismatch are met (33.84 dB at worst). The second is the LO buffer's spread over mismatch at slow_cold in band #3 (lobuf_band3_mismatch): eight fixed-seed samples of the band testbench at 4.488 GHz give a ring-gate duty from 26.8 to 68.9 %, and in two of them one gate stops switching, while the corner rows band3_duty are met (failure note on the band #3 duty). Both findings most likely share the cause of the missed row. Every other row of every configuration is met, and every row of the specification.
 
 The trim testbench gave these figures in the same run. The code is picked at 27 C and 1.2 V with the corner's process and passives, and S11 and the loss are judged at that code at the corner's own temperature and supply. s11_untrimmed_db is the band-worst S11 at TRIM = 4, the value before trim.
 
@@ -101,7 +118,61 @@ The band-group testbenches gave these figures in the same run. Each band is read
 | slow_cold | 6 | -21.90 | -21.28 | -20.61 | 10.35 | 10.35 | 10.33 | 50.75 | 49.97 | 8.02 |
 | fast_cold | 2 | -19.04 | -18.53 | -18.05 | 9.13 | 9.15 | 9.18 | 49.77 | 49.82 | 5.32 |
 
-`.ci/run` took 22 min 8 s of wall time on 8 cores and 150 min of CPU time (user and system), the Debian installs, the layout, the extraction, pytest and the seven sign-off runs included. That is above the 20 minutes we aim for. The whole-mixer configuration sets it (1174 s for its rows and 82 s for its three faults), and the other six run beside it on two cores. Its 12 band-group runs take 5.9 to 7.6 minutes each under that load, most of it in the three reading runs that each band's testbench must take for itself, and they start only after the testbenches of the specification's rows, so 4 of them run in a second wave.
+`.ci/run` took 27 min 38 s of wall time on 8 cores and 198 min of CPU time (user and system), the Debian installs, the layout, the extraction, pytest and the ten sign-off runs included, within the budget of about 35 minutes on 8 cores. The whole-mixer configuration sets it, and the other nine run beside it on two cores. `make check` ends with `make run-minutes` (`dayring/runtimes.py`), which prints, for each row and fault of every configuration, its runs and their minutes from the run folders that `signoff run` left. A run's minutes are its time from its command file to its last file, and each run is one single-threaded simulator, so on an idle core they are its CPU time. Under the CI's load they also hold time spent waiting for a core: summed over all 151 runs and faults they come to 239 minutes against the 198 CPU minutes of the whole `.ci/run`. Rows that read the same testbench at the same corner share its runs, and each of them shows their minutes.
+
+| Configuration | Row or fault | Runs | Run minutes |
+|---|---|---|---|
+| dayring | function_typ | 1 | 0.7 |
+| dayring | conversion_loss | 4 | 21.4 |
+| dayring | s11_trimmed | 4 | 21.4 |
+| dayring | input_p1db | 2 | 5.4 |
+| dayring | lo_leakage | 30 | 6.1 |
+| dayring | power | 1 | 0.2 |
+| dayring | iip3 | 4 | 12.3 |
+| dayring | model_agreement | 1 | 3.3 |
+| dayring | lo_buffer_stability | 4 | 0.0 |
+| dayring | lo_buffer_startup | 4 | 6.0 |
+| dayring | iip3_stretch | 4 | 12.3 |
+| dayring | nf_ssb_estimate | 4 | 0.0 |
+| dayring | band_group1_s11 | 4 | 30.8 |
+| dayring | band_group2_s11 | 4 | 30.0 |
+| dayring | band_group3_s11 | 4 | 28.8 |
+| dayring | band_group2_loss | 4 | 30.0 |
+| dayring | band_group3_loss | 4 | 28.8 |
+| dayring | band2_duty | 4 | 2.6 |
+| dayring | band3_duty | 4 | 2.8 |
+| dayring | iq_irr | 4 | 3.7 |
+| dayring | iq_irr_mismatch | 8 | 6.9 |
+| dayring | iqrx_irr_band1 | 4 | 8.0 |
+| dayring | iqrx_irr_band3 | 4 | 7.8 |
+| dayring | iqrx_loss_band1 | 4 | 8.0 |
+| dayring | iqrx_loss_band3 | 4 | 7.8 |
+| dayring | iqrx_duty_band1 | 4 | 8.0 |
+| dayring | iqrx_duty_band3 | 4 | 7.8 |
+| dayring | iqrx_irr_mismatch | 8 | 14.7 |
+| dayring | iqrx_irr_band2_typ | 1 | 1.6 |
+| dayring | iqrx_power | 1 | 2.0 |
+| dayring | iqrx_disabled_gates | 4 | 2.0 |
+| dayring | iqrx_disabled_if | 4 | 2.0 |
+| dayring | model_iip3_check | 4 | 12.3 |
+| dayring | model_im3_slope | 4 | 12.3 |
+| dayring | fault lobuf_same_phase | 1 | 0.4 |
+| dayring | fault ifnet_series_narrow | 1 | 0.6 |
+| dayring | fault iq_q_lo_swapped | 4 | 1.2 |
+| dayring | fault iqrx_q_amps_swapped | 1 | 1.5 |
+| dayring_core | core_conversion_loss | 4 | 3.0 |
+| dayring_core | fault quad_missing_gate_via | 0 | 0.3 |
+| dayring_core | fault ring_gate_phase | 0 | 0.0 |
+| dayring_ifnet | ifnet_sum_rejection | 4 | 0.2 |
+| dayring_iq | iq_irr_extracted | 4 | 4.9 |
+| dayring_iqrx | iqrx_irr_extracted | 4 | 10.2 |
+| dayring_loamp | loamp_swing | 4 | 3.8 |
+| dayring_lobias | lobias_stability | 4 | 0.2 |
+| dayring_lochain | lochain_duty | 4 | 4.2 |
+| dayring_lochain | fault lochain_long_last_stage | 0 | 0.0 |
+| dayring_macro | macro_conversion_loss | 4 | 16.1 |
+| dayring_macro | fault macro_en_bus_short | 0 | 0.3 |
+| dayring_ppf | ppf_quadrature_error | 4 | 0.3 |
 
 ### Planted faults
 
@@ -114,6 +185,7 @@ The band-group testbenches gave these figures in the same run. Each band is read
 | `tests/faults/lochain_long_last_stage.patch` | `signoff/dayring_lochain.toml` | the chain's last stage entered at l=1.3u instead of 0.13u in its schematic | LVS (L=1.3 in the schematic against 0.13 drawn), because the extracted chain is simulated in every row |
 | `tests/faults/macro_en_bus_short.patch` | `signoff/dayring_macro.toml` | the EN bus above the bias stages ends at the axis, so the N-phase buffer gets no enable | LVS of the macro (the EN net split) |
 | `tests/faults/iq_q_lo_swapped.patch` | `signoff/dayring.toml` | the Q macro's LO pins exchanged in the pair's netlist, so the Q IF comes out turned over | row iq_irr (-110.90 dB at fast_cold, every corner under the limit, from -110.90 to -75.11 dB) |
+| `tests/faults/iqrx_q_amps_swapped.patch` | `signoff/dayring.toml` | the outputs of the two Q amplifiers exchanged in the down-converter's netlist, so that it keeps the image and rejects the signal | row iqrx_irr_band2_typ (-77.37 dB at typ in band #2) |
 
 The chain fault was caught by model_iip3_check while the chain was a schematic. It stopped reaching that row once the chain was widened and drawn, and moved to the chain's own configuration (failure note on the chain fault).
 
@@ -181,7 +253,7 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models), of each drawn leaf (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`) of the macro extracted as one cell (`dayring_macro.toml`) of the I/Q pair extracted as one cell (`dayring_iq.toml`), of the down-converter's leaves (`dayring_ppf.toml`, `dayring_loamp.toml`) and of the I/Q down-converter extracted as one cell (`dayring_iqrx.toml`), all kind analog, their locked limits and the pending list |
 | `model/` | the real-number SystemVerilog model and its testbench |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its plot scripts (`doc/plots/`), the long transistor records and their CSV tables (`doc/records/`), the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the I/Q pair and its records, the layout pictures and one note for each design failure met |
+| `doc/` | the datasheet and its plot scripts (`doc/plots/`), the long transistor records and their CSV tables (`doc/records/`), the design review table, the start-up of the LO buffer, the crossings run, the trim on mismatch samples, the I/Q pair and its records, the polyphase filter, the LO amplifier, the I/Q down-converter and its records, the layout pictures and one note for each design failure met |
 
 ## Testbenches
 
@@ -266,6 +338,18 @@ The pair `dayring_iq` (`spice/dayring_iq.spice`) is two macros, XI with its LO a
 Without mismatch the two paths are the same circuit, so the spread comes from mismatch, and mostly from the phase error. Over the 30 recorded mismatch samples at typ (`make iq-mismatch` on commit ffc68cb) the phase error has a sigma of 1.67 degrees, the gain imbalance stays within 0.08 dB and the IRR runs from 29.46 to 62.11 dB. Samples 1 to 8, those of row iq_irr_mismatch, give 33.84 dB at worst, but sample 23 falls under 30 dB, and about 3 % of pairs would. That tail stands in `signoff/pending` (iq_mismatch_tail), with its cause in the failure note on the pair's mismatch tail. With both RF ports on one 100 ohm node the node's S11 is -8.89 dB and each path loses 14.00 dB at typ (`make iq-shared`), which is why each path needs its own drive. The document I/Q pair holds the records, the pins and the route figures.
 
 ![Image rejection of the I/Q pair](doc/iq_irr.png)
+
+## I/Q down-converter
+
+The down-converter `dayring_iqrx` (`spice/dayring_iqrx.spice`) makes the quadrature on chip from one differential LO, 0 dBm available from two 50 ohm sources in antiphase at any LO of band group 1. A three-stage RC polyphase filter `dayring_ppf` (I+ tied to Q+, I- to Q-, poles near 2.7, 3.9 and 5.5 GHz) drives four LO amplifiers `dayring_loamp`, one a phase, which drive the LO pins of the drawn pair. Both are drawn leaves with their own configurations (rows ppf_quadrature_error and loamp_swing). A self-biased inverter as the amplifier gave a gain of only 0.73 at slow_cold at 4.488 GHz, because both of its devices sit below threshold at half of 1.08 V and -40 C, so each of the amplifier's two stages is an nMOS with a pMOS load whose gate rests at VSS (failure note on the inverter amplifier at slow_cold). Each amplifier takes about 2 mA at typ. The documents LO polyphase filter, LO amplifier and I/Q down-converter describe the three cells.
+
+`layout/dayring_iqrx.tcl` places the drawn pair, the filter and the four amplifiers as instances, the filter and the amplifiers east of the pair with their outputs facing it, and draws the four LO routes to one length (255 um), on tracks of their own in a channel beside the pair and along its north and south edges. From the top cell's own wiring the four routes carry 17.57 to 17.76 fF, and in the flat extraction any two of them couple by at most 0.815 fF (`make iqrx-route-caps`, commit b67f68f). The down-converter measures 330.58 by 336.7 um, with RF, IF, trim and supply on the west edge, LOP and LON on the east edge and EN on the north edge. `signoff/dayring_iqrx.toml` extracts it as one flat cell with its children as schematics and runs the testbench iqrx on the flat extraction with merged fingers (row iqrx_irr_extracted, band #1, every corner).
+
+![Drawn I/Q down-converter](doc/layout_iqrx.png)
+
+Without mismatch the image rejection is 51.9 dB or more in every band at every corner (`make iqrx-corners`, commit b67f68f). Over 30 fixed-seed mismatch samples at typ in band #3 (`make iqrx-mismatch`, commit b67f68f) the phase error has a sigma of 2.02 degrees and the IRR runs from 27.97 to 64.16 dB, with 3 samples under 30 dB. Samples 1 to 8, those of row iqrx_irr_mismatch, reach down to 29.27 dB, so that row stands in `signoff/pending`. The testbench splits each LO phase's delay into its amplifier's part (0.47 ps rms over the 8 samples) and its macro LO buffer's part (1.15 ps rms, against an allowance of 0.9 ps). Widening the buffer's devices left its skew as it was, because the kit's mismatch model gives each transistor instance a length error of 2 nm one sigma whatever its width, and the failure note on the down-converter's image rejection over mismatch records three attempts and the fix direction.
+
+![Image rejection of the I/Q down-converter](doc/iqrx_irr.png)
 
 ## Trim procedure
 
