@@ -6,13 +6,6 @@ set output build/layout/dayring_core_magic.gds
 # helpers, all coordinates in um
 source layout/procs.tcl
 
-# Substrate tie strip: contact row in p+ diffusion under Metal1
-proc tap {x1 y1 x2 y2} {
-    rect psd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect psc $x1 $y1 $x2 $y2
-}
-
 cellname create dayring_core
 load dayring_core
 box values 0 0 0 0
@@ -91,8 +84,8 @@ for {set bit 0} {$bit < 3} {incr bit} {
 # Fixed part: inner heads of both halves and the east dummy on one VSS plate,
 # tied to the substrate in the channel, so the centre tap goes straight to VSS
 rect m2 [expr {$x(8) - 0.43}] [expr {-$pad_high}] [expr {$x(12) + 0.43}] $pad_high
-tap [expr {$x(8) - 0.3}] 0.29 [expr {$x(12) + 0.3}] 0.45
-tap [expr {$x(8) - 0.3}] -0.45 [expr {$x(12) + 0.3}] -0.29
+tie psd psc [expr {$x(8) - 0.3}] 0.29 [expr {$x(12) + 0.3}] 0.45
+tie psd psc [expr {$x(8) - 0.3}] -0.45 [expr {$x(12) + 0.3}] -0.29
 rect via1 [expr {$x(8) - 0.2}] -0.13 [expr {$x(12) + 0.2}] 0.13
 # and joined to the ring by a Metal1 bar east of the array
 set bar_x 18.65
@@ -104,10 +97,10 @@ set ring_east 39.6
 set ring_north [expr {$row_y + 3.25}]
 set north_edge [expr {$ring_north + 0.15}]
 set west_edge [expr {$ring_west - 0.15}]
-tap [expr {$ring_west - 0.08}] [expr {-$ring_north - 0.08}] [expr {$ring_west + 0.08}] [expr {$ring_north + 0.08}]
-tap [expr {$ring_east - 0.08}] [expr {-$ring_north - 0.08}] [expr {$ring_east + 0.08}] [expr {$ring_north + 0.08}]
-tap [expr {$ring_west - 0.08}] [expr {$ring_north - 0.08}] [expr {$ring_east + 0.08}] [expr {$ring_north + 0.08}]
-tap [expr {$ring_west - 0.08}] [expr {-$ring_north - 0.08}] [expr {$ring_east + 0.08}] [expr {-$ring_north + 0.08}]
+tie psd psc [expr {$ring_west - 0.08}] [expr {-$ring_north - 0.08}] [expr {$ring_west + 0.08}] [expr {$ring_north + 0.08}]
+tie psd psc [expr {$ring_east - 0.08}] [expr {-$ring_north - 0.08}] [expr {$ring_east + 0.08}] [expr {$ring_north + 0.08}]
+tie psd psc [expr {$ring_west - 0.08}] [expr {$ring_north - 0.08}] [expr {$ring_east + 0.08}] [expr {$ring_north + 0.08}]
+tie psd psc [expr {$ring_west - 0.08}] [expr {-$ring_north - 0.08}] [expr {$ring_east + 0.08}] [expr {-$ring_north + 0.08}]
 rect m1 [expr {$bar_x - 0.15}] [expr {-$ring_north}] [expr {$bar_x + 0.15}] $ring_north
 foreach {bit y} $trim_rows {
     pin TRIM$bit m2 $west_edge [expr {$y - 0.15}] [expr {$west_via + 0.15}] [expr {$y + 0.15}]

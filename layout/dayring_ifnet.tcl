@@ -6,29 +6,6 @@ set output build/layout/dayring_ifnet_magic.gds
 # helpers, all coordinates in um
 source layout/procs.tcl
 
-# Via array over an area, with both metals 0.05 um around it
-proc cuts {level x1 y1 x2 y2} {
-    set metals {m1 m2 m3 m4 m5}
-    foreach layer [lrange $metals [expr {$level - 1}] $level] {
-        rect $layer [expr {min($x1, $x2) - 0.05}] [expr {min($y1, $y2) - 0.05}] \
-            [expr {max($x1, $x2) + 0.05}] [expr {max($y1, $y2) + 0.05}]
-    }
-    rect via$level $x1 $y1 $x2 $y2
-}
-
-proc stack_area {x1 y1 x2 y2 from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        cuts $level $x1 $y1 $x2 $y2
-    }
-}
-
-# Substrate tie strip: contact row in p+ diffusion under Metal1
-proc tap {x1 y1 x2 y2} {
-    rect psd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect psc $x1 $y1 $x2 $y2
-}
-
 cellname create dayring_ifnet
 load dayring_ifnet
 box values 0 0 0 0
@@ -122,7 +99,7 @@ foreach side {-1 1} line {P N} {
 }
 
 # VSS rail on the south edge with the substrate tie under it
-tap [expr {-$rail_end + 0.2}] [expr {$south_edge + 0.42}] [expr {$rail_end - 0.2}] [expr {$south_edge + 0.58}]
+tie psd psc [expr {-$rail_end + 0.2}] [expr {$south_edge + 0.42}] [expr {$rail_end - 0.2}] [expr {$south_edge + 0.58}]
 pin VSS m1 [expr {-$rail_end}] $south_edge $rail_end [expr {$south_edge + 1}]
 
 select top cell

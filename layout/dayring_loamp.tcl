@@ -6,13 +6,6 @@ set output build/layout/dayring_loamp_magic.gds
 # helpers, all coordinates in um
 source layout/procs.tcl
 
-# Tie strip: contact row in tap diffusion under Metal1
-proc tap {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect $contact $x1 $y1 $x2 $y2
-}
-
 cellname create dayring_loamp
 load dayring_loamp
 box values 0 0 0 0
@@ -36,7 +29,7 @@ box values 0 0 0 0
 set width 46.0
 set height 30.0
 rect m1 0 0 $width 1.2
-tap psd psc 0.3 0.3 [expr {$width - 0.3}] 0.9
+tie psd psc 0.3 0.3 [expr {$width - 0.3}] 0.9
 rect m1 0 [expr {$height - 1.2}] $width $height
 
 # Rows
@@ -210,7 +203,7 @@ rect via1 [expr {$en_source - 0.1}] [expr {$height - 0.9}] [expr {$en_source + 0
 
 # N-well over the pMOS row, tied along the VDD rail
 rect nwell 16.0 16.6 [expr {$width - 0.4}] $height
-tap nsd nsc 16.4 [expr {$height - 0.85}] [expr {$width - 0.8}] [expr {$height - 0.35}]
+tie nsd nsc 16.4 [expr {$height - 0.85}] [expr {$width - 0.8}] [expr {$height - 0.35}]
 
 # Rails as ports
 pin VSS m1 0 0 $width 1.2

@@ -6,13 +6,6 @@ set output build/layout/dayring_lobias_magic.gds
 # helpers, all coordinates in um
 source layout/procs.tcl
 
-# Tie strip: contact row in tap diffusion under Metal1
-proc tap {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect $contact $x1 $y1 $x2 $y2
-}
-
 cellname create dayring_lobias
 load dayring_lobias
 box values 0 0 0 0
@@ -35,7 +28,7 @@ box values 0 0 0 0
 set width 40.0
 set height 18.0
 rect m1 0 0 $width 1.2
-tap psd psc 0.3 0.3 [expr {$width - 0.3}] 0.9
+tie psd psc 0.3 0.3 [expr {$width - 0.3}] 0.9
 rect m1 0 [expr {$height - 1.2}] $width $height
 
 # Feedback resistor along the bottom, gate end (west) under the cmim, FB end at the east edge
@@ -155,7 +148,7 @@ rect via1 [expr {$en_source - 0.1}] [expr {$height - 0.9}] [expr {$en_source + 0
 
 # N-well over the pMOS, tied along the VDD rail
 rect nwell 16.7 [expr {$p_y - 1.435}] 24.0 $height
-tap nsd nsc 17.1 [expr {$height - 0.85}] 23.6 [expr {$height - 0.35}]
+tie nsd nsc 17.1 [expr {$height - 0.85}] 23.6 [expr {$height - 0.35}]
 
 # FB at the east edge
 pin FB m2 [expr {$fb_head - 0.18}] [expr {$res_y - 0.18}] $width [expr {$res_y + 0.18}]

@@ -13,13 +13,6 @@ proc stitch {x1 y1 x2 y2} {
     rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
-# Tie strip: contact row in substrate diffusion under Metal1
-proc tie {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect $contact $x1 $y1 $x2 $y2
-}
-
 proc mos {type w nf {l 0.13} {top 30} {bottom 30}} {
     if {$top == 0} {
         set vias {viasrc 0 viadrn 0}

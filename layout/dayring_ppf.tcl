@@ -6,22 +6,6 @@ set output build/layout/dayring_ppf_magic.gds
 # helpers, all coordinates in um
 source layout/procs.tcl
 
-# Via array over an area, with both metals 0.05 um around it
-proc cuts {level x1 y1 x2 y2} {
-    set metals {m1 m2 m3 m4 m5}
-    foreach layer [lrange $metals [expr {$level - 1}] $level] {
-        rect $layer [expr {min($x1, $x2) - 0.05}] [expr {min($y1, $y2) - 0.05}] \
-            [expr {max($x1, $x2) + 0.05}] [expr {max($y1, $y2) + 0.05}]
-    }
-    rect via$level $x1 $y1 $x2 $y2
-}
-
-proc stack_area {x1 y1 x2 y2 from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        cuts $level $x1 $y1 $x2 $y2
-    }
-}
-
 cellname create dayring_ppf
 load dayring_ppf
 box values 0 0 0 0

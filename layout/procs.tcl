@@ -55,3 +55,26 @@ proc stack {x y from to} {
         }
     }
 }
+
+# Tie strip: contact row in tap diffusion under Metal1
+proc tie {diffusion contact x1 y1 x2 y2} {
+    rect $diffusion [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect $contact $x1 $y1 $x2 $y2
+}
+
+# Via array over an area, with both metals 0.05 um around it
+proc cuts {level x1 y1 x2 y2} {
+    set metals {m1 m2 m3 m4 m5}
+    foreach layer [lrange $metals [expr {$level - 1}] $level] {
+        rect $layer [expr {min($x1, $x2) - 0.05}] [expr {min($y1, $y2) - 0.05}] \
+            [expr {max($x1, $x2) + 0.05}] [expr {max($y1, $y2) + 0.05}]
+    }
+    rect via$level $x1 $y1 $x2 $y2
+}
+
+proc stack_area {x1 y1 x2 y2 from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        cuts $level $x1 $y1 $x2 $y2
+    }
+}
