@@ -37,6 +37,28 @@ def run_line(path):
     return f"{runs[0][5:]}, {commits[0]}"
 
 
+def contour_panel(axes, phase, gain, in_row, phase_span=6.0, gain_span=0.6,
+                  xlabel="phase error (deg)"):
+    """Samples on the plane of phase error and gain imbalance, with the 30 and 40 dB contours,
+    the row's samples filled."""
+    # even counts keep the exactly balanced point, where IRR has no value, off the grid
+    phases = np.linspace(-phase_span, phase_span, 240)
+    gains = np.linspace(-gain_span, gain_span, 120)
+    grid = np.array([[image_rejection_db(10 ** (g / 20), p) for p in phases] for g in gains])
+    axes.contour(phases, gains, grid, levels=[IRR_LIMIT_DB, 40], colors=["tab:red", "0.6"],
+                 linewidths=0.8)
+    axes.plot([], [], color="tab:red", linewidth=0.8, label="IRR 30 dB")
+    axes.plot([], [], color="0.6", linewidth=0.8, label="IRR 40 dB")
+    axes.scatter(phase[in_row], gain[in_row], color="tab:blue", s=12)
+    axes.scatter(phase[~in_row], gain[~in_row], facecolor="none", edgecolor="tab:blue", s=12)
+    span = max(0.1, 1.3 * np.max(np.abs(gain)))
+    axes.set_ylim(-span, span)
+    axes.legend(loc="upper right")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel("gain imbalance (dB)")
+    axes.grid(alpha=0.3)
+
+
 def draw(corners_path, mismatch_path, target):
     by_corner = {row["corner"]: row for row in read_csv(corners_path, "iq_corners")}
     missing = [corner for corner in CORNERS if corner not in by_corner]
@@ -69,22 +91,7 @@ def draw(corners_path, mismatch_path, target):
     left.legend(loc="lower left", framealpha=0.9)
 
     # Samples against the 30 dB contour
-    # even counts keep the exactly balanced point, where IRR has no value, off the grid
-    phases = np.linspace(-6, 6, 240)
-    gains = np.linspace(-0.6, 0.6, 120)
-    grid = np.array([[image_rejection_db(10 ** (g / 20), p) for p in phases] for g in gains])
-    right.contour(phases, gains, grid, levels=[IRR_LIMIT_DB, 40], colors=["tab:red", "0.6"],
-                  linewidths=0.8)
-    right.plot([], [], color="tab:red", linewidth=0.8, label="IRR 30 dB")
-    right.plot([], [], color="0.6", linewidth=0.8, label="IRR 40 dB")
-    right.scatter(phase[in_row], gain[in_row], color="tab:blue", s=12)
-    right.scatter(phase[~in_row], gain[~in_row], facecolor="none", edgecolor="tab:blue", s=12)
-    span = max(0.1, 1.3 * np.max(np.abs(gain)))
-    right.set_ylim(-span, span)
-    right.legend(loc="upper right")
-    right.set_xlabel("phase error (deg)")
-    right.set_ylabel("gain imbalance (dB)")
-    right.grid(alpha=0.3)
+    contour_panel(right, phase, gain, in_row)
 
     fig.suptitle(run_line(mismatch_path), fontsize=6, color="0.35")
     save(fig, target)

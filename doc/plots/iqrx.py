@@ -6,9 +6,8 @@ import textwrap
 import numpy as np
 
 from common import LIMIT_STYLE, MeasureError, figure, run, save
-from iq import COLOURS, CORNERS, IRR_LIMIT_DB, number, run_line
+from iq import COLOURS, CORNERS, IRR_LIMIT_DB, contour_panel, number, run_line
 
-from dayring.iq import image_rejection_db
 from dayring.recordtables import read_csv
 
 BANDS = ("1", "2", "3")
@@ -61,25 +60,11 @@ def draw(corners_path, mismatch_path, target):
     left.grid(alpha=0.3, axis="y")
     left.legend(loc="lower left", ncol=2, framealpha=0.9)
 
-    # Samples against the 30 dB contour
-    # even counts keep the exactly balanced point, where IRR has no value, off the grid
+    # Samples against the 30 dB contour, the plane widened to hold every sample
     phase_span = max(6.0, 1.3 * np.max(np.abs(phase)))
     gain_span = max(0.6, 1.3 * np.max(np.abs(gain)))
-    phases = np.linspace(-phase_span, phase_span, 240)
-    gains = np.linspace(-gain_span, gain_span, 120)
-    grid = np.array([[image_rejection_db(10 ** (g / 20), p) for p in phases] for g in gains])
-    right.contour(phases, gains, grid, levels=[IRR_LIMIT_DB, 40], colors=["tab:red", "0.6"],
-                  linewidths=0.8)
-    right.plot([], [], color="tab:red", linewidth=0.8, label="IRR 30 dB")
-    right.plot([], [], color="0.6", linewidth=0.8, label="IRR 40 dB")
-    right.scatter(phase[in_row], gain[in_row], color="tab:blue", s=12)
-    right.scatter(phase[~in_row], gain[~in_row], facecolor="none", edgecolor="tab:blue", s=12)
-    span = max(0.1, 1.3 * np.max(np.abs(gain)))
-    right.set_ylim(-span, span)
-    right.legend(loc="upper right")
-    right.set_xlabel(f"phase error in band #{MISMATCH_BAND} (deg)")
-    right.set_ylabel("gain imbalance (dB)")
-    right.grid(alpha=0.3)
+    contour_panel(right, phase, gain, in_row, phase_span, gain_span,
+                  xlabel=f"phase error in band #{MISMATCH_BAND} (deg)")
 
     # the two run lines are longer than the figure is wide, so each is wrapped
     lines = [textwrap.fill(run_line(path), 150) for path in (corners_path, mismatch_path)]
