@@ -170,11 +170,12 @@ def leakage(folder):
 
 # I/Q pair
 
-def iq_figures(waves):
-    """Balance, image rejection and each path's loss over the last IF period."""
+def iq_figures(waves, rf=F_RF):
+    """Balance, image rejection and each path's loss over the last IF period, with the RF at rf.
+    Returns the source EMF's phasor, the window and the two losses."""
     stop = waves.time[-1]
     start = stop - IF_PERIOD
-    emf = line(waves.time, differential(waves, "v(srp)", "v(srn)"), F_RF, start, stop,
+    emf = line(waves.time, differential(waves, "v(srp)", "v(srn)"), rf, start, stop,
                label="RF EMF")
     i_tone = line(waves.time, differential(waves, "v(ifip)", "v(ifin)"), F_IF, start, stop,
                   label="I IF")
@@ -184,9 +185,10 @@ def iq_figures(waves):
     emit("gain_imbalance_db", 20 * math.log10(gain))
     emit("phase_error_deg", phase_error)
     emit("irr_db", image_rejection_db(gain, phase_error))
-    emit("loss_i_db", conversion_loss_db(emf, i_tone))
-    emit("loss_q_db", conversion_loss_db(emf, q_tone))
-    return emf, start, stop
+    losses = (conversion_loss_db(emf, i_tone), conversion_loss_db(emf, q_tone))
+    emit("loss_i_db", losses[0])
+    emit("loss_q_db", losses[1])
+    return emf, start, stop, losses
 
 
 def iq(folder):
@@ -196,7 +198,7 @@ def iq(folder):
 def iq_shared(folder):
     """As iq, with both RF ports on one source, and the reflection at that node."""
     waves = read_wrdata(folder / "iq_shared.txt")
-    emf, start, stop = iq_figures(waves)
+    emf, start, stop, _ = iq_figures(waves)
     node = line(waves.time, differential(waves, "v(rfip)", "v(rfin)"), F_RF, start, stop,
                 label="RF node")
     emit("s11_node_db", s11_db(gamma_from_phasors(emf, node)))
@@ -235,21 +237,9 @@ def iqrx(folder):
     stop = time[-1]
     start = stop - IF_PERIOD
     lo = BAND_LOS[band_of(mean_frequency(time, waves["v(slp)"], 0.0, start, stop, label="LO"))]
-    rf = lo + F_IF
 
     # IF tones of both paths against the one RF generator
-    emf = line(time, differential(waves, "v(srp)", "v(srn)"), rf, start, stop, label="RF EMF")
-    i_tone = line(time, differential(waves, "v(ifip)", "v(ifin)"), F_IF, start, stop,
-                  label="I IF")
-    q_tone = line(time, differential(waves, "v(ifqp)", "v(ifqn)"), F_IF, start, stop,
-                  label="Q IF")
-    gain, phase_error = balance(i_tone, q_tone)
-    emit("gain_imbalance_db", 20 * math.log10(gain))
-    emit("phase_error_deg", phase_error)
-    emit("irr_db", image_rejection_db(gain, phase_error))
-    losses = [conversion_loss_db(emf, i_tone), conversion_loss_db(emf, q_tone)]
-    emit("loss_i_db", losses[0])
-    emit("loss_q_db", losses[1])
+    _, _, _, losses = iq_figures(waves, lo + F_IF)
     emit("loss_worst_db", max(losses))
 
     # Ring gates, each net driving two of the pair's eight ring switches
@@ -263,9 +253,10 @@ def iqrx(folder):
     for name in IQRX_PHASES:
         emit(f"duty_{name}_pct", duties[name])
     emit("duty_worst_pct", max(duties.values(), key=lambda duty: abs(duty - 50)))
-    i_gate = line(time, gates["ip"] - gates["in"], lo, start, stop, label="I gates")
-    q_gate = line(time, gates["qp"] - gates["qn"], lo, start, stop, label="Q gates")
-    emit("gate_quad_error_deg", quadrature_error_deg(i_gate, q_gate))
+    gate_lines = {name: line(time, gates[name], lo, start, stop, label=f"gate {name}")
+                  for name in IQRX_PHASES}
+    emit("gate_quad_error_deg", quadrature_error_deg(gate_lines["ip"] - gate_lines["in"],
+                                                     gate_lines["qp"] - gate_lines["qn"]))
 
     # The same error at the filter's outputs and at the pair's LO pins, and each phase's delay
     # through its amplifier (inverting) and through its macro's LO buffer (input stage and five
@@ -274,8 +265,6 @@ def iqrx(folder):
                              label=f"filter {name}") for name in IQRX_PHASES}
     pins = {name: line(time, np.asarray(waves[f"v(xdut.amp_{name})"]), lo, start, stop,
                        label=f"LO pin {name}") for name in IQRX_PHASES}
-    gate_lines = {name: line(time, gates[name], lo, start, stop, label=f"gate {name}")
-                  for name in IQRX_PHASES}
     emit("ppf_quad_error_deg", quadrature_error_deg(filter_out["ip"] - filter_out["in"],
                                                     filter_out["qp"] - filter_out["qn"]))
     emit("pin_quad_error_deg", quadrature_error_deg(pins["ip"] - pins["in"],
@@ -285,13 +274,13 @@ def iqrx(folder):
         emit(f"buffer_delay_{name}_ps", delay_ps(pins[name], gate_lines[name], lo))
 
     # LO swing at the pair's four LO pins
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError("LO pins: no point in the window")
     swings = {}
     for name in IQRX_PHASES:
-        values = np.asarray(waves[f"v(xdut.amp_{name})"])
-        inside = (time >= start) & (time <= stop)
-        if not np.any(inside):
-            raise MeasureError(f"LO pin {name}: no point in the window")
-        swings[name] = (values[inside].max() - values[inside].min()) / 2
+        values = np.asarray(waves[f"v(xdut.amp_{name})"])[inside]
+        swings[name] = (values.max() - values.min()) / 2
         emit(f"lo_pin_{name}_peak_v", swings[name])
     emit("lo_pin_min_peak_v", min(swings.values()))
 
