@@ -157,49 +157,18 @@ via via2 m2 m3 $out_x $out_y
 rect m3 [expr {$out_x - 0.2}] [expr {$out_y - 0.25}] $width [expr {$out_y + 0.25}]
 pin OUT m3 [expr {$width - 1.0}] [expr {$out_y - 0.25}] $width [expr {$out_y + 0.25}]
 
-# Enable inverter and the off switch, as in the LO input stage
+# Enable inverter and the off switch
 set off_x 41.2
 set en_x 43.0
 set en_n_y 4.6
 set en_p_y $p_y
-set off_y [expr {$en_n_y - 0.47}]
-place $small_n_cell $off_x $off_y
-place $small_n_cell $en_x $en_n_y
-place $enp_cell $en_x $en_p_y
-# the single-finger gate straps alone are under Metal1's minimum area
-rect m1 [expr {$off_x - 0.255}] [expr {$off_y - 0.6}] [expr {$off_x + 0.255}] [expr {$off_y - 0.39}]
-rect m1 [expr {$en_x - 0.255}] [expr {$en_n_y - 0.6}] [expr {$en_x + 0.255}] [expr {$en_n_y - 0.39}]
+enable_switches $small_n_cell $enp_cell $off_x $en_x $en_n_y $en_p_y 42.0 $out_y $height
 
-# EN: from the top edge down to the pMOS gate strap, then down to the nMOS gate strap
-set en_pin_x 42.0
-set en_strap_y [expr {$en_p_y + 0.72}]
-rect m2 [expr {$en_pin_x - 0.12}] $en_strap_y [expr {$en_pin_x + 0.12}] $height
-via via1 m1 m2 $en_pin_x $en_strap_y 0.1
-rect m1 $en_pin_x [expr {$en_strap_y - 0.08}] $en_x [expr {$en_strap_y + 0.08}]
-rect m1 [expr {$en_x - 0.1}] [expr {$en_n_y + 0.5}] [expr {$en_x + 0.1}] [expr {$en_p_y - 0.7}]
-pin EN m2 [expr {$en_pin_x - 0.12}] [expr {$height - 1.0}] [expr {$en_pin_x + 0.12}] $height
-
-# ENB: west drains of the enable pair, joined to the ENB track and across to the off switch's gate
+# ENB: west drains of the enable pair, joined to the ENB track
 set enb_x [expr {$en_x - 0.255}]
 rect m2 [expr {$enb_x - 0.12}] [expr {$en_n_y - 0.17}] [expr {$enb_x + 0.12}] [expr {$en_p_y + 0.17}]
 via via2 m2 m3 $enb_x $enb_track 0.1
 rect m3 [expr {$enb1_head - 0.2}] [expr {$enb_track - 0.2}] [expr {$enb_x + 0.2}] [expr {$enb_track + 0.2}]
-rect m1 [expr {$off_x + 0.2}] [expr {$en_n_y - 0.08}] [expr {$enb_x - 0.1}] [expr {$en_n_y + 0.08}]
-
-# Off switch: drain (west) up to OUT, source (east) down to VSS
-set off_drain [expr {$off_x - 0.255}]
-set off_source [expr {$off_x + 0.255}]
-rect m2 [expr {$off_drain - 0.12}] [expr {$off_y - 0.17}] [expr {$off_drain + 0.12}] [expr {$out_y + 0.2}]
-via via2 m2 m3 $off_drain $out_y 0.1
-rect m2 [expr {$off_source - 0.12}] 0 [expr {$off_source + 0.12}] [expr {$off_y + 0.17}]
-rect via1 [expr {$off_source - 0.1}] 0.3 [expr {$off_source + 0.1}] 0.9
-
-# Enable pair sources to the rails (east side)
-set en_source [expr {$en_x + 0.255}]
-rect m2 [expr {$en_source - 0.12}] 0 [expr {$en_source + 0.12}] [expr {$en_n_y + 0.17}]
-rect via1 [expr {$en_source - 0.1}] 0.3 [expr {$en_source + 0.1}] 0.9
-rect m2 [expr {$en_source - 0.12}] [expr {$en_p_y - 0.37}] [expr {$en_source + 0.12}] $height
-rect via1 [expr {$en_source - 0.1}] [expr {$height - 0.9}] [expr {$en_source + 0.1}] [expr {$height - 0.3}]
 
 # N-well over the pMOS row, tied along the VDD rail
 rect nwell 16.0 16.6 [expr {$width - 0.4}] $height

@@ -106,45 +106,14 @@ set off_x 21.2
 set en_x 23.0
 set en_n_y 4.6
 set en_p_y 7.5
-set off_y [expr {$en_n_y - 0.47}]
-place $small_n_cell $off_x $off_y
-place $small_n_cell $en_x $en_n_y
-place $enp_cell $en_x $en_p_y
-# the single-finger gate straps alone are under Metal1's minimum area
-rect m1 [expr {$off_x - 0.255}] [expr {$off_y - 0.6}] [expr {$off_x + 0.255}] [expr {$off_y - 0.39}]
-rect m1 [expr {$en_x - 0.255}] [expr {$en_n_y - 0.6}] [expr {$en_x + 0.255}] [expr {$en_n_y - 0.39}]
+enable_switches $small_n_cell $enp_cell $off_x $en_x $en_n_y $en_p_y 22.0 $out_y $height
 
-# EN: from the top edge down to the pMOS gate strap, then across to the nMOS gate strap
-set en_pin_x 22.0
-set en_strap_y [expr {$en_p_y + 0.72}]
-rect m2 [expr {$en_pin_x - 0.12}] $en_strap_y [expr {$en_pin_x + 0.12}] $height
-via via1 m1 m2 $en_pin_x $en_strap_y 0.1
-rect m1 $en_pin_x [expr {$en_strap_y - 0.08}] $en_x [expr {$en_strap_y + 0.08}]
-rect m1 [expr {$en_x - 0.1}] [expr {$en_n_y + 0.5}] [expr {$en_x + 0.1}] [expr {$en_p_y - 0.7}]
-pin EN m2 [expr {$en_pin_x - 0.12}] [expr {$height - 1.0}] [expr {$en_pin_x + 0.12}] $height
-
-# ENB: west drains of the enable pair, up to the header's gate strap and across to the off switch's gate
+# ENB: west drains of the enable pair, up to the header's gate strap
 set enb_x [expr {$en_x - 0.255}]
 set enb_y [expr {$head_y - 2.15}]
 rect m2 [expr {$enb_x - 0.12}] [expr {$en_n_y - 0.17}] [expr {$enb_x + 0.12}] [expr {$enb_y + 0.15}]
 via via1 m1 m2 $enb_x $enb_y 0.1
 rect m1 [expr {$inv_x + 1.7}] [expr {$enb_y - 0.08}] $enb_x [expr {$enb_y + 0.08}]
-rect m1 [expr {$off_x + 0.2}] [expr {$en_n_y - 0.08}] [expr {$enb_x - 0.1}] [expr {$en_n_y + 0.08}]
-
-# Off switch: drain (west) up to OUT, source (east) down to VSS
-set off_drain [expr {$off_x - 0.255}]
-set off_source [expr {$off_x + 0.255}]
-rect m2 [expr {$off_drain - 0.12}] [expr {$off_y - 0.17}] [expr {$off_drain + 0.12}] [expr {$out_y + 0.2}]
-via via2 m2 m3 $off_drain $out_y 0.1
-rect m2 [expr {$off_source - 0.12}] 0 [expr {$off_source + 0.12}] [expr {$off_y + 0.17}]
-rect via1 [expr {$off_source - 0.1}] 0.3 [expr {$off_source + 0.1}] 0.9
-
-# Enable pair sources to the rails (east side)
-set en_source [expr {$en_x + 0.255}]
-rect m2 [expr {$en_source - 0.12}] 0 [expr {$en_source + 0.12}] [expr {$en_n_y + 0.17}]
-rect via1 [expr {$en_source - 0.1}] 0.3 [expr {$en_source + 0.1}] 0.9
-rect m2 [expr {$en_source - 0.12}] [expr {$en_p_y - 0.37}] [expr {$en_source + 0.12}] $height
-rect via1 [expr {$en_source - 0.1}] [expr {$height - 0.9}] [expr {$en_source + 0.1}] [expr {$height - 0.3}]
 
 # N-well over the pMOS, tied along the VDD rail
 rect nwell 16.7 [expr {$p_y - 1.435}] 24.0 $height
