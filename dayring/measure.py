@@ -287,9 +287,18 @@ def duty_cycles(time, values, level, label="signal"):
 
 
 def mean_duty(time, values, level, start, stop, label="signal"):
-    """Mean duty of the whole periods (rising crossing to rising crossing) inside [start, stop]."""
+    """Mean duty of the whole periods (rising crossing to rising crossing) inside [start, stop].
+    A signal that stays on one side of level over the whole window has a duty of 0 or 1."""
     time, values = _series(time, values, label)
     _window(time, start, stop, label)
+
+    # a ring gate that stops switching
+    window = values[(time >= start) & (time <= stop)]
+    if len(window) and np.all(window < level):
+        return 0.0
+    if len(window) and np.all(window >= level):
+        return 1.0
+
     starts, ends, duties = _periods(time, values, level, label)
     inside = (starts >= start) & (ends <= stop)
     if not np.any(inside):

@@ -253,10 +253,16 @@ def iqrx(folder):
     for name in IQRX_PHASES:
         emit(f"duty_{name}_pct", duties[name])
     emit("duty_worst_pct", max(duties.values(), key=lambda duty: abs(duty - 50)))
+
+    # A gate that stops switching has no phase, so the figures that rest on its phase are left
+    # out and the count of stopped gates is printed in their place
+    switching = [name for name in IQRX_PHASES if 0 < duties[name] < 100]
+    emit("gates_stopped", len(IQRX_PHASES) - len(switching))
     gate_lines = {name: line(time, gates[name], lo, start, stop, label=f"gate {name}")
-                  for name in IQRX_PHASES}
-    emit("gate_quad_error_deg", quadrature_error_deg(gate_lines["ip"] - gate_lines["in"],
-                                                     gate_lines["qp"] - gate_lines["qn"]))
+                  for name in switching}
+    if len(switching) == len(IQRX_PHASES):
+        emit("gate_quad_error_deg", quadrature_error_deg(gate_lines["ip"] - gate_lines["in"],
+                                                         gate_lines["qp"] - gate_lines["qn"]))
 
     # The same error at the filter's outputs and at the pair's LO pins, and each phase's delay
     # through its amplifier (inverting) and through its macro's LO buffer (input stage and five
@@ -271,7 +277,8 @@ def iqrx(folder):
                                                     pins["qp"] - pins["qn"]))
     for name in IQRX_PHASES:
         emit(f"amp_delay_{name}_ps", delay_ps(filter_out[name], pins[name], lo, inverting=True))
-        emit(f"buffer_delay_{name}_ps", delay_ps(pins[name], gate_lines[name], lo))
+        if name in gate_lines:
+            emit(f"buffer_delay_{name}_ps", delay_ps(pins[name], gate_lines[name], lo))
 
     # LO swing at the pair's four LO pins
     inside = (time >= start) & (time <= stop)

@@ -109,16 +109,38 @@ def test_weakest_lo_pin(tmp_path, capsys):
     assert run(tmp_path, capsys)["lo_pin_min_peak_v"] == pytest.approx(0.41, abs=0.005)
 
 
-def test_stopped_gate_fails(tmp_path):
-    iqrx_waves(tmp_path)
-    text = (tmp_path / "iqrx.txt").read_text().splitlines()
-    names = text[0].split()
-    column = names.index("v(xdut.xiq.xq.lon_g)")
+def stop_gate(path, column_name, level):
+    text = (path / "iqrx.txt").read_text().splitlines()
+    column = text[0].split().index(column_name)
     rows = [line.split() for line in text[1:]]
     for row in rows:
-        row[column] = "0.0"
+        row[column] = level
+    (path / "iqrx.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]))
+
+
+@pytest.mark.parametrize("level, duty", [("0.0", 0.0), ("1.2", 100.0)])
+def test_stopped_gate_reads_its_duty(tmp_path, capsys, level, duty):
+    iqrx_waves(tmp_path)
+    stop_gate(tmp_path, "v(xdut.xiq.xq.lon_g)", level)
+    found = run(tmp_path, capsys)
+    assert found["duty_qn_pct"] == duty
+    assert found["duty_worst_pct"] == duty
+    assert found["gates_stopped"] == 1
+    assert found["irr_db"] == pytest.approx(38.78, abs=0.05)
+    assert "gate_quad_error_deg" not in found
+    assert "buffer_delay_qn_ps" not in found
+    assert found["buffer_delay_ip_ps"] == pytest.approx(150.0, abs=1.0)
+
+
+def test_gate_with_one_edge_fails(tmp_path):
+    iqrx_waves(tmp_path)
+    text = (tmp_path / "iqrx.txt").read_text().splitlines()
+    column = text[0].split().index("v(xdut.xiq.xq.lon_g)")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[column] = "1.2" if float(row[0]) < 13e-9 else "0.0"
     (tmp_path / "iqrx.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]))
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="gate qn"):
         post.iqrx(tmp_path)
 
 

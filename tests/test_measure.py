@@ -402,8 +402,17 @@ def test_mean_duty_bad_input():
         mean_duty(time, values, 0.6, 0.3e-9, 0.5e-9)
     with pytest.raises(MeasureError, match="not covered"):
         mean_duty(time, values, 0.6, 0, 2e-9)
+    # one falling edge in the window and no whole period
     with pytest.raises(MeasureError, match="0 rising crossings"):
-        mean_duty(time, 0 * time, 0.6, 0, 1e-9)
+        mean_duty(time, np.where(time < 0.5e-9, 1.2, 0.0), 0.6, 0, 1e-9)
+
+
+def test_mean_duty_of_a_gate_that_stops():
+    time = dense(0, 2e-9)
+    values = np.where(time < 1e-9, trapezoids(time, 0.1e-9, 0.5, 20e-12, 20e-12), 0.55)
+    assert mean_duty(time, values, 0.6, 1.05e-9, 2e-9) == 0.0
+    assert mean_duty(time, 1.2 - values, 0.6, 1.05e-9, 2e-9) == 1.0
+    assert mean_duty(time, values, 0.6, 0, 0.95e-9) == pytest.approx(0.5, abs=1e-4)
 
 
 def test_overlap_share():
