@@ -261,10 +261,10 @@ layout:
 ripple: extracted
 	signoff sim signoff/dayring.toml ripple --corner slow_hot --out build/ripple
 
-# netlists that the models configuration and the I/Q pair's configuration simulate: Magic's
-# extraction (through each cell's own configuration) with the fingers of each transistor merged
-# into one device with ng, which the kit's model evaluates several times faster than one device
-# a finger
+# netlists that the models configuration and the upper levels' configurations simulate: Magic's
+# extraction (through each cell's own configuration) with the fingers of each transistor folded
+# into one line with m at the finger's width, which the kit's model evaluates several times
+# faster than one device a finger and with the same gate and junction capacitance
 FINGER_CELLS := dayring_core dayring_lobias dayring_lochain dayring_loamp
 
 # The pair's configuration names its merged netlist in the extracted key, and signoff extract would

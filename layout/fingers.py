@@ -1,10 +1,11 @@
-"""Merges the fingers of each drawn MOS device in an extracted netlist into one device with ng.
+"""Folds the parallel fingers of each MOS device in an extracted netlist into one line with m.
 
-Magic writes every finger of a multi-finger transistor as a device of its own. The fingers of one
-device share gate, bulk, width and length, and their source and drain nets alternate, so they are
-exactly parallel. Merged, they are the device that the schematic names (w summed, ng = count, the
-junction areas and perimeters added on the side of each net), and the kit's model evaluates one
-device in place of many. Everything else in the netlist is copied as it is.
+Magic writes every finger as a device of its own. The fingers of one device share gate, bulk,
+width and length and alternate source and drain, so they are exactly parallel. The folded line
+keeps the finger's width with m = count and ng = 1, and the mean junction area and perimeter of
+each side, so every finger keeps its full gate and junction capacitance. Merged into one device
+with ng instead, the kit divides the outer fringe capacitance by ng, and the device loses about a
+quarter of its gate capacitance.
 """
 
 import sys
@@ -42,7 +43,7 @@ def device(line, number):
 
 
 def merge_fingers(lines):
-    """The netlist with parallel fingers merged, and the count of devices before and after."""
+    """The netlist with parallel fingers folded, and the count of devices before and after."""
     groups = {}
     order = []
     before = 0
@@ -74,6 +75,8 @@ def merge_fingers(lines):
             merged.append(lines[number - 1])
             continue
         model, gate, bulk = entry[:3]
+
+        # junction area and perimeter on the first finger's drain and source nets
         totals = {"ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0}
         for finger_name, finger_drain, _, finger_parameters, finger_number in fingers:
             where = f"line {finger_number}"
@@ -83,12 +86,14 @@ def merge_fingers(lines):
                     raise ValueError(f"{where}: {finger_name} lacks {side} or {other}")
                 totals[side if same else other] += value(finger_parameters[side], where)
                 totals[other if same else side] += value(finger_parameters[other], where)
-        width = value(parameters["w"], f"line {number}") * len(fingers)
+
+        count = len(fingers)
+        mean = {key: total / count for key, total in totals.items()}
         extra = " ".join(f"{key}={text}" for key, text in parameters.items()
                          if key not in ("ad", "pd", "as", "ps", "w", "l"))
         text = (f"{name} {drain} {gate} {source} {bulk} {model} "
-                f"ad={totals['ad']:.6g} pd={totals['pd']:.6g} as={totals['as']:.6g} ps={totals['ps']:.6g} "
-                f"w={width:.6g} l={parameters['l']} ng={len(fingers)}")
+                f"ad={mean['ad']:.6g} pd={mean['pd']:.6g} as={mean['as']:.6g} ps={mean['ps']:.6g} "
+                f"w={parameters['w']} l={parameters['l']} m={count}")
         merged.append(text + (" " + extra if extra else "") + "\n")
     after = before - sum(len(fingers) - 1 for fingers in groups.values())
     return merged, before, after
@@ -106,7 +111,7 @@ def main(argv):
     if before == 0:
         raise SystemExit(f"{argv[1]}: no MOS device found")
     with open(argv[2], "w") as target:
-        target.write(f"* Written by layout/fingers.py from {argv[1]}: parallel fingers merged\n")
+        target.write(f"* Written by layout/fingers.py from {argv[1]}: parallel fingers folded into m\n")
         target.writelines(merged)
     print(f"{argv[2]}: {before} MOS fingers as {after} devices")
 
