@@ -29,7 +29,7 @@ model-lint:
 # trim pick from a tester's readings file, or from the netlist at a corner
 # signoff runs the nominal case and samples 1 to N together, so SAMPLE=N runs N + 1 trims
 # BANDS=1,2,3 picks for band group 1 from the readings at each band's LO. The simulated readings
-# come from the band_group1 testbench, which reads all three bands.
+# come from the band_group testbench.
 BAND_GROUP := 1$(comma)2$(comma)3
 
 .PHONY: trim
@@ -40,14 +40,14 @@ ifdef READINGS
 else
 	$(if $(filter-out $(BAND_GROUP),$(BANDS)),$(error the simulated band-group trim reads BANDS=$(BAND_GROUP)))
 ifdef SAMPLE
-	signoff sim signoff/dayring.toml band_group1 --corner $(CORNER) -j 2 \
+	signoff sim signoff/dayring.toml band_group --corner $(CORNER) -j 2 \
 		--samples $(if $(filter 1,$(SAMPLE)),2,$(SAMPLE)) --out build/trim/bands_$(CORNER)_samples
 	$(PYTHON) -m dayring.trim --bands $(BANDS) --table \
-		build/trim/bands_$(CORNER)_samples/spec/band_group1/$(CORNER)_sample_$(SAMPLE)/readings.txt
+		build/trim/bands_$(CORNER)_samples/spec/band_group/$(CORNER)_sample_$(SAMPLE)/readings.txt
 else
-	signoff sim signoff/dayring.toml band_group1 --corner $(CORNER) --out build/trim/bands_$(CORNER)
+	signoff sim signoff/dayring.toml band_group --corner $(CORNER) --out build/trim/bands_$(CORNER)
 	$(PYTHON) -m dayring.trim --bands $(BANDS) --table \
-		build/trim/bands_$(CORNER)/spec/band_group1/$(CORNER)/readings.txt
+		build/trim/bands_$(CORNER)/spec/band_group/$(CORNER)/readings.txt
 endif
 endif
 else ifdef READINGS
@@ -205,7 +205,7 @@ iqrx-off:
 		-j $(RECORDS_JOBS) --out $(RECORDS_DIR)/iqrx_off)
 
 # conversion loss over band group 1 at the band-group code, outside CI: the readings and pick of
-# the band_group testbenches, then every band tone with its own band's LO, at typ and slow_hot
+# the band_group testbench, then every band tone with its own band's LO, at typ and slow_hot
 .PHONY: records-band-group-loss band-group-loss-run
 records-band-group-loss: extracted
 	-$(MAKE) --no-print-directory band-group-loss-run

@@ -1,4 +1,4 @@
-"""Dayring band-group testbench: the band-group trim pick, then one band's S11 and loss at that code."""
+"""Dayring band-group testbench: the band-group trim pick, then each band's S11 and loss at that code."""
 
 import sys
 
@@ -21,16 +21,6 @@ BANDS = tuple(sorted(BAND_LOS))
 LOSS_OFFSET = 132e6
 
 
-def band_of(argument):
-    try:
-        band = int(argument)
-    except ValueError:
-        band = None
-    if band not in BAND_LOS:
-        raise MeasureError(f"band {argument!r} is not one of {', '.join(map(str, BANDS))}")
-    return band
-
-
 def band_group_pick(runner, folder, tester, source):
     """Readings of all eight codes at each band's LO, written to readings.txt, and the code
     picked from that file."""
@@ -51,36 +41,37 @@ def band_group_pick(runner, folder, tester, source):
     return code, readings, drift
 
 
-def band_group_bench(band, folder, header_path, netlist, temp, vdd, source):
+def band_group_bench(folder, header_path, netlist, temp, vdd, source):
     runner = Runner(folder, netlist)
     corner = Conditions(f"{temp:g} C, {vdd:g} V", header_path, temp, vdd)
     tester = tester_conditions(folder, header_path)
-    lo = BAND_LOS[band]
 
     # band-group readings at the tester's temperature and supply
     code, readings, drift = band_group_pick(runner, folder, tester, source)
     emit("code", code)
 
-    # this band at the corner's own temperature and supply
-    s11, corner_drift = band_with_lo(runner, corner, tester, readings[band], [code], lo,
-                                     band_tones(band))
-    _, s11_worst = worst(s11[code])
-    emit("s11_worst_db", s11_worst)
-    emit("s11_lo_db", s11[code][lo])
-    emit("conversion_loss_db", loss_at(runner, corner, code, lo + LOSS_OFFSET, f_lo=lo))
-    emit("reading_drift", max(drift, corner_drift))
+    # each band at the corner's own temperature and supply
+    for band in BANDS:
+        lo = BAND_LOS[band]
+        s11, band_drift = band_with_lo(runner, corner, tester, readings[band], [code], lo,
+                                       band_tones(band), prefix=f"band{band}_")
+        drift = max(drift, band_drift)
+        _, s11_worst = worst(s11[code])
+        emit(f"band{band}_s11_worst_db", s11_worst)
+        emit(f"band{band}_s11_lo_db", s11[code][lo])
+        emit(f"band{band}_conversion_loss_db",
+             loss_at(runner, corner, code, lo + LOSS_OFFSET, f_lo=lo, name=f"band{band}_loss"))
+    emit("reading_drift", drift)
 
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
 
     def bench():
-        if len(arguments) != 1:
-            raise MeasureError("give one band of band group 1")
-        band = band_of(arguments[0])
+        if arguments:
+            raise MeasureError(f"the band-group testbench takes no arguments, got {' '.join(arguments)}")
         folder, header, netlist, temp, vdd, source = signoff_run()
-        band_group_bench(band, folder, header, netlist, temp, vdd,
-                         f"the band_group{band} testbench at {source}")
+        band_group_bench(folder, header, netlist, temp, vdd, f"the band_group testbench at {source}")
 
     return run_command(bench)
 

@@ -325,16 +325,16 @@ def band_windows(codes):
     return windows, steps
 
 
-def band_s11(runner, conditions, codes, f_lo=F_LO, tones=(LOW_TONES, HIGH_TONES)):
+def band_s11(runner, conditions, codes, f_lo=F_LO, tones=(LOW_TONES, HIGH_TONES), prefix=""):
     """{code: {frequency: S11 in dB}} at the eight band tones off the LO frequency, from one run
-    of the tones below the LO and one of those above."""
+    of the tones below the LO and one of those above, each named after prefix."""
     windows, steps = band_windows(codes)
     results = {code: {} for code in codes}
     low, high = tones
     for name, half in (("s11_low", low), ("s11_high", high)):
         sources = [(freq, S11_DBM, 0.0) for freq in half]
         stop = windows[-1][2]
-        waves = runner.transient(name, conditions, f"S11 {name[4:]} half, codes {codes}",
+        waves = runner.transient(prefix + name, conditions, f"S11 {name[4:]} half, codes {codes}",
                                  tone_sources(sources), steps, stop, BAND_FIRST_START - 0.2e-9,
                                  f_lo=f_lo)
         for code, start, end in windows:
@@ -384,15 +384,15 @@ def tester_pick(runner, folder, tester, source):
 
 
 def band_with_lo(runner, corner, tester, readings, codes, f_lo=F_LO,
-                 tones=(LOW_TONES, HIGH_TONES)):
+                 tones=(LOW_TONES, HIGH_TONES), prefix=""):
     """Band S11 of each code at the corner with the four-phase LO point added, and the drift
-    of any reading run that the LO point needed."""
-    band = band_s11(runner, corner, codes, f_lo, tones)
+    of any reading run that the LO point needed. Run names start with prefix."""
+    band = band_s11(runner, corner, codes, f_lo, tones, prefix)
     drift = 0.0
     if same_conditions(corner, tester):
         at_lo = {held: readings[held] for held in codes}
     else:
-        at_lo, drift = reading_run(runner, "reading_corner", corner, codes, f_lo)
+        at_lo, drift = reading_run(runner, prefix + "reading_corner", corner, codes, f_lo)
     for held in codes:
         band[held][f_lo] = s11_db(four_phase_gamma(at_lo[held]))
     return band, drift

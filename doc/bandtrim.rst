@@ -43,7 +43,7 @@ reading.
 ::
 
     make trim BANDS=1,2,3 READINGS=readings.txt         # from a tester's file
-    make trim BANDS=1,2,3 CORNER=slow_cold               # from the band_group1 testbench
+    make trim BANDS=1,2,3 CORNER=slow_cold               # from the band_group testbench
     make trim BANDS=1,2,3 CORNER=typ SAMPLE=3            # mismatch sample 3 at typ
     python3 -m dayring.trim --bands 1,2,3 --table readings.txt
 
@@ -54,32 +54,34 @@ bands, so they take only ``BANDS=1,2,3``.
 Testbenches
 -----------
 
-The testbenches band_group1, band_group2 and band_group3
-(``dayring/bandtrim.py``, deck ``tb/trim.sp``) share the steps of the band #1
-trim testbench. Each takes its own readings, and none reads another's results.
+The testbench band_group (``dayring/bandtrim.py``, deck ``tb/trim.sp``)
+shares the steps of the band #1 trim testbench. It takes the readings once a
+corner and then judges all three bands at the code picked from them.
 
 1. Three reading runs on the corner's process and passives at 27 C and
    1.2 V, one at each band's LO, step TRIM through the eight codes, four
    phases a code, in segments of 8 LO periods. The readings go to
    ``readings.txt`` and the code is picked from that file.
-2. At the corner's own temperature and supply, two runs of four tones each
-   read the band's S11 at that code, on the 66 MHz grid from LO - 264 MHz to
+2. For each band, at the corner's own temperature and supply, two runs of
+   four tones each read the band's S11 at that code, on the 66 MHz grid from LO - 264 MHz to
    LO + 264 MHz. The tones of bands #2 and #3 are those of band #1 moved by
    the LO difference, and no run holds two tones that are images of each
    other about the LO. The four-phase mean at the LO is the ninth point, from
    step 1 at typ and from a reading run of that one code at other corners.
-3. One run reads the conversion loss of a -30 dBm tone at LO + 132 MHz.
+3. For each band, one run reads the conversion loss of a -30 dBm tone at its
+   LO + 132 MHz.
 
-=====================  ==========================================================
-Figure                 Meaning
-=====================  ==========================================================
-code                   the band-group code
-s11_worst_db           band-worst S11 at that code (row band_groupN_s11)
-s11_lo_db              S11 at the band's LO, four-phase mean
-conversion_loss_db     loss at LO + 132 MHz (row band_groupN_loss, bands #2 and #3)
-reading_drift          largest change of a reading against the window 2 LO
-                       periods earlier in its segment, over the three runs
-=====================  ==========================================================
+==========================  ==========================================================
+Figure                      Meaning
+==========================  ==========================================================
+code                        the band-group code
+bandN_s11_worst_db          band-worst S11 of band N at that code (row band_groupN_s11)
+bandN_s11_lo_db             S11 at band N's LO, four-phase mean
+bandN_conversion_loss_db    loss at band N's LO + 132 MHz (row band_groupN_loss, bands
+                            #2 and #3)
+reading_drift               largest change of a reading against the window 2 LO
+                            periods earlier in its segment, over every reading run
+==========================  ==========================================================
 
 Results
 -------

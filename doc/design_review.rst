@@ -262,8 +262,8 @@ and R5.1 to R5.5 with the I/Q down-converter.
        target, and the CI time recorded at each landing.
      - the CI wall time and CPU time in the README, row iq_irr_mismatch
        (8 samples) and ``make iq-mismatch`` (30 samples, 17.4 CPU minutes).
-       The band-group benches band_group1 to band_group3, each with its own
-       ``minutes`` and its own reading runs (document Band-group trim).
+       One band-group testbench a corner, band_group, which takes the
+       readings once and judges all three bands (document Band-group trim).
    * - R5.1
      - Behind a three-stage filter the LO pin sees 0.13 to 0.15 V peak, and
        the landed input stage, with a gain of about 1.0 at slow_cold at

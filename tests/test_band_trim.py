@@ -271,12 +271,6 @@ def test_band_tones_are_band_one_shifted():
             assert not offsets & {-offset for offset in offsets}
 
 
-@pytest.mark.parametrize("argument", ["0", "4", "x", "2.0"])
-def test_unknown_band_is_refused(argument):
-    with pytest.raises(MeasureError, match="not one of 1, 2, 3"):
-        bandtrim.band_of(argument)
-
-
 def test_band_group_pick_reads_each_lo_and_picks_from_the_file(tmp_path, monkeypatch):
     readings = band_readings(SPLIT)
     band_at = {lo: band for band, lo in BAND_LOS.items()}
@@ -308,15 +302,52 @@ def test_band_group_pick_refuses_a_bad_reading(tmp_path, monkeypatch):
         bandtrim.band_group_pick(None, tmp_path, None, "a test")
 
 
-@pytest.mark.parametrize("arguments", [[], ["4"], ["1", "2"]])
-def test_band_bench_refuses_a_bad_band(arguments, capsys):
+def test_band_group_bench_reads_once_and_judges_each_band(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.temp 85\n.param vdd=1.08\n")
+    readings = band_readings(SPLIT)
+    band_at = {lo: band for band, lo in BAND_LOS.items()}
+    reading_runs = []
+    band_runs = []
+
+    def fake_reading(runner, name, conditions, codes, f_lo):
+        reading_runs.append(name)
+        return readings[band_at[f_lo]], 1e-3
+
+    def fake_band(runner, corner, tester, band_readings, codes, f_lo, tones, prefix):
+        band_runs.append(prefix)
+        band = band_at[f_lo]
+        return {codes[0]: {tone: -20.0 - band - 0.1 * index for index, tone in
+                           enumerate([*tones[0], *tones[1], f_lo])}}, 2e-3 * band
+
+    def fake_loss(runner, corner, code, rf, f_lo, name):
+        band_runs.append(name)
+        return 9.0 + band_at[f_lo] + (rf - f_lo) / 1e9
+
+    monkeypatch.setattr(bandtrim, "reading_run", fake_reading)
+    monkeypatch.setattr(bandtrim, "band_with_lo", fake_band)
+    monkeypatch.setattr(bandtrim, "loss_at", fake_loss)
+    bandtrim.band_group_bench(tmp_path, str(header), None, 85.0, 1.08, "a test")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert reading_runs == ["reading_band1", "reading_band2", "reading_band3"]
+    assert band_runs == ["band1_", "band1_loss", "band2_", "band2_loss", "band3_", "band3_loss"]
+    assert printed["code"] == "4"
+    for band in BANDS:
+        assert float(printed[f"band{band}_s11_worst_db"]) == pytest.approx(-20.0 - band)
+        assert float(printed[f"band{band}_s11_lo_db"]) == pytest.approx(-20.8 - band)
+        assert float(printed[f"band{band}_conversion_loss_db"]) == pytest.approx(9.132 + band)
+    assert float(printed["reading_drift"]) == pytest.approx(6e-3)
+
+
+@pytest.mark.parametrize("arguments", [["1"], ["4"], ["1", "2"]])
+def test_band_group_bench_refuses_arguments(arguments, capsys):
     assert bandtrim.main(arguments) == 1
-    assert "band" in capsys.readouterr().err
+    assert "takes no arguments" in capsys.readouterr().err
 
 
 def test_band_bench_without_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
                  "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
-    assert bandtrim.main(["2"]) == 1
+    assert bandtrim.main([]) == 1
     assert "environment incomplete" in capsys.readouterr().err

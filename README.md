@@ -286,8 +286,8 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | loamp (`signoff/dayring_loamp.toml`) | the extracted amplifier driven by the filter's schematic from the 0 dBm LO, all four phases each into one macro LO input (input stage, chain and one core gate net, schematics) and the route estimate, at the LO that `--at flo=F` sets (4.488 GHz unless a row sets it) | loamp_in_peak_v, lo_pin_peak_v, gain, duty_pct, amp_supply_ma |
 | loamp_loop (`signoff/dayring_loamp.toml`) | outside sign-off: the amplifier's first-stage self-bias loop opened in a copy of the schematic inside the deck | phase_margin_deg, unity_gain_mhz, loop_gain_db |
 | band | the whole mixer at TRIM = 4 with the LO at the band centre that `--at flo=F` sets (4.488 GHz unless a row sets it), RF 132 MHz above it at -30 dBm, 25 ns | conversion_loss_db, lop_duty_pct, lon_duty_pct, duty_worst_pct, overlap_pct |
-| band_group1, band_group2, band_group3 | the trim readings at the three LOs of band group 1 at 27 C and 1.2 V and the band-group pick, then band N's S11 over its 528 MHz and the loss at its LO + 132 MHz at that code, at the corner's own temperature and supply | code, s11_worst_db, s11_lo_db, conversion_loss_db, reading_drift |
-| band_group_loss | outside sign-off (`make records-band-group-loss`): the readings at the three LOs and the band-group pick as in band_group1, then the loss of each band's eight tones at that code with its own LO, one tone a run | code, bandN_loss_lower_264_db to bandN_loss_upper_264_db, bandN_loss_worst_db, loss_worst_db, reading_drift |
+| band_group | the trim readings at the three LOs of band group 1 at 27 C and 1.2 V and the band-group pick, then each band's S11 over its 528 MHz and the loss at its LO + 132 MHz at that code, at the corner's own temperature and supply | code, band1_s11_worst_db to band3_s11_worst_db, band1_s11_lo_db to band3_s11_lo_db, band1_conversion_loss_db to band3_conversion_loss_db, reading_drift |
+| band_group_loss | outside sign-off (`make records-band-group-loss`): the readings at the three LOs and the band-group pick as in band_group, then the loss of each band's eight tones at that code with its own LO, one tone a run | code, bandN_loss_lower_264_db to bandN_loss_upper_264_db, bandN_loss_worst_db, loss_worst_db, reading_drift |
 | hop | outside sign-off (`make hop`): the LO steps without a phase jump from 3.432 to 4.488 GHz and back at the phase that `--at hop_phase=D` sets, the RF tone at -30 dBm 132 MHz above it in each band, TRIM = 4, 46.4 ns | for each hop N: hopN_ns, hopN_phase_deg, hopN_lop_settle_ns, hopN_lon_settle_ns, hopN_overlap_any, hopN_overlap_max_pct, hopN_overlap_if_pct, hopN_if_dbm, hopN_loss_db |
 
 Sources feed every input through its real impedance, TRIM and EN are driven through 1 kohm, and the IF pins see the 100 ohm and 0.5 pF of the next stage. Every whole-mixer testbench simulates the four extracted leaves. The routes between them (RF from the pins to the core, LO from the chains to the core, bias stage to chain, ring to IF network) are estimated as capacitors in `spice/dayring.spice` and `spice/dayring_lobuf.spice`, from the macro's own top-level wiring, and the loop testbenches load the chain with the core and the same LO route estimate.
