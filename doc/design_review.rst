@@ -16,7 +16,8 @@ specification (the drawn macro, the Q-path twin and band group 1) with the
 landed netlists, testbenches and configurations, and gave R4.1 to R4.5. A
 fourth round read the plan for band group 1 and the quadrature from one LO
 with the landed figures, and gave R5.1 to R5.6. R5.6 came with band group 1,
-and R5.1 to R5.5 with the I/Q down-converter.
+and R5.1 to R5.5 with the I/Q down-converter. F1 came from comparing the
+netlists that the configurations simulate with Magic's own.
 
 .. list-table::
    :header-rows: 1
@@ -342,3 +343,9 @@ and R5.1 to R5.5 with the I/Q down-converter.
        testbench, every corner, drawn leaves), the startup row for band #1,
        row lochain_duty of ``signoff/dayring_lochain.toml`` and the failure
        note Ring-gate duty of the drawn chain at 4.488 GHz.
+   * - F1
+     - Fingers merged with ng lost a quarter of their gate capacitance, so
+       band #3 at the slow corners passed in CI but failed as extracted.
+     - high
+     - Fingers fold into m at the finger's width.
+     - ``tests/test_fingers.py``, the macro's rows on Magic's netlist.
