@@ -86,58 +86,38 @@ reading_drift               largest change of a reading against the window 2 LO
 Results
 -------
 
-The first runs used ``signoff sim signoff/dayring.toml band_groupN --corner
-CORNER`` on the sources of commit 36b4f0f, before the LO chain was widened
-for band group 1, on the four extracted leaves with merged fingers, one
-ngspice process a testbench and other work sharing the machine (load 6 to
-7.5 on 8 cores).
+The CI run of commit 947be87 ran the testbench at every corner on the four
+extracted leaves, with each transistor's fingers folded into one line with
+m, which keeps every finger's gate and junction capacitance.
 
-===========  =========  ====  ============  ==========  ==================  =====================
-Testbench    Corner     code  s11_worst_db  s11_lo_db   conversion_loss_db  Wall time
-===========  =========  ====  ============  ==========  ==================  =====================
-band_group1  typ        4     -20.372       -24.185     9.7775              5 min 14 s
-band_group2  typ        4     -19.861       -23.417     9.7895              5 min 11 s
-band_group3  typ        4     -19.372       -22.637     9.8015              5 min 8 s
-band_group3  slow_cold  6     -19.300       -21.954     10.629              5 min 30 s
-===========  =========  ====  ============  ==========  ==================  =====================
+=========  ====  ============  ============  ============  ==============  ==============  ==============
+Corner     code  band1_s11     band2_s11     band3_s11     band1_loss      band2_loss      band3_loss
+=========  ====  ============  ============  ============  ==============  ==============  ==============
+typ        4     -19.744       -19.190       -18.661       9.789           9.805           9.821
+slow_hot   7     -21.927       -21.025       -7.865 fails  10.769          10.759          110.029 fails
+slow_cold  7     -21.560       -16.060       -8.052 fails  10.489          11.455          110.235 fails
+fast_cold  2     -18.440       -17.895       -17.376       9.150           9.174           9.199
+=========  ====  ============  ============  ============  ==============  ==============  ==============
 
-The CI run of commit ffc68cb ran all three testbenches at every corner with
-the widened chain:
+The S11 columns are the band-worst S11 in dB (bandN_s11_worst_db) and the
+loss columns the conversion loss in dB at LO + 132 MHz
+(bandN_conversion_loss_db). Band #3 fails at slow_hot and slow_cold: with
+every finger's capacitance the LO chain cannot switch the ring gates at
+4.488 GHz there, so nothing is converted and the port shows the shunt array
+alone. Those rows stand on the pending list. The readings are taken at 27 C
+and 1.2 V. At typ and fast_cold the band-group code equals the band #1
+code. At the slow corners it is 7, 0.05 dB better in band #3 than code 6,
+which the band #1 trim alone picks.
 
-===========  =========  ====  ============  ==========  ==================
-Testbench    Corner     code  s11_worst_db  s11_lo_db   conversion_loss_db
-===========  =========  ====  ============  ==========  ==================
-band_group1  typ        4     -20.309       -24.075     9.785
-band_group1  slow_hot   6     -22.110       -25.391     10.610
-band_group1  slow_cold  6     -21.895       -25.906     10.352
-band_group1  fast_cold  2     -19.042       -22.447     9.134
-band_group2  typ        4     -19.800       -23.316     9.798
-band_group2  slow_hot   6     -21.430       -24.328     10.616
-band_group2  slow_cold  6     -21.283       -24.771     10.347
-band_group2  fast_cold  2     -18.535       -21.712     9.155
-band_group3  typ        4     -19.306       -22.549     9.812
-band_group3  slow_hot   6     -20.731       -23.182     10.618
-band_group3  slow_cold  6     -20.607       -23.437     10.329
-band_group3  fast_cold  2     -18.049       -20.997     9.176
-===========  =========  ====  ============  ==========  ==================
+The reading_drift is 0.0050 at typ, 0.0057 at the slow corners and 0.0033 at
+fast_cold.
+On netlists with merged fingers (commit 36b4f0f) the band #3 reading run
+was repeated at typ and slow_cold with ``READING_SEGMENT_PERIODS`` set to
+16, in a one-off run of the same reading function. The means agreed within
+7.0e-4 in Gamma (0.06 dB at most, almost the same offset at every code),
+and the codes picked did not move.
 
-Each testbench took 5.9 to 7.6 minutes of wall time there, with up to ten
-ngspice processes sharing the 8 cores.
-
-Every row is met in these runs. The band #1 trim alone picks code 3 at typ,
-where band #1 reads -24.34 dB against -24.19 dB at code 4, but code 3 reads
--22.54 dB in band #3 against -22.64 dB at code 4. Band #3 is the worst band
-at every code at both corners. At slow_cold the band-group table gives
--23.49 dB at code 6 against -23.42 dB at code 5.
-
-The reading_drift of the first runs is 0.0038 at typ and 0.0063 at
-slow_cold, both from band #3, against 0.0018 at band #1, because 8 periods at
-4.488 GHz are only 1.78 ns. In the CI run of commit ffc68cb it is 0.0041 at
-typ, 0.0065 at the slow corners and 0.0036 at fast_cold. The band #3 reading run was repeated at typ and slow_cold on the same
-headers, in a one-off run of the same reading function with
-``READING_SEGMENT_PERIODS`` set to 16. The means agree within 7.0e-4 in Gamma
-(0.06 dB at most, almost the same offset at every code), and band #3 and the
-band group pick the same codes (4 and 6).
-
-Each testbench's ``minutes`` is 12. About three quarters of its time go to
-the three reading runs (about 90, 75 and 65 s at the three LOs at typ).
+The testbench took 13.5 minutes a corner under the CI's load (54.1 run
+minutes over the four corners), and its ``minutes`` is 30. About half of its
+time goes to the three reading runs (1.7 to 2.3 minutes each at typ), and
+the rest to the S11 and loss runs of the three bands.

@@ -160,25 +160,24 @@ Performance
 -----------
 
 The figures below come from one CI run, ``.ci/run`` on a clean clone of
-commit 7b1e154, which runs ``signoff run`` at the four corners on every
+commit 947be87, which runs ``signoff run`` at the four corners on every
 configuration: the whole mixer, the I/Q pair's and the I/Q down-converter's
 rows (``signoff/dayring.toml``), each drawn leaf alone, the macro extracted
 as one cell (``signoff/dayring_macro.toml``), the drawn I/Q pair extracted
 as one cell (``signoff/dayring_iq.toml``) and the drawn down-converter
-extracted as one cell (``signoff/dayring_iqrx.toml``). The macro is the same
-as in the CI run of commit ffc68cb, and its rows read the same figures. The
-LO chain was widened for band group 1 before that run, so the figures that
-involve the LO buffers differ a little from those of the CI run of commit
-36226da that some later sections name.
+extracted as one cell (``signoff/dayring_iqrx.toml``).
 In the whole-mixer rows the four leaves are the netlists that Magic
-extracted from their layouts, with their wiring capacitance, and the top
-level carries the route estimates taken from the drawn macro. The macro row
-simulates the whole macro extracted flat. The Range column gives the least
-and greatest value over the corners. Conversion loss is the available RF
-power of the 100 ohm source against the IF power at 132 MHz delivered into
-the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
+extracted from their layouts, with their wiring capacitance, and each
+transistor's fingers are folded into one line with m at the finger's width,
+which keeps every finger's gate and junction capacitance. The top level
+carries the route estimates taken from the drawn macro. The macro's rows
+simulate the whole macro extracted flat, one device a finger as Magic
+writes it. The Range column gives the least and greatest value over the
+corners. Conversion loss is the available RF power of the 100 ohm source
+against the IF power at 132 MHz delivered into the 100 ohm load, with RF at
+3.564 GHz and -30 dBm unless the row names a band.
 
-.. list-table:: Results of the CI run of commit 7b1e154
+.. list-table:: Results of the CI run of commit 947be87
    :header-rows: 1
    :widths: 28 10 12 14 12 24
 
@@ -194,6 +193,24 @@ the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
      - 10.16 to 10.77 dB
      - slow_hot
      - whole macro extracted as one cell
+   * - Conversion loss of the whole macro in band #3, TRIM = 4 (band)
+     - at most 13 dB
+     - 122.38 dB, fails
+     -
+     - slow_cold only
+     - whole macro extracted as one cell
+   * - Duty of the ring gate further from 50 % on the whole macro in band #3 (band)
+     - 47 to 53 %
+     - 0 %, fails
+     -
+     - slow_cold only
+     - whole macro extracted as one cell
+   * - Supply power of the whole macro with the LO running (power)
+     - at most 12 mW
+     - 8.38 mW
+     -
+     - typ only
+     - whole macro extracted as one cell
    * - Conversion loss at TRIM = 4 (mixer)
      - at most 13 dB
      - 9.79 dB
@@ -202,46 +219,46 @@ the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
      - four extracted leaves
    * - Conversion loss at the trimmed code (trim)
      - at most 13 dB
-     - 10.44 dB
-     - 9.13 to 10.44 dB
+     - 10.60 dB
+     - 9.15 to 10.60 dB
      - slow_hot
      - four extracted leaves
    * - S11 from 3.168 to 3.696 GHz after trim, LO running (trim)
      - at most -10 dB
-     - -19.04 dB
-     - -21.35 to -19.04 dB
+     - -18.44 dB
+     - -21.23 to -18.44 dB
      - fast_cold
      - four extracted leaves
    * - Input P1dB at TRIM = 0 (compression)
      - at least -3 dBm
-     - 3.00 dBm
-     - 3.00 to 3.31 dBm
+     - 3.21 dBm
+     - 3.21 to 3.30 dBm
      - slow_cold, of the two slow corners
      - four extracted leaves
    * - LO power at the RF port, worst of 30 fixed-seed mismatch samples
        (leakage)
      - at most -30 dBm
-     - -43.61 dBm
-     - -66.67 to -43.61 dBm
-     - typ, sample 26
+     - -40.32 dBm
+     - -62.22 to -40.32 dBm
+     - typ, sample 24
      - four extracted leaves
    * - Supply power with the LO running (power)
      - at most 12 mW
-     - 6.72 mW
+     - 8.38 mW
      -
      - typ only
      - four extracted leaves
    * - Phase margin of the self-bias loop (loop)
      - at least 60 deg
-     - 69.50 deg
-     - 69.50 to 77.37 deg
+     - 70.21 deg
+     - 70.21 to 78.26 deg
      - fast_cold
      - extracted input stage, chain and core
    * - Start-up, EN rising to both gate duties within 50 +- 3 % (startup)
      - at most 1000 ns
-     - 7.60 ns
-     - 5.13 to 7.60 ns
-     - slow_hot
+     - 8.96 ns
+     - 5.30 to 8.96 ns
+     - slow_cold
      - four extracted leaves
    * - SSB noise figure, an estimate (noise)
      - at most 12 dB (stretch)
@@ -251,14 +268,14 @@ the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
      - extracted core and IF network
    * - IIP3, tones at 3.564 and 3.568125 GHz (model)
      - at least 0 dBm (+5 dBm stretch)
-     - 13.15 dBm
-     - 13.15 to 20.73 dBm
+     - 12.91 dBm
+     - 12.91 to 20.36 dBm
      - slow_cold
      - model, parameters from the four extracted leaves
    * - Model conversion gain against the transistors, absolute difference
        (model)
      - at most 0.5 dB
-     - 0.004 dB
+     - 0.005 dB
      -
      - typ only
      - model against the four extracted leaves
@@ -290,65 +307,83 @@ the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
    * - Image rejection of the I/Q pair at nominal, both paths at TRIM = 3
        (iq)
      - at least 30 dB
-     - 77.62 dB
-     - 77.62 to 111.72 dB
+     - 72.32 dB
+     - 72.32 to 106.32 dB
      - slow_hot
      - two macros, four extracted leaves each
    * - Image rejection of the I/Q pair, worst of 8 fixed-seed mismatch
        samples (iq)
      - at least 30 dB
-     - 33.84 dB
-     - 33.84 to 62.11 dB
+     - 33.33 dB
+     - 33.33 to 62.46 dB
      - typ sample 2
      - two macros, four extracted leaves each
    * - Image rejection of the drawn I/Q pair at nominal (iq)
      - at least 30 dB
-     - 76.12 dB
-     - 76.12 to 90.44 dB
+     - 71.35 dB
+     - 71.35 to 92.78 dB
      - slow_hot
      - whole pair, flat extraction
-   * - Image rejection of the I/Q down-converter, bands #1 and #3 (iqrx)
+   * - Image rejection of the I/Q down-converter, band #1 (iqrx)
      - at least 30 dB
-     - 54.35 dB
-     - 54.35 to 69.50 dB
-     - typ, band #1
+     - 54.01 dB
+     - 54.01 to 60.52 dB
+     - typ
      - six extracted leaves
-   * - Conversion loss of the down-converter's worse path, bands #1 and #3
-       (iqrx)
+   * - Image rejection of the I/Q down-converter, band #3 (iqrx)
+     - at least 30 dB
+     - -0.47 dB, fails
+     - -0.47 to 58.83 dB
+     - slow_hot, and 12.91 dB at slow_cold fails too
+     - six extracted leaves
+   * - Conversion loss of the down-converter's worse path, band #1 (iqrx)
      - at most 13 dB
-     - 10.28 dB
-     - 9.49 to 10.28 dB
-     - slow_hot, band #3
+     - 10.25 dB
+     - 9.52 to 10.25 dB
+     - slow_hot
      - six extracted leaves
-   * - Duty of the down-converter's ring-gate net furthest from 50 %, bands
-       #1 and #3 (iqrx)
+   * - Conversion loss of the down-converter's worse path, band #3 (iqrx)
+     - at most 13 dB
+     - 109.08 dB, fails
+     - 9.57 to 109.08 dB
+     - slow_hot, and 18.45 dB at slow_cold fails too
+     - six extracted leaves
+   * - Duty of the down-converter's ring-gate net furthest from 50 %, band
+       #1 (iqrx)
      - 47 to 53 %
-     - 52.31 %
-     - 48.28 to 52.31 %
-     - slow_cold, band #3
+     - 48.65 %
+     - 48.65 to 50.77 %
+     - fast_cold
+     - six extracted leaves
+   * - Duty of the down-converter's ring-gate net furthest from 50 %, band
+       #3 (iqrx)
+     - 47 to 53 %
+     - 0 %, fails
+     - 0 to 59.23 %
+     - slow_hot, and 59.23 % at slow_cold fails too
      - six extracted leaves
    * - Image rejection of the down-converter in band #3, worst of 8
        fixed-seed mismatch samples (iqrx)
      - at least 30 dB
-     - 29.27 dB, missed
-     - 29.27 to 51.05 dB
+     - 29.03 dB, fails
+     - 29.03 to 55.87 dB
      - typ sample 1
      - six extracted leaves
    * - Image rejection of the down-converter in band #2 (iqrx)
      - at least 30 dB
-     - 77.45 dB
+     - 86.00 dB
      -
      - typ only
      - six extracted leaves
    * - Supply power of the down-converter, band #3 (iqrx)
      - at most 28 mW
-     - 27.23 mW
+     - 31.95 mW, fails
      -
      - typ only
      - six extracted leaves
    * - Ring-gate and IF excursion with EN low, LO running (iqrx_off)
      - at most 50 mV and 1 mV
-     - 0.0007 mV and 0.013 mV
+     - 0.0007 mV and 0.011 mV
      -
      - slow_hot
      - six extracted leaves
@@ -367,8 +402,8 @@ the 100 ohm load, with RF at 3.564 GHz and -30 dBm.
    * - Image rejection of the drawn down-converter at nominal, band #1
        (iqrx)
      - at least 30 dB
-     - 50.70 dB
-     - 50.70 to 64.27 dB
+     - 50.37 dB
+     - 50.37 to 77.78 dB
      - typ
      - whole down-converter, flat extraction
 
@@ -376,16 +411,20 @@ Every figure of the table is from transistors except IIP3 and the model's
 agreement, which come from the real-number model. The model testbench takes
 the model's parameters from transistor runs of the extracted leaves at the
 same corner and TRIM = 4, and compares the model's IIP3 with a short
-two-tone run on transistors (tones at 3.630 and 3.696 GHz), within 0.32 dB at
+two-tone run on transistors (tones at 3.630 and 3.696 GHz), within 0.34 dB at
 every corner. The recorded 242.4 ns transistor run at the specification's
 tones gives 17.24, 13.55 and 12.99 dBm at typ, slow_hot and slow_cold with
 -10 dBm a tone (document Long transistor records, section Two-tone IIP3).
-It was made with every leaf extracted (``make records`` on commit ddf3e77,
-2026-12-25) and lies within 0.18 dB of the model of the same run. Nine of
-the ten sign-off configurations end SIGNOFF PASS, and the whole mixer's ends
-SIGNOFF OPEN with its one missed row, the down-converter's image rejection
-over mismatch, on the pending list. Every drawn cell, the macro, the pair and
-the down-converter have zero DRC errors and an LVS match.
+It was made with every leaf extracted and the fingers merged with ng
+(``make records`` on commit ddf3e77, 2026-12-25), and lies within 0.13 dB of
+the model of the CI run. Eight of the ten sign-off configurations end
+SIGNOFF PASS, and the whole mixer's and the macro's end SIGNOFF OPEN with
+their missed rows on the pending list. Every missed row lies beyond the
+specification: band #3 at slow_hot and slow_cold, where the LO chain cannot
+switch the ring gates, the duty in band #2 at slow_cold, the
+down-converter's power and its image rejection over mismatch. Every row of
+the specification is met at every corner. Every drawn cell, the macro, the
+pair and the down-converter have zero DRC errors and an LVS match.
 
 S11 before and after trim
 -------------------------
@@ -397,7 +436,7 @@ keeps the code that the tester picked. Before trim means TRIM = 4, the
 mid-scale code. S11 is the worst of nine tones from 3.168 to 3.696 GHz on a
 66 MHz grid, read from the transient with the LO running.
 
-.. list-table:: Band-worst S11, trim testbench in the CI run of commit ffc68cb
+.. list-table:: Band-worst S11, trim testbench in the CI run of commit 947be87
    :header-rows: 1
 
    * - Corner
@@ -407,39 +446,41 @@ mid-scale code. S11 is the worst of nine tones from 3.168 to 3.696 GHz on a
      - Conversion loss after trim
      - R(TRIM) at the picked code
    * - typ
-     - 3
-     - -20.31 dB
-     - -20.41 dB
-     - 9.59 dB
-     - 320.9 ohm
+     - 4
+     - -19.74 dB
+     - -19.74 dB
+     - 9.79 dB
+     - 282.4 ohm
    * - slow_hot
-     - 5
-     - -20.04 dB
-     - -21.21 dB
-     - 10.44 dB
-     - 276.0 ohm
+     - 6
+     - -19.13 dB
+     - -21.23 dB
+     - 10.60 dB
+     - 249.5 ohm
    * - slow_cold
-     - 5
-     - -20.40 dB
-     - -21.35 dB
-     - 10.18 dB
-     - 276.0 ohm
+     - 6
+     - -19.33 dB
+     - -21.11 dB
+     - 10.32 dB
+     - 249.5 ohm
    * - fast_cold
      - 2
-     - -17.92 dB
-     - -19.04 dB
-     - 9.13 dB
-     - 337.0 ohm
+     - -17.55 dB
+     - -18.44 dB
+     - 9.15 dB
+     - 336.1 ohm
 
 At every sign-off corner the port meets the S11 row at code 4 as well. The
-trim gains 0.9 to 1.2 dB at the band edge at the slow and fast corners, where
+trim gains 0.9 to 2.1 dB at the band edge at the slow and fast corners, where
 the passive corner moves the rppd resistance and the transistor corner moves
-Zring, and 0.10 dB at typ, where it picks code 3. slow_hot and slow_cold pick the same code, because the pick is made at
-27 C and 1.2 V and both corners share the process and the passives. R(TRIM)
-is the port resistance with EN low at 27 C and 1.2 V. On 12 fixed-seed
-mismatch samples at typ the pick lands on the code with the best band S11
-every time, code 3 on ten samples and code 4 on two (``make trim-mismatch``
-on commit ddf3e77, document Trim on mismatch samples, section Results).
+Zring, and nothing at typ, where it picks code 4. slow_hot and slow_cold
+pick the same code, because the pick is made at 27 C and 1.2 V and both
+corners share the process and the passives. R(TRIM) is the port resistance
+with EN low at 27 C and 1.2 V. On 12 fixed-seed mismatch samples at typ,
+on netlists whose fingers were merged with ng, the pick landed on the code
+with the best band S11 every time, code 3 on ten samples and code 4 on two
+(``make trim-mismatch`` on commit ddf3e77, document Trim on mismatch
+samples, section Results).
 
 .. figure:: s11_trim.png
 
@@ -449,24 +490,26 @@ on commit ddf3e77, document Trim on mismatch samples, section Results).
    (``signoff sim signoff/dayring.toml trim_record --corner
    typ,slow_hot,slow_cold,fast_cold -j 3 --out build/records/s11`` on commit
    ddf3e77, 2026-12-25, every leaf extracted, document Long transistor
-   records), drawn by ``doc/plots/s11.py`` (``make plot-records``).
+   records, fingers merged with ng), drawn by ``doc/plots/s11.py`` (``make
+   plot-records``).
 
-The record repeats the pick of the trim testbench at every corner (codes 3,
-5, 5 and 2) and gives the same band-worst figures before and after trim as
-the table above, within 0.01 dB. The pick is the code with the best
-reflection at 3.432 GHz, and that is not always the code with the best
+The record was made on netlists whose fingers were merged with ng, and it
+picks codes 3, 5, 5 and 2, one code lower at typ and at the slow corners
+than the CI run above. The pick is the code with the best reflection at
+3.432 GHz, and on the record that is not always the code with the best
 band-worst S11. At typ it is, but at slow_hot and slow_cold code 7 would be
 1.45 and 0.69 dB better at the band edge, and at fast_cold code 1 would be
-0.22 dB better. Every code meets the S11 row at
-every corner, so the choice only moves the margin, and a lower code burns
-less of the RF power in the array.
+0.22 dB better. Every code meets the S11 row at every corner of the record,
+so the choice only moves the margin, and a lower code burns less of the RF
+power in the array.
 
 Conversion loss over the band
 -----------------------------
 
 The table above gives conversion loss at 3.564 GHz (IF 132 MHz). Across the
 band the loss rises towards both band edges, mostly from the roll-off of the
-IF network at 264 MHz. On the band loss record of commit ddf3e77 it runs
+IF network at 264 MHz. On the band loss record of commit ddf3e77 (fingers
+merged with ng, so the codes are those of that record) it runs
 from 9.47 to 10.05 dB at typ (code 3) and from 10.28 to 11.01 dB at slow_hot
 (code 5), and the two sidebands agree within 0.01 dB. The tone at 3.432 GHz
 is left out, because it mixes to DC and its output depends on its phase
@@ -478,7 +521,7 @@ against the LO.
    one tone at -30 dBm a run, the lower sideband left of the LO and the upper
    right. From the band loss record (``signoff sim signoff/dayring.toml
    band_loss --corner typ,slow_hot -j 2 --out build/records/band_loss`` on
-   commit ddf3e77, 2026-12-25, every leaf extracted), drawn by
+   commit ddf3e77, 2026-12-25, every leaf extracted, fingers merged with ng), drawn by
    ``doc/plots/loss.py``.
 
 Compression
@@ -488,7 +531,7 @@ The compression testbench steps one tone at 3.564 GHz from -30 to +9 dBm at
 TRIM = 0, which is the worst code for compression, and reads the gain over
 one coherent 7.576 ns window a step. Input P1dB is the input level at which
 the gain has dropped 1 dB from its value at -30 dBm. The CI run of commit
-ffc68cb gave 3.00 dBm at slow_cold and 3.31 dBm at slow_hot.
+947be87 gave 3.21 dBm at slow_cold and 3.30 dBm at slow_hot.
 
 .. figure:: compression.png
 
@@ -497,7 +540,8 @@ ffc68cb gave 3.00 dBm at slow_cold and 3.31 dBm at slow_hot.
    which the plot finds from the table's gains rounded to 0.001 dB). From the
    compression record (``signoff sim signoff/dayring.toml compression
    --corner slow_cold --out build/records/compression`` on commit ddf3e77,
-   2026-12-25, every leaf extracted), drawn by ``doc/plots/compression.py``.
+   2026-12-25, every leaf extracted, fingers merged with ng), drawn by
+   ``doc/plots/compression.py``.
 
 EN and start-up
 ---------------
@@ -519,12 +563,12 @@ phase at a time, and settle at 0 V.
 
    EN and both ring gate nets, ``signoff sim signoff/dayring.toml startup
    --corner typ --out build/datasheet/startup`` on commit d0dd2d4 (every
-   leaf extracted, tt, 1.2 V, 27 C, TRIM = 4, LO
+   leaf extracted, fingers merged with ng, tt, 1.2 V, 27 C, TRIM = 4, LO
    at 0 dBm), drawn by ``doc/plots/startup.py`` (``make plot-startup``). EN
    rises at 5 ns and falls at 55 ns. The dashed line is where the duty of both
    gates stays within 50 +- 3 %.
 
-.. list-table:: Startup testbench in the CI run of commit ffc68cb (every leaf extracted), typ and the range over the four corners
+.. list-table:: Startup testbench in the CI run of commit 947be87 (every leaf extracted), typ and the range over the four corners
    :header-rows: 1
 
    * - Figure
@@ -532,50 +576,51 @@ phase at a time, and settle at 0 V.
      - Range over the corners
      - Meaning
    * - settle_ns
-     - 6.06 ns
-     - 5.13 to 7.60 ns
+     - 6.24 ns
+     - 5.30 to 8.96 ns
      - EN rising to the last moment that either gate's duty is outside
        50 +- 3 %
    * - lop_duty_pct, lon_duty_pct
-     - 50.26 %
-     - 49.70 to 50.69 %
+     - 50.23 %
+     - 49.68 to 50.65 %
      - duty of each ring gate over the last five LO periods before EN falls
    * - rise_ps, fall_ps
-     - 18.4 ps, 16.9 ps
-     - 12.7 to 27.0 ps, 12.2 to 25.3 ps
+     - 23.0 ps, 21.5 ps
+     - 15.8 to 33.9 ps, 15.4 to 32.3 ps
      - 10 to 90 % edges at the ring gates, longest over both gates
    * - off_current_ua
-     - 0.324 uA
-     - 0.066 to 0.342 uA
+     - 0.343 uA
+     - 0.052 to 0.353 uA
      - supply current with EN low and the LO running, averaged over 10 LO
        periods
    * - gate_off_mv
-     - 0.012 mV
-     - 0.009 to 0.016 mV
+     - 0.011 mV
+     - 0.008 to 0.015 mV
      - highest level of either gate with EN low
    * - enable_glitch_mv
-     - 7.5 mV
-     - 2.7 to 7.5 mV
+     - 9.0 mV
+     - 3.4 to 10.5 mV
      - highest level that both gates reach together before either reaches
        VDD/2 after EN rises
    * - overlap_ps
-     - 0.75 ps
-     - 0 to 2.84 ps
+     - 0.65 ps
+     - 0 to 2.96 ps
      - longest time that both gates are above VDD/2 together
    * - disable_ns
-     - 0.68 ns
-     - 0.46 to 1.05 ns
+     - 0.79 ns
+     - 0.53 to 1.20 ns
      - EN falling until both gates stay below 10 % of VDD
 
-The typ column is the run of the figure above, and the range column the
-startup row's runs at the four corners in the same CI run.
+Both columns come from the startup row's runs at the four corners in that
+CI run.
 The startup testbench writes EN and both gate nets to its waveform file but
 not the supply current, so the off current is given as the figure that the
 testbench prints.
 
-The supply power with the LO running is 6.72 mW at typ (power testbench, CI
-run of commit ffc68cb), the average over 25 LO periods of a transient, so it
-is about 5.6 mA from 1.2 V. The ring itself draws no DC current.
+The supply power with the LO running is 8.38 mW at typ (power testbench, CI
+run of commit 947be87), the average over 25 LO periods of a transient, so it
+is about 7.0 mA from 1.2 V. The flat macro with Magic's own fingers reads
+8.38 mW in the same run. The ring itself draws no DC current.
 
 Trim procedure
 --------------
@@ -661,10 +706,10 @@ The IF load resistor is noiseless in the testbench, so the figure is that of
 the mixer alone. The noise of the LO buffers and that of the switches during
 their edges are not in the estimate. The testbench
 also runs one array unit alone to show that the kit's rppd makes noise
-(rppd_noise_ratio). The CI run of commit ffc68cb gave 9.12 to 9.57 dB, worst at
+(rppd_noise_ratio). The CI run of commit 947be87 gave 9.12 to 9.57 dB, worst at
 slow_hot, against the stretch goal of 12 dB, which gates nothing. At each
 corner's trimmed code the noise record (``make records`` on commit ddf3e77,
-2026-12-25, document Long transistor records) gives 8.64 dB at fast_cold
+2026-12-25, fingers merged with ng, document Long transistor records) gives 8.64 dB at fast_cold
 (code 2), 9.02 dB at typ (code 3), 9.60 dB at slow_cold (code 5) and 9.77 dB
 at slow_hot (code 5).
 
@@ -740,7 +785,11 @@ through 1 nH and 0.5 ohm from the bench supply at slow_hot, LO running and
 TRIM = 4, the peak-to-peak ripple at the macro's VDD is 32.2 mV with the
 decoupling cmim and 322.2 mV without it (``make ripple`` at commit ee8c2cb,
 testbench ``tb/ripple.sp``, all four leaves extracted, the macro's top level
-as its netlist). It is a figure of this datasheet, not a row.
+as its netlist). It is a figure of this datasheet, not a row. That record
+ran on netlists whose fingers were merged with ng, before the LO chain was
+widened for band group 1, so it most likely understates the ripple of the
+drawn macro, which draws 8.38 mW at typ in the CI run of commit 947be87. It
+has not been run again.
 
 I/Q pair
 --------
@@ -787,19 +836,21 @@ describes the design, its testbenches and its records.
 Each path must have its own 100 ohm differential drive, as from an LNA with
 two output stages. With both RF ports on one node fed from one 100 ohm
 source, the node's S11 is -8.89 dB and each path loses 14.00 dB at typ,
-against 9.59 dB on its own drive (``make iq-shared`` on commit ffc68cb).
+against 9.59 dB on its own drive (``make iq-shared`` on commit ffc68cb,
+fingers merged with ng).
 
 The gain imbalance g and the phase error phi are read from the two IF tones
 at 132 MHz with RF at 3.564 GHz, both paths at TRIM = 3, and the image
 rejection is IRR = (1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2). On
-the records of ``make iq-records`` (commit ffc68cb), without mismatch the
-IRR is 78 to 112 dB at the four corners, with each path's loss within
+the records of ``make iq-records`` (commit ffc68cb, fingers merged with ng),
+without mismatch the IRR is 78 to 112 dB at the four corners, with each path's loss within
 0.003 dB of the other's. Over 30 fixed-seed mismatch samples at typ the gain
 imbalance stays within plus or minus 0.08 dB (sigma 0.027 dB), the phase
 error has a sigma of 1.67 degrees, and the IRR runs from 29.46 to
 62.11 dB. One of the 30 samples falls under 30 dB, and about 3 % of pairs
-would. The CI row holds the 8 samples that the sign-off runs (33.84 dB at
-worst), and the tail stands in the pending list.
+would. The CI row holds the 8 samples that the sign-off runs (33.33 dB at
+worst in the CI run of commit 947be87, and 72.32 to 106.32 dB without
+mismatch), and the tail stands in the pending list.
 
 .. figure:: iq_irr.png
 
@@ -818,15 +869,23 @@ supply on the west edge and the four IF pins on the east edge
 Band group 1
 ------------
 
-The same macro serves bands #2 and #3 of band group 1 when its LO moves to
-their centres, 3.960 and 4.488 GHz, with the same 0 dBm from two 50 ohm
-sources. The RF port's match is resistive, so one static trim code serves all
-three bands. The tester takes the four-phase readings of the band #1 trim at
-each band's LO and picks the code whose worst band is lowest
-(``make trim BANDS=1,2,3 READINGS=file``, document Band-group trim). Each band
-is then read with its own LO at that code.
+The same macro serves band #2 of band group 1 at typ, slow_hot and
+fast_cold, and band #3 at typ and fast_cold, when its LO moves to their
+centres, 3.960 and 4.488 GHz, with the same 0 dBm from two 50 ohm sources.
+The RF port's match is resistive, so one static trim code serves all three
+bands. The tester takes the four-phase readings of the band #1 trim at each
+band's LO and picks the code whose worst band is lowest (``make trim
+BANDS=1,2,3 READINGS=file``, document Band-group trim). Each band is then
+read with its own LO at that code.
 
-.. list-table:: Band group 1 in the CI run of commit ffc68cb (rows band_group1_s11 to band_group3_s11, band_group2_loss, band_group3_loss, band2_duty and band3_duty, and the loss that band_group1 prints)
+Band #3 is not supported at slow_hot and slow_cold. There the LO chain, with
+every finger's gate and junction capacitance, cannot switch the ring gates at
+4.488 GHz, both gates stay low and nothing is converted. In band #2 at
+slow_cold the gates still switch and the loss meets 13 dB, but their duty is
+35.8 %, outside 50 +- 3 %. A receiver that must work in band #3 at the slow
+corners needs a faster LO chain first.
+
+.. list-table:: Band group 1 in the CI run of commit 947be87 (rows band_group1_s11 to band_group3_s11, band_group2_loss, band_group3_loss, band2_duty and band3_duty, and the band #1 loss that the band-group testbench prints)
    :header-rows: 1
 
    * - Corner
@@ -841,62 +900,54 @@ is then read with its own LO at that code.
      - Duty, band #3
    * - typ
      - 4
-     - -20.31 dB
-     - -19.80 dB
-     - -19.31 dB
+     - -19.74 dB
+     - -19.19 dB
+     - -18.66 dB
      - 9.79 dB
      - 9.80 dB
-     - 9.81 dB
-     - 50.33 %
-     - 50.40 %
+     - 9.82 dB
+     - 50.28 %
+     - 50.27 %
    * - slow_hot
-     - 6
-     - -22.11 dB
-     - -21.43 dB
-     - -20.73 dB
-     - 10.61 dB
-     - 10.62 dB
-     - 10.62 dB
-     - 50.76 %
-     - 50.56 %
+     - 7
+     - -21.93 dB
+     - -21.02 dB
+     - -7.87 dB, fails
+     - 10.77 dB
+     - 10.76 dB
+     - 110.03 dB, fails
+     - 48.85 %
+     - 0 %, fails
    * - slow_cold
-     - 6
-     - -21.90 dB
-     - -21.28 dB
-     - -20.61 dB
-     - 10.35 dB
-     - 10.35 dB
-     - 10.33 dB
-     - 50.75 %
-     - 49.97 %
+     - 7
+     - -21.56 dB
+     - -16.06 dB
+     - -8.05 dB, fails
+     - 10.49 dB
+     - 11.45 dB
+     - 110.24 dB, fails
+     - 35.78 %, fails
+     - 0 %, fails
    * - fast_cold
      - 2
-     - -19.04 dB
-     - -18.53 dB
-     - -18.05 dB
-     - 9.13 dB
+     - -18.44 dB
+     - -17.90 dB
+     - -17.38 dB
      - 9.15 dB
-     - 9.18 dB
+     - 9.17 dB
+     - 9.20 dB
+     - 49.73 %
      - 49.77 %
-     - 49.82 %
 
 S11 is the worst tone of each band's 528 MHz, read with that band's LO
 running, against at most -10 dB. Loss is at LO + 132 MHz with -30 dBm,
 against at most 13 dB. The duty is that of the ring gate further from 50 %,
 at VDD/2, from the band testbench at TRIM = 4, against 50 +- 3 %, and band #1
-keeps the startup row's 49.70 to 50.69 %. The limits are those of band #1.
-Band #3 is the worst band for S11 at every corner, and the band-group code
-equals the band #1 code at fast_cold and is one step higher at the other
-corners (3 and 5 for band #1 alone), which costs about 0.2 dB of loss in
-band #1 at those corners (10.61 against 10.44 dB at slow_hot).
-
-The duty holds in band #3 because the front stages of the LO chain were
-widened. Over mismatch it does not hold at slow_cold in band #3: eight
-fixed-seed samples of the band testbench (``signoff sim signoff/dayring.toml
-band --corner slow_cold --at flo=4.488e9 --samples 8`` on commit 7dd2e6e)
-gave duties from 26.8 to 68.9 %, and in two of them one gate stopped
-switching. That spread stands in the pending list, and a receiver that must
-work in band #3 at -40 C needs a faster LO input stage first.
+keeps the startup row's 49.68 to 50.65 %. The limits are those of band #1.
+Band #3 is the worst band for S11 at every corner. The band-group code
+equals the band #1 code at typ and fast_cold and is one step higher at the
+slow corners (6 for band #1 alone), which costs about 0.17 dB of loss in
+band #1 there (10.77 against 10.60 dB at slow_hot).
 
 .. figure:: band_group_loss.png
 
@@ -905,12 +956,13 @@ work in band #3 at -40 C needs a faster LO input stage first.
    tone at -30 dBm a run. From the band-group loss record (``signoff sim
    signoff/dayring.toml band_group_loss --corner typ,slow_hot -j 2 --out
    build/records/band_group_loss`` on commit f9cb5c8), drawn by
-   ``doc/plots/band_group_loss.py``.
+   ``doc/plots/band_group_loss.py``. The record ran on netlists whose fingers
+   were merged with ng. Its band #3 curve at slow_hot does not hold on the
+   drawn macro, where band #3 fails at slow_hot.
 
-Over the whole group the record runs from 9.66 to 10.27 dB at typ and from
-10.45 to 11.19 dB at slow_hot, worst at 4.752 GHz, so band #3 loses at most
-0.03 dB more than band #1 at the same IF. The loss follows the IF in every
-band, as in band #1.
+On that record the loss over the whole group runs from 9.66 to 10.27 dB at
+typ, worst at 4.752 GHz, and band #3 loses at most 0.03 dB more than band #1
+at the same IF. The loss follows the IF in every band, as in band #1.
 
 Band hop
 ~~~~~~~~
@@ -918,9 +970,13 @@ Band hop
 A device of band group 1 moves its LO to the next band within the 9.47 ns
 guard interval. ``make hop`` steps the LO from 3.432 to 4.488 GHz and back
 without a phase jump, at eight LO phases, with the RF tone 132 MHz above the
-LO in each band, at typ and slow_hot (TRIM = 4). On the record of commit
+LO in each band, at typ and slow_hot (TRIM = 4). The record of commit
 7dd2e6e (``signoff sim signoff/dayring.toml hop --corner typ,slow_hot --at
-hop_phase=0,45,90,135,180,225,270,315 -j 2 --out build/records/hop``):
+hop_phase=0,45,90,135,180,225,270,315 -j 2 --out build/records/hop``) ran on
+netlists whose fingers were merged with ng. The hop from band #1 to band #3
+at slow_hot fails on the drawn macro, because the ring gates collapse after
+the hop, as they stay low in band #3 at slow_hot in the band testbench
+(duty 0 % in the CI run of commit 947be87).
 
 .. list-table:: Band hop, ranges over the eight LO phases
    :header-rows: 1
@@ -942,31 +998,31 @@ hop_phase=0,45,90,135,180,225,270,315 -j 2 --out build/records/hop``):
      - 9.67 to 9.71 dB
    * - slow_hot
      - #1 to #3
-     - 1.52 to 2.46 ns
-     - 17.1 to 33.5 %
-     - 10.28 to 10.29 dB
+     - fails, the gates collapse
+     - fails
+     - fails
    * - slow_hot
      - #3 to #1
      - 0.33 to 0.44 ns
      - 11.0 to 11.2 %
      - 10.35 to 10.42 dB
 
-Every gate is back within 50 +- 3 % well inside the guard interval. Both
-gates are above 0.35 V together after every hop, as they are in the steady
-state, and the largest share, right after the hop into band #3 at slow_hot,
-lasts only while the duty settles. The hop is a record, not a row, because a
-phase-continuous hop moves only the IF RC.
+At typ every gate is back within 50 +- 3 % well inside the guard interval.
+Both gates are above 0.35 V together after every hop at typ, as they are in
+the steady state. The slow_hot hop from band #3 back to band #1 starts from a
+band that fails at slow_hot on the drawn macro, and its row is the record's.
+The hop is a record, not a row, because a phase-continuous hop moves only the
+IF RC.
 
 Gate overlap
 ~~~~~~~~~~~~
 
-Both ring gates are above the switch threshold (0.35 V) together for 4.6 to
-9.8 % of the period in bands #2 and #3 over the corners (band testbench, CI
-run of commit ffc68cb). The
-overlap costs at most about 0.05 dB of loss. A drive without overlap moved
-the duty at VDD/2 outside 50 +- 3 % and raised the loss in band #3, so the
-chain keeps its overlap (document Drawn LO driver chain, section Gate
-overlap).
+Wherever the ring gates switch at 50 +- 3 % in bands #2 and #3, both are
+above the switch threshold (0.35 V) together for 5.7 to 9.4 % of the period
+(band testbench, CI run of commit 947be87). The overlap costs at most about
+0.05 dB of loss. A drive without overlap moved the duty at VDD/2 outside
+50 +- 3 % and raised the loss in band #3, so the chain keeps its overlap
+(document Drawn LO driver chain, section Gate overlap).
 
 I/Q down-converter
 ------------------
@@ -975,7 +1031,8 @@ The I/Q down-converter (dayring_iqrx) makes the quadrature on chip from one
 differential LO. A three-stage RC polyphase filter drives four LO amplifiers,
 one a phase, which drive the LO pins of the drawn I/Q pair, so the
 down-converter takes the same LO as one macro does, 0 dBm available from two
-50 ohm sources in antiphase, at 3.432, 3.960 or 4.488 GHz. It is drawn as one
+50 ohm sources in antiphase, at 3.432, 3.960 or 4.488 GHz, except in band
+#3 at the slow corners, where it fails (see below). It is drawn as one
 cell of 330.58 by 336.7 um (111,310 um2), with the RF, IF, trim and supply
 pins on the west edge, LOP and LON on the east edge and EN on the north edge.
 
@@ -1007,12 +1064,13 @@ pins on the west edge, LOP and LON on the east edge and EN on the north edge.
      - supply
      - as for one macro
 
-The filter's quadrature error at the amplifiers' inputs and the amplifiers'
-swing at the pair's LO pins follow, per band and corner. The error comes
-from ``signoff run signoff/dayring_ppf.toml`` on the extracted filter loaded
-with four amplifiers (commit b67f68f), and the swing and the image rejection
-from the nominal down-converter of ``make iqrx-records`` (commit b67f68f,
-both macros at code 4).
+The filter's quadrature error at the amplifiers' inputs, the amplifiers'
+swing at the pair's LO pins and the image rejection follow, per band and
+corner, from the CI run of commit 947be87. The error comes from row
+ppf_quadrature_error on the extracted filter loaded with four amplifiers,
+and the swing and the image rejection from the nominal down-converter of the
+whole-mixer configuration, both macros at code 4. CI holds band #2 at typ
+only.
 
 .. list-table:: Filter error, LO pin swing and image rejection
    :header-rows: 1
@@ -1023,53 +1081,69 @@ both macros at code 4).
      - IRR #1 / #2 / #3 (dB)
    * - typ
      - 0.208 / -0.021 / -0.193
-     - 0.580 / 0.572 / 0.559
-     - 54.3 / 77.4 / 56.0
+     - 0.566 / 0.548 / 0.524
+     - 54.0 / 86.0 / 55.4
    * - slow_hot
      - -0.095 / -0.214 / -0.028
-     - 0.513 / 0.496 / 0.478
-     - 63.6 / 53.6 / 67.4
+     - 0.488 / - / 0.435
+     - 59.4 / - / -0.5, fails
    * - slow_cold
      - -0.079 / -0.215 / -0.056
-     - 0.526 / 0.516 / 0.504
-     - 69.5 / 53.4 / 62.2
+     - 0.512 / - / 0.475
+     - 60.5 / - / 12.9, fails
    * - fast_cold
      - 0.129 / 0.257 / 0.112
-     - 0.636 / 0.631 / 0.625
-     - 56.8 / 51.9 / 58.5
+     - 0.627 / - / 0.603
+     - 56.4 / - / 58.8
 
-Without mismatch the two paths are the same circuit, and the image rejection
-of 51.9 dB or more shows the filter, the four routes and the testbench
-balanced. The loss of each path is 9.49 to 10.28 dB and the ring gates' duty
-48.3 to 52.3 % over the bands and corners. With mismatch the skew between
-the four LO buffers of the two macros sets the image rejection. Over 30
-fixed-seed samples at typ in band #3 (``make iqrx-mismatch``, commit
-b67f68f) the phase error has a sigma of 2.02 degrees, and 3 of the 30
-samples fall under 30 dB, the lowest at 27.97 dB. The first 8 samples are
-those of the sign-off row iqrx_irr_mismatch, and they reach down to
-29.27 dB, so that row is on the pending list (failure note on the
-down-converter's image rejection over mismatch).
+The down-converter fails in band #3 at slow_hot and slow_cold. At slow_hot
+the ring gates of both macros stay low (loss 109.08 dB), and at slow_cold
+they switch with duties up to 59.2 % (loss 18.45 dB), because the macros' LO
+chains, with every finger's gate and junction capacitance, lack the speed
+for 4.488 GHz there. Everywhere else the two paths are the same circuit
+without mismatch, and the image rejection of 54.0 dB or more shows the
+filter, the four routes and the testbench balanced. There the loss of each
+path is 9.52 to 10.25 dB and the ring gates' duty 48.65 to 50.77 %.
+
+With mismatch the skew between the four LO buffers of the two macros sets
+the image rejection. The 8 fixed-seed samples of the sign-off row
+iqrx_irr_mismatch at typ in band #3 give 29.03 to 55.87 dB with a phase error
+of 2.29 degrees one sigma, so that row is on the pending list (failure note
+on the down-converter's image rejection over mismatch). The plot below shows
+the records of ``make iqrx-records`` (commit b67f68f), which ran on
+netlists whose fingers were merged with ng: 30 samples at typ in band #3
+with a phase error of 2.02 degrees one sigma, 3 of them under 30 dB, the
+lowest at 27.97 dB.
 
 .. image:: iqrx_irr.png
    :width: 90%
 
-The down-converter takes 22.4, 24.9 and 27.2 mW at typ, 1.2 V, in bands #1 to
-#3, of which the four amplifiers take about 9.6 mW (2.0 mA each at typ, against
-about 1 mW each in the plan, because each amplifier's loads must carry about
-0.6 mA at slow_cold). With EN low and the LO running, every ring-gate net
-stays within 0.001 mV of 0 V, the IF pins within 0.013 mV and the supply
-current under 0.1 uA at every corner (``make iqrx-off``, commit b67f68f).
+The down-converter takes 26.4, 29.2 and 31.9 mW at typ, 1.2 V, in bands #1 to
+#3, against the 28 mW of row iqrx_power in band #3, which it misses. The four
+amplifiers take about 10.1 mW of it (2.10 mA each at typ in the amplifier's
+own row, against about 1 mW each in the plan, because each amplifier's loads
+must carry about 0.6 mA at slow_cold). With EN low and the LO running, every
+ring-gate net stays within 0.001 mV of 0 V, the IF pins within 0.012 mV and
+the supply current under 0.1 uA at every corner (iqrx_off testbench).
 
 Open items
 ----------
 
-The pending list of the sign-off holds the down-converter's image rejection
-over mismatch in band #3 (29.27 dB at worst over the 8 samples of its row,
-against 30 dB), the tail of the I/Q pair's image rejection over mismatch and
-the spread of the LO buffer's duty over mismatch at slow_cold in band #3. All
-three come most likely from the skew of the macro's LO buffer under the kit's
-per-instance length error. Every row of the specification is met. No periodic noise analysis backs the noise estimate.
+The pending list of the sign-off holds these rows of the project's own, all
+beyond the specification: band #3 at slow_hot and slow_cold on the four
+extracted leaves, on the flat macro and in the down-converter, the duty in
+band #2 at slow_cold, the down-converter's power in band #3 (31.95 mW
+against 28 mW) and its image rejection over mismatch in band #3 (29.03 dB at
+worst over the 8 samples of its row, against 30 dB). It also holds the tail
+of the I/Q pair's image rejection over mismatch, the LO buffer at slow_cold
+in band #3 and the phase-trim array, which is not built yet. The band #3
+misses come from the LO chain's speed with every finger's capacitance
+(failure note Extracted netlists with merged fingers), and the mismatch
+items most likely from the skew of the macro's LO buffer under the kit's
+per-instance length error. Every row of the specification is met at every
+corner. No periodic noise analysis backs the noise estimate.
 
 The figures of the Performance section are those of the CI run named there,
-the long records and the start-up plot are those named under each of them,
-and the supply ripple is that of the run named in its section.
+and so are those of the sections that name it. The long records, the
+start-up plot and the supply ripple are those of the runs named with them,
+which ran on netlists whose fingers were merged with ng.

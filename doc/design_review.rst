@@ -251,9 +251,10 @@ netlists that the configurations simulate with Magic's own.
      - The hop is a recorded demonstration at several LO phases, not a row.
      - ``make hop`` (``tb/hop.sp``, eight LO phases at typ and slow_hot),
        its record ``doc/records/hop.csv`` and the hop section of the
-       datasheet. The record shows that the gate drive does move: at
-       slow_hot the duty needs up to 2.46 ns after the hop into band #3 to
-       come back within 50 +- 3 %, well inside the guard interval.
+       datasheet. On netlists with merged fingers the record showed the gate
+       drive moving (2.46 ns to settle after the hop into band #3 at
+       slow_hot). With every finger's capacitance that hop fails, and band #3
+       at slow_hot is on the pending list.
    * - R4.5
      - The band-group trim folded into the trim testbench would triple its
        span past its time limit, and the pair's 30 samples and the bands
@@ -315,8 +316,8 @@ netlists that the configurations simulate with Magic's own.
        would push CI far past 25 minutes.
      - medium
      - The down-converter's rows run on the models configuration with the
-       leaves' merged-finger netlists, the fault aims at a typ-only row, the
-       flat configuration keeps one row on its own merged-finger netlist,
+       leaves' folded-finger netlists, the fault aims at a typ-only row, the
+       flat configuration keeps one row on its own folded-finger netlist,
        and the filter's row is an .ac bench.
      - the CI wall and CPU time in the README, with the minutes of each row's
        runs (``make run-minutes``, ``dayring/runtimes.py``).
@@ -340,7 +341,8 @@ netlists that the configurations simulate with Magic's own.
      - Duty rows in bands #2 and #3, and the chain's front stages widened and
        redrawn so that N1 and N2 reach the rails at slow_cold in band #3.
      - rows band2_duty and band3_duty of ``signoff/dayring.toml`` (band
-       testbench, every corner, drawn leaves), the startup row for band #1,
+       testbench, every corner, drawn leaves, missed at the slow corners and
+       on the pending list), the startup row for band #1,
        row lochain_duty of ``signoff/dayring_lochain.toml`` and the failure
        note Ring-gate duty of the drawn chain at 4.488 GHz.
    * - F1

@@ -321,10 +321,10 @@ down.
 with its schematic alone, so Magic extracts the pair as one flat cell and
 LVS compares it with the hierarchical netlist (174 devices, 22 ports). Its
 testbench simulates that flat extraction with each transistor's fingers
-merged (``make extracted``, 788 fingers as 98 devices). At typ one run took
-41 s merged against 224 s on Magic's one device a finger, and the two
-agreed within 0.005 dB in loss and 0.1 dB in IRR. Because the
-``extracted`` key makes ``signoff extract`` return the merged netlist,
+folded into one line with m at the finger's width (``make extracted``, 820
+fingers as 98 lines in the CI run of commit 947be87), which keeps every
+finger's gate and junction capacitance (``tests/test_fingers.py``). Because
+the ``extracted`` key makes ``signoff extract`` return the folded netlist,
 ``make extracted`` first extracts with the configuration's
 ``merged_netlist`` set empty.
 

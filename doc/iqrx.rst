@@ -9,7 +9,8 @@ differential LO into four phases with Q leading I by 90 degrees, one LO
 amplifier a phase (dayring_loamp, document LO amplifier) restores the swing
 that the filter costs, and the drawn pair (dayring_iq, document I/Q pair)
 down-converts. The down-converter takes the LO that one macro takes, 0 dBm
-available from two 50 ohm sources in antiphase, at any LO of band group 1.
+available from two 50 ohm sources in antiphase, at any LO of band group 1,
+and fails in band #3 at slow_hot and slow_cold (section Sign-off).
 
 ::
 
@@ -90,7 +91,7 @@ running at band #3 and prints the largest excursion of any ring-gate net
 and of any IF pin and the supply current.
 
 The rows on the down-converter are in ``signoff/dayring.toml``, on the
-leaves' merged-finger extracted netlists. The image rejection, each path's
+leaves' extracted netlists with their fingers folded into lines with m. The image rejection, each path's
 loss and the duty of every ring-gate net are held in bands #1 and #3 at every
 corner, because a ratio of two paths cannot show two LO buffers that fail
 alike. The image rejection over 8 fixed-seed mismatch samples is held at typ
@@ -172,7 +173,12 @@ Records
 ``make iqrx-records`` on commit b67f68f ran the nominal down-converter in all
 three bands at every corner, 30 fixed-seed mismatch samples at typ in band #3
 and EN low at every corner (``doc/records/iqrx_corners.csv``,
-``iqrx_mismatch.csv`` and ``iqrx_off.csv``, 70 CPU minutes in all).
+``iqrx_mismatch.csv`` and ``iqrx_off.csv``, 70 CPU minutes in all). The
+records ran on netlists whose fingers were merged with ng, which lack about
+a quarter of each device's gate capacitance. On the drawn leaves with every
+finger's capacitance band #3 fails at slow_hot and slow_cold and the power
+is higher (section Sign-off), so the band #3 cells of those corners and the
+power column below do not hold for the drawn down-converter.
 
 .. list-table:: Nominal down-converter, both paths at code 4
    :header-rows: 1
@@ -216,10 +222,10 @@ Over the 30 mismatch samples the phase error has a sigma of 2.02 degrees
 and the gain imbalance stays within 0.084 dB, the loss of the worse path
 within 9.77 to 9.84 dB and the duty within 48.0 to 50.7 %. The image
 rejection runs from 27.97 to 64.16 dB, with samples 1, 14 and 22 under
-30 dB. The row iqrx_irr_mismatch runs samples 1 to 8, which reach down to
-29.27 dB, and stands in ``signoff/pending``. The failure note on the
-down-converter's image rejection over mismatch splits the skew into its
-parts and records the attempts.
+30 dB. The row iqrx_irr_mismatch runs samples 1 to 8, which reached down to
+29.27 dB on these netlists (29.03 dB in the CI run of section Sign-off).
+The failure note on the down-converter's image rejection over mismatch
+splits the skew into its parts and records the attempts.
 
 With EN low and the LO and RF running, every ring-gate net stays within
 0.0007 mV of 0 V and every IF pin within 0.013 mV at every corner. The
@@ -229,21 +235,64 @@ reads -0.016 uA at slow_cold).
 The planted fault ``tests/faults/iqrx_q_amps_swapped.patch`` exchanges the
 outputs of the two Q amplifiers in the down-converter's netlist, so Q lags I
 and the down-converter keeps the image. ``signoff run`` reruns row
-iqrx_irr_band2_typ on a patched copy, one run at typ in band #2, and a trial
-run on commit b67f68f read -77.37 dB.
+iqrx_irr_band2_typ on a patched copy, one run at typ in band #2 (section
+Sign-off).
 
 Sign-off
 --------
 
-In the CI run of commit 7b1e154 the down-converter's rows of
-``signoff/dayring.toml`` read, over the four corners: image rejection
-54.35 to 69.50 dB in band #1 and 56.03 to 67.37 dB in band #3, the worse
-path's loss 9.49 to 10.24 dB in band #1 and 9.54 to 10.28 dB in band #3,
-the ring-gate duty 48.28 to 50.60 % in band #1 and 48.67 to 52.31 % in band
-#3, 77.45 dB in band #2 at typ, 27.23 mW at typ in band #3, and with EN low
-0.0007 mV on the ring gates and 0.013 mV on the IF pins. Row
-iqrx_irr_mismatch read 29.27 dB (sample 1) and is on the pending list. The
-planted fault read -77.37 dB in row iqrx_irr_band2_typ. The drawn
-down-converter extracted as one cell (``signoff/dayring_iqrx.toml``) passed
-DRC with zero errors, LVS with 250 devices and 19 ports and the LEF check,
-and its row iqrx_irr_extracted read 50.70 to 64.27 dB in band #1.
+The CI run of commit 947be87 gave these figures for the down-converter's
+rows of ``signoff/dayring.toml``, both paths at code 4, on the leaves'
+extracted netlists with their fingers folded into lines with m.
+
+.. list-table:: Down-converter in the CI run of commit 947be87, bands #1 and #3
+   :header-rows: 1
+
+   * - Corner
+     - IRR #1 / #3 (dB)
+     - Worse loss #1 / #3 (dB)
+     - Duty furthest from 50 % #1 / #3 (%)
+     - Gate quadrature error #1 / #3 (deg)
+     - Power #1 / #3 (mW)
+   * - typ
+     - 54.01 / 55.38
+     - 9.75 / 9.80
+     - 49.15 / 49.74
+     - 0.227 / -0.194
+     - 26.37 / 31.95
+   * - slow_hot
+     - 59.37 / -0.47, fails
+     - 10.25 / 109.08, fails
+     - 49.77 / 0, fails
+     - -0.097 / none, every gate stopped
+     - 17.92 / 12.92
+   * - slow_cold
+     - 60.52 / 12.91, fails
+     - 9.98 / 18.45, fails
+     - 50.77 / 59.23, fails
+     - -0.077 / -0.293
+     - 18.06 / 16.05
+   * - fast_cold
+     - 56.43 / 58.83
+     - 9.52 / 9.57
+     - 48.65 / 49.05
+     - 0.172 / 0.134
+     - 38.73 / 46.29
+
+In band #3 at slow_hot the ring gates of both macros stay low, and at
+slow_cold they switch with duties from 51.8 to 59.2 %, because the macros'
+LO chains, with every finger's gate and junction capacitance, lack the speed
+for 4.488 GHz there. The down-converter fails in band #3 at both slow
+corners. Band #2 reads 86.00 dB, 9.77 dB of loss and 29.25 mW at typ.
+Row iqrx_power (31.95 mW at typ in band #3, against 28 mW) is missed and on
+the pending list. With EN low the ring gates stay within 0.0007 mV and the
+IF pins within 0.012 mV of 0 V at every corner.
+
+Row iqrx_irr_mismatch read 29.03 to 55.87 dB over its 8 samples at typ in
+band #3, worst at sample 1, with a phase error of 2.29 degrees one sigma,
+and is on the pending list. Over those samples the amplifiers' delays spread
+by 0.46 ps rms and the macros' LO buffers' by 1.21 ps rms. The planted fault
+read -86.34 dB in row iqrx_irr_band2_typ. The drawn down-converter extracted
+as one cell (``signoff/dayring_iqrx.toml``) passed DRC with zero errors, LVS
+with 250 devices and 19 ports and the LEF check, and its row
+iqrx_irr_extracted read 50.37 to 77.78 dB in band #1.

@@ -4,8 +4,10 @@ LO amplifier
 The LO amplifier (dayring_loamp) sits between one output of the polyphase
 filter (dayring_ppf) and the LO pin of one macro in the I/Q down-converter,
 one amplifier a phase. The filter leaves 0.13 to 0.15 V peak at each output,
-and the landed LO buffer of the macro needs about 0.44 V peak at its pin to
-switch at slow_cold in band #3. The amplifier restores that swing and drives
+and the macro's LO buffer needed about 0.44 V peak at its pin to switch at
+slow_cold in band #3 on netlists whose fingers were merged with ng. With
+every finger's capacitance the down-converter fails in band #3 at slow_hot
+and slow_cold behind the amplifier (document I/Q down-converter). The amplifier restores that swing and drives
 the macro's 216 fF input cmim, which together with the input stage behind it
 and 17.7 fF of route looks like about 32 fF at 4.488 GHz.
 
@@ -199,9 +201,10 @@ outside the 50 plus or minus 3 % that the down-converter's duty rows ask for.
 It comes from the macro's buffer as a schematic rather than from the swing:
 the chain testbench ``tb/lochain.sp``, run at slow_cold with its LO and period
 set to 4.488 GHz and its own 50 ohm drive of the schematic input stage, gives
-45.3 % as well. The duty rows of the down-converter run on the merged-finger
-extracted leaves, where the same corners give 50.37 % and 52.31 % (document
-I/Q down-converter).
+45.3 % as well. The duty rows of the down-converter run on the extracted
+leaves with every finger's capacitance, where band #3 fails at both slow
+corners: the ring gates stay low at slow_hot and reach 59.2 % at slow_cold
+in the CI run of commit 947be87 (document I/Q down-converter).
 
 The supply current is about 2 mA at typ (2.5 mW) and 3.5 mA at fast_cold
 (4.6 mW), against the 1 mW an amplifier of the power estimate. The slow
@@ -293,8 +296,8 @@ east end. OUT leaves on Metal3 at the east edge.
      - bottom, full width
 
 The sign-off run of commit 15ff3e2 ended SIGNOFF PASS with zero DRC errors in
-the kit's KLayout deck, an LVS match of the 13 devices and 5 ports (the
-fingers of each transistor merged) and 60.2 fF of extracted wiring
+the kit's KLayout deck, an LVS match of the 13 devices and 5 ports (netgen
+merges the fingers of each transistor) and 60.2 fF of extracted wiring
 capacitance, 10.8 fF of it from N1 to VSS. ``make extracted`` also writes
-``build/extracted/dayring_loamp.fingers.spice``, with the 33 fingers merged
-into 7 transistors.
+``build/extracted/dayring_loamp.fingers.spice``, with the 33 fingers folded
+into 7 lines with m.

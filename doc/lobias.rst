@@ -129,8 +129,8 @@ drawn gate node cost 1.3 to 1.7 degrees. The wider chain, which loads OUT with m
 gate capacitance, and the new route estimates take about one more degree.
 
 The same sign-off run ended SIGNOFF PASS with zero DRC errors in the kit's
-KLayout deck, an LVS match of 8 devices and 6 ports (the fingers of each
-transistor merged), and 35.9 fF of extracted wiring capacitance. The rppd's
+KLayout deck, an LVS match of 8 devices and 6 ports (netgen merges the
+fingers of each transistor), and 35.9 fF of extracted wiring capacitance. The rppd's
 body appears in the extracted netlist as a floating node with its own
 capacitance, as the core's resistors do, and the kit's rppd model carries
 the body capacitance itself.

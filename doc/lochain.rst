@@ -97,14 +97,14 @@ uses) still prints the input stage's edges and output resistance with the
 extracted chain as load. At slow_hot they are 87.4 ps (rise, 10 to 90 %),
 68.1 ps (fall), 1013 ohm (high level) and 557 ohm (low level).
 
-In the clean-clone CI run of commit ffc68cb, ``signoff run
+In the clean-clone CI run of commit 947be87, ``signoff run
 signoff/dayring_lochain.toml`` ends SIGNOFF PASS. The kit's KLayout deck
 finds no DRC error, LVS matches, and Magic extracts 151.8 fF of wiring. The
 row's figures from that run, with the route estimates of the drawn macro
 (0.9 fF on the gate route and 1.0 fF to the other gate route, counted
 twice), are:
 
-.. list-table:: tb/lochain.sp on the extracted chain, CI run of commit ffc68cb
+.. list-table:: tb/lochain.sp on the extracted chain, CI run of commit 947be87
    :header-rows: 1
 
    * - Corner
@@ -134,8 +134,15 @@ so stages 3 to 5 were widened (see the failure note Drawn LO driver chain
 misses the 35 ps rise at slow_hot). For band group 1 stages 1 to 3 were
 widened and stage 4 narrowed (failure note Ring-gate duty of the drawn chain
 at 4.488 GHz). The input stage and one chain now draw 3.44 mA at typ in this
-testbench (supply_ma). In the whole mixer the ring gates rise in 27.0 ps at
+testbench (supply_ma). In the whole mixer the ring gates rise in 33.9 ps at
 slow_hot (startup row, same CI run).
+
+The chain's leaf testbench runs at 3.432 GHz. In the whole mixer, with every
+finger's gate and junction capacitance, the chain does not switch the ring
+gates at 4.488 GHz at slow_hot and slow_cold, and at 3.960 GHz at slow_cold
+their duty is 35.8 % (band testbench, same CI run). Band #3 at the slow
+corners is therefore not supported, and those rows stand on the pending
+list (failure note Extracted netlists with merged fingers).
 
 Gate overlap
 ------------
@@ -144,7 +151,12 @@ Both ring gates are above the switch threshold (0.35 V) together for part of
 each period, because each gate crosses VDD/2 at 50 % duty and its edges take
 time. While both are above the threshold all four switches conduct and short
 RFP to RFN. The band testbench (``tb/band.sp``) measures this overlap and the
-loss with the LO at each band's centre. At slow_hot on the drawn leaves:
+loss with the LO at each band's centre. The runs of this section used the
+drawn leaves with each transistor's fingers merged with ng, which lack about
+a quarter of each device's gate capacitance. With every finger's capacitance
+band #3 fails at slow_hot and slow_cold, so the 4.488 GHz figures at slow_hot
+and the slow_cold figure of band #3 below no longer hold for the drawn
+chain. At slow_hot on those netlists:
 
 .. list-table:: Overlap above 0.35 V and loss at slow_hot, band testbench, drawn leaves
    :header-rows: 1

@@ -348,11 +348,14 @@ in a trial of the target (run file: commit 5f8abfb with local changes,
 
 The record in ``doc/records/hop.csv`` ran on commit 7dd2e6e
 (2026-12-24T23:39:57Z, 7.8 min of wall time and 15.2 min of CPU time on two
-cores), with the chain widened for band group 1. Every one of the 32 hops
-settled inside the guard interval. The slowest gate came back within
-50 +- 3 % 2.46 ns after the hop into band #3 at slow_hot and 0 degrees (the
-trial with the landed chain took 6.5 ns there). At typ every gate settled
-within 0.36 ns.
+cores), with the chain widened for band group 1, on netlists whose fingers
+were merged with ng. Those lack about a quarter of each device's gate
+capacitance, and with every finger's capacitance the hop from band #1 to
+band #3 at slow_hot fails: the ring gates collapse after the hop, as they
+stay low in band #3 at slow_hot in the band testbench (duty 0 % in the CI
+run of commit 947be87). The slow_hot row of that hop below is the record's
+and does not hold for the drawn macro. At typ every gate settled within
+0.36 ns.
 
 .. list-table:: Hop record, commit 7dd2e6e, ranges over the eight LO phases
    :header-rows: 1
@@ -388,13 +391,8 @@ within 0.36 ns.
      - 7.7 %
      - 10.35 to 10.42 dB
 
-Both gates are above 0.35 V together after every hop, as they are in the
-steady state (document Drawn LO driver chain, section Gate overlap). The
-largest overlap right after the hop into band #3 at slow_hot, up to a third
-of a period, belongs to the first periods after the hop, while the duty
-settles. Over the IF period that follows, the overlap (10.2 to 10.6 %) and
-the loss (10.28 to 10.29 dB) are close to those of the band testbench in the
-steady state of band #3 (9.8 %, 10.28 dB).
+At typ both gates are above 0.35 V together after every hop, as they are in
+the steady state (document Drawn LO driver chain, section Gate overlap).
 
 Conversion loss over band group 1
 ---------------------------------
@@ -430,7 +428,11 @@ f9cb5c8, started at 2026-12-24T23:42:49Z, in 16.2 min of wall time and
 32.0 min of CPU time with other work sharing the machine. Each corner took
 about 16 minutes on one core, about 4.3 of them in the three reading runs.
 ``doc/band_group_loss.png`` is drawn from this record by
-``doc/plots/band_group_loss.py``.
+``doc/plots/band_group_loss.py``. The record ran on netlists whose fingers
+were merged with ng, which lack about a quarter of each device's gate
+capacitance. With every finger's capacitance band #3 fails at slow_hot,
+where the ring gates stay low (CI run of commit 947be87), so the band #3
+figures at slow_hot below do not hold for the drawn macro.
 
 ========  ====  ====  =========  ========  ==========  ========
 Corner    Code  Band  Best (dB)  at (GHz)  Worst (dB)  at (GHz)
@@ -476,7 +478,6 @@ The band-group pick is code 4 at typ and code 6 at slow_hot, one step above
 the codes that the S11 record picks for band #1 alone (3 and 5). In every band the loss follows the IF
 as it does in band #1, lowest at 66 MHz and highest at 264 MHz, and the two
 sidebands agree within 0.01 dB. At the same IF the loss rises by at most
-0.03 dB from band #1 to band #3. The worst point, 11.19 dB at 4.752 GHz and
-slow_hot, keeps 1.81 dB to the 13 dB limit. At 3.564 GHz band #1 reads
+0.03 dB from band #1 to band #3 on this record. At 3.564 GHz band #1 reads
 9.79 dB at typ and 10.61 dB at slow_hot, 0.20 and 0.17 dB more than the band
 loss record above at the band #1 codes.

@@ -14,11 +14,9 @@ XMENP ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
 
 * Stage 1, NOR of IN and ENB
-* Stages 1 to 3 were widened for band #3, because at slow_cold and 4.488 GHz N1 and
-* N2 no longer reached the rails within a half period, and each stage then added
-* about 2.5 % to the duty at the ring gates. The ENB pMOS, 6.5 times the IN pMOS,
-* sets the pull-up of N1 and with it the duty at slow_cold in band #3 (47.4 % with
-* 48 um, 50.4 % with 52 um, drawn chain).
+* Stages 1 to 3 are wide so that N1 and N2 swing closer to the rails at the higher LOs
+* of band group 1, since a stage that falls short adds to the duty error at the ring
+* gates. The ENB pMOS, 6.5 times the IN pMOS, sets the pull-up of N1.
 XMH1 VH1 ENB VDD VDD sg13_lv_pmos w=52u l=0.13u ng=13
 XMP1 N1 IN VH1 VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XMN1 N1 IN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
@@ -36,7 +34,7 @@ XMN3 N3 N2 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=10
 
 * Stage 4
 * pMOS 2.08 times the nMOS, which centres the duty against the skew of stage 5. It is
-* narrower than before band #3, because its gate loaded stage 3 more than stage 5 needs.
+* no wider than stage 5 needs, because its gate loads stage 3.
 XMP4 N4 N3 VDD VDD sg13_lv_pmos w=54u l=0.13u ng=27
 XMN4 N4 N3 VSS VSS sg13_lv_nmos w=26u l=0.13u ng=13
 

@@ -143,3 +143,11 @@ speed at slow_cold in band #3, not a result of the fix. It stands in
 ``signoff/pending`` (lobuf_band3_mismatch). The fix direction is a faster
 input stage at slow_cold, which finding R5.1 of the design review also asks
 for behind the polyphase filter of the I/Q down-converter.
+
+Every run of this note used netlists whose fingers were merged with ng,
+which lack about a quarter of each device's gate capacitance. With every
+finger's capacitance the fix does not hold: in the CI run of commit 947be87
+both ring gates stay low in band #3 at slow_hot and slow_cold, and the duty
+in band #2 at slow_cold is 35.8 % (failure note Extracted netlists with
+merged fingers). Band #3 at the slow corners is not supported, and those
+rows stand on the pending list.

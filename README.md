@@ -28,55 +28,58 @@ The document Dayring datasheet describes the macro for a receiver designer.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 7b1e154 on 2026-12-25, with an empty HOME, which runs `signoff run` on each configuration in `signoff/`: the whole mixer, the I/Q pair's and the I/Q down-converter's rows (`dayring.toml`), each drawn leaf alone (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`, `dayring_ppf.toml`, `dayring_loamp.toml`), the macro extracted as one cell (`dayring_macro.toml`), the drawn I/Q pair extracted as one cell (`dayring_iq.toml`) and the drawn I/Q down-converter extracted as one cell (`dayring_iqrx.toml`). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ. Nine configurations end SIGNOFF PASS, and the whole mixer's ends SIGNOFF OPEN, with its one missed row, iqrx_irr_mismatch, on the pending list. The macro was not changed since the CI run of commit ffc68cb, and every row of that run read the same figure in this one.
+Figures from `.ci/run` on a clean clone of commit 947be87 on 2026-12-25, with an empty HOME, which runs `signoff run` on each configuration in `signoff/`: the whole mixer, the I/Q pair's and the I/Q down-converter's rows (`dayring.toml`), each drawn leaf alone (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`, `dayring_ppf.toml`, `dayring_loamp.toml`), the macro extracted as one cell (`dayring_macro.toml`), the drawn I/Q pair extracted as one cell (`dayring_iq.toml`) and the drawn I/Q down-converter extracted as one cell (`dayring_iqrx.toml`). The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_cold (ff, 1.32 V, -40 C, passives bcs). LO leakage is the worst of 30 fixed-seed mismatch samples at typ. Eight configurations end SIGNOFF PASS, and the whole mixer's and the macro's end SIGNOFF OPEN, with their missed rows on the pending list. Every row of the specification is met at every corner.
 
-In every whole-mixer row the four leaves of the macro, and in the down-converter's rows also the filter and the LO amplifier, are the netlists that Magic extracted from their layouts, with their wiring capacitance and each transistor's fingers merged into one device (`make extracted`), and the top level is `spice/dayring.spice` with the route estimates taken from the drawn macro. The macro row simulates the whole macro extracted flat from `build/layout/dayring.gds`, its top-level routes included. Each leaf row simulates that leaf extracted alone.
+In every whole-mixer row the four leaves of the macro, and in the down-converter's rows also the filter and the LO amplifier, are the netlists that Magic extracted from their layouts, with their wiring capacitance, and with each transistor's fingers folded into one line with m at the finger's own width (`make extracted`), and the top level is `spice/dayring.spice` with the route estimates taken from the drawn macro. The fold keeps every finger's gate and junction capacitance, which `tests/test_fingers.py` checks against Magic's fingers with the kit's model. The macro's rows simulate the whole macro extracted flat from `build/layout/dayring.gds`, its top-level routes included, one device a finger as Magic writes it. Each leaf row simulates that leaf extracted alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | Conversion loss of the whole macro extracted as one cell, TRIM = 7 (macro_conversion_loss) | at most 13 | 10.769 | dB | slow_hot | 10.158 | 10.769 | whole macro, flat extraction | met |
-| Whole mixer down-converts at typical (conversion loss, TRIM = 4) | at most 13 | 9.7856 | dB | typ | 9.7856 | 9.7856 | four extracted leaves | met |
-| Conversion loss at the trimmed code, RF 3.564 GHz at -30 dBm, LO 0 dBm, IF into 100 ohm with 0.5 pF | at most 13 | 10.437 | dB | slow_hot | 9.1342 | 10.437 | four extracted leaves | met |
-| S11 from 3.168 to 3.696 GHz after trim, from the transient with the LO running | at most -10 | -19.042 | dB | fast_cold | -21.347 | -19.042 | four extracted leaves | met |
-| Input 1 dB compression point at the slow corners (TRIM = 0) | at least -3 | 2.997 | dBm | slow_cold | 2.997 | 3.3052 | four extracted leaves | met |
-| LO power at the RF port, worst of a fixed-seed mismatch run at typical | at most -30 | -43.611 | dBm | typ sample 26 | -66.672 | -43.611 | four extracted leaves | met |
-| Supply power with the LO running, typical, 1.2 V | at most 12 | 6.7214 | mW | typ | 6.7214 | 6.7214 | four extracted leaves | met |
-| IIP3 with tones at 3.564 and 3.568125 GHz (model) | at least 0 | 13.146 | dBm | slow_cold | 13.146 | 20.734 | model, parameters from the four extracted leaves | met |
-| Model conversion gain against the transistors, absolute difference | at most 0.5 | 0.0045 | dB | typ | 0.0045 | 0.0045 | model against the four extracted leaves | met |
-| Phase margin of the self-bias feedback loop of the LO input stage | at least 60 | 69.501 | deg | fast_cold | 69.501 | 77.371 | extracted input stage, chain and core | met |
-| Time from EN rising until the duty of both ring gates stays within 50 +- 3 % | at most 1000 | 7.5988 | ns | slow_hot | 5.1333 | 7.5988 | four extracted leaves | met |
-| IIP3 stretch goal (model) | at least 5 | 13.146 | dBm | slow_cold | 13.146 | 20.734 | model, parameters from the four extracted leaves | met (stretch) |
+| Conversion loss of the whole macro extracted as one cell in band #3, LO 4.488 GHz, TRIM = 4, at slow_cold (macro_band3_loss_slow_cold, the project's own row) | at most 13 | 122.38 | dB | slow_cold | 122.38 | 122.38 | whole macro, flat extraction, one device a finger | missed, pending |
+| Duty at VDD/2 of the ring gate further from 50 % on the whole macro extracted as one cell, LO 4.488 GHz, at slow_cold (macro_band3_duty_slow_cold, the project's own row) | 47 to 53 | 0 | % | slow_cold | 0 | 0 | whole macro, flat extraction, one device a finger | missed, pending |
+| Supply power of the whole macro extracted as one cell with the LO running, typical, 1.2 V (macro_power_typ, the project's own row) | at most 12 | 8.38 | mW | typ | 8.38 | 8.38 | whole macro, flat extraction, one device a finger | met |
+| Whole mixer down-converts at typical (conversion loss, TRIM = 4) | at most 13 | 9.7896 | dB | typ | 9.7896 | 9.7896 | four extracted leaves | met |
+| Conversion loss at the trimmed code, RF 3.564 GHz at -30 dBm, LO 0 dBm, IF into 100 ohm with 0.5 pF | at most 13 | 10.604 | dB | slow_hot | 9.1497 | 10.604 | four extracted leaves | met |
+| S11 from 3.168 to 3.696 GHz after trim, from the transient with the LO running | at most -10 | -18.44 | dB | fast_cold | -21.231 | -18.44 | four extracted leaves | met |
+| Input 1 dB compression point at the slow corners (TRIM = 0) | at least -3 | 3.214 | dBm | slow_cold | 3.214 | 3.3027 | four extracted leaves | met |
+| LO power at the RF port, worst of a fixed-seed mismatch run at typical | at most -30 | -40.32 | dBm | typ sample 24 | -62.215 | -40.32 | four extracted leaves | met |
+| Supply power with the LO running, typical, 1.2 V | at most 12 | 8.3825 | mW | typ | 8.3825 | 8.3825 | four extracted leaves | met |
+| IIP3 with tones at 3.564 and 3.568125 GHz (model) | at least 0 | 12.906 | dBm | slow_cold | 12.906 | 20.36 | model, parameters from the four extracted leaves | met |
+| Model conversion gain against the transistors, absolute difference | at most 0.5 | 0.0046085 | dB | typ | 0.0046085 | 0.0046085 | model against the four extracted leaves | met |
+| Phase margin of the self-bias feedback loop of the LO input stage | at least 60 | 70.207 | deg | fast_cold | 70.207 | 78.26 | extracted input stage, chain and core | met |
+| Time from EN rising until the duty of both ring gates stays within 50 +- 3 % | at most 1000 | 8.9604 | ns | slow_cold | 5.2994 | 8.9604 | four extracted leaves | met |
+| IIP3 stretch goal (model) | at least 5 | 12.906 | dBm | slow_cold | 12.906 | 20.36 | model, parameters from the four extracted leaves | met (stretch) |
 | SSB noise figure, an estimate from .noise with the switches frozen in each LO phase | at most 12 | 9.5653 | dB | slow_hot | 9.1219 | 9.5653 | four extracted leaves | met (stretch) |
-| Model IIP3 against the short two-tone transistor run at 3.630 and 3.696 GHz (the project's own row) | at most 1.5 | 0.324 | dB | fast_cold | 0.114 | 0.324 | model against the four extracted leaves | met |
-| IM3 slope between the two levels of that run (the project's own row) | 2.7 to 3.3 | 3.12 |  | typ | 3.05 | 3.12 | four extracted leaves | met |
+| Model IIP3 against the short two-tone transistor run at 3.630 and 3.696 GHz (the project's own row) | at most 1.5 | 0.33692 | dB | fast_cold | 0.065855 | 0.33692 | model against the four extracted leaves | met |
+| IM3 slope between the two levels of that run (the project's own row) | 2.7 to 3.3 | 3.1513 |  | fast_cold | 3.0311 | 3.1513 | four extracted leaves | met |
 | Conversion loss of the extracted core alone, gates driven with the LO chain's edges and output resistance (the project's own row) | at most 13 | 10.285 | dB | slow_hot | 9.6559 | 10.285 | extracted core alone | met |
 | Phase margin of the extracted input stage alone, loop opened at OUT and FB, chain and core gate net as load (the project's own row) | at least 60 | 70.847 | deg | fast_cold | 70.847 | 77.978 | extracted input stage alone | met |
 | Duty of the extracted chain's OUT at VDD/2, driven by the input stage's schematic from the 0 dBm LO (the project's own row) | 47 to 53 | 51.167 | % | slow_hot | 49.894 | 51.167 | extracted chain, input stage schematic | met |
 | Sum product below the IF product at the IF pins of the extracted network, driven from 100 ohm (the project's own row) | at least 15 | 18.941 | dB | fast_cold | 18.941 | 20.498 | extracted IF network alone | met |
-| Image rejection of the I/Q pair at nominal, RF 3.564 GHz, both paths at TRIM = 3 (iq_irr, the project's own row) | at least 30 | 77.622 | dB | slow_hot | 77.622 | 111.72 | two macros, four extracted leaves each | met |
-| Image rejection of the I/Q pair, worst of 8 fixed-seed mismatch samples at typ (iq_irr_mismatch, the project's own row) | at least 30 | 33.842 | dB | typ sample 2 | 33.842 | 62.105 | two macros, four extracted leaves each | met |
-| Image rejection of the drawn I/Q pair extracted as one cell, at nominal (iq_irr_extracted, the project's own row) | at least 30 | 76.117 | dB | slow_hot | 76.117 | 90.439 | whole pair, flat extraction | met |
-| S11 from 3.168 to 3.696 GHz (band #1) at the band-group code (band_group1_s11, the project's own row) | at most -10 | -19.042 | dB | fast_cold | -22.110 | -19.042 | four extracted leaves | met |
-| S11 from 3.696 to 4.224 GHz (band #2) at the band-group code (band_group2_s11, the project's own row) | at most -10 | -18.535 | dB | fast_cold | -21.430 | -18.535 | four extracted leaves | met |
-| S11 from 4.224 to 4.752 GHz (band #3) at the band-group code (band_group3_s11, the project's own row) | at most -10 | -18.049 | dB | fast_cold | -20.731 | -18.049 | four extracted leaves | met |
-| Conversion loss in band #2, LO 3.960 GHz, RF 4.092 GHz, at the band-group code (band_group2_loss, the project's own row) | at most 13 | 10.616 | dB | slow_hot | 9.1546 | 10.616 | four extracted leaves | met |
-| Conversion loss in band #3, LO 4.488 GHz, RF 4.620 GHz, at the band-group code (band_group3_loss, the project's own row) | at most 13 | 10.618 | dB | slow_hot | 9.1759 | 10.618 | four extracted leaves | met |
-| Duty at VDD/2 of the ring gate further from 50 %, LO 3.960 GHz (band2_duty, the project's own row) | 47 to 53 | 50.760 | % | slow_hot | 49.770 | 50.760 | four extracted leaves | met |
-| Duty at VDD/2 of the ring gate further from 50 %, LO 4.488 GHz (band3_duty, the project's own row) | 47 to 53 | 50.562 | % | slow_hot | 49.824 | 50.562 | four extracted leaves | met |
-| Image rejection of the I/Q down-converter, band #1, from one differential LO at 0 dBm, RF into both ports from one generator, code 4 (iqrx_irr_band1, the project's own row) | at least 30 | 54.347 | dB | typ | 54.347 | 69.495 | six extracted leaves | met |
-| Image rejection of the I/Q down-converter, band #3 (iqrx_irr_band3, the project's own row) | at least 30 | 56.030 | dB | typ | 56.030 | 67.370 | six extracted leaves | met |
-| Conversion loss of the worse path of the down-converter, band #1 (iqrx_loss_band1, the project's own row) | at most 13 | 10.239 | dB | slow_hot | 9.4928 | 10.239 | six extracted leaves | met |
-| Conversion loss of the worse path of the down-converter, band #3 (iqrx_loss_band3, the project's own row) | at most 13 | 10.276 | dB | slow_hot | 9.5371 | 10.276 | six extracted leaves | met |
-| Duty at VDD/2 of the down-converter's ring-gate net furthest from 50 %, band #1 (iqrx_duty_band1, the project's own row) | 47 to 53 | 48.276 | % | fast_cold | 48.276 | 50.603 | six extracted leaves | met |
-| Duty at VDD/2 of the down-converter's ring-gate net furthest from 50 %, band #3 (iqrx_duty_band3, the project's own row) | 47 to 53 | 52.310 | % | slow_cold | 48.672 | 52.310 | six extracted leaves | met |
-| Image rejection of the down-converter in band #3, worst of 8 fixed-seed mismatch samples at typ (iqrx_irr_mismatch, the project's own row) | at least 30 | 29.270 | dB | typ sample 1 | 29.270 | 51.053 | six extracted leaves | missed, pending |
-| Image rejection of the down-converter, band #2, typ (iqrx_irr_band2_typ, the project's own row) | at least 30 | 77.448 | dB | typ | 77.448 | 77.448 | six extracted leaves | met |
-| Supply power of the down-converter with the LO running, band #3, typ, 1.2 V (iqrx_power, the project's own row) | at most 28 | 27.231 | mW | typ | 27.231 | 27.231 | six extracted leaves | met |
-| Largest excursion of any ring-gate net with EN low, LO and RF running (iqrx_disabled_gates, the project's own row) | at most 50 | 0.00066 | mV | slow_hot | 0.00035 | 0.00066 | six extracted leaves | met |
-| Largest excursion of any IF pin with EN low, LO and RF running (iqrx_disabled_if, the project's own row) | at most 1 | 0.0126 | mV | slow_hot | 0.0119 | 0.0126 | six extracted leaves | met |
-| Quadrature error of the extracted filter alone, worst of the three LOs, loaded by four amplifiers (ppf_quadrature_error, the project's own row) | at most 1 | 0.257 | deg | fast_cold | 0.208 | 0.257 | extracted filter, four extracted amplifiers | met |
-| Swing at a macro's LO pin from the extracted LO amplifier at 4.488 GHz, behind the filter's schematic (loamp_swing, the project's own row) | at least 0.44 | 0.452 | V | slow_hot | 0.452 | 0.615 | extracted amplifier, filter and LO inputs schematic | met |
-| Image rejection of the drawn down-converter extracted as one cell, band #1 (iqrx_irr_extracted, the project's own row) | at least 30 | 50.700 | dB | typ | 50.700 | 64.269 | whole down-converter, flat extraction | met |
+| Image rejection of the I/Q pair at nominal, RF 3.564 GHz, both paths at TRIM = 3 (iq_irr, the project's own row) | at least 30 | 72.32 | dB | slow_hot | 72.32 | 106.32 | two macros, four extracted leaves each | met |
+| Image rejection of the I/Q pair, worst of 8 fixed-seed mismatch samples at typ (iq_irr_mismatch, the project's own row) | at least 30 | 33.331 | dB | typ sample 2 | 33.331 | 62.463 | two macros, four extracted leaves each | met |
+| Image rejection of the drawn I/Q pair extracted as one cell, at nominal (iq_irr_extracted, the project's own row) | at least 30 | 71.347 | dB | slow_hot | 71.347 | 92.78 | whole pair, flat extraction | met |
+| S11 from 3.168 to 3.696 GHz (band #1) at the band-group code (band_group1_s11, the project's own row) | at most -10 | -18.44 | dB | fast_cold | -21.927 | -18.44 | four extracted leaves | met |
+| S11 from 3.696 to 4.224 GHz (band #2) at the band-group code (band_group2_s11, the project's own row) | at most -10 | -16.06 | dB | slow_cold | -21.025 | -16.06 | four extracted leaves | met |
+| S11 from 4.224 to 4.752 GHz (band #3) at the band-group code (band_group3_s11, the project's own row) | at most -10 | -7.8652 | dB | slow_hot | -18.661 | -7.8652 | four extracted leaves | missed, pending |
+| Conversion loss in band #2, LO 3.960 GHz, RF 4.092 GHz, at the band-group code (band_group2_loss, the project's own row) | at most 13 | 11.455 | dB | slow_cold | 9.1738 | 11.455 | four extracted leaves | met |
+| Conversion loss in band #3, LO 4.488 GHz, RF 4.620 GHz, at the band-group code (band_group3_loss, the project's own row) | at most 13 | 110.23 | dB | slow_cold | 9.1991 | 110.23 | four extracted leaves | missed, pending |
+| Duty at VDD/2 of the ring gate further from 50 %, LO 3.960 GHz (band2_duty, the project's own row) | 47 to 53 | 35.775 | % | slow_cold | 35.775 | 50.277 | four extracted leaves | missed, pending |
+| Duty at VDD/2 of the ring gate further from 50 %, LO 4.488 GHz (band3_duty, the project's own row) | 47 to 53 | 0 | % | slow_hot | 0 | 50.274 | four extracted leaves | missed, pending |
+| Image rejection of the I/Q down-converter, band #1, from one differential LO at 0 dBm, RF into both ports from one generator, code 4 (iqrx_irr_band1, the project's own row) | at least 30 | 54.014 | dB | typ | 54.014 | 60.523 | six extracted leaves | met |
+| Image rejection of the I/Q down-converter, band #3 (iqrx_irr_band3, the project's own row) | at least 30 | -0.46938 | dB | slow_hot | -0.46938 | 58.83 | six extracted leaves | missed, pending |
+| Conversion loss of the worse path of the down-converter, band #1 (iqrx_loss_band1, the project's own row) | at most 13 | 10.245 | dB | slow_hot | 9.523 | 10.245 | six extracted leaves | met |
+| Conversion loss of the worse path of the down-converter, band #3 (iqrx_loss_band3, the project's own row) | at most 13 | 109.08 | dB | slow_hot | 9.5738 | 109.08 | six extracted leaves | missed, pending |
+| Duty at VDD/2 of the down-converter's ring-gate net furthest from 50 %, band #1 (iqrx_duty_band1, the project's own row) | 47 to 53 | 48.653 | % | fast_cold | 48.653 | 50.766 | six extracted leaves | met |
+| Duty at VDD/2 of the down-converter's ring-gate net furthest from 50 %, band #3 (iqrx_duty_band3, the project's own row) | 47 to 53 | 0 | % | slow_hot | 0 | 59.226 | six extracted leaves | missed, pending |
+| Image rejection of the down-converter in band #3, worst of 8 fixed-seed mismatch samples at typ (iqrx_irr_mismatch, the project's own row) | at least 30 | 29.028 | dB | typ sample 1 | 29.028 | 55.873 | six extracted leaves | missed, pending |
+| Image rejection of the down-converter, band #2, typ (iqrx_irr_band2_typ, the project's own row) | at least 30 | 85.995 | dB | typ | 85.995 | 85.995 | six extracted leaves | met |
+| Supply power of the down-converter with the LO running, band #3, typ, 1.2 V (iqrx_power, the project's own row) | at most 28 | 31.946 | mW | typ | 31.946 | 31.946 | six extracted leaves | missed, pending |
+| Largest excursion of any ring-gate net with EN low, LO and RF running (iqrx_disabled_gates, the project's own row) | at most 50 | 0.00065162 | mV | slow_hot | 0.00033045 | 0.00065162 | six extracted leaves | met |
+| Largest excursion of any IF pin with EN low, LO and RF running (iqrx_disabled_if, the project's own row) | at most 1 | 0.011236 | mV | slow_hot | 0.0106 | 0.011236 | six extracted leaves | met |
+| Quadrature error of the extracted filter alone, worst of the three LOs, loaded by four amplifiers (ppf_quadrature_error, the project's own row) | at most 1 | 0.25673 | deg | fast_cold | 0.20787 | 0.25673 | extracted filter, four extracted amplifiers | met |
+| Swing at a macro's LO pin from the extracted LO amplifier at 4.488 GHz, behind the filter's schematic (loamp_swing, the project's own row) | at least 0.44 | 0.45231 | V | slow_hot | 0.45231 | 0.61497 | extracted amplifier, filter and LO inputs schematic | met |
+| Image rejection of the drawn down-converter extracted as one cell, band #1 (iqrx_irr_extracted, the project's own row) | at least 30 | 50.374 | dB | typ | 50.374 | 77.78 | whole down-converter, flat extraction | met |
 
 The macro row is locked in `signoff/dayring_macro.limits.toml` and is the specification's main row on the whole drawn macro. The rows marked as the project's own are not in the specification's locked limits. The model rows come from the model testbench, which takes the model's parameters from transistor runs of the extracted leaves at the same corner and runs the real-number model in Icarus (see [Real-number model](#real-number-model)). The noise figure is an estimate from `.noise` with the switches frozen in each LO phase, scaled by the square-wave conversion gain (2/pi)^2, because ngspice has no periodic noise analysis.
 
@@ -94,98 +97,110 @@ The macro row is locked in `signoff/dayring_macro.limits.toml` and is the specif
 
 The LEF abstracts of the macro (12 pins, 157.56 by 122 um), of the pair (22 pins, 157.56 by 261 um) and of the down-converter (19 pins, 330.58 by 336.7 um) passed signoff's lef check. The macro row at each corner was 10.34 dB at typ, 10.77 dB at slow_hot, 10.49 dB at slow_cold and 10.16 dB at fast_cold.
 
-Without mismatch the two paths of the pair are the same circuit, so the nominal image rejection (78 to 112 dB on the schematic rows, 76 to 90 dB on the extracted pair, phase errors under 0.01 degree) shows that the testbench and the drawn routes are balanced; the pair's spread comes from mismatch.
+Without mismatch the two paths of the pair are the same circuit, so the nominal image rejection (72 to 106 dB on the rows of the whole-mixer configuration, 71 to 93 dB on the extracted pair, phase errors under 0.01 degree) shows that the testbench and the drawn routes are balanced; the pair's spread comes from mismatch.
 
-`signoff/pending` holds one row of the project's own that is missed and two findings that no row of the specification covers. The missed row is the down-converter's image rejection over mismatch (dayring:spec:iqrx_irr_mismatch): 29.27 dB at worst over its 8 fixed-seed samples at typ in band #3, against 30 dB. The skew of the macros' LO buffers sets it (1.15 ps rms against an allowance of 0.9 ps), three attempts are recorded in the failure note on the down-converter's image rejection over mismatch, and the fix direction is longer channels in the macro's LO buffer. The first finding is the I/Q pair's mismatch tail (iq_mismatch_tail): in the 30-sample record at typ (`make iq-mismatch` on commit ffc68cb) sample 23 falls under 30 dB with 29.46 dB, while the 8 samples of row iq_irr_mismatch are met (33.84 dB at worst). The second is the LO buffer's spread over mismatch at slow_cold in band #3 (lobuf_band3_mismatch): eight fixed-seed samples of the band testbench at 4.488 GHz give a ring-gate duty from 26.8 to 68.9 %, and in two of them one gate stops switching, while the corner rows band3_duty are met (failure note on the band #3 duty). Both findings most likely share the cause of the missed row. Every other row of every configuration is met, and every row of the specification.
+`signoff/pending` holds the rows of the project's own that are missed, two findings that no row of the specification covers and the phase-trim array, which is not built yet. Every missed row lies beyond the specification.
+
+- Band #3 at slow_hot and slow_cold. With every finger's gate and junction capacitance the LO chain cannot switch the ring gates at 4.488 GHz at the slow corners, so both gates stay low and nothing is converted: band_group3_s11, band_group3_loss and band3_duty on the four extracted leaves, and macro_band3_loss_slow_cold and macro_band3_duty_slow_cold on the flat macro (122.38 dB, 0 %). The down-converter's band #3 rows iqrx_irr_band3, iqrx_loss_band3 and iqrx_duty_band3 fail at the same corners.
+- Band #2 at slow_cold: band2_duty reads 35.78 %, while the loss there is still 11.45 dB.
+- The down-converter's supply power (iqrx_power): 31.95 mW at typ in band #3, against 28 mW.
+- The down-converter's image rejection over mismatch (iqrx_irr_mismatch): 29.03 dB at worst over its 8 fixed-seed samples at typ in band #3, against 30 dB. The skew of the macros' LO buffers sets it, three attempts are recorded in the failure note on the down-converter's image rejection over mismatch, and the fix direction is longer channels in the macro's LO buffer.
+
+The first finding is the I/Q pair's mismatch tail (iq_mismatch_tail): in the 30-sample record at typ (`make iq-mismatch` on commit ffc68cb, on netlists with merged fingers) sample 23 falls under 30 dB with 29.46 dB, while the 8 samples of row iq_irr_mismatch are met (33.33 dB at worst). The second is the LO buffer at slow_cold in band #3 (lobuf_band3_mismatch), which now stops switching without mismatch too. The failure note Extracted netlists with merged fingers gives the cause of the band #3 misses. Every other row of every configuration is met, and every row of the specification at every corner.
 
 The trim testbench gave these figures in the same run. The code is picked at 27 C and 1.2 V with the corner's process and passives, and S11 and the loss are judged at that code at the corner's own temperature and supply. s11_untrimmed_db is the band-worst S11 at TRIM = 4, the value before trim.
 
 | Corner | code | s11_worst_db | s11_untrimmed_db | conversion_loss_db | s11_lo_db | r_trim_ohm | re_zring_ohm |
 |---|---|---|---|---|---|---|---|
-| typ | 3 | -20.41 | -20.31 | 9.59 | -24.32 | 320.9 | 143.2 |
-| slow_hot | 5 | -21.21 | -20.04 | 10.44 | -23.54 | 276.0 | 152.1 |
-| slow_cold | 5 | -21.35 | -20.40 | 10.18 | -24.52 | 276.0 | 152.1 |
-| fast_cold | 2 | -19.04 | -17.92 | 9.13 | -22.45 | 337.0 | 137.0 |
+| typ | 4 | -19.74 | -19.74 | 9.79 | -23.32 | 282.4 | 144.5 |
+| slow_hot | 6 | -21.23 | -19.13 | 10.60 | -23.98 | 249.5 | 154.8 |
+| slow_cold | 6 | -21.11 | -19.33 | 10.32 | -24.41 | 249.5 | 154.8 |
+| fast_cold | 2 | -18.44 | -17.55 | 9.15 | -21.66 | 336.1 | 137.5 |
 
-slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 V, because they share the process and the passives. With every leaf drawn the picks moved one code lower at typ and at the slow corners than with the schematic buffers and IF network (4, 6, 6, 2 in the CI run of commit 19444d6).
+slow_hot and slow_cold pick the same code with the same figures at 27 C and 1.2 V, because they share the process and the passives.
 
-The band-group testbenches gave these figures in the same run. Each band is read with its own LO at the band-group code, picked from the readings at the three LOs at 27 C and 1.2 V with the corner's process and passives. The duty and the overlap of both ring gates above 0.35 V are those of the band testbench at TRIM = 4.
+The band-group testbench gave these figures in the same run. Each band is read with its own LO at the band-group code, picked from the readings at the three LOs at 27 C and 1.2 V with the corner's process and passives. The duty and the overlap of both ring gates above 0.35 V are those of the band testbench at TRIM = 4. Band #3 fails at slow_hot and slow_cold, where both ring gates stay low at the corner's own temperature and supply. Its readings at 27 C and 1.2 V still set the band-group code of the slow process, 7 by 0.05 dB over code 6.
 
 | Corner | Band-group code | S11 band #1 (dB) | S11 band #2 (dB) | S11 band #3 (dB) | Loss band #1 (dB) | Loss band #2 (dB) | Loss band #3 (dB) | Duty band #2 (%) | Duty band #3 (%) | Overlap band #3 (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 4 | -20.31 | -19.80 | -19.31 | 9.79 | 9.80 | 9.81 | 50.33 | 50.40 | 7.76 |
-| slow_hot | 6 | -22.11 | -21.43 | -20.73 | 10.61 | 10.62 | 10.62 | 50.76 | 50.56 | 9.82 |
-| slow_cold | 6 | -21.90 | -21.28 | -20.61 | 10.35 | 10.35 | 10.33 | 50.75 | 49.97 | 8.02 |
-| fast_cold | 2 | -19.04 | -18.53 | -18.05 | 9.13 | 9.15 | 9.18 | 49.77 | 49.82 | 5.32 |
+| typ | 4 | -19.74 | -19.19 | -18.66 | 9.79 | 9.80 | 9.82 | 50.28 | 50.27 | 9.39 |
+| slow_hot | 7 | -21.93 | -21.02 | -7.87, fails | 10.77 | 10.76 | 110.03, fails | 48.85 | 0, fails | 0 |
+| slow_cold | 7 | -21.56 | -16.06 | -8.05, fails | 10.49 | 11.45 | 110.24, fails | 35.78, fails | 0, fails | 0 |
+| fast_cold | 2 | -18.44 | -17.90 | -17.38 | 9.15 | 9.17 | 9.20 | 49.73 | 49.77 | 6.65 |
 
-`.ci/run` took 27 min 38 s of wall time on 8 cores and 198 min of CPU time (user and system), the Debian installs, the layout, the extraction, pytest and the ten sign-off runs included, within the budget of about 35 minutes on 8 cores. The whole-mixer configuration sets it, and the other nine run beside it on two cores. `make check` ends with `make run-minutes` (`dayring/runtimes.py`), which prints, for each row and fault of every configuration, its runs and their minutes from the run folders that `signoff run` left. A run's minutes are its time from its command file to its last file, and each run is one single-threaded simulator, so on an idle core they are its CPU time. Under the CI's load they also hold time spent waiting for a core: summed over all 151 runs and faults they come to 239 minutes against the 198 CPU minutes of the whole `.ci/run`. Rows that read the same testbench at the same corner share its runs, and each of them shows their minutes.
+`.ci/run` took 35 min 18 s of wall time on 8 cores and 210 min of CPU time (user and system), the Debian installs, the layout, the extraction, pytest and the ten sign-off runs included. That is above the aim of 30 minutes on 8 cores and 10 CPU minutes over the budget of about 200, which is set so that CI finishes inside its 120-minute limit on a machine of 2 cores. The whole-mixer configuration sets the wall time, and the other nine run beside it on two cores. `make check` ends with `make run-minutes` (`dayring/runtimes.py`), which prints, for each row and fault of every configuration, its runs and their minutes from the run folders that `signoff run` left. A run's minutes are its time from its command file to its last file, and each run is one single-threaded simulator, so on an idle core they are its CPU time. Under the CI's load they also hold time spent waiting for a core: summed over all 145 runs and faults they come to 247 minutes against the 210 CPU minutes of the whole `.ci/run`. Rows that read the same testbench at the same corner share its runs, and each of them shows their minutes.
 
 | Configuration | Row or fault | Runs | Run minutes |
 |---|---|---|---|
-| dayring | function_typ | 1 | 0.7 |
-| dayring | conversion_loss | 4 | 21.4 |
-| dayring | s11_trimmed | 4 | 21.4 |
-| dayring | input_p1db | 2 | 5.4 |
-| dayring | lo_leakage | 30 | 6.1 |
-| dayring | power | 1 | 0.2 |
-| dayring | iip3 | 4 | 12.3 |
-| dayring | model_agreement | 1 | 3.3 |
-| dayring | lo_buffer_stability | 4 | 0.0 |
+| dayring | function_typ | 1 | 0.8 |
+| dayring | conversion_loss | 4 | 24.3 |
+| dayring | s11_trimmed | 4 | 24.3 |
+| dayring | input_p1db | 2 | 6.0 |
+| dayring | lo_leakage | 30 | 7.1 |
+| dayring | power | 1 | 0.3 |
+| dayring | iip3 | 4 | 14.8 |
+| dayring | model_agreement | 1 | 3.6 |
+| dayring | lo_buffer_stability | 4 | 0.1 |
 | dayring | lo_buffer_startup | 4 | 6.0 |
-| dayring | iip3_stretch | 4 | 12.3 |
+| dayring | iip3_stretch | 4 | 14.8 |
 | dayring | nf_ssb_estimate | 4 | 0.0 |
-| dayring | band_group1_s11 | 4 | 30.8 |
-| dayring | band_group2_s11 | 4 | 30.0 |
-| dayring | band_group3_s11 | 4 | 28.8 |
-| dayring | band_group2_loss | 4 | 30.0 |
-| dayring | band_group3_loss | 4 | 28.8 |
-| dayring | band2_duty | 4 | 2.6 |
-| dayring | band3_duty | 4 | 2.8 |
-| dayring | iq_irr | 4 | 3.7 |
-| dayring | iq_irr_mismatch | 8 | 6.9 |
-| dayring | iqrx_irr_band1 | 4 | 8.0 |
-| dayring | iqrx_irr_band3 | 4 | 7.8 |
-| dayring | iqrx_loss_band1 | 4 | 8.0 |
-| dayring | iqrx_loss_band3 | 4 | 7.8 |
-| dayring | iqrx_duty_band1 | 4 | 8.0 |
-| dayring | iqrx_duty_band3 | 4 | 7.8 |
-| dayring | iqrx_irr_mismatch | 8 | 14.7 |
-| dayring | iqrx_irr_band2_typ | 1 | 1.6 |
-| dayring | iqrx_power | 1 | 2.0 |
-| dayring | iqrx_disabled_gates | 4 | 2.0 |
-| dayring | iqrx_disabled_if | 4 | 2.0 |
-| dayring | model_iip3_check | 4 | 12.3 |
-| dayring | model_im3_slope | 4 | 12.3 |
-| dayring | fault lobuf_same_phase | 1 | 0.4 |
-| dayring | fault ifnet_series_narrow | 1 | 0.6 |
-| dayring | fault iq_q_lo_swapped | 4 | 1.2 |
-| dayring | fault iqrx_q_amps_swapped | 1 | 1.5 |
-| dayring_core | core_conversion_loss | 4 | 3.0 |
-| dayring_core | fault quad_missing_gate_via | 0 | 0.3 |
+| dayring | band_group1_s11 | 4 | 54.1 |
+| dayring | band_group2_s11 | 4 | 54.1 |
+| dayring | band_group3_s11 | 4 | 54.1 |
+| dayring | band_group2_loss | 4 | 54.1 |
+| dayring | band_group3_loss | 4 | 54.1 |
+| dayring | band2_duty | 4 | 2.9 |
+| dayring | band3_duty | 4 | 2.6 |
+| dayring | iq_irr | 4 | 4.2 |
+| dayring | iq_irr_mismatch | 8 | 7.9 |
+| dayring | iqrx_irr_band1 | 4 | 10.9 |
+| dayring | iqrx_irr_band3 | 4 | 11.7 |
+| dayring | iqrx_loss_band1 | 4 | 10.9 |
+| dayring | iqrx_loss_band3 | 4 | 11.7 |
+| dayring | iqrx_duty_band1 | 4 | 10.9 |
+| dayring | iqrx_duty_band3 | 4 | 11.7 |
+| dayring | iqrx_irr_mismatch | 8 | 20.7 |
+| dayring | iqrx_irr_band2_typ | 1 | 2.7 |
+| dayring | iqrx_power | 1 | 2.9 |
+| dayring | iqrx_disabled_gates | 4 | 3.4 |
+| dayring | iqrx_disabled_if | 4 | 3.4 |
+| dayring | model_iip3_check | 4 | 14.8 |
+| dayring | model_im3_slope | 4 | 14.8 |
+| dayring | fault lobuf_same_phase | 1 | 0.7 |
+| dayring | fault ifnet_series_narrow | 1 | 0.9 |
+| dayring | fault iq_q_lo_swapped | 4 | 1.9 |
+| dayring | fault iqrx_q_amps_swapped | 1 | 2.3 |
+| dayring_core | core_conversion_loss | 4 | 3.5 |
+| dayring_core | fault quad_missing_gate_via | 0 | 0.4 |
 | dayring_core | fault ring_gate_phase | 0 | 0.0 |
-| dayring_ifnet | ifnet_sum_rejection | 4 | 0.2 |
-| dayring_iq | iq_irr_extracted | 4 | 4.9 |
-| dayring_iqrx | iqrx_irr_extracted | 4 | 10.2 |
-| dayring_loamp | loamp_swing | 4 | 3.8 |
-| dayring_lobias | lobias_stability | 4 | 0.2 |
-| dayring_lochain | lochain_duty | 4 | 4.2 |
+| dayring_ifnet | ifnet_sum_rejection | 4 | 0.3 |
+| dayring_iq | iq_irr_extracted | 4 | 6.0 |
+| dayring_iqrx | iqrx_irr_extracted | 4 | 11.5 |
+| dayring_loamp | loamp_swing | 4 | 5.5 |
+| dayring_lobias | lobias_stability | 4 | 0.3 |
+| dayring_lochain | lochain_duty | 4 | 5.7 |
 | dayring_lochain | fault lochain_long_last_stage | 0 | 0.0 |
-| dayring_macro | macro_conversion_loss | 4 | 16.1 |
+| dayring_macro | macro_conversion_loss | 4 | 20.4 |
+| dayring_macro | macro_band3_loss_slow_cold | 1 | 4.2 |
+| dayring_macro | macro_band3_duty_slow_cold | 1 | 4.2 |
+| dayring_macro | macro_power_typ | 1 | 1.9 |
 | dayring_macro | fault macro_en_bus_short | 0 | 0.3 |
-| dayring_ppf | ppf_quadrature_error | 4 | 0.3 |
+| dayring_ppf | ppf_quadrature_error | 4 | 0.2 |
 
 ### Planted faults
 
+The figures are those of the same CI run.
+
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
-| `tests/faults/lobuf_same_phase.patch` | `signoff/dayring.toml` | the N-phase LO buffer is fed from LOP | row function_typ (111.78 dB on a patched copy at typ) |
-| `tests/faults/ifnet_series_narrow.patch` | `signoff/dayring.toml` | the IF network's series arms entered at w=0.642u instead of 6.42u, in the schematic and the layout script drawn from it, which moves the model's gain with the loss | row function_typ (19.37 dB at typ) |
+| `tests/faults/lobuf_same_phase.patch` | `signoff/dayring.toml` | the N-phase LO buffer is fed from LOP | row function_typ (112.41 dB on a patched copy at typ) |
+| `tests/faults/ifnet_series_narrow.patch` | `signoff/dayring.toml` | the IF network's series arms entered at w=0.642u instead of 6.42u, in the schematic and the layout script drawn from it, which moves the model's gain with the loss | row function_typ (19.39 dB at typ) |
 | `tests/faults/quad_missing_gate_via.patch` | `signoff/dayring_core.toml` | the gate strap and via stack of one ring switch are left out of the layout script | LVS |
 | `tests/faults/ring_gate_phase.patch` | `signoff/dayring_core.toml` | ring switch M3 is wired to LON_G in the ring's schematic | LVS, because the extracted core is simulated in every row |
 | `tests/faults/lochain_long_last_stage.patch` | `signoff/dayring_lochain.toml` | the chain's last stage entered at l=1.3u instead of 0.13u in its schematic | LVS (L=1.3 in the schematic against 0.13 drawn), because the extracted chain is simulated in every row |
 | `tests/faults/macro_en_bus_short.patch` | `signoff/dayring_macro.toml` | the EN bus above the bias stages ends at the axis, so the N-phase buffer gets no enable | LVS of the macro (the EN net split) |
-| `tests/faults/iq_q_lo_swapped.patch` | `signoff/dayring.toml` | the Q macro's LO pins exchanged in the pair's netlist, so the Q IF comes out turned over | row iq_irr (-110.90 dB at fast_cold, every corner under the limit, from -110.90 to -75.11 dB) |
-| `tests/faults/iqrx_q_amps_swapped.patch` | `signoff/dayring.toml` | the outputs of the two Q amplifiers exchanged in the down-converter's netlist, so that it keeps the image and rejects the signal | row iqrx_irr_band2_typ (-77.37 dB at typ in band #2) |
+| `tests/faults/iq_q_lo_swapped.patch` | `signoff/dayring.toml` | the Q macro's LO pins exchanged in the pair's netlist, so the Q IF comes out turned over | row iq_irr (-106.30 dB at fast_cold, every corner under the limit, from -106.30 to -72.36 dB) |
+| `tests/faults/iqrx_q_amps_swapped.patch` | `signoff/dayring.toml` | the outputs of the two Q amplifiers exchanged in the down-converter's netlist, so that it keeps the image and rejects the signal | row iqrx_irr_band2_typ (-86.34 dB at typ in band #2) |
 
 The chain fault was caught by model_iip3_check while the chain was a schematic. It stopped reaching that row once the chain was widened and drawn, and moved to the chain's own configuration (failure note on the chain fault).
 
@@ -209,7 +224,7 @@ make mixer    # the whole mixer at typ, prints conversion loss, sum rejection an
 make check    # layout and rule measurement, pytest, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws every leaf with Magic from its script in `layout/` (core, LO input stage, LO chain, IF network, polyphase filter, LO amplifier), then the macro from `layout/dayring.tcl`, which places the macro's leaves as instances, then the I/Q pair from `layout/dayring_iq.tcl`, which places the macro twice, then the I/Q down-converter from `layout/dayring_iqrx.tcl`, which places the pair, the filter and four amplifiers, and writes `build/layout/CELL.gds`, the LEF abstracts of the macro, the pair and the down-converter and the LVS references of the four upper levels (see [Drawn macro](#drawn-macro)). `make extracted` extracts the core, the input stage and the chain with Magic and merges each transistor's fingers into one device (`layout/fingers.py`), the netlists that the whole-mixer configuration simulates, and does the same for the pair extracted flat, which its own configuration simulates. `make rules` measures LU.b and the wide-metal spacing rules on the whole macro and on the pair. `make layout-png` redraws `doc/layout_core.png`, `doc/layout_macro.png` and `doc/layout_iq.png`. `make route-caps` prints the capacitance of the macro's top-level routes, the source of the route estimates in `spice/dayring.spice` and `spice/dayring_lobuf.spice`. `make ripple` runs the supply-ripple testbench at slow_hot.
+`make layout` draws every leaf with Magic from its script in `layout/` (core, LO input stage, LO chain, IF network, polyphase filter, LO amplifier), then the macro from `layout/dayring.tcl`, which places the macro's leaves as instances, then the I/Q pair from `layout/dayring_iq.tcl`, which places the macro twice, then the I/Q down-converter from `layout/dayring_iqrx.tcl`, which places the pair, the filter and four amplifiers, and writes `build/layout/CELL.gds`, the LEF abstracts of the macro, the pair and the down-converter and the LVS references of the four upper levels (see [Drawn macro](#drawn-macro)). `make extracted` extracts the core, the input stage, the chain and the LO amplifier with Magic and folds each transistor's fingers into one line with m at the finger's width (`layout/fingers.py`), the netlists that the whole-mixer configuration simulates, and does the same for the pair and the down-converter extracted flat, which their own configurations simulate. `make rules` measures LU.b and the wide-metal spacing rules on the whole macro and on the pair. `make layout-png` redraws `doc/layout_core.png`, `doc/layout_macro.png` and `doc/layout_iq.png`. `make route-caps` prints the capacitance of the macro's top-level routes, the source of the route estimates in `spice/dayring.spice` and `spice/dayring_lobuf.spice`. `make ripple` runs the supply-ripple testbench at slow_hot.
 
 `make iqrx-records` records the I/Q down-converter outside `make check`. It runs `make iqrx-corners`, the nominal down-converter at every corner with the LO of each band, `make iqrx-mismatch`, 30 fixed-seed mismatch samples at typ in band #3 (`IQRX_SAMPLES=30`, samples 1 to 8 are those of row iqrx_irr_mismatch), and `make iqrx-off`, EN low at every corner. Each run leaves its command, commit, times and exit status in `build/records/NAME.run`. The tables step writes `doc/records/iqrx_corners.csv`, `iqrx_mismatch.csv` and `iqrx_off.csv` and prints the text tables to `build/records/iqrx_tables.rst`, and a run that did not print every figure is named there and fails the target. `make plot-iqrx` (part of `make plots`) draws `doc/iqrx_irr.png`. `make iqrx-route-caps` prints the capacitance of the down-converter's four LO routes from its own wiring, the source of the estimate in `spice/dayring_iqrx.spice`, and the coupling between them in the flat extraction.
 
@@ -247,7 +262,7 @@ make check    # layout and rule measurement, pytest, then signoff run on every c
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, with the upper levels `dayring_lobuf`, `dayring`, the I/Q pair `dayring_iq` and the I/Q down-converter `dayring_iqrx` |
-| `layout/` | the Magic script of each drawn leaf, of the macro, of the I/Q pair and of the I/Q down-converter, the EXTBlock repair, the LVS-reference writer, the finger merge, the route-capacitance and coupling readers and the picture script |
+| `layout/` | the Magic script of each drawn leaf, of the macro, of the I/Q pair and of the I/Q down-converter, the EXTBlock repair, the LVS-reference writer, the finger fold, the route-capacitance and coupling readers and the picture script |
 | `tb/` | the plain ngspice testbenches, and the deck that the trim testbench fills in (`tb/trim.sp`) |
 | `dayring/` | measurement code (spectral lines, reflection, P1dB, duty, edges and settling), the constants shared by the testbenches, the trim procedure, the trim testbench command, the trim record on mismatch samples, the band loss and two-tone testbenches, the record tables, the reader of the records for the plots, the model testbench command, the I/Q balance measurement, the rule measurement and the minutes of each sign-off row's runs |
 | `signoff/` | the sign-off configurations of the whole mixer (`dayring.toml`, kind models), of each drawn leaf (`dayring_core.toml`, `dayring_lobias.toml`, `dayring_lochain.toml`, `dayring_ifnet.toml`) of the macro extracted as one cell (`dayring_macro.toml`) of the I/Q pair extracted as one cell (`dayring_iq.toml`), of the down-converter's leaves (`dayring_ppf.toml`, `dayring_loamp.toml`) and of the I/Q down-converter extracted as one cell (`dayring_iqrx.toml`), all kind analog, their locked limits and the pending list |
@@ -323,7 +338,7 @@ The macro (`layout/dayring.tcl`) reads the leaves' GDS files and places them as 
 
 `signoff/dayring_macro.toml` lists the top cell dayring with its layout and its children with their schematics only, so Magic extracts the macro as one flat cell, and judges DRC, LVS against the hierarchical netlist, the LEF abstract and the row macro_conversion_loss (the whole extracted macro at TRIM = 7, whose loss bounds that of every code). The wire-load estimates stay inside `spice/dayring.spice` and `spice/dayring_lobuf.spice` for simulation, and `layout/lvsref.py` writes the LVS references without them. The estimates come from the top cell's own extracted wiring (`make route-caps`), never from the flat totals, which hold the leaves' own wiring too. Floor plan, pins, route figures and the views that ship are in the document Drawn macro.
 
-In `signoff/dayring.toml` every leaf has its `layout` key, so every whole-mixer row simulates the four extracted leaves. Magic writes each finger of a transistor as a device of its own, which made a whole-mixer run three times slower, so `make extracted` merges the exactly parallel fingers of each device into one device with ng (`layout/fingers.py`), and the configuration simulates those netlists (`extracted` key). On the mixer testbench at typ the merged netlists gave 9.7702 dB against 9.7718 dB for Magic's own, in 44 s against 193 s.
+In `signoff/dayring.toml` every leaf has its `layout` key, so every whole-mixer row simulates the four extracted leaves. Magic writes each finger of a transistor as a device of its own, which makes a whole-mixer run several times slower (band #3 at slow_cold took 4.2 minutes on the flat macro and 0.7 minutes on the folded leaves in the CI run of commit 947be87), so `make extracted` folds the exactly parallel fingers of each device into one line with m set to the finger count, the finger's own width, ng = 1 and each side's mean junction area and perimeter (`layout/fingers.py`), and the configuration simulates those netlists (`extracted` key). The folded line is the same circuit as Magic's fingers: on the chain's first stage as Magic wrote it, the gate and drain capacitance and the DC currents agree within 0.1 % at slow_cold (`tests/test_fingers.py`). The kit draws one mismatch sample for each folded line, as for the schematic's multi-finger device. In the CI run of commit 947be87 the supply power at typ reads 8.3825 mW on the folded leaves and 8.38 mW on the flat macro with Magic's own fingers.
 
 The decoupling cmim (4.8 pF) holds the supply ripple down when the macro is fed through a bond wire. With VDD fed through 1 nH and 0.5 ohm at slow_hot, `make ripple` reads the peak-to-peak ripple at the macro's VDD with and without it (see the datasheet).
 
@@ -331,11 +346,11 @@ The decoupling cmim (4.8 pF) holds the supply ripple down when the macro is fed 
 
 The pair `dayring_iq` (`spice/dayring_iq.spice`) is two macros, XI with its LO at 0 and 180 degrees and XQ at 90 and 270 degrees, sharing VDD, VSS and the substrate and nothing else. Each path expects its own 100 ohm differential RF drive, as from an LNA with two output stages. The testbench iq drives both RF ports from one generator in phase and reads the gain imbalance g and the phase error phi of the two IF tones at 132 MHz, and the image rejection IRR = (1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2) (`dayring/iq.py`).
 
-`layout/dayring_iq.tcl` places the drawn macro twice, Q mirrored under I with a 17 um gap, the LO pins and EN on the outer edges, RF, trim and supply on the west edge and the IF routes through the gap to the east edge, the Q routes the mirror images of the I routes. The pair measures 157.56 by 261 um. `signoff/dayring_iq.toml` extracts it as one flat cell with its children as schematics, judges DRC, LVS and the LEF, and runs the testbench iq on the flat extraction with merged fingers (row iq_irr_extracted, every corner).
+`layout/dayring_iq.tcl` places the drawn macro twice, Q mirrored under I with a 17 um gap, the LO pins and EN on the outer edges, RF, trim and supply on the west edge and the IF routes through the gap to the east edge, the Q routes the mirror images of the I routes. The pair measures 157.56 by 261 um. `signoff/dayring_iq.toml` extracts it as one flat cell with its children as schematics, judges DRC, LVS and the LEF, and runs the testbench iq on the flat extraction with folded fingers (row iq_irr_extracted, every corner).
 
 ![Drawn I/Q pair](doc/layout_iq.png)
 
-Without mismatch the two paths are the same circuit, so the spread comes from mismatch, and mostly from the phase error. Over the 30 recorded mismatch samples at typ (`make iq-mismatch` on commit ffc68cb) the phase error has a sigma of 1.67 degrees, the gain imbalance stays within 0.08 dB and the IRR runs from 29.46 to 62.11 dB. Samples 1 to 8, those of row iq_irr_mismatch, give 33.84 dB at worst, but sample 23 falls under 30 dB, and about 3 % of pairs would. That tail stands in `signoff/pending` (iq_mismatch_tail), with its cause in the failure note on the pair's mismatch tail. With both RF ports on one 100 ohm node the node's S11 is -8.89 dB and each path loses 14.00 dB at typ (`make iq-shared`), which is why each path needs its own drive. The document I/Q pair holds the records, the pins and the route figures.
+Without mismatch the two paths are the same circuit, so the spread comes from mismatch, and mostly from the phase error. Over the 30 recorded mismatch samples at typ (`make iq-mismatch` on commit ffc68cb, on netlists whose fingers were merged with ng) the phase error has a sigma of 1.67 degrees, the gain imbalance stays within 0.08 dB and the IRR runs from 29.46 to 62.11 dB, with sample 23 under 30 dB, so about 3 % of pairs would fall under it. In the CI run of commit 947be87 samples 1 to 8, those of row iq_irr_mismatch, give 33.33 dB at worst. That tail stands in `signoff/pending` (iq_mismatch_tail), with its cause in the failure note on the pair's mismatch tail. With both RF ports on one 100 ohm node the node's S11 is -8.89 dB and each path loses 14.00 dB at typ (`make iq-shared` on commit ffc68cb, merged fingers), which is why each path needs its own drive. The document I/Q pair holds the records, the pins and the route figures.
 
 ![Image rejection of the I/Q pair](doc/iq_irr.png)
 
@@ -343,11 +358,11 @@ Without mismatch the two paths are the same circuit, so the spread comes from mi
 
 The down-converter `dayring_iqrx` (`spice/dayring_iqrx.spice`) makes the quadrature on chip from one differential LO, 0 dBm available from two 50 ohm sources in antiphase at any LO of band group 1. A three-stage RC polyphase filter `dayring_ppf` (I+ tied to Q+, I- to Q-, poles near 2.7, 3.9 and 5.5 GHz) drives four LO amplifiers `dayring_loamp`, one a phase, which drive the LO pins of the drawn pair. Both are drawn leaves with their own configurations (rows ppf_quadrature_error and loamp_swing). A self-biased inverter as the amplifier gave a gain of only 0.73 at slow_cold at 4.488 GHz, because both of its devices sit below threshold at half of 1.08 V and -40 C, so each of the amplifier's two stages is an nMOS with a pMOS load whose gate rests at VSS (failure note on the inverter amplifier at slow_cold). Each amplifier takes about 2 mA at typ. The documents LO polyphase filter, LO amplifier and I/Q down-converter describe the three cells.
 
-`layout/dayring_iqrx.tcl` places the drawn pair, the filter and the four amplifiers as instances, the filter and the amplifiers east of the pair with their outputs facing it, and draws the four LO routes to one length (255 um), on tracks of their own in a channel beside the pair and along its north and south edges. From the top cell's own wiring the four routes carry 17.57 to 17.76 fF, and in the flat extraction any two of them couple by at most 0.815 fF (`make iqrx-route-caps`, commit b67f68f). The down-converter measures 330.58 by 336.7 um, with RF, IF, trim and supply on the west edge, LOP and LON on the east edge and EN on the north edge. `signoff/dayring_iqrx.toml` extracts it as one flat cell with its children as schematics and runs the testbench iqrx on the flat extraction with merged fingers (row iqrx_irr_extracted, band #1, every corner).
+`layout/dayring_iqrx.tcl` places the drawn pair, the filter and the four amplifiers as instances, the filter and the amplifiers east of the pair with their outputs facing it, and draws the four LO routes to one length (255 um), on tracks of their own in a channel beside the pair and along its north and south edges. From the top cell's own wiring the four routes carry 17.57 to 17.76 fF, and in the flat extraction any two of them couple by at most 0.815 fF (`make iqrx-route-caps`, commit b67f68f). The down-converter measures 330.58 by 336.7 um, with RF, IF, trim and supply on the west edge, LOP and LON on the east edge and EN on the north edge. `signoff/dayring_iqrx.toml` extracts it as one flat cell with its children as schematics and runs the testbench iqrx on the flat extraction with folded fingers (row iqrx_irr_extracted, band #1, every corner).
 
 ![Drawn I/Q down-converter](doc/layout_iqrx.png)
 
-Without mismatch the image rejection is 51.9 dB or more in every band at every corner (`make iqrx-corners`, commit b67f68f). Over 30 fixed-seed mismatch samples at typ in band #3 (`make iqrx-mismatch`, commit b67f68f) the phase error has a sigma of 2.02 degrees and the IRR runs from 27.97 to 64.16 dB, with 3 samples under 30 dB. Samples 1 to 8, those of row iqrx_irr_mismatch, reach down to 29.27 dB, so that row stands in `signoff/pending`. The testbench splits each LO phase's delay into its amplifier's part (0.47 ps rms over the 8 samples) and its macro LO buffer's part (1.15 ps rms, against an allowance of 0.9 ps). Widening the buffer's devices left its skew as it was, because the kit's mismatch model gives each transistor instance a length error of 2 nm one sigma whatever its width, and the failure note on the down-converter's image rejection over mismatch records three attempts and the fix direction.
+In the CI run of commit 947be87, without mismatch, the image rejection is 54.0 dB or more in band #1 at every corner, 86.0 dB in band #2 at typ and 55.4 and 58.8 dB in band #3 at typ and fast_cold. Band #3 fails at slow_hot (-0.47 dB) and slow_cold (12.91 dB), where the macros' LO chains stop the ring gates or leave them at a spread duty, and the down-converter is not supported in band #3 at the slow corners. The same run's 8 fixed-seed samples at typ in band #3, those of row iqrx_irr_mismatch, give 29.03 to 55.87 dB with a phase error of 2.29 degrees one sigma, so that row stands in `signoff/pending`. The testbench splits each LO phase's delay into its amplifier's part (0.46 ps rms over the 8 samples) and its macro LO buffer's part (1.21 ps rms, against an allowance of 0.9 ps). Widening the buffer's devices left its skew as it was, because the kit's mismatch model gives each transistor instance a length error of 2 nm one sigma whatever its width, and the failure note on the down-converter's image rejection over mismatch records three attempts and the fix direction. The record of 30 samples (`make iqrx-mismatch`, commit b67f68f) ran on netlists whose fingers were merged with ng and gave 27.97 to 64.16 dB with a phase error of 2.02 degrees one sigma.
 
 ![Image rejection of the I/Q down-converter](doc/iqrx_irr.png)
 
@@ -424,9 +439,9 @@ The 8-period segments were checked at typ against the same reading run with `REA
 
 | Corner | a3 | model gain (dB) | transistor gain (dB) | gain error (dB) | model IIP3 (dBm) | two-tone IIP3 on transistors, -16 / -10 dBm (dBm) | IIP3 difference (dB) | IM3 slope |
 |---|---|---|---|---|---|---|---|---|
-| typ | -0.112 | -9.773 | -9.778 | 0.004 | 17.35 | 17.58 / 17.24 | 0.23 | 3.11 |
-| slow_hot | -0.194 | -10.256 | -10.262 | 0.005 | 13.76 | 13.83 / 13.62 | 0.14 | 3.07 |
-| slow_cold | -0.242 | -9.998 | -10.004 | 0.006 | 13.17 | 13.21 / 13.05 | 0.11 | 3.05 |
-| fast_cold | -0.073 | -9.548 | -9.552 | 0.004 | 20.01 | 20.63 / 20.39 | 0.62 | 3.08 |
+| typ | -0.117 | -9.785 | -9.789 | 0.005 | 17.14 | 17.39 / 17.00 | 0.24 | 3.13 |
+| slow_hot | -0.206 | -10.255 | -10.261 | 0.005 | 13.42 | 13.52 / 13.33 | 0.10 | 3.06 |
+| slow_cold | -0.249 | -9.969 | -9.975 | 0.006 | 12.91 | 12.94 / 12.84 | 0.07 | 3.03 |
+| fast_cold | -0.067 | -9.563 | -9.567 | 0.004 | 20.36 | 20.70 / 20.24 | 0.34 | 3.15 |
 
-These come from the model testbench in the clean-clone CI run of commit 92772d3 (the same as in that of commit 36226da), with all four leaves extracted. The model document gives the figures of the model testbench run on commit ddf3e77. IIP3 is a model figure. The 242.4 ns transistor record at the specification's tones (document Long transistor records, section Two-tone IIP3, run on commit ddf3e77 with every leaf drawn) gives 17.24, 13.55 and 12.99 dBm at typ, slow_hot and slow_cold with -10 dBm a tone, within 0.18 dB of the model at each corner.
+These come from the model testbench in the clean-clone CI run of commit 947be87, with all four leaves extracted and their fingers folded. The model document gives the figures of the model testbench run on commit ddf3e77, on netlists whose fingers were merged with ng. IIP3 is a model figure. The 242.4 ns transistor record at the specification's tones (document Long transistor records, section Two-tone IIP3, run on commit ddf3e77 on those netlists) gives 17.24, 13.55 and 12.99 dBm at typ, slow_hot and slow_cold with -10 dBm a tone, within 0.13 dB of the model of the CI run at each corner.
