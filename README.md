@@ -128,7 +128,7 @@ The band-group testbench gave these figures in the same run. Each band is read w
 | slow_cold | 7 | -21.56 | -16.06 | -8.05, fails | 10.49 | 11.45 | 110.24, fails | 35.78, fails | 0, fails | 0 |
 | fast_cold | 2 | -18.44 | -17.90 | -17.38 | 9.15 | 9.17 | 9.20 | 49.73 | 49.77 | 6.65 |
 
-`.ci/run` took 35 min 18 s of wall time on 8 cores and 210 min of CPU time (user and system), the Debian installs, the layout, the extraction, pytest and the ten sign-off runs included. That is above the aim of 30 minutes on 8 cores and 10 CPU minutes over the budget of about 200, which is set so that CI finishes inside its 120-minute limit on a machine of 2 cores. The whole-mixer configuration sets the wall time, and the other nine run beside it on two cores. `make check` ends with `make run-minutes` (`dayring/runtimes.py`), which prints, for each row and fault of every configuration, its runs and their minutes from the run folders that `signoff run` left. A run's minutes are its time from its command file to its last file, and each run is one single-threaded simulator, so on an idle core they are its CPU time. Under the CI's load they also hold time spent waiting for a core: summed over all 145 runs and faults they come to 247 minutes against the 210 CPU minutes of the whole `.ci/run`. Rows that read the same testbench at the same corner share its runs, and each of them shows their minutes.
+`.ci/run` took 35 min 18 s of wall time on 8 cores and 210 min of CPU time (user and system), the Debian installs, the layout, the extraction, pytest and the ten sign-off runs included. That is above the aim of 30 minutes on 8 cores and 10 CPU minutes over the budget of about 200, which is set so that CI finishes inside its 120-minute limit on a machine of 2 cores. A second clean-clone run, on commit 2648cc8, which changed documents only, read every row figure the same in 22 min 56 s and 145 CPU minutes, so the same work took about a third less time there. The whole-mixer configuration sets the wall time, and the other nine run beside it on two cores. `make check` ends with `make run-minutes` (`dayring/runtimes.py`), which prints, for each row and fault of every configuration, its runs and their minutes from the run folders that `signoff run` left. A run's minutes are its time from its command file to its last file, and each run is one single-threaded simulator, so on an idle core they are its CPU time. Under the CI's load they also hold time spent waiting for a core: summed over all 145 runs and faults they come to 247 minutes against the 210 CPU minutes of the whole `.ci/run`. Rows that read the same testbench at the same corner share its runs, and each of them shows their minutes.
 
 | Configuration | Row or fault | Runs | Run minutes |
 |---|---|---|---|
