@@ -109,19 +109,20 @@ def test_weakest_lo_pin(tmp_path, capsys):
     assert run(tmp_path, capsys)["lo_pin_min_peak_v"] == pytest.approx(0.41, abs=0.005)
 
 
-def stop_gate(path, column_name, level):
+def set_gate(path, column_name, level_at):
+    """Rewrites one gate's column with the level that level_at gives for each time."""
     text = (path / "iqrx.txt").read_text().splitlines()
     column = text[0].split().index(column_name)
     rows = [line.split() for line in text[1:]]
     for row in rows:
-        row[column] = level
+        row[column] = level_at(float(row[0]))
     (path / "iqrx.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]))
 
 
 @pytest.mark.parametrize("level, duty", [("0.0", 0.0), ("1.2", 100.0)])
 def test_stopped_gate_reads_its_duty(tmp_path, capsys, level, duty):
     iqrx_waves(tmp_path)
-    stop_gate(tmp_path, "v(xdut.xiq.xq.lon_g)", level)
+    set_gate(tmp_path, "v(xdut.xiq.xq.lon_g)", lambda time: level)
     found = run(tmp_path, capsys)
     assert found["duty_qn_pct"] == duty
     assert found["duty_worst_pct"] == duty
@@ -134,12 +135,7 @@ def test_stopped_gate_reads_its_duty(tmp_path, capsys, level, duty):
 
 def test_gate_with_one_edge_fails(tmp_path):
     iqrx_waves(tmp_path)
-    text = (tmp_path / "iqrx.txt").read_text().splitlines()
-    column = text[0].split().index("v(xdut.xiq.xq.lon_g)")
-    rows = [line.split() for line in text[1:]]
-    for row in rows:
-        row[column] = "1.2" if float(row[0]) < 13e-9 else "0.0"
-    (tmp_path / "iqrx.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]))
+    set_gate(tmp_path, "v(xdut.xiq.xq.lon_g)", lambda time: "1.2" if time < 13e-9 else "0.0")
     with pytest.raises(MeasureError, match="gate qn"):
         post.iqrx(tmp_path)
 
